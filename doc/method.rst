@@ -1,0 +1,65 @@
+Characterisation method
+=======================
+
+vetch-bench characterises each cell from the kit's plain netlist with
+libngspice, loaded in-process through ctypes. A worker process holds one
+session, loads its testbench once and then moves every edge with
+``alterparam`` followed by ``reset`` and ``tran``. Results are written one
+cell a file and turned into Liberty by ``python -m vetch.liberty``. The plan
+of record is the vetch-bench architecture note. This page records how the
+built method departs from it and why.
+
+Testbench
+---------
+
+One deck template (``vetch/decks/cell.sp``) serves delay, constraint and
+capacitance trials. Every input pin is driven by a PWL source of 13 points
+whose times and levels are parameters, and every output carries a capacitor
+whose value is a parameter. The three kinds of trial differ only in those
+values, so a worker loads the models once (about 4.5 s) instead of once for
+each kind.
+
+The PWL points are computed in Python for every trial. An edge whose ramp
+would begin before the previous point of the same source raises before any
+simulation, naming the trial. Unused points are held at the last level past
+the stop time.
+
+Trials
+------
+
+=====================  ==================================================================
+Trial                  Stimulus
+=====================  ==================================================================
+Delay                  the old state is clocked in with fast edges, the data pin changes
+                       well ahead, and the measured clock edge (the table's slew) makes Q
+                       rise. The same is repeated for Q falling in the same run.
+Setup                  the data edge (the table's slew) leads the measured clock edge by the
+                       trial offset. Q must take the new value.
+Hold                   the data arrives early with a fast edge and returns (the table's
+                       slew) the trial offset after the measured clock edge.
+Capacitance            the pin rises and falls at 0.12247 ns with every other input held,
+                       in every combination of their levels.
+=====================  ==================================================================
+
+Under the pushout criterion a trial passes when the output settles within 10%
+of its new rail before the window ends and stays there, and its clock-to-Q
+grows by no more than the criterion's percentage over the relaxed reference at
+the same slews. The window is the spec's factor (3) times the relaxed delay,
+counted from the clock edge.
+
+Recorded inputs
+---------------
+
+The result file and the Liberty ``comment`` record a sha256 for each input
+of the run: the deck templates, the model files (followed recursively from
+``sky130.lib.spice``), the package source, the spec and configuration, the
+cell description, the cell's netlist block and the ngspice version string.
+The fingerprint is the hash of all of them. A committed library whose
+fingerprint differs from a fresh run's is stale, whichever input moved.
+
+Kit gate groups
+---------------
+
+The kit gate is applied to each timing group of a cell at one corner
+(``CLK->Q``, ``D:setup_rising``, ``D:hold_rising``), so that a setup group can
+be written while the hold group of the same cell is left out.

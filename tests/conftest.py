@@ -1,0 +1,56 @@
+import numpy
+import pytest
+
+from vetch import worker
+from vetch.spec import bench, cell_description, configuration
+
+CELL = "sky130_fd_sc_hd__dfxtp_4"
+THRESHOLDS = {
+    "input_rise": 50.0, "input_fall": 50.0, "output_rise": 50.0, "output_fall": 50.0,
+    "slew_lower_rise": 20.0, "slew_lower_fall": 20.0, "slew_upper_rise": 80.0, "slew_upper_fall": 80.0,
+    "slew_derate": 1.0,
+}
+
+
+class FakeSession:
+    """Stands in for libngspice. A run reaches `reach` of its stop time; `refuse` fails one command."""
+
+    version = "ngspice-fake"
+
+    def __init__(self):
+        self.commands = []
+        self.reach = 1.0
+        self.refuse = None
+        self.stop = None
+
+    def load(self, deck_text):
+        self.deck_text = deck_text
+
+    def checked(self, text):
+        self.commands.append(text)
+        if self.refuse and text.startswith(self.refuse[0]):
+            raise self.refuse[1]
+        if text.startswith("tran "):
+            self.stop = float(text.split()[2])
+
+    def vector(self, name):
+        time = numpy.linspace(0.0, self.stop * self.reach, 101)
+        return time if name == "time" else numpy.sin(time * 1e9 + len(name))
+
+
+@pytest.fixture
+def fake_worker(tmp_path, monkeypatch):
+    """A Worker built as the pool builds it, with a fake session and its own cache."""
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(worker, "Session", FakeSession)
+    models = tmp_path / "models.lib"
+    models.write_text("* models\n")
+    spec = bench()
+    job = {
+        "run_folder": str(tmp_path / "run"), "cache_folder": str(tmp_path / "cache"),
+        "netlist": f".subckt {CELL} CLK D VGND VNB VPB VPWR Q\n.ends\n",
+        "description": cell_description(CELL), "corner": dict(spec["corners"]["tt"], name="tt"),
+        "config": configuration("baseline", bench_spec=spec), "models": str(models), "spec": spec,
+        "thresholds": THRESHOLDS,
+    }
+    return worker.Worker(job)

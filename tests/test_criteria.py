@@ -1,0 +1,72 @@
+import pytest
+
+from vetch.criteria import CriterionError, criterion, pushout_passes, pushout_percent
+from vetch.spec import bench
+
+PERCENT = 10.0
+REFERENCES = {"Q": 300e-12, "Q_N": 250e-12}
+
+
+def grown(reference, percent):
+    return reference * (1 + percent / 100)
+
+
+# TWO OUTPUTS
+
+def test_two_output_pushout_takes_the_larger():
+    for q_percent, q_n_percent in ((8.0, 12.0), (12.0, 8.0)):
+        delays = {"Q": grown(REFERENCES["Q"], q_percent), "Q_N": grown(REFERENCES["Q_N"], q_n_percent)}
+        assert pushout_percent(delays, REFERENCES) == pytest.approx(12.0, rel=1e-9)
+        assert not pushout_passes(delays, REFERENCES, PERCENT)
+
+
+def test_two_outputs_both_under_the_limit_pass():
+    delays = {"Q": grown(REFERENCES["Q"], 8.0), "Q_N": grown(REFERENCES["Q_N"], 9.0)}
+    assert pushout_percent(delays, REFERENCES) == pytest.approx(9.0, rel=1e-9)
+    assert pushout_passes(delays, REFERENCES, PERCENT)
+
+
+# ONE OUTPUT
+
+@pytest.mark.parametrize("percent, passes", [(9.99, True), (10.01, False), (-3.0, True)])
+def test_one_output_around_the_limit(percent, passes):
+    references = {"Q": 228.95e-12}
+    delays = {"Q": grown(references["Q"], percent)}
+    assert pushout_percent(delays, references) == pytest.approx(percent, rel=1e-9)
+    assert pushout_passes(delays, references, PERCENT) is passes
+
+
+def test_one_output_by_hand():
+    # (330 - 300) / 300
+    assert pushout_percent({"Q": 330e-12}, {"Q": 300e-12}) == pytest.approx(10.0, rel=1e-12)
+
+
+# BAD INPUT
+
+@pytest.mark.parametrize("delays, references", [
+    ({"Q": 300e-12}, {"Q_N": 300e-12}),
+    ({"Q": 300e-12}, {"Q": 300e-12, "Q_N": 300e-12}),
+    ({"Q": 300e-12, "Q_N": 300e-12}, {"Q": 300e-12}),
+    ({}, {}),
+])
+def test_mismatched_outputs_raise(delays, references):
+    with pytest.raises(CriterionError, match="do not match references"):
+        pushout_percent(delays, references)
+
+
+@pytest.mark.parametrize("reference", [0.0, -1e-12])
+def test_reference_not_positive_raises(reference):
+    with pytest.raises(CriterionError, match="Q_N: reference delay"):
+        pushout_percent({"Q": 310e-12, "Q_N": 310e-12}, {"Q": 300e-12, "Q_N": reference})
+
+
+# CRITERIA OF THE SPEC
+
+def test_pushout_criterion_from_the_spec():
+    assert criterion("pushout", bench()) == {"name": "pushout", "percent": 10.0}
+
+
+@pytest.mark.parametrize("name, message", [("pass_fail", "not built yet"), ("nocriterion", "unknown criterion")])
+def test_other_criteria_raise(name, message):
+    with pytest.raises(CriterionError, match=message):
+        criterion(name, bench())

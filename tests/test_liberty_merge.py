@@ -1,0 +1,190 @@
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import liberty.parser
+import pytest
+
+from vetch import kit, spec
+from vetch.liberty.header import read_header
+from vetch.liberty.merge import MERGED, MergeError, merge
+from vetch.liberty.writer import write_cell
+
+ROOT = spec.ROOT
+CASES = Path(__file__).parent / "cases" / "liberty"
+
+
+@pytest.fixture(scope="module")
+def header():
+    return read_header(kit.liberty_path("tt"))
+
+
+def written(cell, header, folder, name=None):
+    results = json.loads((CASES / f"{cell}.json").read_text())
+    description = spec.cell_description(results["cell"], None if cell == "dfxtp_4" else CASES)
+    path = folder / (name or f"{cell}.lib")
+    path.write_text(write_cell(results, description, header))
+    return path
+
+
+def command(*arguments):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    return subprocess.run([sys.executable, "-m", "vetch.liberty", *map(str, arguments)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+def cells_of(text):
+    library = liberty.parser.parse_liberty(text)
+    return [cell.args[0] for cell in library.get_groups("cell")], library
+
+
+# MERGE
+
+def test_two_cells_merge(header, tmp_path):
+    first = written("dfxtp_4", header, tmp_path)
+    second = written("dfrtp_1", header, tmp_path)
+    text = merge([(str(first), first.read_text()), (str(second), second.read_text())])
+    assert text.splitlines()[0] == MERGED
+    cells, library = cells_of(text)
+    assert cells == ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfxtp_4"]
+    assert library.args[0] == "vetch_sky130_fd_sc_hd__tt_025C_1v80"
+    templates = [template.args[0] for template in library.get_groups("lu_table_template")]
+    assert templates == ["del_1_7_7", "vetch_constraint_4x3", "vio_3_3_1"]
+    comment = library["comment"].value
+    assert comment.count("fingerprint") == 2
+    assert comment.startswith("sky130_fd_sc_hd__dfrtp_1, ")
+    assert merge([(str(second), second.read_text()), (str(first), first.read_text())]) == text
+    assert merge([("merged", text)]) == text
+
+
+def test_opensta_reads_merged_library(header, tmp_path):
+    assert shutil.which("sta"), "OpenSTA (sta) is not installed"
+    inputs = [written(cell, header, tmp_path) for cell in ("dfxtp_4", "dfrtp_1", "dlxtp_1")]
+    out = tmp_path / "vetch_tt.lib"
+    run = command("merge", "-o", out, *inputs)
+    assert run.returncode == 0, run.stderr
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {out}\nputs [llength [get_lib_cells */*]]\n")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True, timeout=60)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert [line for line in output.splitlines() if "warning" in line.lower() or "error" in line.lower()] == []
+    assert output.split() == ["3"]
+
+
+def test_differing_headers_are_refused(header, tmp_path):
+    first = written("dfxtp_4", header, tmp_path)
+    second = written("dfrtp_1", dict(header, nom_voltage=1.9), tmp_path)
+    with pytest.raises(MergeError, match="nom_voltage : 1.9; against nom_voltage : 1.8;"):
+        merge([(str(first), first.read_text()), (str(second), second.read_text())])
+    out = tmp_path / "merged.lib"
+    run = command("merge", "-o", out, first, second)
+    assert run.returncode != 0
+    assert "header differs" in run.stderr
+    assert not out.exists()
+
+
+def test_another_kit_library_is_refused(header, tmp_path):
+    first = written("dfxtp_4", header, tmp_path)
+    second = written("dfrtp_1", read_header(kit.liberty_path("ss")), tmp_path)
+    with pytest.raises(MergeError, match="header differs"):
+        merge([(str(first), first.read_text()), (str(second), second.read_text())])
+
+
+def test_duplicate_cell_is_refused(header, tmp_path):
+    first = written("dfxtp_4", header, tmp_path)
+    again = written("dfxtp_4", header, tmp_path, "again.lib")
+    with pytest.raises(MergeError, match="cell sky130_fd_sc_hd__dfxtp_4 is also in"):
+        merge([(str(first), first.read_text()), (str(again), again.read_text())])
+    out = tmp_path / "merged.lib"
+    run = command("merge", "-o", out, first, again)
+    assert run.returncode != 0
+    assert "is also in" in run.stderr
+    assert not out.exists()
+
+
+def test_differing_template_of_one_name_is_refused(header, tmp_path):
+    first = written("dfxtp_4", header, tmp_path)
+    second = written("dlxtp_1", header, tmp_path)
+    text = second.read_text().replace('index_1("1, 2, 3");', 'index_1("1, 2, 4");', 1)
+    with pytest.raises(MergeError, match="lu_table_template vio_3_3_1 differs"):
+        merge([(str(first), first.read_text()), (str(second), text)])
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("    }\n}\n", "    }\n", 1)[:-2], "does not parse"),
+    (lambda text: text[:text.index("    cell (")] + "}\n", "holds no cell"),
+    (lambda text: text.replace('    comment : "', '    comment : "x";\n    comment : "', 1), "2 library comment"),
+])
+def test_garbled_input_is_refused(header, tmp_path, damage, message):
+    first = written("dfxtp_4", header, tmp_path)
+    with pytest.raises(MergeError, match=message):
+        merge([("damaged", damage(first.read_text()))])
+
+
+def test_missing_input_writes_nothing(header, tmp_path):
+    first = written("dfxtp_4", header, tmp_path)
+    out = tmp_path / "merged.lib"
+    run = command("merge", "-o", out, first, tmp_path / "nocell.lib")
+    assert run.returncode != 0
+    assert "no such file" in run.stderr
+    assert not out.exists()
+
+
+# WRITE COMMAND
+
+def kit_report(results, failing):
+    groups = sorted({arc["group"] for arc in results["arcs"]})
+    return {"cell": results["cell"], "corner": results["corner"],
+            "groups": [{"group": group, "pass": group not in failing, "median_pct": 30.7} for group in groups]}
+
+
+def test_write_command_with_kit_report(tmp_path):
+    results = json.loads((CASES / "dfxtp_4.json").read_text())
+    report = tmp_path / "kit.json"
+    report.write_text(json.dumps(kit_report(results, {"CLK->Q"})))
+    out = tmp_path / "lib" / "dfxtp_4.lib"
+    run = command("write", "--results", CASES / "dfxtp_4.json", "--corner", "tt", "--out", out,
+                  "--leave-out-report", report)
+    assert run.returncode == 0, run.stderr
+    assert "left out CLK->Q" in run.stdout
+    text = out.read_text()
+    assert 'timing_type : "setup_rising"' in text and 'timing_type : "hold_rising"' in text
+    assert "rising_edge" not in text
+    assert 'pin ("Q")' in text
+
+    run = command("write", "--results", CASES / "dfrtp_1.json", "--corner", "tt", "--out", tmp_path / "dfrtp_1.lib",
+                  "--cells", CASES)
+    assert run.returncode == 0, run.stderr
+    assert 'when : "RESET_B"' in (tmp_path / "dfrtp_1.lib").read_text()
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--results", "{cases}/nocell.json", "--corner", "tt"], "no such file"),
+    (["--results", "{garbled}", "--corner", "tt"], "not JSON"),
+    (["--results", "{cases}/dfxtp_4.json", "--corner", "ss"], "corner tt, not ss"),
+    (["--results", "{cases}/dfxtp_4.json", "--corner", "tt", "--leave-out-report", "{garbled}"], "not JSON"),
+    (["--results", "{cases}/dfxtp_4.json", "--corner", "tt", "--leave-out-report", "{partial}"], "no verdict"),
+    (["--results", "{broken}", "--corner", "tt"], "not a finite number"),
+])
+def test_write_command_refuses_bad_input(tmp_path, arguments, message):
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"cell": "sky130_fd_sc_hd__dfxtp_4", ')
+    results = json.loads((CASES / "dfxtp_4.json").read_text())
+    partial = tmp_path / "partial.json"
+    report = kit_report(results, set())
+    report["groups"].pop()
+    partial.write_text(json.dumps(report))
+    results["arcs"][2]["tables"]["cell_fall"]["values"][3][3] = None
+    broken = tmp_path / "broken.json"
+    broken.write_text(json.dumps(results))
+    names = {"cases": CASES, "garbled": garbled, "partial": partial, "broken": broken}
+    out = tmp_path / "out.lib"
+    run = command("write", *[argument.format(**names) for argument in arguments], "--out", out)
+    assert run.returncode != 0
+    assert message in run.stderr
+    assert not out.exists()
+    assert list(tmp_path.glob("out.lib*")) == []

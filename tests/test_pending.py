@@ -1,0 +1,163 @@
+import json
+import subprocess
+import sys
+
+import pytest
+
+from vetch import pending
+from vetch.spec import ROOT
+
+CELL = "sky130_fd_sc_hd__dfxtp_4"
+DELAY_KEY = f"kit:{CELL}/tt/CLK->Q"
+SETUP_KEY = f"kit:{CELL}/tt/D:setup_rising"
+
+
+def group(name, kind, value, passes):
+    bound = 25 if kind == "delay" else 30
+    figure = "median_pct" if kind == "delay" else "median_ps"
+    return {"group": name, "kind": kind, "figure": figure, "value": value, "bound": bound, "pass": passes, "points": 18}
+
+
+def report(*groups):
+    return {"cell": CELL, "corner": "tt", "kit_liberty": "sky130_fd_sc_hd__tt_025C_1v80", "groups": list(groups)}
+
+
+MISSED = report(group("CLK->Q", "delay", 30.66, False), group("D:setup_rising", "constraint", 12.0, True))
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+# PENDING LIST
+
+def test_rows_comments_and_blank_lines(tmp_path):
+    path = write(tmp_path / "pending", "# unmet\n\nbrief:compare   comparison mode not built yet\n  brief:recognize netlist recognition\n")
+    assert pending.read_pending(path) == {
+        "brief:compare": "comparison mode not built yet",
+        "brief:recognize": "netlist recognition",
+    }
+
+
+def test_row_without_reason(tmp_path):
+    path = write(tmp_path / "pending", "brief:compare   comparison mode not built yet\nbrief:recognize\n")
+    with pytest.raises(pending.PendingError, match=":2: row brief:recognize has no reason"):
+        pending.read_pending(path)
+
+
+def test_row_twice(tmp_path):
+    path = write(tmp_path / "pending", "brief:compare a\nbrief:compare b\n")
+    with pytest.raises(pending.PendingError, match="stands twice"):
+        pending.read_pending(path)
+
+
+def test_missing_list(tmp_path):
+    with pytest.raises(pending.PendingError, match="no such pending list"):
+        pending.read_pending(tmp_path / "pending")
+
+
+# KIT ROWS
+
+def test_missed_group_without_row():
+    problems = pending.check_kit({}, [MISSED])
+    assert problems == [f"{DELAY_KEY}: misses (median 30.7%, bound 25%) and has no row"]
+
+
+def test_missed_group_with_row():
+    rows = {DELAY_KEY: "median 30.7% against the kit's tables, plain netlist"}
+    assert pending.check_kit(rows, [MISSED]) == []
+
+
+def test_missed_group_with_an_old_figure():
+    rows = {DELAY_KEY: "median 29.4% against the kit's tables"}
+    assert pending.check_kit(rows, [MISSED]) == [f"{DELAY_KEY}: misses with median 30.7%, which its row does not give"]
+
+
+def test_row_for_a_passing_group():
+    rows = {DELAY_KEY: "median 30.7% against the kit's tables", SETUP_KEY: "median 12.0 ps"}
+    assert pending.check_kit(rows, [MISSED]) == [f"{SETUP_KEY}: passes (median 12.0 ps, bound 30 ps) and must leave the list"]
+
+
+def test_row_for_a_group_the_report_lacks():
+    rows = {DELAY_KEY: "median 30.7%", f"kit:{CELL}/tt/D:hold_rising": "median 40.0 ps"}
+    assert pending.check_kit(rows, [MISSED]) == [f"kit:{CELL}/tt/D:hold_rising: the report has no such group"]
+
+
+def test_constraint_miss_just_over_the_bound():
+    missed = report(group("D:hold_rising", "constraint", 30.01, False))
+    key = f"kit:{CELL}/tt/D:hold_rising"
+    assert pending.check_kit({}, [missed]) == [f"{key}: misses (median 30.0 ps, bound 30 ps) and has no row"]
+    assert pending.check_kit({key: "median 30.0 ps against the kit's tables"}, [missed]) == []
+
+
+def test_two_reports_for_one_cell_and_corner():
+    with pytest.raises(pending.PendingError, match="two reports"):
+        pending.check_kit({}, [MISSED, MISSED])
+
+
+def test_suggested_rows_satisfy_the_check():
+    rows = pending.kit_rows_needed([MISSED])
+    assert rows == {DELAY_KEY: "median 30.7% against the kit's tables, over the bound of 25%; left out of the written library"}
+    assert pending.check_kit(rows, [MISSED]) == []
+
+
+# COMMAND LINE
+
+def run(*arguments):
+    return subprocess.run([sys.executable, "-m", "vetch.pending", *map(str, arguments)], cwd=ROOT, capture_output=True, text=True)
+
+
+def test_command_check_kit(tmp_path):
+    report_path = write(tmp_path / f"{CELL}.kit.json", json.dumps(MISSED))
+    empty = write(tmp_path / "empty", "# nothing pending\n")
+    failed = run("check-kit", "--pending", empty, report_path)
+    assert failed.returncode == 1
+    assert f"{DELAY_KEY}: misses" in failed.stdout
+
+    suggested = run("suggest", report_path)
+    assert suggested.returncode == 0
+    listed = write(tmp_path / "listed", "brief:compare  comparison mode not built yet\n" + suggested.stdout)
+    passed = run("check-kit", "--pending", listed, report_path)
+    assert passed.returncode == 0, passed.stdout
+    assert "2 groups in 1 reports, 0 problems" in passed.stdout
+
+
+def test_command_check_kit_on_a_garbled_report(tmp_path):
+    report_path = write(tmp_path / "cell.kit.json", '{"cell": "x", "groups": [')
+    empty = write(tmp_path / "empty", "")
+    failed = run("check-kit", "--pending", empty, report_path)
+    assert failed.returncode == 1
+    assert "not a kit report" in failed.stderr
+
+
+def test_command_check_kit_on_a_report_without_groups(tmp_path):
+    report_path = write(tmp_path / "cell.kit.json", json.dumps(report()))
+    failed = run("check-kit", "--pending", write(tmp_path / "empty", ""), report_path)
+    assert failed.returncode == 1
+    assert "no groups" in failed.stderr
+
+
+def test_command_check_kit_names_rows_it_did_not_judge(tmp_path):
+    report_path = write(tmp_path / f"{CELL}.kit.json", json.dumps(report(group("CLK->Q", "delay", 20.0, True))))
+    other = "kit:sky130_fd_sc_hd__dlxtn_1/tt/D->Q"
+    listed = write(tmp_path / "listed", f"{other}  median 33.0% against the kit's tables\n")
+    passed = run("check-kit", "--pending", listed, report_path)
+    assert passed.returncode == 0
+    assert f"{other}: not judged" in passed.stdout
+
+
+def test_command_print(tmp_path):
+    listed = write(tmp_path / "listed", "brief:compare  comparison mode not built yet\nbrief:recognize  not built yet\n")
+    printed = run("print", "--pending", listed)
+    assert printed.returncode == 0
+    assert printed.stdout.splitlines()[1:] == [
+        "brief:compare    comparison mode not built yet",
+        "brief:recognize  not built yet",
+    ]
+
+
+def test_command_print_with_a_row_without_reason(tmp_path):
+    printed = run("print", "--pending", write(tmp_path / "listed", "brief:compare\n"))
+    assert printed.returncode == 1
+    assert "has no reason" in printed.stderr

@@ -1,0 +1,101 @@
+import base64
+import hashlib
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy
+
+INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(.*)$", re.I | re.M)
+
+
+def file_digest(path):
+    digest = hashlib.sha256()
+    with open(path, "rb") as handle:
+        for block in iter(lambda: handle.read(1 << 20), b""):
+            digest.update(block)
+    return digest.hexdigest()
+
+
+def deck_files(path, seen=None):
+    """Every file a deck or model file reads, followed recursively, in the order first met."""
+    seen = {} if seen is None else seen
+    path = Path(path).resolve()
+    if path in seen:
+        return seen
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: read by a deck but missing")
+    seen[path] = file_digest(path)
+    for card, rest in INCLUDE.findall(path.read_text(errors="replace")):
+        words = [word.strip("\"'") for word in rest.split()]
+        if card.lower() == "lib" and len(words) < 2:
+            continue  # a section header, not a file
+        if words:
+            deck_files(path.parent / words[0], seen)
+    return seen
+
+
+def files_digest(paths):
+    digest = hashlib.sha256()
+    for path in paths:
+        for name, value in deck_files(path).items():
+            digest.update(f"{name.name}:{value}\n".encode())
+    return digest.hexdigest()
+
+
+def trial_key(deck_text, parameters, tran, vectors, version, inputs_digest):
+    record = {
+        "deck": deck_text,
+        "parameters": sorted((name, repr(float(value))) for name, value in parameters.items()),
+        "tran": tran,
+        "vectors": list(vectors),
+        "ngspice": version,
+        "inputs": inputs_digest,
+    }
+    return hashlib.sha256(json.dumps(record, sort_keys=True).encode()).hexdigest()
+
+
+def _encode(array):
+    return base64.b64encode(numpy.asarray(array, dtype="<f8").tobytes()).decode()
+
+
+def _decode(text):
+    return numpy.frombuffer(base64.b64decode(text), dtype="<f8").copy()
+
+
+class Store:
+    """One JSON file a trial key; written to a temporary name and renamed."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.damaged = []
+
+    def path(self, key):
+        return self.folder / key[:2] / f"{key}.json"
+
+    def get(self, key, vectors):
+        path = self.path(key)
+        if not path.is_file():
+            return None
+        try:
+            record = json.loads(path.read_text())
+            waves = {name: _decode(record["vectors"][name]) for name in vectors}
+            if record["key"] != key or len({len(wave) for wave in waves.values()}) != 1:
+                raise ValueError("inconsistent entry")
+            return waves
+        except (ValueError, KeyError, TypeError) as error:
+            path.unlink(missing_ok=True)
+            self.damaged.append(key)
+            print(f"cache: removed damaged entry {key[:12]} ({error}); recomputing", file=sys.stderr)
+            return None
+
+    def put(self, key, waves):
+        path = self.path(key)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        record = {"key": key, "vectors": {name: _encode(wave) for name, wave in waves.items()}}
+        temporary = path.with_suffix(f".{os.getpid()}.tmp")
+        temporary.write_text(json.dumps(record))
+        os.replace(temporary, path)

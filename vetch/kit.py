@@ -1,0 +1,94 @@
+import re
+from pathlib import Path
+
+from .spec import SpecError, bench, pdk_root
+
+CONTROL_LINE = re.compile(r"^\s*(\.control|\.endc|\.include|\.inc|\.lib|shell)\b", re.I)
+
+
+class KitError(SpecError):
+    pass
+
+
+def kit_path(key, spec=None, **fields):
+    spec = spec or bench()
+    return pdk_root() / spec["kit"][key].format(library=spec["kit"]["library"], **fields)
+
+
+def liberty_path(corner, spec=None):
+    spec = spec or bench()
+    return kit_path("liberty", spec, corner=spec["corners"][corner]["liberty"])
+
+
+def models_path(spec=None):
+    return kit_path("models", spec)
+
+
+def subckt(cell, netlist=None, spec=None):
+    """The cell's .subckt block, with continuation lines joined."""
+    path = Path(netlist) if netlist else kit_path("netlist", spec)
+    if not path.is_file():
+        raise KitError(f"{path}: no such netlist")
+    text = path.read_text(errors="replace")
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
+    if not match:
+        raise KitError(f"{path}: no .subckt {cell}")
+    block = re.sub(r"\n\+", " ", match[0])
+    for number, line in enumerate(block.split("\n")):
+        if CONTROL_LINE.match(line):
+            raise KitError(f"{path}: control line inside .subckt {cell}: {line.strip()}")
+    return block + "\n"
+
+
+def subckt_ports(block):
+    words = block.split("\n", 1)[0].split()
+    return [word for word in words[2:] if "=" not in word]
+
+
+def _group(text, start):
+    depth = 0
+    for index in range(text.index("{", start), len(text)):
+        if text[index] == "{":
+            depth += 1
+        elif text[index] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[start:index + 1]
+    raise KitError("unbalanced braces in Liberty group")
+
+
+def liberty_header(path):
+    """The library group up to its first cell, closed, so that it parses on its own."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"{path}: no such Liberty file")
+    text = path.read_text(errors="replace")
+    cell = re.search(r"^\s*cell\s*\(", text, re.M)
+    if not text.lstrip().startswith("library") or not cell:
+        raise KitError(f"{path}: no library header before the first cell")
+    return text[:cell.start()].rstrip() + "\n}\n"
+
+
+def liberty_cell(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"{path}: no such Liberty file")
+    text = path.read_text(errors="replace")
+    match = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', text, re.M)
+    if not match:
+        raise KitError(f"{path}: no cell {cell}")
+    return _group(text, match.start())
+
+
+def lef_size(cell, lef=None, spec=None):
+    path = Path(lef) if lef else kit_path("lef", spec)
+    if not path.is_file():
+        raise KitError(f"{path}: no such LEF file")
+    text = path.read_text(errors="replace")
+    match = re.search(rf"^MACRO\s+{re.escape(cell)}\s*$(.*?)^END\s+{re.escape(cell)}", text, re.M | re.S)
+    if not match:
+        raise KitError(f"{path}: no MACRO {cell}")
+    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", match[1], re.M)
+    if not size:
+        raise KitError(f"{path}: MACRO {cell} has no SIZE")
+    return float(size[1]), float(size[2])

@@ -1,0 +1,89 @@
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+import liberty.parser
+
+from .. import kit, spec
+from .header import read_header
+from .merge import merge
+from .writer import WriterError, failed_groups, require, write_cell
+
+
+def _json(path):
+    path = Path(path)
+    if not path.is_file():
+        raise WriterError(f"{path}: no such file")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise WriterError(f"{path}: not JSON ({error})") from None
+
+
+def _publish(text, out):
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    scratch = out.with_name(out.name + ".partial")
+    scratch.write_text(text)
+    os.replace(scratch, out)
+
+
+def write(arguments):
+    results = _json(arguments.results)
+    if results.get("corner") != arguments.corner:
+        raise WriterError(f"{arguments.results}: results of corner {results.get('corner')}, not {arguments.corner}")
+    header = read_header(kit.liberty_path(arguments.corner))
+    if results.get("kit_liberty") != header["library"]:
+        raise WriterError(f"{arguments.results}: kit library {results.get('kit_liberty')}, not {header['library']}")
+    description = spec.cell_description(require(results, "cell", arguments.results), arguments.cells)
+    leave_out = set()
+    if arguments.leave_out_report:
+        leave_out = failed_groups(_json(arguments.leave_out_report), results, arguments.leave_out_report)
+    text = write_cell(results, description, header, leave_out)
+
+    # Written text that liberty-parser rejects is a writer fault, so it never reaches the file
+    try:
+        liberty.parser.parse_liberty(text)
+    except Exception as error:
+        raise WriterError(f"written library does not parse: {error}") from None
+    _publish(text, arguments.out)
+    for group in sorted(leave_out):
+        print(f"{results['cell']}: left out {group}")
+
+
+def merge_files(arguments):
+    libraries = []
+    for path in arguments.inputs:
+        if not Path(path).is_file():
+            raise WriterError(f"{path}: no such file")
+        libraries.append((path, Path(path).read_text()))
+    _publish(merge(libraries), arguments.output)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m vetch.liberty")
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("write", help="write the library of one characterised cell")
+    command.add_argument("--results", required=True)
+    command.add_argument("--corner", required=True)
+    command.add_argument("--out", required=True)
+    command.add_argument("--leave-out-report")
+    command.add_argument("--cells", help="folder of cell descriptions (default spec/cells)")
+    command.set_defaults(run=write)
+    command = commands.add_parser("merge", help="merge libraries of single cells into one")
+    command.add_argument("-o", dest="output", required=True)
+    command.add_argument("inputs", nargs="+")
+    command.set_defaults(run=merge_files)
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except (ValueError, OSError) as error:
+        print(f"vetch.liberty {arguments.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,176 @@
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from .spec import ROOT
+from .verify import kit_bound_text, kit_figure_text
+
+DEFAULT_LIST = ROOT / "signoff" / "pending"
+
+
+class PendingError(ValueError):
+    pass
+
+
+# PENDING LIST
+
+def read_pending(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PendingError(f"{path}: no such pending list")
+    rows = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        words = text.split(None, 1)
+        if len(words) < 2:
+            raise PendingError(f"{path}:{number}: row {words[0]} has no reason")
+        if words[0] in rows:
+            raise PendingError(f"{path}:{number}: {words[0]} stands twice")
+        rows[words[0]] = words[1].strip()
+    return rows
+
+
+def format_rows(rows):
+    width = max((len(key) for key in rows), default=0)
+    return [f"{key:<{width}}  {reason}" for key, reason in rows.items()]
+
+
+# KIT GATE ROWS
+
+def kit_key(cell, corner, group):
+    key = f"kit:{cell}/{corner}/{group}"
+    if len(key.split()) != 1:
+        raise PendingError(f"group {group} of {cell} at {corner} cannot form a key")
+    return key
+
+
+def kit_reason(group):
+    figure = kit_figure_text(group["kind"], group["value"])
+    bound = kit_bound_text(group["kind"], group["bound"])
+    return f"{figure} against the kit's tables, over the bound of {bound}; left out of the written library"
+
+
+def read_kit_report(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PendingError(f"{path}: no such kit report")
+    try:
+        report = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise PendingError(f"{path}: not a kit report ({error})") from None
+    if not isinstance(report, dict) or not {"cell", "corner", "groups"} <= report.keys():
+        raise PendingError(f"{path}: not a kit report (needs cell, corner and groups)")
+    if not isinstance(report["groups"], list) or not report["groups"]:
+        raise PendingError(f"{path}: no groups")
+    for group in report["groups"]:
+        if not isinstance(group, dict) or not {"group", "kind", "value", "bound", "pass"} <= group.keys():
+            raise PendingError(f"{path}: a group lacks group, kind, value, bound or pass")
+        if group["kind"] not in ("delay", "constraint") or not isinstance(group["pass"], bool):
+            raise PendingError(f"{path}: group {group['group']} has kind {group['kind']} and pass {group['pass']}")
+        if not isinstance(group["value"], (int, float)) or not isinstance(group["bound"], (int, float)):
+            raise PendingError(f"{path}: group {group['group']} has no numeric value and bound")
+    return report
+
+
+def kit_rows_needed(reports):
+    rows = {}
+    for report in reports:
+        for group in report["groups"]:
+            if not group["pass"]:
+                rows[kit_key(report["cell"], report["corner"], group["group"])] = kit_reason(group)
+    return rows
+
+
+def check_kit(rows, reports):
+    problems = []
+    judged = set()
+    for report in reports:
+        place = (report["cell"], report["corner"])
+        if place in judged:
+            raise PendingError(f"two reports for {report['cell']} at {report['corner']}")
+        judged.add(place)
+
+        names = set()
+        for group in report["groups"]:
+            key = kit_key(report["cell"], report["corner"], group["group"])
+            names.add(key)
+            figure = kit_figure_text(group["kind"], group["value"])
+            bound = kit_bound_text(group["kind"], group["bound"])
+            if group["pass"] and key in rows:
+                problems.append(f"{key}: passes ({figure}, bound {bound}) and must leave the list")
+            elif not group["pass"] and key not in rows:
+                problems.append(f"{key}: misses ({figure}, bound {bound}) and has no row")
+            elif not group["pass"] and figure not in rows[key]:
+                problems.append(f"{key}: misses with {figure}, which its row does not give")
+
+        prefix = kit_key(report["cell"], report["corner"], "")
+        for key in rows:
+            if key.startswith(prefix) and key not in names:
+                problems.append(f"{key}: the report has no such group")
+    return problems
+
+
+# COMMAND LINE
+
+def command_print(arguments):
+    rows = read_pending(arguments.pending)
+    print(f"{arguments.pending}: {len(rows)} rows")
+    for line in format_rows(rows):
+        print(line)
+    return 0
+
+
+def command_check_kit(arguments):
+    rows = read_pending(arguments.pending)
+    reports = [read_kit_report(path) for path in arguments.reports]
+    problems = check_kit(rows, reports)
+    for problem in problems:
+        print(problem)
+
+    places = {kit_key(report["cell"], report["corner"], "") for report in reports}
+    unjudged = [key for key in rows if key.startswith("kit:") and not key.startswith(tuple(places))]
+    for key in unjudged:
+        print(f"{key}: not judged, no report for its cell and corner")
+
+    groups = sum(len(report["groups"]) for report in reports)
+    print(f"{groups} groups in {len(reports)} reports, {len(problems)} problems")
+    return 1 if problems else 0
+
+
+def command_suggest(arguments):
+    reports = [read_kit_report(path) for path in arguments.reports]
+    for line in format_rows(kit_rows_needed(reports)):
+        print(line)
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="vetch pending")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    print_command = commands.add_parser("print", help="print the pending list")
+    print_command.add_argument("--pending", default=str(DEFAULT_LIST))
+    print_command.set_defaults(run=command_print)
+
+    check_command = commands.add_parser("check-kit", help="match kit gate misses with the pending list")
+    check_command.add_argument("--pending", default=str(DEFAULT_LIST))
+    check_command.add_argument("reports", nargs="+")
+    check_command.set_defaults(run=command_check_kit)
+
+    suggest_command = commands.add_parser("suggest", help="print the rows that kit reports need")
+    suggest_command.add_argument("reports", nargs="+")
+    suggest_command.set_defaults(run=command_suggest)
+
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.run(arguments)
+    except PendingError as error:
+        print(f"vetch pending: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,484 @@
+import argparse
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy
+from liberty.parser import LibertyParserError, parse_liberty
+from liberty.types import EscapedString
+
+from . import kit
+from .liberty.units import UnitError, load_scale, time_scale
+from .spec import SpecError, bench
+
+DELAY_TYPES = ("rising_edge", "falling_edge", "combinational", "clear", "preset")
+CONSTRAINT_PREFIXES = ("setup_", "hold_", "recovery_", "removal_")
+
+KIT_TABLES = {
+    "delay": ("cell_rise", "cell_fall"),
+    "constraint": ("rise_constraint", "fall_constraint"),
+}
+TRANSITION_TABLES = ("rise_transition", "fall_transition")
+TABLE_VARIABLES = {
+    "delay": ("input_net_transition", "total_output_net_capacitance"),
+    "constraint": ("related_pin_transition", "constrained_pin_transition"),
+}
+
+INDEX_TOLERANCE = 1e-5
+FIGURE_DIGITS = 6
+
+
+
+class KitGateError(ValueError):
+    pass
+
+
+# KIT LIBERTY
+
+def kit_text(value):
+    if isinstance(value, EscapedString):
+        return value.value
+    return str(value)
+
+
+def kit_parse(text, where):
+    try:
+        return parse_liberty(text)
+    except LibertyParserError as error:
+        raise KitGateError(f"{where}: {error}") from None
+
+
+def kit_units(header):
+    time_unit, load_unit = header.get("time_unit"), header.get("capacitive_load_unit")
+    if time_unit is None or not isinstance(load_unit, list) or len(load_unit) != 2:
+        raise KitGateError(f"kit header has no time_unit or no capacitive_load_unit ({time_unit}, {load_unit})")
+    try:
+        return {"time": time_scale(kit_text(time_unit)),
+                "capacitance": load_scale((kit_text(load_unit[0]), kit_text(load_unit[1])))}
+    except UnitError as error:
+        raise KitGateError(f"kit header: {error}") from None
+
+
+def kit_templates(header):
+    templates = {}
+    for template in header.get_groups("lu_table_template"):
+        variables = []
+        for number in (1, 2, 3):
+            variable = template.get(f"variable_{number}")
+            if variable is not None:
+                variables.append(kit_text(variable))
+        indices = {key: template.get_array(key)[0] for key in ("index_1", "index_2") if template.get(key) is not None}
+        templates[kit_text(template.args[0])] = {"variables": variables, "indices": indices}
+    return templates
+
+
+def kit_table_kind(name):
+    if name in KIT_TABLES["delay"] or name in TRANSITION_TABLES:
+        return "delay"
+    if name in KIT_TABLES["constraint"]:
+        return "constraint"
+    return None
+
+
+def kit_table(table, templates, units, where):
+    name = table.group_name
+    template_name = kit_text(table.args[0]) if table.args else None
+    if template_name not in templates:
+        raise KitGateError(f"{where} {name}: template {template_name} is not in the kit header")
+    template = templates[template_name]
+    variables = template["variables"]
+    expected = TABLE_VARIABLES[kit_table_kind(name)]
+    if not 1 <= len(variables) <= 2 or not set(variables) <= set(expected) or len(set(variables)) < len(variables):
+        raise KitGateError(f"{where} {name}: template {template_name} has variables {variables}")
+
+    # Index scale by variable
+    indices = []
+    for number, variable in enumerate(variables, 1):
+        key = f"index_{number}"
+        if table.get(key) is not None:
+            index = table.get_array(key)[0]
+        elif key in template["indices"]:
+            index = template["indices"][key]
+        else:
+            raise KitGateError(f"{where} {name}: no {key}")
+        scale = units["capacitance"] if variable.endswith("capacitance") else units["time"]
+        indices.append([float(value) * scale for value in index])
+
+    values = table.get_array("values") * units["time"]
+    if len(variables) == 1:
+        values = values.reshape(-1)
+        if values.shape != (len(indices[0]),):
+            raise KitGateError(f"{where} {name}: values do not fit index_1")
+        return {"index_1": indices[0], "values": values.tolist()}
+
+    if values.shape != (len(indices[0]), len(indices[1])):
+        raise KitGateError(f"{where} {name}: values of shape {values.shape} do not fit the indices")
+
+    # Kit template in the other variable order
+    if variables[0] != expected[0]:
+        indices.reverse()
+        values = values.T
+    return {"index_1": indices[0], "index_2": indices[1], "values": values.tolist()}
+
+
+def kit_parse_cell(cell_text, header_text, where="kit"):
+    header = kit_parse(header_text, f"{where} header")
+    units = kit_units(header)
+    templates = kit_templates(header)
+    cell = kit_parse(cell_text, f"{where} cell")
+
+    groups = {}
+    for pin in cell.get_groups("pin"):
+        pin_name = kit_text(pin.args[0])
+        for timing in pin.get_groups("timing"):
+            related_pin = timing.get("related_pin")
+            timing_type = timing.get("timing_type")
+            when = timing.get("when")
+            key = (
+                pin_name,
+                kit_text(related_pin) if related_pin is not None else None,
+                kit_text(timing_type) if timing_type is not None else "combinational",
+                kit_text(when) if when is not None else None,
+            )
+            if key in groups:
+                raise KitGateError(f"{where}: two timing groups for {key}")
+            place = f"{where} pin {pin_name} timing {key[2]} from {key[1]}"
+            groups[key] = {}
+            for table in timing.groups:
+                if not kit_table_kind(table.group_name):
+                    continue
+
+                # A table we cannot read fails only when a gate compares it
+                try:
+                    groups[key][table.group_name] = kit_table(table, templates, units, place)
+                except KitGateError as error:
+                    groups[key][table.group_name] = {"error": str(error)}
+                except ValueError as error:
+                    groups[key][table.group_name] = {"error": f"{place} {table.group_name}: {error}"}
+    return groups
+
+
+def kit_library_name(corner, spec=None):
+    header = kit_parse(kit.liberty_header(kit.liberty_path(corner, spec)), f"kit header at {corner}")
+    return kit_text(header.args[0])
+
+
+def kit_groups(cell, corner, spec=None):
+    spec = spec or bench()
+    if corner not in spec["corners"]:
+        raise KitGateError(f"corner {corner} is not in the spec")
+    path = kit.liberty_path(corner, spec)
+    return kit_parse_cell(kit.liberty_cell(path, cell), kit.liberty_header(path), str(path))
+
+
+# RESULTS
+
+def kit_check_table(table, where):
+    if not isinstance(table, dict) or not {"index_1", "index_2", "values"} <= table.keys():
+        raise KitGateError(f"{where}: a table needs index_1, index_2 and values")
+    try:
+        values = numpy.array(table["values"], dtype=float)
+        index_1 = numpy.array(table["index_1"], dtype=float)
+        index_2 = numpy.array(table["index_2"], dtype=float)
+    except (TypeError, ValueError):
+        raise KitGateError(f"{where}: values are not a full grid of numbers") from None
+    if index_1.ndim != 1 or index_2.ndim != 1 or values.shape != (len(index_1), len(index_2)):
+        raise KitGateError(f"{where}: values do not fit index_1 and index_2")
+    if not (numpy.isfinite(values).all() and numpy.isfinite(index_1).all() and numpy.isfinite(index_2).all()):
+        raise KitGateError(f"{where}: table holds a value that is not finite")
+    if (numpy.diff(index_1) <= 0).any() or (numpy.diff(index_2) <= 0).any():
+        raise KitGateError(f"{where}: index values do not rise")
+
+
+def kit_load_results(path):
+    path = Path(path)
+    if not path.is_file():
+        raise KitGateError(f"{path}: no such result file")
+    try:
+        results = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise KitGateError(f"{path}: not a result file ({error})") from None
+    if not isinstance(results, dict):
+        raise KitGateError(f"{path}: not a result file")
+    for key in ("cell", "corner", "kit_liberty", "arcs"):
+        if key not in results:
+            raise KitGateError(f"{path}: missing '{key}'")
+    if not isinstance(results["arcs"], list) or not results["arcs"]:
+        raise KitGateError(f"{path}: no arcs")
+    for number, arc in enumerate(results["arcs"]):
+        where = f"{path}: arc {number}"
+        if not isinstance(arc, dict):
+            raise KitGateError(f"{where}: not an arc")
+        for key in ("pin", "related_pin", "timing_type", "group", "tables"):
+            if key not in arc:
+                raise KitGateError(f"{where}: missing '{key}'")
+        if not isinstance(arc["tables"], dict):
+            raise KitGateError(f"{where}: tables is not a table map")
+        for name, table in arc["tables"].items():
+            kit_check_table(table, f"{where} {name}")
+    return results
+
+
+# COMPARISON
+
+def kit_kind(timing_type):
+    if timing_type in DELAY_TYPES:
+        return "delay"
+    if timing_type.startswith(CONSTRAINT_PREFIXES):
+        return "constraint"
+    raise KitGateError(f"timing_type {timing_type} has no kit gate")
+
+
+def kit_counterpart(arc, kit_groups):
+    when = arc.get("when")
+    key = (arc["pin"], arc["related_pin"], arc["timing_type"], when)
+    if key in kit_groups:
+        return key
+
+    # The kit writes no when on these cells, so an arc with a when compares with the
+    # kit's only timing group of the same pin, related pin and type.
+    similar = [other for other in kit_groups if other[:3] == key[:3]]
+    if when is not None and similar == [key[:3] + (None,)]:
+        return similar[0]
+    raise KitGateError(
+        f"group {arc['group']}: no kit timing group for pin {arc['pin']}, related_pin "
+        f"{arc['related_pin']}, {arc['timing_type']}, when {when}"
+    )
+
+
+def kit_index_pairs(ours, theirs):
+    pairs = []
+    for i, value in enumerate(ours):
+        for k, other in enumerate(theirs):
+            if math.isclose(value, other, rel_tol=INDEX_TOLERANCE):
+                pairs.append((i, k))
+                break
+    return pairs
+
+
+def kit_points(ours, theirs, where):
+    if "error" in theirs:
+        raise KitGateError(theirs["error"])
+    if "index_2" not in theirs:
+        raise KitGateError(f"{where}: the kit table has one index, ours two")
+    rows = kit_index_pairs(ours["index_1"], theirs["index_1"])
+    columns = kit_index_pairs(ours["index_2"], theirs["index_2"])
+    if not rows or not columns:
+        raise KitGateError(f"{where}: no index point in common with the kit")
+    points = []
+    for i, k in rows:
+        for j, l in columns:
+            points.append({
+                "index_1": ours["index_1"][i],
+                "index_2": ours["index_2"][j],
+                "ours": ours["values"][i][j],
+                "kit": theirs["values"][k][l],
+            })
+    return points
+
+
+def kit_error(kind, ours, theirs, where):
+    if kind == "constraint":
+        return abs(ours - theirs) * 1e12
+    if theirs <= 0:
+        raise KitGateError(f"{where}: kit delay {theirs} s is not positive")
+    return abs(ours - theirs) / theirs * 100
+
+
+def kit_table_names(arc, counterpart, names, where):
+    present = [name for name in names if name in arc["tables"] or name in counterpart]
+    for name in present:
+        if name not in arc["tables"]:
+            raise KitGateError(f"{where}: {name} is in the kit but not in the result")
+        if name not in counterpart:
+            raise KitGateError(f"{where}: {name} is in the result but not in the kit")
+    return present
+
+
+def kit_compare(arcs, kit_groups, names, kind, where):
+    compared = []
+    for arc in arcs:
+        counterpart = kit_groups[kit_counterpart(arc, kit_groups)]
+        arc_where = f"{where} pin {arc['pin']} {arc['timing_type']} when {arc.get('when')}"
+        for name in kit_table_names(arc, counterpart, names, arc_where):
+            table_where = f"{arc_where} {name}"
+            for point in kit_points(arc["tables"][name], counterpart[name], table_where):
+                point["error"] = kit_error(kind, point["ours"], point["kit"], table_where)
+                point.update(
+                    table=name, pin=arc["pin"], related_pin=arc["related_pin"],
+                    timing_type=arc["timing_type"], when=arc.get("when"),
+                )
+                compared.append(point)
+    return compared
+
+
+def kit_worst(points):
+    worst = points[0]
+    for point in points[1:]:
+        if point["error"] > worst["error"]:
+            worst = point
+    return worst
+
+
+def kit_group_report(name, arcs, kit_groups, bounds):
+    kinds = {kit_kind(arc["timing_type"]) for arc in arcs}
+    if len(kinds) != 1:
+        raise KitGateError(f"group {name}: mixes delay and constraint arcs")
+    kind = kinds.pop()
+    where = f"group {name}"
+
+    points = kit_compare(arcs, kit_groups, KIT_TABLES[kind], kind, where)
+    if not points:
+        raise KitGateError(f"{where}: no {' or '.join(KIT_TABLES[kind])} table on either side")
+    errors = [point["error"] for point in points]
+
+    # Rounding drops float noise, so a figure exactly at its bound passes
+    value = round(float(numpy.median(errors)), FIGURE_DIGITS)
+    bound = bounds["kit_delay_median_pct" if kind == "delay" else "kit_constraint_median_ps"]
+    report = {
+        "group": name,
+        "kind": kind,
+        "figure": "median_pct" if kind == "delay" else "median_ps",
+        "value": value,
+        "bound": bound,
+        "pass": value <= bound,
+        "points": len(points),
+        "worst": kit_worst(points),
+        "arcs": [
+            {
+                "pin": arc["pin"],
+                "related_pin": arc["related_pin"],
+                "timing_type": arc["timing_type"],
+                "when": arc.get("when"),
+                "kit_when": kit_counterpart(arc, kit_groups)[3],
+            }
+            for arc in arcs
+        ],
+    }
+    if kind == "delay":
+        transitions = kit_compare(arcs, kit_groups, TRANSITION_TABLES, kind, where)
+        median = numpy.median([point["error"] for point in transitions]) if transitions else None
+        report["transition_median_pct"] = None if median is None else round(float(median), FIGURE_DIGITS)
+    return report
+
+
+def kit_report(results, kit_groups, bounds):
+    groups = {}
+    for arc in results["arcs"]:
+        groups.setdefault(arc["group"], []).append(arc)
+    report = {
+        "cell": results["cell"],
+        "corner": results["corner"],
+        "kit_liberty": results["kit_liberty"],
+        "groups": [kit_group_report(name, arcs, kit_groups, bounds) for name, arcs in groups.items()],
+    }
+    for key in ("config", "criterion"):
+        if key in results:
+            report[key] = results[key]
+    return report
+
+
+def kit_bounds(spec=None):
+    spec = spec or bench()
+    gates = spec.get("gates", {})
+    bounds = {}
+    for key in ("kit_delay_median_pct", "kit_constraint_median_ps"):
+        if not isinstance(gates.get(key), (int, float)):
+            raise SpecError(f"spec [gates] has no number '{key}'")
+        bounds[key] = gates[key]
+    return bounds
+
+
+# REPORT TEXT
+
+def kit_figure_text(kind, value):
+    if kind == "delay":
+        return f"median {value:.1f}%"
+    return f"median {value:.1f} ps"
+
+
+def kit_bound_text(kind, bound):
+    return f"{bound:g}%" if kind == "delay" else f"{bound:g} ps"
+
+
+def kit_worst_text(group):
+    worst = group["worst"]
+    if group["kind"] == "delay":
+        return f"{worst['error']:.1f}% {worst['table']} at {worst['index_1'] * 1e9:g} ns, {worst['index_2'] * 1e12:g} pF"
+    return f"{worst['error']:.1f} ps {worst['table']} at {worst['index_1'] * 1e9:g} ns, {worst['index_2'] * 1e9:g} ns"
+
+
+def kit_line(report, group):
+    result = "pass" if group["pass"] else "MISS"
+    return (
+        f"{report['cell']} {report['corner']} {group['group']}: "
+        f"{kit_figure_text(group['kind'], group['value'])}, bound {kit_bound_text(group['kind'], group['bound'])}, "
+        f"{group['points']} points, {result}"
+    )
+
+
+def kit_markdown(report):
+    lines = [
+        f"# Kit agreement of {report['cell']} at {report['corner']}",
+        "",
+        f"Compared with {report['kit_liberty']} on the index points that both tables hold.",
+        "",
+        "| Group | Kind | Figure | Bound | Points | Worst | Transition | Result |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    for group in report["groups"]:
+        transition = group.get("transition_median_pct")
+        lines.append(
+            f"| {group['group']} | {group['kind']} | {kit_figure_text(group['kind'], group['value'])} "
+            f"| {kit_bound_text(group['kind'], group['bound'])} | {group['points']} | {kit_worst_text(group)} "
+            f"| {'' if transition is None else kit_figure_text('delay', transition)} "
+            f"| {'pass' if group['pass'] else 'miss'} |"
+        )
+    return "\n".join(lines) + "\n"
+
+
+# COMMAND LINE
+
+def kit_main(arguments):
+    out = Path(arguments.out)
+    markdown = out.with_suffix(".md")
+    for stale in (out, markdown):
+        stale.unlink(missing_ok=True)
+
+    try:
+        spec = bench(arguments.spec)
+        results = kit_load_results(arguments.results)
+        groups = kit_groups(results["cell"], results["corner"], spec)
+        library = kit_library_name(results["corner"], spec)
+        if library != results["kit_liberty"]:
+            raise KitGateError(f"{arguments.results}: kit_liberty {results['kit_liberty']} is not the kit's {library}")
+        report = kit_report(results, groups, kit_bounds(spec))
+    except (KitGateError, SpecError) as error:
+        print(f"vetch verify kit: {error}", file=sys.stderr)
+        return 1
+
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(report, indent=1) + "\n")
+    markdown.write_text(kit_markdown(report))
+    for group in report["groups"]:
+        print(kit_line(report, group))
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="vetch verify")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    kit_command = commands.add_parser("kit", help="compare a result file with the kit's tables")
+    kit_command.add_argument("--results", required=True)
+    kit_command.add_argument("--out", required=True)
+    kit_command.add_argument("--spec")
+    kit_command.set_defaults(run=kit_main)
+
+    arguments = parser.parse_args(argv)
+    return arguments.run(arguments)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,204 @@
+import functools
+import os
+from pathlib import Path
+
+from .cache import Store, files_digest, trial_key
+from .measure import MeasureError, crossing, final_edge, settles
+from .ngspice import Session, SessionDead, SimulationError
+from .testbench import FlipFlopLayout, deck_text, vector_list
+
+
+class TrialError(RuntimeError):
+    pass
+
+
+class Worker:
+    """One ngspice session in its own run folder, serving trials from the shared cache."""
+
+    def __init__(self, job):
+        self.job = job
+        self.folder = Path(job["run_folder"]) / f"worker-{os.getpid()}"
+        self.folder.mkdir(parents=True, exist_ok=True)
+        os.chdir(self.folder)
+        (self.folder / "cell.sp").write_text(job["netlist"])
+        self.description = job["description"]
+        self.corner = job["corner"]
+        self.config = job["config"]
+        self.vdd = float(self.corner["vdd"])
+        self.deck = deck_text(self.description, self.corner, self.config, job["models"])
+        (self.folder / "testbench.sp").write_text(self.deck)
+        self.vectors = vector_list(self.description)
+        self.inputs = files_digest([self.folder / "cell.sp", job["models"]])
+        self.store = Store(job["cache_folder"])
+        self.layout = FlipFlopLayout(self.description, self.corner, job["spec"], job["thresholds"])
+        self.thresholds = job["thresholds"]
+        self.session = None
+        self.simulated = 0
+        self.cached = 0
+        self.start()
+
+    def start(self):
+        self.session = Session()
+        for command in ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"):
+            self.session.checked(command)
+        self.session.load(self.deck)
+        self.version = self.session.version
+
+    def tran(self, stop, tstep=None):
+        step = tstep or self.config["tstep_ns"] * 1e-9
+        return f"tran {step:.6e} {stop:.12e} 0 {step:.6e}"
+
+    def run(self, trial, tstep=None):
+        tran = self.tran(trial.stop, tstep)
+        key = trial_key(self.deck, trial.parameters, tran, self.vectors, self.version, self.inputs)
+        waves = self.store.get(key, self.vectors)
+        if waves is not None:
+            self.cached += 1
+            return waves
+        session = self.session
+        try:
+            for name, value in trial.parameters.items():
+                session.checked(f"alterparam {name}={value:.12e}")
+            session.checked("reset")
+            session.checked(tran)
+            waves = {name: session.vector(name) for name in self.vectors}
+            session.checked("destroy all")
+        except SessionDead:
+            raise
+        except SimulationError as error:
+            raise TrialError(f"{trial.what}: {error}") from None
+        if waves["time"][-1] < trial.stop * (1 - 1e-9):
+            raise TrialError(f"{trial.what}: run ended at {waves['time'][-1] * 1e9:.4f} ns, before {trial.stop * 1e9:.4f} ns")
+        self.simulated += 1
+        self.store.put(key, waves)
+        return waves
+
+    # MEASUREMENTS
+    def clock_time(self, waves, after):
+        level = self.vdd * self.thresholds["input_rise"] / 100
+        return crossing(waves["time"], waves[f"v({self.description['clock'].lower()})"], level, True, after, "clock edge")
+
+    def output_event(self, waves, output, rising, reference, end, span, what):
+        """Delay and slew of an output's final swing after a clock edge, or None when it does not settle."""
+        time, wave = waves["time"], waves[f"v({output.lower()})"]
+        target = self.vdd if rising else 0.0
+        clock = self.clock_time(waves, reference - span / 2 - 1e-12)
+        if not settles(time, wave, target, 0.1 * self.vdd, clock, end):
+            return None
+        try:
+            middle, slew = final_edge(time, wave, self.vdd, rising, clock - span / 2, end, self.thresholds, what)
+        except MeasureError:
+            return None
+        return middle - clock, slew
+
+
+# JOBS RUN IN A WORKER PROCESS
+WORKER = None
+FAILURE = None
+
+
+def setup(job):
+    """Start the worker's session. A failure is kept and raised by every job, so that it is reported once and
+    is not mistaken for a dead session."""
+    global WORKER, FAILURE
+    os.environ["OMP_NUM_THREADS"] = "1"
+    try:
+        WORKER = Worker(job)
+    except Exception as error:
+        FAILURE = f"{type(error).__name__}: {error}"
+
+
+def _counted(function):
+    @functools.wraps(function)
+    def wrapped(*arguments):
+        if FAILURE:
+            raise TrialError(f"worker did not start: {FAILURE}")
+        before = (WORKER.simulated, WORKER.cached)
+        try:
+            result = function(WORKER, *arguments)
+        except SessionDead:
+            os._exit(3)  # the parent sees a broken pool and starts a fresh worker
+        result["trials"] = {"simulated": WORKER.simulated - before[0], "cached": WORKER.cached - before[1]}
+        result["ngspice"] = WORKER.version
+        return result
+    return wrapped
+
+
+@_counted
+def delay_row(worker, data, slew, loads):
+    layout = worker.layout
+    rows = {}
+    for load in loads:
+        trial = layout.delay(data, slew, load)
+        waves = worker.run(trial)
+        span = layout.length(slew)
+        for output, rising, reference, end in trial.events:
+            found = worker.output_event(waves, output, rising, reference, end, span, trial.what)
+            if found is None:
+                raise TrialError(f"{trial.what}: {output} does not settle within the window")
+            delay, slew_out = found
+            table = rows.setdefault(output, {})
+            table.setdefault("cell_rise" if rising else "cell_fall", []).append(delay)
+            table.setdefault("rise_transition" if rising else "fall_transition", []).append(slew_out)
+    return {"outputs": rows}
+
+
+def _event_delays(worker, trial, waves, span):
+    delays = {}
+    for output, rising, reference, end in trial.events:
+        found = worker.output_event(waves, output, rising, reference, end, span, trial.what)
+        if found is None:
+            return None
+        delays[output] = found[0]
+    return delays
+
+
+@_counted
+def constraint_row(worker, data, kind, data_rising, clock_slew, data_slews, percent, search):
+    from .criteria import pushout_passes
+    from .search import extrapolate
+    from .search import search as run_search
+
+    layout = worker.layout
+    factor = search["window_factor"]
+    span = layout.length(clock_slew)
+    values, references, windows = [], [], []
+    for position, data_slew in enumerate(data_slews):
+        relaxed_window = layout.window(clock_slew, layout.constraint_load)
+        offset = layout.relaxed_offset(kind, clock_slew, data_slew, relaxed_window)
+        trial = layout.constraint(data, kind, data_rising, clock_slew, data_slew, offset, relaxed_window)
+        reference = _event_delays(worker, trial, worker.run(trial), span)
+        if reference is None:
+            raise TrialError(f"{trial.what}: relaxed reference does not settle")
+        window = factor * max(reference.values())
+
+        def passes(offset):
+            trial = layout.constraint(data, kind, data_rising, clock_slew, data_slew, offset, window)
+            delays = _event_delays(worker, trial, worker.run(trial), span)
+            return delays is not None and pushout_passes(delays, reference, percent)
+
+        what = f"{data} {kind} {'rise' if data_rising else 'fall'}_constraint at clock slew {clock_slew * 1e9:.4g} ns, data slew {data_slew * 1e9:.4g} ns"
+        if any(value is not None for value in values):
+            guess = extrapolate(values + [None], list(data_slews[:position + 1]), position, None)
+            width = search["seeded_span_s"]
+        else:
+            guess, width = search["first_guess_s"], search["first_span_s"]
+        values.append(run_search(passes, guess, width, search["resolution_s"], search["max_widen"], search["max_steps"], what))
+        references.append(reference)
+        windows.append(window)
+    return {"values": values, "references": references, "windows": windows}
+
+
+@_counted
+def capacitance(worker, pin, side):
+    from .measure import charge
+    trial = worker.layout.capacitance(pin, side)
+    waves = worker.run(trial)
+    current = waves[f"v_{pin.lower()}#branch"]
+    start, end = trial.events["rise"]
+    rise = -charge(waves["time"], current, start, end) / worker.vdd
+    start, end = trial.events["fall"]
+    fall = charge(waves["time"], current, start, end) / worker.vdd
+    if not (rise > 0 and fall > 0):
+        raise TrialError(f"{trial.what}: charge has the wrong sign (rise {rise:.3g} F, fall {fall:.3g} F)")
+    return {"rise": rise, "fall": fall}
