@@ -3,17 +3,25 @@ WORKERS ?= 2
 CONFIG ?= baseline
 CRITERION ?= pushout
 SAMPLE_CELLS ?= sky130_fd_sc_hd__dfxtp_4
+SAMPLE_CONFIGS ?= baseline extracted_c
+CORNER_OF = $(shell sed -n 's/^corner *= *"\(.*\)"/\1/p' spec/configs/$(1).toml)
+FLAVOUR_OF = $(shell sed -n 's/^flavour *= *"\(.*\)"/\1/p' spec/configs/$(1).toml)
 
-CORNER := $(shell sed -n 's/^corner *= *"\(.*\)"/\1/p' spec/configs/$(CONFIG).toml)
+CORNER := $(call CORNER_OF,$(CONFIG))
+FLAVOUR := $(call FLAVOUR_OF,$(CONFIG))
 HANDOVER := $(shell $(PYTHON) -m vetch handover $(CORNER) 2>/dev/null)
 RESULTS := build/results/$(CONFIG)/$(CRITERION)
 VERIFY := build/verify/$(CONFIG)/$(CRITERION)
 LIBERTY := build/liberty/$(CONFIG)/$(CRITERION)
+HANDOVER_LIBERTY := build/liberty/$(word 1,$(HANDOVER))/$(word 2,$(HANDOVER))
+HANDOVER_RESULTS := build/results/$(word 1,$(HANDOVER))/$(word 2,$(HANDOVER))
+HANDOVER_VERIFY := build/verify/$(word 1,$(HANDOVER))/$(word 2,$(HANDOVER))
 SOURCES := $(wildcard vetch/*.py vetch/*/*.py vetch/decks/*.sp spec/*.toml spec/cells/*.toml spec/configs/*.toml)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup sample rewrite merge handover test clean
+.PHONY: all setup sample cells rewrite merge handover test clean
 .SECONDARY:
 
 all: setup sample
@@ -24,8 +32,14 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	mkdir -p build && touch $@
 
+# C-ONLY EXTRACTION OF THE KIT LAYOUT
+build/extracted/%.spice: vetch/extract_c.tcl
+	mkdir -p build/extracted
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) vetch/extract_c.tcl > build/extracted.$*.log 2>&1 || { cat build/extracted.$*.log; exit 1; }
+	grep -q '^\.subckt $* ' $@
+
 # CHARACTERISATION, ONE TARGET A CELL, CONFIGURATION AND CRITERION
-$(RESULTS)/%.json: $(SOURCES) | build/.setup
+$(RESULTS)/%.json: $(SOURCES) $(if $(filter extracted_c,$(FLAVOUR)),build/extracted/%.spice) | build/.setup
 	$(PYTHON) -m vetch run --cell $* --config $(CONFIG) --criterion $(CRITERION) --workers $(WORKERS) --out $@
 
 $(VERIFY)/%.kit.json: $(RESULTS)/%.json
@@ -34,28 +48,31 @@ $(VERIFY)/%.kit.json: $(RESULTS)/%.json
 $(LIBERTY)/%.lib: $(RESULTS)/%.json $(VERIFY)/%.kit.json
 	$(PYTHON) -m vetch.liberty write --results $< --corner $(CORNER) --leave-out-report $(VERIFY)/$*.kit.json --out $@
 
-sample: $(foreach cell,$(SAMPLE_CELLS),$(LIBERTY)/$(cell).lib)
+cells: $(foreach cell,$(SAMPLE_CELLS),$(LIBERTY)/$(cell).lib)
+
+sample:
+	$(foreach config,$(SAMPLE_CONFIGS),$(MAKE) cells CONFIG=$(config) &&) true
 	$(MAKE) merge CELLS="$(SAMPLE_CELLS)"
 
-# LIBERTY REWRITTEN FROM THE RESULTS ALREADY BUILT, NO SIMULATION
+# LIBERTY OF THE HAND-OVER PAIR REWRITTEN FROM THE RESULTS ALREADY BUILT, NO SIMULATION
 rewrite:
-	$(foreach cell,$(SAMPLE_CELLS),$(PYTHON) -m vetch.liberty write --results $(RESULTS)/$(cell).json --corner $(CORNER) \
-	    --leave-out-report $(VERIFY)/$(cell).kit.json --out $(LIBERTY)/$(cell).lib &&) true
+	$(foreach cell,$(SAMPLE_CELLS),$(PYTHON) -m vetch.liberty write --results $(HANDOVER_RESULTS)/$(cell).json --corner $(CORNER) \
+	    --leave-out-report $(HANDOVER_VERIFY)/$(cell).kit.json --out $(HANDOVER_LIBERTY)/$(cell).lib &&) true
 	$(MAKE) merge CELLS="$(SAMPLE_CELLS)"
 
 # MERGE, HAND-OVER PAIR ONLY
 merge:
-	@test "$(HANDOVER)" = "$(CONFIG) $(CRITERION)" || { echo "merge: $(CONFIG) $(CRITERION) is not the hand-over pair of $(CORNER) ($(HANDOVER))"; exit 1; }
-	$(PYTHON) -m vetch.liberty merge -o build/liberty/vetch_$(CORNER).lib $(foreach cell,$(CELLS),$(LIBERTY)/$(cell).lib)
+	@test -n "$(HANDOVER)" || { echo "merge: spec/bench.toml names no hand-over pair for $(CORNER)"; exit 1; }
+	$(PYTHON) -m vetch.liberty merge -o build/liberty/vetch_$(CORNER).lib $(foreach cell,$(CELLS),$(HANDOVER_LIBERTY)/$(cell).lib)
 
 # COMMITTED HAND-OVER SET, REFRESHED FROM A FLOW RUN
 handover: merge
 	mkdir -p liberty/$(CORNER)
-	cp $(foreach cell,$(CELLS),$(LIBERTY)/$(cell).lib) liberty/$(CORNER)/
+	cp $(foreach cell,$(CELLS),$(HANDOVER_LIBERTY)/$(cell).lib) liberty/$(CORNER)/
 	$(PYTHON) -m vetch.liberty merge -o liberty/vetch_$(CORNER).lib liberty/$(CORNER)/*.lib
 
 test: | build/.setup
 	$(PYTHON) -m pytest -q tests
 
 clean:
-	rm -rf build/results build/verify build/liberty build/run build/signoff
+	rm -rf build/results build/verify build/liberty build/run build/signoff build/extracted

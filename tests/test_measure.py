@@ -149,8 +149,6 @@ def test_final_edge_divides_by_the_derate():
     assert slew == pytest.approx(1.6 * NS, rel=1e-9)
 
 
-@pytest.mark.xfail(strict=True, reason="final_edge looks for the low threshold only in samples up to the 50% time, "
-                                       "so it raises when the 20% and 50% crossings share one sample interval")
 def test_final_edge_with_two_thresholds_in_one_sample_interval():
     time = numpy.array([0.0, 1.0, 1.6, 2.0, 3.0]) * NS
     wave = wave_of([(0, 0), (1 * NS, 0), (2 * NS, 1.8)], time)

@@ -8,8 +8,8 @@ from vetch import pending
 from vetch.spec import ROOT
 
 CELL = "sky130_fd_sc_hd__dfxtp_4"
-DELAY_KEY = f"kit:{CELL}/tt/CLK->Q"
-SETUP_KEY = f"kit:{CELL}/tt/D:setup_rising"
+DELAY_KEY = f"kit:baseline/{CELL}/tt/CLK->Q"
+SETUP_KEY = f"kit:baseline/{CELL}/tt/D:setup_rising"
 
 
 def group(name, kind, value, passes):
@@ -19,7 +19,8 @@ def group(name, kind, value, passes):
 
 
 def report(*groups):
-    return {"cell": CELL, "corner": "tt", "kit_liberty": "sky130_fd_sc_hd__tt_025C_1v80", "groups": list(groups)}
+    return {"cell": CELL, "corner": "tt", "kit_liberty": "sky130_fd_sc_hd__tt_025C_1v80", "config": {"name": "baseline"},
+            "groups": list(groups)}
 
 
 MISSED = report(group("CLK->Q", "delay", 30.66, False), group("D:setup_rising", "constraint", 12.0, True))
@@ -80,13 +81,13 @@ def test_row_for_a_passing_group():
 
 
 def test_row_for_a_group_the_report_lacks():
-    rows = {DELAY_KEY: "median 30.7%", f"kit:{CELL}/tt/D:hold_rising": "median 40.0 ps"}
-    assert pending.check_kit(rows, [MISSED]) == [f"kit:{CELL}/tt/D:hold_rising: the report has no such group"]
+    rows = {DELAY_KEY: "median 30.7%", f"kit:baseline/{CELL}/tt/D:hold_rising": "median 40.0 ps"}
+    assert pending.check_kit(rows, [MISSED]) == [f"kit:baseline/{CELL}/tt/D:hold_rising: the report has no such group"]
 
 
 def test_constraint_miss_just_over_the_bound():
     missed = report(group("D:hold_rising", "constraint", 30.01, False))
-    key = f"kit:{CELL}/tt/D:hold_rising"
+    key = f"kit:baseline/{CELL}/tt/D:hold_rising"
     assert pending.check_kit({}, [missed]) == [f"{key}: misses (median 30.0 ps, bound 30 ps) and has no row"]
     assert pending.check_kit({key: "median 30.0 ps against the kit's tables"}, [missed]) == []
 
@@ -140,7 +141,7 @@ def test_command_check_kit_on_a_report_without_groups(tmp_path):
 
 def test_command_check_kit_names_rows_it_did_not_judge(tmp_path):
     report_path = write(tmp_path / f"{CELL}.kit.json", json.dumps(report(group("CLK->Q", "delay", 20.0, True))))
-    other = "kit:sky130_fd_sc_hd__dlxtn_1/tt/D->Q"
+    other = "kit:baseline/sky130_fd_sc_hd__dlxtn_1/tt/D->Q"
     listed = write(tmp_path / "listed", f"{other}  median 33.0% against the kit's tables\n")
     passed = run("check-kit", "--pending", listed, report_path)
     assert passed.returncode == 0

@@ -72,8 +72,9 @@ def setup_pair(rise_shifts, fall_shifts):
     return arc, {SETUP_KEY: kit_tables}
 
 
-def results(*arcs):
-    return {"cell": CELL, "corner": "tt", "kit_liberty": "sky130_fd_sc_hd__tt_025C_1v80", "arcs": list(arcs)}
+def results(*arcs, flavour="plain"):
+    return {"cell": CELL, "corner": "tt", "kit_liberty": "sky130_fd_sc_hd__tt_025C_1v80", "flavour": flavour,
+            "config": {"name": "baseline"}, "arcs": list(arcs)}
 
 
 def only_group(arc, kit_groups):
@@ -425,11 +426,11 @@ def test_bounds_from_spec():
 
 # COMMAND LINE
 
-def real_results():
+def real_results(flavour="plain", delay_growth=1.1):
     groups = verify.kit_groups(CELL, "tt")
     arcs = []
     for key, group, change in (
-        (DELAY_KEY, "CLK->Q", lambda value: value * 1.1),
+        (DELAY_KEY, "CLK->Q", lambda value: value * delay_growth),
         (("D", "CLK", "setup_rising", None), "D:setup_rising", lambda value: value + 12e-12),
         (("D", "CLK", "hold_rising", None), "D:hold_rising", lambda value: value - 45e-12),
     ):
@@ -438,7 +439,7 @@ def real_results():
             for name, kit_table in groups[key].items()
         }
         arcs.append({"pin": key[0], "related_pin": key[1], "timing_type": key[2], "when": None, "group": group, "tables": tables})
-    return results(*arcs)
+    return results(*arcs, flavour=flavour)
 
 
 def run_kit(result_path, out_path):
@@ -466,6 +467,25 @@ def test_command_on_the_real_kit(tmp_path):
     values = {group["group"]: group["value"] for group in report["groups"]}
     assert values == pytest.approx({"CLK->Q": 10, "D:setup_rising": 12, "D:hold_rising": 45}, abs=1e-6)
     assert "| D:hold_rising | constraint | median 45.0 ps | 30 ps | 18 |" in out_path.with_suffix(".md").read_text()
+
+
+def test_extracted_flavour_takes_the_tighter_delay_bound(tmp_path):
+    for flavour, growth, verdict in (("extracted_c", 1.1, "pass"), ("extracted_c", 1.1001, "MISS"), ("plain", 1.1001, "pass")):
+        result_path = tmp_path / f"{flavour}-{growth}.json"
+        result_path.write_text(json.dumps(real_results(flavour, growth)))
+        run = run_kit(result_path, tmp_path / f"{flavour}-{growth}.kit.json")
+        assert run.returncode == 0, run.stderr
+        bound = 10 if flavour == "extracted_c" else 25
+        assert f"CLK->Q: median {100 * (growth - 1):.1f}%, bound {bound}%, 98 points, {verdict}" in run.stdout
+
+
+def test_result_without_flavour_fails(tmp_path):
+    result = real_results()
+    del result["flavour"]
+    result_path = tmp_path / "result.json"
+    result_path.write_text(json.dumps(result))
+    run = run_kit(result_path, tmp_path / "result.kit.json")
+    assert run.returncode == 1 and "flavour" in run.stderr
 
 
 def test_command_on_a_garbled_file(tmp_path):

@@ -86,14 +86,16 @@ class Runner:
         return [results[index] for index in range(len(calls))]
 
 
-def characterise(cell, config_name, criterion_name, workers=2, spec_path=None, out=None, tables=None):
+def characterise(cell, config_name, criterion_name, workers=2, spec_path=None, out=None, tables=None,
+                 config_folder=None, cells_folder=None):
     spec_path = Path(spec_path or ROOT / "spec" / "bench.toml")
     spec = bench(spec_path)
-    config = configuration(config_name, bench_spec=spec)
+    config = configuration(config_name, config_folder, bench_spec=spec)
     corner = dict(spec["corners"][config["corner"]], name=config["corner"])
     criterion = make_criterion(criterion_name, spec)
-    description = cell_description(cell)
-    override = config.get("netlists", {}).get(cell)
+    description = cell_description(cell, cells_folder)
+    override = config.get("netlists")
+    override = override.format(cell=cell) if isinstance(override, str) else (override or {}).get(cell)
     netlist = kit.subckt(cell, netlist=ROOT / override if override else None, spec=spec)
     if kit.subckt_ports(netlist) != description["ports"]:
         raise SpecError(f"{cell}: kit ports {kit.subckt_ports(netlist)} differ from the description's {description['ports']}")
@@ -192,7 +194,8 @@ def characterise(cell, config_name, criterion_name, workers=2, spec_path=None, o
     results = {
         "cell": cell, "corner": config["corner"],
         "kit_liberty": f"{spec['kit']['library']}__{corner['liberty']}",
-        "config": {key: config[key] for key in ("name", "corner", "method", "reltol", "tstep_ns")},
+        "config": {key: config[key] for key in ("name", "corner", "flavour", "method", "reltol", "tstep_ns")},
+        "flavour": config["flavour"],
         "criterion": criterion, "fingerprint": fingerprint, "inputs": inputs,
         "pins": pins, "capacitance_states": details, "arcs": arcs, "trials": trials,
         "elapsed_s": round(elapsed, 1), "workers": workers,

@@ -25,18 +25,21 @@ def last_crossing(time, wave, level, rising, after, before):
     """The last crossing in a span, so that a glitch before the final swing is not taken."""
     time = numpy.asarray(time)
     wave = numpy.asarray(wave)
-    span = (time >= after) & (time <= before)
-    indices = numpy.nonzero(span)[0]
-    if len(indices) < 2:
+    first = max(int(numpy.searchsorted(time, after, "left")) - 1, 0)
+    last = min(int(numpy.searchsorted(time, before, "right")) + 1, len(time))
+    times, values = time[first:last], wave[first:last]
+    if len(times) < 2:
         raise MeasureError("span holds fewer than two samples")
+    if rising:
+        hits = numpy.nonzero((values[:-1] < level) & (values[1:] >= level))[0]
+    else:
+        hits = numpy.nonzero((values[:-1] > level) & (values[1:] <= level))[0]
     found = None
-    start = after
-    while True:
-        try:
-            found = crossing(time[indices], wave[indices], level, rising, start)
-        except MeasureError:
-            break
-        start = found
+    for index in hits:
+        t0, t1, v0, v1 = times[index], times[index + 1], values[index], values[index + 1]
+        moment = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if after < moment <= before:
+            found = float(moment)
     if found is None:
         raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} V in the span")
     return found

@@ -40,10 +40,13 @@ def format_rows(rows):
 
 # KIT GATE ROWS
 
-def kit_key(cell, corner, group):
-    key = f"kit:{cell}/{corner}/{group}"
+def kit_key(report, group):
+    config = report.get("config", {}).get("name") if isinstance(report.get("config"), dict) else None
+    if not config:
+        raise PendingError(f"the kit report of {report['cell']} at {report['corner']} names no configuration")
+    key = f"kit:{config}/{report['cell']}/{report['corner']}/{group}"
     if len(key.split()) != 1:
-        raise PendingError(f"group {group} of {cell} at {corner} cannot form a key")
+        raise PendingError(f"group {group} of {report['cell']} at {report['corner']} cannot form a key")
     return key
 
 
@@ -80,7 +83,7 @@ def kit_rows_needed(reports):
     for report in reports:
         for group in report["groups"]:
             if not group["pass"]:
-                rows[kit_key(report["cell"], report["corner"], group["group"])] = kit_reason(group)
+                rows[kit_key(report, group["group"])] = kit_reason(group)
     return rows
 
 
@@ -88,14 +91,14 @@ def check_kit(rows, reports):
     problems = []
     judged = set()
     for report in reports:
-        place = (report["cell"], report["corner"])
+        place = kit_key(report, "")
         if place in judged:
-            raise PendingError(f"two reports for {report['cell']} at {report['corner']}")
+            raise PendingError(f"two reports for {report['cell']} at {report['corner']} under {place}")
         judged.add(place)
 
         names = set()
         for group in report["groups"]:
-            key = kit_key(report["cell"], report["corner"], group["group"])
+            key = kit_key(report, group["group"])
             names.add(key)
             figure = kit_figure_text(group["kind"], group["value"])
             bound = kit_bound_text(group["kind"], group["bound"])
@@ -106,7 +109,7 @@ def check_kit(rows, reports):
             elif not group["pass"] and figure not in rows[key]:
                 problems.append(f"{key}: misses with {figure}, which its row does not give")
 
-        prefix = kit_key(report["cell"], report["corner"], "")
+        prefix = kit_key(report, "")
         for key in rows:
             if key.startswith(prefix) and key not in names:
                 problems.append(f"{key}: the report has no such group")
@@ -130,7 +133,7 @@ def command_check_kit(arguments):
     for problem in problems:
         print(problem)
 
-    places = {kit_key(report["cell"], report["corner"], "") for report in reports}
+    places = {kit_key(report, "") for report in reports}
     unjudged = [key for key in rows if key.startswith("kit:") and not key.startswith(tuple(places))]
     for key in unjudged:
         print(f"{key}: not judged, no report for its cell and corner")

@@ -47,8 +47,10 @@ def cell_description(cell, folder=None):
 def configuration(name, folder=None, bench_spec=None):
     path = Path(folder or ROOT / "spec" / "configs") / f"{name}.toml"
     config = read_toml(path)
-    for key in ("corner", "method", "reltol", "tstep_ns"):
+    for key in ("corner", "flavour", "method", "reltol", "tstep_ns"):
         require(config, key, str(path))
+    if config["flavour"] not in ("plain", "extracted_c"):
+        raise SpecError(f"{path}: flavour is plain or extracted_c, not {config['flavour']}")
     if config["method"] not in ("trap", "gear"):
         raise SpecError(f"{path}: method is trap or gear, not {config['method']}")
     spec = bench_spec or bench()

@@ -379,14 +379,18 @@ def kit_report(results, kit_groups, bounds):
     return report
 
 
-def kit_bounds(spec=None):
+def kit_bounds(spec=None, flavour="plain"):
+    """The gate's bounds. Extracted netlists are held to the tighter delay median."""
     spec = spec or bench()
     gates = spec.get("gates", {})
+    delay_key = {"plain": "kit_delay_median_pct", "extracted_c": "kit_delay_median_extracted_pct"}.get(flavour)
+    if delay_key is None:
+        raise SpecError(f"netlist flavour {flavour} has no kit bound")
     bounds = {}
-    for key in ("kit_delay_median_pct", "kit_constraint_median_ps"):
-        if not isinstance(gates.get(key), (int, float)):
-            raise SpecError(f"spec [gates] has no number '{key}'")
-        bounds[key] = gates[key]
+    for key, source in (("kit_delay_median_pct", delay_key), ("kit_constraint_median_ps", "kit_constraint_median_ps")):
+        if not isinstance(gates.get(source), (int, float)):
+            raise SpecError(f"spec [gates] has no number '{source}'")
+        bounds[key] = gates[source]
     return bounds
 
 
@@ -453,7 +457,7 @@ def kit_main(arguments):
         library = kit_library_name(results["corner"], spec)
         if library != results["kit_liberty"]:
             raise KitGateError(f"{arguments.results}: kit_liberty {results['kit_liberty']} is not the kit's {library}")
-        report = kit_report(results, groups, kit_bounds(spec))
+        report = kit_report(results, groups, kit_bounds(spec, results.get("flavour")))
     except (KitGateError, SpecError) as error:
         print(f"vetch verify kit: {error}", file=sys.stderr)
         return 1
