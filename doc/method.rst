@@ -57,6 +57,45 @@ cell description, the cell's netlist block and the ngspice version string.
 The fingerprint is the hash of all of them. A committed library whose
 fingerprint differs from a fresh run's is stale, whichever input moved.
 
+Netlist flavours
+----------------
+
+We characterise every cell in two flavours. The plain flavour (configuration
+``baseline``) takes the cell's ``.subckt`` block from the kit's plain netlist,
+and it is the drift baseline of comparison mode. The extracted flavour
+(configuration ``extracted_c``) takes the kit's Magic layout of the cell and
+extracts it with capacitance only (``vetch/extract_c.tcl``, the kit's tech
+file, ``ext2spice cthresh 0``, no resistance) into
+``build/extracted/CELL.spice``. Its library is the hand-over set, and signoff
+simulates the same extracted netlist.
+
+Magic writes the coupling capacitors in a different order on every run. The
+script sorts and renumbers them, so that the netlist, and with it the run
+fingerprint, does not change from run to run. The extracted dfxtp_4 has the
+kit's port order and the same 30 transistors as the plain netlist (model,
+nodes, W and L), plus 92 capacitors.
+
+The plain netlist lacks the diffusion areas and perimeters and every wiring
+capacitance, so its clock-to-Q is about a third faster than the kit's tables,
+which were characterised on extracted layouts. The kit gate holds the plain
+flavour to a 25% delay median and the extracted flavour to 10%. The constraint
+bound is 30 ps in both.
+
+=====================  =======  ==================  ==================
+Group of dfxtp_4, tt   Bound    Plain               C-only extracted
+=====================  =======  ==================  ==================
+CLK->Q delay median    25%/10%  31.7% (left out)    2.3%
+CLK->Q slew median     none     16.1%               3.6%
+D setup_rising median  30 ps    41.5 ps (left out)  26.6 ps
+D hold_rising median   30 ps    39.1 ps (left out)  11.1 ps
+=====================  =======  ==================  ==================
+
+The figures come from ``make sample`` (pushout 10%, tstep 5 ps, gear), in the
+kit reports ``build/verify/CONFIG/pushout/sky130_fd_sc_hd__dfxtp_4.kit.md``.
+The setup group of the extracted flavour passes with 3.4 ps to spare. Its
+worst points lie at a clock slew of 1.5 ns, where our setup is later than the
+kit's by up to 68 ps.
+
 Kit gate groups
 ---------------
 

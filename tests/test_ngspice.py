@@ -1,16 +1,15 @@
 import json
 import os
-import re
-import shutil
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
 from vetch.ngspice import STDERR_ALLOWED, Session, SessionDead, SimulationError
 from vetch.spec import ROOT
 from vetch.worker import TrialError
+
+from batch import run as batch_run
 
 DECKS = ROOT / "tests" / "cases" / "decks"
 SLEW, LOAD = 0.0531329e-9, 0.0051507e-12
@@ -107,7 +106,6 @@ def test_run_reaching_the_stop_time_within_rounding_passes(fake_worker):
 
 TIMESTEP = """
 import sys
-from pathlib import Path
 from vetch.ngspice import Session, SimulationError
 session = Session()
 session.load(Path(sys.argv[1]).read_text())
@@ -140,19 +138,11 @@ def test_second_session_in_one_process_is_refused():
 # Built as characterise() builds its job, with a cache of its own so that the trial is simulated
 CLOCK_TO_Q = """
 import json, sys
-from vetch import kit, worker
-from vetch.characterise import thresholds_of
-from vetch.liberty.header import read_header
-from vetch.spec import bench, cell_description, configuration
+from vetch import worker
+from vetch.characterise import prepare
 
-cell = "sky130_fd_sc_hd__dfxtp_4"
 folder, slew, load = sys.argv[1], float(sys.argv[2]), float(sys.argv[3])
-spec = bench()
-config = configuration("baseline", bench_spec=spec)
-corner = dict(spec["corners"][config["corner"]], name=config["corner"])
-job = {"run_folder": folder, "netlist": kit.subckt(cell, spec=spec), "description": cell_description(cell),
-       "corner": corner, "config": config, "models": str(kit.models_path(spec)), "cache_folder": folder + "/cache",
-       "spec": spec, "thresholds": thresholds_of(read_header(kit.liberty_path(config["corner"], spec)))}
+job = dict(prepare("sky130_fd_sc_hd__dfxtp_4", "baseline", "pushout")["job"], run_folder=folder, cache_folder=folder + "/cache")
 bench_worker = worker.Worker(job)
 trial = bench_worker.layout.delay("D", slew, load)
 waves = bench_worker.run(trial)
@@ -166,41 +156,18 @@ print(json.dumps({"cell_rise": cell_rise, "simulated": bench_worker.simulated, "
 """
 
 
-def batch_deck(deck, found):
-    """The worker's testbench with the trial's values as .param lines and a .control block measuring CLK->Q."""
-    lines = [line for line in deck.splitlines()
-             if not line.lower().startswith(".param") and line.strip().lower() != ".end"]
-    lines += [f".param {name}={value:.12e}" for name, value in found["parameters"].items()]
-    level = found["vdd"] * found["threshold"] / 100
-    after = found["after"]
-    lines += [
-        ".control",
-        found["tran"],
-        f"meas tran cell_rise trig v(clk) val={level} td={after:.12e} rise=1 "
-        f"targ v({found['output'].lower()}) val={level} td={after:.12e} rise=1",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
 @pytest.mark.flow
 def test_clock_to_q_matches_a_batch_run(tmp_path):
     found = json.loads(run_python(CLOCK_TO_Q, tmp_path / "run", SLEW, LOAD).strip().splitlines()[-1])
     assert found["simulated"] == 1
     assert found["output"] == "Q" and found["rising"]
 
-    folder = tmp_path / "batch"
-    folder.mkdir()
-    worker_folder = Path(found["folder"])
-    shutil.copy(worker_folder / "cell.sp", folder / "cell.sp")
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "batch.sp").write_text(batch_deck((worker_folder / "testbench.sp").read_text(), found))
-    run = subprocess.run(["ngspice", "-b", "batch.sp"], cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"),
-                         capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0, run.stdout + run.stderr
-    measured = re.search(r"^cell_rise\s*=\s*(\S+)", run.stdout, re.M)
-    assert measured, run.stdout + run.stderr
-    batch = float(measured[1])
+    level = found["vdd"] * found["threshold"] / 100
+    after = found["after"]
+    measure = (f"meas tran cell_rise trig v(clk) val={level} td={after:.12e} rise=1 "
+               f"targ v({found['output'].lower()}) val={level} td={after:.12e} rise=1")
+    batch = batch_run(tmp_path / "batch", found["folder"], found["parameters"], found["tran"], [measure], ["cell_rise"])
+    batch = batch["cell_rise"]
+    assert batch is not None
     assert 0.1e-9 < batch < 0.5e-9
     assert abs(found["cell_rise"] - batch) <= 0.1e-12, (found["cell_rise"], batch)

@@ -162,3 +162,19 @@ def test_command_print_with_a_row_without_reason(tmp_path):
     printed = run("print", "--pending", write(tmp_path / "listed", "brief:compare\n"))
     assert printed.returncode == 1
     assert "has no reason" in printed.stderr
+
+
+def test_two_configurations_of_one_cell_are_judged_apart():
+    extracted = dict(report(group("CLK->Q", "delay", 2.3, True), group("D:setup_rising", "constraint", 12.0, True)),
+                     config={"name": "extracted_c"})
+    rows = {DELAY_KEY: "median 30.7% against the kit's tables"}
+    assert pending.check_kit(rows, [MISSED, extracted]) == []
+    rows[f"kit:extracted_c/{CELL}/tt/CLK->Q"] = "median 2.3%"
+    assert pending.check_kit(rows, [MISSED, extracted]) == [
+        f"kit:extracted_c/{CELL}/tt/CLK->Q: passes (median 2.3%, bound 25%) and must leave the list"]
+
+
+def test_report_without_configuration_fails():
+    unnamed = {key: value for key, value in MISSED.items() if key != "config"}
+    with pytest.raises(pending.PendingError, match="names no configuration"):
+        pending.check_kit({}, [unnamed])

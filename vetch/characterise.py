@@ -60,12 +60,12 @@ def inputs_of(spec_path, config, description, netlist, models, version):
 class Runner:
     """Runs worker jobs on a process pool, starting fresh workers when a session dies."""
 
-    def __init__(self, job, workers, restarts):
-        self.job, self.workers, self.restarts = job, workers, restarts
+    def __init__(self, job, workers, restarts, initializer=worker.setup):
+        self.job, self.workers, self.restarts, self.initializer = job, workers, restarts, initializer
         self.context = multiprocessing.get_context("spawn")
 
     def pool(self):
-        return ProcessPoolExecutor(self.workers, mp_context=self.context, initializer=worker.setup, initargs=(self.job,))
+        return ProcessPoolExecutor(self.workers, mp_context=self.context, initializer=self.initializer, initargs=(self.job,))
 
     def map(self, calls):
         results, pending, restarts = {}, dict(enumerate(calls)), 0
@@ -86,8 +86,21 @@ class Runner:
         return [results[index] for index in range(len(calls))]
 
 
-def characterise(cell, config_name, criterion_name, workers=2, spec_path=None, out=None, tables=None,
-                 config_folder=None, cells_folder=None):
+def search_settings(spec):
+    search = spec["search"]
+    first = search["first_bracket_ns"]
+    return {
+        "resolution_s": search["resolution_ns"] * 1e-9,
+        "max_steps": search["max_steps"], "max_widen": search["max_widen"],
+        "first_guess_s": sum(first) / 2 * 1e-9,
+        "first_span_s": (first[1] - first[0]) / 2 * 1e-9,
+        "seeded_span_s": search["seeded_span_ns"] * 1e-9,
+        "window_factor": spec["stimulus"]["window_factor"],
+    }
+
+
+def prepare(cell, config_name, criterion_name, spec_path=None, config_folder=None, cells_folder=None):
+    """Everything a run reads before its first simulation, checked, and the job that its workers start from."""
     spec_path = Path(spec_path or ROOT / "spec" / "bench.toml")
     spec = bench(spec_path)
     config = configuration(config_name, config_folder, bench_spec=spec)
@@ -100,21 +113,22 @@ def characterise(cell, config_name, criterion_name, workers=2, spec_path=None, o
     if kit.subckt_ports(netlist) != description["ports"]:
         raise SpecError(f"{cell}: kit ports {kit.subckt_ports(netlist)} differ from the description's {description['ports']}")
     models = str(kit.models_path(spec))
-    header = read_header(kit.liberty_path(config["corner"], spec))
-    thresholds = thresholds_of(header)
-    grid = spec["grids"][config["corner"]]
-    search = {
-        "resolution_s": spec["search"]["resolution_ns"] * 1e-9,
-        "max_steps": spec["search"]["max_steps"], "max_widen": spec["search"]["max_widen"],
-        "first_guess_s": sum(spec["search"]["first_bracket_ns"]) / 2 * 1e-9,
-        "first_span_s": (spec["search"]["first_bracket_ns"][1] - spec["search"]["first_bracket_ns"][0]) / 2 * 1e-9,
-        "seeded_span_s": spec["search"]["seeded_span_ns"] * 1e-9,
-        "window_factor": spec["stimulus"]["window_factor"],
-    }
+    thresholds = thresholds_of(read_header(kit.liberty_path(config["corner"], spec)))
     run_folder = ROOT / "build" / "run" / config_name / criterion_name / short_name(cell)
     job = {"run_folder": str(run_folder), "netlist": netlist, "description": description, "corner": corner,
            "config": config, "models": models, "cache_folder": str(ROOT / "build" / "cache"), "spec": spec,
            "thresholds": thresholds}
+    return {"spec": spec, "spec_path": spec_path, "config": config, "corner": corner, "criterion": criterion,
+            "description": description, "netlist": netlist, "models": models, "job": job}
+
+
+def characterise(cell, config_name, criterion_name, workers=2, spec_path=None, out=None, tables=None,
+                 config_folder=None, cells_folder=None):
+    run = prepare(cell, config_name, criterion_name, spec_path, config_folder, cells_folder)
+    spec, spec_path, config, corner = run["spec"], run["spec_path"], run["config"], run["corner"]
+    criterion, description, netlist, models, job = (run[key] for key in ("criterion", "description", "netlist", "models", "job"))
+    grid = spec["grids"][config["corner"]]
+    search = search_settings(spec)
 
     # JOBS
     slews = [value * 1e-9 for value in grid["delay_slew"]]

@@ -42,6 +42,8 @@ def judge(path, clock_edge, clock_fall_start):
 
 
 # RUN FOLDER
+if len(sys.argv) != 6:
+    sys.exit("usage: gate_hold_sweep.py DECK FOLDER CLOCK_EDGE_S CLOCK_FALL_S CLOCK_SLEW_S")
 deck, folder = Path(sys.argv[1]).resolve(), Path(sys.argv[2])
 clock_edge, clock_fall, clock_slew = (float(value) for value in sys.argv[3:6])
 folder.mkdir(parents=True, exist_ok=True)

@@ -1,0 +1,122 @@
+Design review
+=============
+
+The vetch-bench architecture note was reviewed twice by readers who had only
+the statement of work and the plan. The table holds one row a fault, first the
+ten of the review of the first plan and then the four cases of the second
+review, with the fix now in the plan or the code (or the reason for none) and
+the test or run that covers it, or the part it comes with.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 36 26
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - tt and ss results sit on different grids (kit index, then refinement),
+       so the comparison refuses them and tt against ss is never produced.
+     - high
+     - One comparison grid for every configuration, computed apart from
+       refinement. Only differing comparison grids or criteria are refused.
+     - Comes with the comparison mode (two sets with different refined
+       grids, and tt against ss in CI). Not built yet.
+   * - Latch D setup and the arcs that leave the output at rest have no output
+       edge to time, so no bracket can be confirmed.
+     - high
+     - An event for each arc class (latch setup by D to Q pushout, a glitch
+       bound where the output rests) and only sensitised side states.
+     - Comes with dlxtn_1 and dlclkp_2 (all their constraint tables under both
+       criteria). Not built yet.
+   * - Recognition by transmission gates finds no memory loop in the kit's
+       clocked-inverter cells (0 loops instead of 2 in dfxtp_4).
+     - high
+     - A graph of channel-connected stages, loops as cycles of stages, a
+       stage clocked by a clock-derived net in its pull-up or pull-down.
+     - Comes with netlist recognition. Not built yet.
+   * - The CI budget counts a quarter of the trials (5,000 to 11,000 trials,
+       33 to 88 minutes on 2 cores).
+     - high
+     - Compact testbench, a smaller sample, trial caps on every CI step.
+     - Each CI step's time on 2 workers in the budget note. Not written yet.
+   * - The planted min-for-max pushout patch changes no value on single-output
+       cells and only a few ps on sdfxbp_1.
+     - high
+     - The two-output maximum is one small function with a unit test, which
+       the planted patch breaks.
+     - ``tests/test_criteria.py``, ``test_two_output_pushout_takes_the_larger``
+       (8% and 12%, both orders), run by its fault entry.
+   * - The criterion is in no path or key, so one criterion overwrites the
+       other and a trial cached without Q_N breaks a pushout search.
+     - high
+     - Configuration and criterion in every path and make target, the
+       hand-over pair named once in the spec, the vector list in the trial key.
+     - ``tests/test_cache.py``, ``test_key_changes_with_the_vector_list``. Both
+       criteria side by side come with pass_fail. Not built yet.
+   * - A 5 ns ss data ramp overlaps the next edge and ngspice only warns. A
+       timestep failure reaches stderr while the command returns 0.
+     - high
+     - PWL points checked in Python from each trial's own slews. A stderr line
+       off the allow-list or a short time vector fails the trial.
+     - ``tests/test_stimulus.py``,
+       ``test_hold_return_ramp_before_arrival_ends_is_rejected_before_simulation``.
+       ``tests/test_ngspice.py``, ``test_timestep_too_small_fails_the_trial``
+       and ``test_run_ending_before_the_stop_time_fails``.
+   * - Seven trials leave a 6.7 ps bracket at tt (32 ps at ss), wider than
+       the 5 ps bound.
+     - high
+     - 0.5 ps resolution, seeded brackets, 11 to 13 trials for an unseeded
+       search, a 1 ps convergence tolerance.
+     - ``tests/test_search.py``,
+       ``test_bisect_lands_within_resolution_above_the_boundary`` and
+       ``test_bisect_in_the_last_interval_keeps_the_passing_end``. The tstep/2
+       check comes with the convergence run. Not built yet.
+   * - One changed deck stales every committed file, CI fails on any stale
+       file, and a full rebuild takes about 5.6 hours on 8 cores.
+     - high
+     - CI fails only on the files it rebuilds, and lists other stale files by
+       name on the pending list.
+     - Comes with the stale-file listing. Not built yet.
+   * - Plain netlists give clock-to-Q 11 to 42% below the kit (median 30.7% for
+       dfxtp_4 at tt), so the 25% kit median cannot be met on several cells.
+     - high, measured
+     - Kit gates act on one arc group at one corner, and a miss is left out
+       and listed. An extraction study holds extracted netlists to 10%.
+     - ``tests/test_verify_kit.py``,
+       ``test_delay_median_against_hand_calculation`` and
+       ``test_constraint_median_against_hand_calculation``. The kit gate run
+       on dfxtp_4 at tt lists its misses.
+   * - Old and new device models cannot be compared. Every configuration loads
+       the one installed PDK, and a result set reused by name is taken as
+       current, so a model change can be reported as no drift.
+     - high
+     - A configuration can name its own model library. A result set is reused
+       only when its recorded fingerprint equals its configuration's present
+       one, and the report lists the inputs in which the two sides differ.
+     - Comes with the comparison mode. Not built yet.
+   * - Under dlclkp_2 GATE falling hold, GCLK might rise on time and then be
+       chopped while CLK is high, and pass both criteria.
+     - none shown
+     - None needed. Sweeps of the GATE fall time at tt (CLK slew 0.05 and
+       1.5 ns, GATE slew 0.01 ns, 5 fF) found no chopped or runt pulse. GCLK
+       either stays below 0.02 V or rises late (at 0.05 ns up to 589 ps
+       against 116 ps) and holds the rail until CLK falls.
+     - The two decks in ``tests/cases/issue_cases/``, run by hand. The
+       searches come with dlclkp_2. Not built yet.
+   * - Committed libraries stay current after the Python, the spec or the
+       ngspice version changes, because only decks and models were hashed.
+     - high
+     - The fingerprint now covers the package source, spec, configuration,
+       cell description, netlist block and ngspice version too
+       (Characterisation method, Recorded inputs). The kit's Liberty and LEF
+       (thresholds, units, area) are not among the inputs yet.
+     - ``tests/test_liberty_writer.py``, ``test_header_and_comment``. The
+       stale check comes with the stale-file listing. Not built yet.
+   * - Drift thresholds held above the trap against gear difference can never
+       flag a change of method, and hide a model change of the same size.
+     - high
+     - The noise floor is measured within one configuration (tstep halved,
+       repeated searches from shifted brackets). Trap against gear is a
+       reported comparison, never a floor.
+     - Comes with the comparison mode and its drift thresholds. Not built yet.

@@ -1,24 +1,25 @@
 # vetch-bench
 
-vetch-bench characterises the sky130_fd_sc_hd sequential cells at our SRAM macro boundary (setup, hold, clock-to-Q and pin capacitance) with libngspice, and writes Liberty that OpenSTA and Yosys read. Each cell comes from the kit's plain SPICE netlist, with the sky130_fd_pr models loaded through `libs.tech/combined/sky130.lib.spice`. The method is described in doc/method.rst and the result format in doc/results.rst.
+vetch-bench characterises the sky130_fd_sc_hd sequential cells at our SRAM macro boundary (setup, hold, clock-to-Q and pin capacitance) with libngspice, and writes Liberty that OpenSTA and Yosys read. The sky130_fd_pr models are loaded through `libs.tech/combined/sky130.lib.spice`. Every cell is characterised twice: from the kit's plain SPICE netlist (configuration `baseline`, the drift baseline) and from a C-only extraction of the kit's layout (configuration `extracted_c`, the hand-over set). The method is described in doc/method.rst and the result format in doc/results.rst.
 
 ## Running
 
 On a machine with the tools below:
 
 ```
-make          # installs the Python packages, then characterises the sample (dfxtp_4 at tt)
+make          # installs the Python packages, then extracts and characterises the sample (dfxtp_4 at tt)
 make test     # unit and flow tests
 ```
 
-`make` leaves the result file in build/results/baseline/pushout/, the kit comparison in build/verify/baseline/pushout/ and the Liberty in build/liberty/ (one file a cell, and the merged build/liberty/vetch_tt.lib). One cell under another configuration or criterion is one make target, for example `make build/liberty/baseline/pushout/sky130_fd_sc_hd__dfxtp_4.lib WORKERS=8`. `make handover CELLS="..."` copies the hand-over pair's files into liberty/.
+`make` leaves the result files in build/results/CONFIG/pushout/, the kit comparisons in build/verify/CONFIG/pushout/ and the Liberty in build/liberty/CONFIG/pushout/, with the hand-over pair's files merged into build/liberty/vetch_tt.lib. One cell under another configuration or criterion is one make target, for example `make build/liberty/baseline/pushout/sky130_fd_sc_hd__dfxtp_4.lib WORKERS=8`. `make handover CELLS="..."` copies the hand-over pair's files into liberty/.
 
 ## Tools the project needs
 
 | Tool | Use |
 | --- | --- |
 | ngspice 45 with libngspice | every simulation, in-process through ctypes |
-| sky130A under $PDK_ROOT | cell netlists, models, the kit's Liberty and LEF |
+| sky130A under $PDK_ROOT | cell netlists and layouts, models, the kit's Liberty and LEF |
+| Magic | C-only extraction of the kit's layouts (vetch/extract_c.tcl) |
 | OpenSTA (`sta`) and Yosys | reading the written Liberty in tests |
 | `signoff` | the project's sign-off (below) |
 | Python 3.11 with numpy, liberty-parser, matplotlib, pytest | installed by `make setup` from requirements.txt |
