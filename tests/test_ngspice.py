@@ -106,6 +106,7 @@ def test_run_reaching_the_stop_time_within_rounding_passes(fake_worker):
 
 TIMESTEP = """
 import sys
+from pathlib import Path
 from vetch.ngspice import Session, SimulationError
 session = Session()
 session.load(Path(sys.argv[1]).read_text())
