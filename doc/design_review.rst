@@ -39,7 +39,8 @@ the test or run that covers it, or the part it comes with.
        33 to 88 minutes on 2 cores).
      - high
      - Compact testbench, a smaller sample, trial caps on every CI step.
-     - Each CI step's time on 2 workers in the budget note. Not written yet.
+     - The run budget note (the sample's trial counts and its time on 2
+       workers). The other CI steps come with their parts.
    * - The planted min-for-max pushout patch changes no value on single-output
        cells and only a few ps on sdfxbp_1.
      - high
