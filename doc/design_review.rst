@@ -99,20 +99,25 @@ the test or run that covers it, or the part it comes with.
    * - Under dlclkp_2 GATE falling hold, GCLK might rise on time and then be
        chopped while CLK is high, and pass both criteria.
      - none shown
-     - None needed. Sweeps of the GATE fall time at tt (CLK slew 0.05 and
+     - No fault shown. Sweeps of the GATE fall time at tt (CLK slew 0.05 and
        1.5 ns, GATE slew 0.01 ns, 5 fF) found no chopped or runt pulse. GCLK
        either stays below 0.02 V or rises late (at 0.05 ns up to 589 ps
-       against 116 ps) and holds the rail until CLK falls.
-     - The two decks in ``tests/cases/issue_cases/``, run by hand. The
-       searches come with dlclkp_2. Not built yet.
+       against 116 ps) and holds the rail until CLK falls. The stricter event
+       (GCLK held within 10% of VDD until CLK falls) stays in the plan for
+       dlclkp_2, because it costs one more check of a trial.
+     - The two decks in ``tests/cases/issue_cases/``, run once with
+       ``gate_hold_sweep.py`` outside CI. The searches come with dlclkp_2.
+       Not built yet.
    * - Committed libraries stay current after the Python, the spec or the
        ngspice version changes, because only decks and models were hashed.
      - high
      - The fingerprint now covers the package source, spec, configuration,
-       cell description, netlist block and ngspice version too
-       (Characterisation method, Recorded inputs). The kit's Liberty and LEF
-       (thresholds, units, area) are not among the inputs yet.
-     - ``tests/test_liberty_writer.py``, ``test_header_and_comment``. The
+       cell description, netlist block, ngspice version, and the kit's
+       Liberty and LEF (thresholds, units, area) too (Characterisation
+       method, Recorded inputs).
+     - ``tests/test_cache.py``,
+       ``test_fingerprint_changes_with_each_recorded_file``, and
+       ``tests/test_liberty_writer.py``, ``test_header_and_comment``. The
        stale check comes with the stale-file listing. Not built yet.
    * - Drift thresholds held above the trap against gear difference can never
        flag a change of method, and hide a model change of the same size.

@@ -53,7 +53,9 @@ Recorded inputs
 The result file and the Liberty ``comment`` record a sha256 for each input
 of the run: the deck templates, the model files (followed recursively from
 ``sky130.lib.spice``), the package source, the spec and configuration, the
-cell description, the cell's netlist block and the ngspice version string.
+cell description, the cell's netlist block, the ngspice version string, and
+the kit's Liberty of the corner and LEF (thresholds, units and area are read
+from them).
 The fingerprint is the hash of all of them. A committed library whose
 fingerprint differs from a fresh run's is stale, whichever input moved.
 

@@ -187,3 +187,35 @@ def test_failed_trial_is_not_stored(fake_worker):
     fake_worker.session.refuse = None
     fake_worker.run(trial)
     assert len(stored_entries(fake_worker)) == 1
+
+
+def _fingerprint_inputs(tmp_path, monkeypatch):
+    """A spec, configuration and cell description in tmp_path, with the kit's Liberty and LEF redirected there."""
+    from vetch import characterise, kit
+    for name in ("bench.toml", "config.toml", "cell.toml", "models.spice", "kit.lib", "kit.lef"):
+        (tmp_path / name).write_text(f"* {name}\n")
+    monkeypatch.setattr(kit, "liberty_path", lambda corner, spec=None: tmp_path / "kit.lib")
+    monkeypatch.setattr(kit, "kit_path", lambda key, spec=None, **fields: tmp_path / f"kit.{key}")
+    config = {"path": tmp_path / "config.toml", "corner": "tt"}
+    description = {"path": tmp_path / "cell.toml"}
+
+    def fingerprint():
+        return characterise.inputs_of(tmp_path / "bench.toml", config, description, ".subckt x a\n.ends\n",
+                                      str(tmp_path / "models.spice"), "ngspice-45", {})[1]
+    return fingerprint
+
+
+@pytest.mark.parametrize("name", ["kit.lib", "kit.lef", "models.spice", "bench.toml", "config.toml", "cell.toml"])
+def test_fingerprint_changes_with_each_recorded_file(tmp_path, monkeypatch, name):
+    fingerprint = _fingerprint_inputs(tmp_path, monkeypatch)
+    before = fingerprint()
+    assert fingerprint() == before
+    (tmp_path / name).write_text("* changed under the same path\n")
+    assert fingerprint() != before
+
+
+def test_fingerprint_fails_on_a_missing_kit_lef(tmp_path, monkeypatch):
+    fingerprint = _fingerprint_inputs(tmp_path, monkeypatch)
+    (tmp_path / "kit.lef").unlink()
+    with pytest.raises(FileNotFoundError):
+        fingerprint()

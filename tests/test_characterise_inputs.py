@@ -80,3 +80,14 @@ def test_description_ports_must_match_the_netlist(folders):
     with pytest.raises(SpecError, match="kit ports"):
         call()
     assert not out.exists()
+
+
+def test_missing_kit_lef_fails_before_simulating(folders):
+    spec = (folders / "bench.toml").read_text()
+    lines = [line for line in spec.splitlines() if line.startswith("lef =")]
+    assert len(lines) == 1
+    (folders / "bench.toml").write_text(spec.replace(lines[0], 'lef = "nokit/lef/nokit.lef"'))
+    out, call = run(folders)
+    with pytest.raises(KitError, match="no such LEF file"):
+        call()
+    assert not out.exists()

@@ -44,7 +44,8 @@ def source_digest():
     return digest.hexdigest()
 
 
-def inputs_of(spec_path, config, description, netlist, models, version):
+def inputs_of(spec_path, config, description, netlist, models, version, spec):
+    """Hashes of everything a result depends on: a change in any of them makes committed Liberty stale."""
     inputs = {
         "decks": template_digest(),
         "models": files_digest([models]),
@@ -53,6 +54,8 @@ def inputs_of(spec_path, config, description, netlist, models, version):
         "cell": hashlib.sha256(Path(description["path"]).read_bytes()).hexdigest(),
         "netlist": sha256_text(netlist),
         "ngspice": version,
+        "kit_liberty": hashlib.sha256(kit.liberty_path(config["corner"], spec).read_bytes()).hexdigest(),
+        "lef": hashlib.sha256(kit.kit_path("lef", spec).read_bytes()).hexdigest(),
     }
     return inputs, sha256_text(json.dumps(inputs, sort_keys=True))
 
@@ -113,6 +116,7 @@ def prepare(cell, config_name, criterion_name, spec_path=None, config_folder=Non
     if kit.subckt_ports(netlist) != description["ports"]:
         raise SpecError(f"{cell}: kit ports {kit.subckt_ports(netlist)} differ from the description's {description['ports']}")
     models = str(kit.models_path(spec))
+    kit.lef_size(cell, spec=spec)
     thresholds = thresholds_of(read_header(kit.liberty_path(config["corner"], spec)))
     run_folder = ROOT / "build" / "run" / config_name / criterion_name / short_name(cell)
     job = {"run_folder": str(run_folder), "netlist": netlist, "description": description, "corner": corner,
@@ -165,7 +169,7 @@ def characterise(cell, config_name, criterion_name, workers=2, spec_path=None, o
     versions = {outcome["ngspice"] for outcome in outcomes}
     if len(versions) != 1:
         raise CharacterisationError(f"workers ran different ngspice versions: {sorted(versions)}")
-    inputs, fingerprint = inputs_of(spec_path, config, description, netlist, models, versions.pop())
+    inputs, fingerprint = inputs_of(spec_path, config, description, netlist, models, versions.pop(), spec)
     arcs, pins, details = [], {}, []
     delay_rows, constraint_rows = {}, {}
     for (kind, subject, point), outcome in zip(labels, outcomes):

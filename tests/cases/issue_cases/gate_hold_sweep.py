@@ -5,19 +5,16 @@ from pathlib import Path
 
 import numpy as np
 
-from vetch import kit
+from vetch import kit, measure
 
 VDD = 1.8
 
 
 def crossing(time, wave, level, rising, after):
-    sign = 1 if rising else -1
-    above = sign * (wave - level) > 0
-    for index in np.nonzero(above[1:] & ~above[:-1])[0] + 1:
-        if time[index] > after:
-            fraction = (level - wave[index - 1]) / (wave[index] - wave[index - 1])
-            return time[index - 1] + fraction * (time[index] - time[index - 1])
-    return None
+    try:
+        return measure.crossing(time, wave, level, rising, after)
+    except measure.MeasureError:
+        return None
 
 
 def judge(path, clock_edge, clock_fall_start):
