@@ -113,5 +113,4 @@ for one register input at a given clock and data slew. The unit tests write a
 dfxtp_4 library with curved constraint tables and compare OpenSTA's values at
 three off-grid points (the last interval of each axis included) with bilinear
 interpolation worked out in the test, to 0.01 ps. A library with the two
-axes exchanged gives 120.9 ps where 163.0 ps is expected at one of them. The
-timed shift-register path will use the same scripts.
+axes exchanged gives 120.9 ps where 163.0 ps is expected at one of them.
