@@ -7,6 +7,12 @@ ten of the review of the first plan and then the four cases of the second
 review, with the fix now in the plan or the code (or the reason for none) and
 the test or run that covers it, or the part it comes with.
 
+The changes made to the plan since (one testbench template, the recorded
+inputs, the kit gate unit, the netlist flavours, the comparison inputs and the
+clock gate hold event) were given to a third reader with the statement of
+work only. Its findings had not come in when this table was last written, so
+they are not in it, and the review stands open on the pending list.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 8 36 26
