@@ -3,9 +3,11 @@ Design review
 
 The vetch-bench architecture note was reviewed twice by readers who had only
 the statement of work and the plan. The table holds one row a fault, first the
-ten of the review of the first plan and then the four cases of the second
-review, with the fix now in the plan or the code (or the reason for none) and
-the test or run that covers it, or the part it comes with.
+ten of the review of the first plan, then the four cases of the second
+review, and last the four faults found by running the bench on dfxtp_4 and on
+a lower-drive flip-flop of the kit. Each row gives the fix now in the plan or
+the code (or the reason for none) and the test or run that covers it, or the
+part it comes with.
 
 The changes made to the plan since (one testbench template, the recorded
 inputs, the kit gate unit, the netlist flavours, the comparison inputs and the
@@ -132,3 +134,59 @@ they are not in it, and the review stands open on the pending list.
        repeated searches from shifted brackets). Trap against gear is a
        reported comparison, never a floor.
      - Comes with the comparison mode and its drift thresholds. Not built yet.
+   * - No trial checks the outputs at the measured edge. In the dfxtp_4 tt
+       library, cell_rise at 0.54658 pF starts with Q at 0.070 V and reads
+       1297.9 ps at the fastest clock slew, where a settled start gives
+       1321.0 ps.
+     - high, measured
+     - Every output must be within 10% of VDD of its old rail when the
+       measured clock ramp begins. The lead before a measured edge is 1.5
+       times the output's settling time at its load, from drive probes at the
+       grid's smallest and largest load (Characterisation method, Settled
+       starts and measured drive).
+     - ``tests/test_drive.py``,
+       ``test_output_away_from_its_old_rail_at_the_measured_edge`` (15% fails,
+       5% passes) and ``test_measured_edge_waits_for_the_initialising_swing``.
+       ``tests/test_settled_start_batch.py``,
+       ``test_bench_delay_at_the_largest_load_matches_a_settled_batch_run``
+       (within 1 ps of ``ngspice -b``).
+   * - One load grid serves every cell, so on a lower-drive cell the kit gate
+       compares a single column of 7 points and the cell is driven up to 3.4
+       times its kit range.
+     - high
+     - Every table starts on the kit's index of the same timing group of that
+       cell and corner (index points only). The kit gate fails when it
+       compares fewer points than the kit's table holds, and reports both
+       counts.
+     - ``tests/test_grids.py``,
+       ``test_dfrtp_1_grid_at_tt_is_the_index_of_its_clk_to_q_table``.
+       ``tests/test_verify_kit.py``,
+       ``test_result_with_fewer_points_than_the_kit`` and
+       ``test_command_on_a_single_load_column``.
+   * - The delay window (1 ns plus 8 ns per pF) and the relaxed lead (1 ns)
+       are fixed, so a lower-drive flip-flop at 0.17 to 0.55 pF fails to
+       settle in its window, and a wider window still leaves Q short of its
+       rail at the measured edge.
+     - high
+     - The window and the lead follow the probed settling time at the load,
+       with no setting that depends on the cell. A window too short names its
+       length, the load and its ``[stimulus]`` setting.
+     - ``tests/test_drive.py``,
+       ``test_window_just_too_short_names_its_setting``,
+       ``test_probe_doubles_until_the_output_settles``,
+       ``test_probe_gives_up_after_its_count`` and
+       ``test_lower_drive_flop_settles_at_three_times_its_load_range`` (dfxtp_1
+       up to 0.54658 pF).
+   * - A random draw (seed 7211) of three off-grid points in the last interval
+       of the dfxtp_4 tt constraint tables found bilinear interpolation of the
+       3×3 tables 5.0 to 6.8 ps off a second simulation for D falling (bound
+       5 ps).
+     - medium, measured
+     - None in this change. Refinement and the unseen-point gate come with
+       the issue on both criteria, and their point list is not tuned to these
+       points. Our own direct searches at the three points put two errors over
+       5 ps (setup and hold fall at 1.3278 and 1.1616 ns). Each point stands
+       on the pending list with its errors.
+     - ``tests/cases/issue_cases/review_draw.py``, run once outside CI on the
+       C-only sample. Its interpolation is tested in
+       ``tests/test_review_draw.py``.

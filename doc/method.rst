@@ -31,8 +31,10 @@ Trials
 Trial                  Stimulus
 =====================  ==================================================================
 Delay                  the old state is clocked in with fast edges, the data pin changes
-                       well ahead, and the measured clock edge (the table's slew) makes Q
-                       rise. The same is repeated for Q falling in the same run.
+                       well ahead, and the measured clock edge (the table's slew) makes
+                       the arc's output rise. The same is repeated for a fall in the same
+                       run. The arc's output carries the table's load, any other output
+                       the constraint load (5 fF).
 Setup                  the data edge (the table's slew) leads the measured clock edge by the
                        trial offset. Q must take the new value.
 Hold                   the data arrives early with a fast edge and returns (the table's
@@ -46,6 +48,72 @@ of its new rail before the window ends and stays there, and its clock-to-Q
 grows by no more than the criterion's percentage over the relaxed reference at
 the same slews. The window is the spec's factor (3) times the relaxed delay,
 counted from the clock edge.
+
+Settled starts and measured drive
+---------------------------------
+
+A trial is only as good as its starting state. Every output must be within
+10% of VDD of its old rail when the measured clock ramp begins, or the trial
+fails and names the output, its voltage and how its lead was set. That check
+catches a gross error only. The lead itself is sized so that the output has
+settled far closer than that.
+
+Each run first probes the drive of every output. A probe is a delay trial at
+the fastest slew of the arc's grid and at its smallest and at its largest
+load. It measures the settling time, from the clock edge until the output
+stays within 0.2% of VDD of its new rail. The probe starts with a lead and a
+window of 1 ns and doubles both, up to 7 times, until the output has settled
+at the start and at the end of both swings. The settling time at any other
+load is interpolated linearly between the two probes (extrapolated above the
+largest, held below the smallest). Every trial then places its measured clock
+ramp at least 1.5 settling times after the edge that last moved an output, and
+a delay window lasts the clock ramp plus 1.5 settling times. No setting
+depends on the cell, so a drive variant needs no spec edit. A window that is
+too short names its length, the load and the ``[stimulus]`` setting in the
+error.
+
+=====================  =================  =================
+Probed settling time   0.5 fF             0.54658 pF
+=====================  =================  =================
+dfxtp_4, plain         0.282 ns           4.81 ns
+dfxtp_4, C-only        0.428 ns           4.93 ns
+dfxtp_1, plain         0.214 ns           18.5 ns
+=====================  =================  =================
+
+The fixed lead that this replaced (1 ns after the initialising edge) left the
+dfxtp_4 output short of its rail at the largest load. The table gives the
+C-only cell_rise at 0.54658 pF, down the slew rows, from the hand-over library
+before the change (run fingerprint 95113d16) and after it (``make sample``,
+run fingerprint e37a3065).
+
+=============  ==========  ==========  ==========
+Clock slew     Before      After       Change
+=============  ==========  ==========  ==========
+0.01 ns        1297.9 ps   1321.1 ps   +23.2 ps
+0.0230506 ns   1304.7 ps   1326.1 ps   +21.4 ps
+0.0531329 ns   1319.4 ps   1337.2 ps   +17.8 ps
+0.122474 ns    1350.5 ps   1362.2 ps   +11.7 ps
+0.282311 ns    1401.8 ps   1406.6 ps   +4.8 ps
+0.650743 ns    1465.8 ps   1466.7 ps   +0.9 ps
+1.5 ns         1534.6 ps   1534.8 ps   +0.2 ps
+=============  ==========  ==========  ==========
+
+The plain netlist moved the same way, from 1199.4 to 1216.2 ps at the fastest
+slew. A second simulation of that plain point through ``ngspice -b``, with its
+own deck and 30 ns between the initialising and the measured edge, gives
+1216.14 ps against the bench's 1216.17 ps, and 671.10 ps against 671.02 ps for
+cell_fall (``tests/test_settled_start_batch.py``). Slews and cell_fall moved by
+0.1 ps or less.
+
+The longer lead also moved the setup at the fastest clock and data slew of the
+C-only cell, from 89.3 to 71.7 ps (rise) and from 162.2 to 109.8 ps (fall).
+The old trial placed that measured edge 0.67 ns after the initialising edge,
+before the cell's internal nodes had settled, while its relaxed reference came
+later, so the pushout was overstated. No other constraint entry changed. We
+then swept the clock's low phase before the measured edge (a sweep run once
+outside CI, clock slew 0.01 ns, data slews 0.01 and 0.5 ns, setup and hold
+with data rising and falling). From the bench's 0.2 ns up to 2 ns, setup and hold moved by 1.2 ps at
+most in either flavour. At 0.1 ns the plain setup rise grows by 2.9 ps.
 
 Recorded inputs
 ---------------
@@ -88,15 +156,28 @@ Group of dfxtp_4, tt   Bound    Plain               C-only extracted
 =====================  =======  ==================  ==================
 CLK->Q delay median    25%/10%  31.7% (left out)    2.3%
 CLK->Q slew median     none     16.1%               3.6%
-D setup_rising median  30 ps    41.5 ps (left out)  26.6 ps
+D setup_rising median  30 ps    41.5 ps (left out)  17.8 ps
 D hold_rising median   30 ps    39.1 ps (left out)  11.1 ps
 =====================  =======  ==================  ==================
 
-The figures come from ``make sample`` (pushout 10%, tstep 5 ps, gear), in the
-kit reports ``build/verify/CONFIG/pushout/sky130_fd_sc_hd__dfxtp_4.kit.md``.
-The setup group of the extracted flavour passes with 3.4 ps to spare. Its
+The figures come from ``make sample`` (pushout 10%, tstep 5 ps, gear, run
+fingerprints e37a3065 for C-only and the same code for plain), in the kit
+reports ``build/verify/CONFIG/pushout/sky130_fd_sc_hd__dfxtp_4.kit.md``.
+The setup group of the extracted flavour passes with 12.2 ps to spare. Its
 worst points lie at a clock slew of 1.5 ns, where our setup is later than the
 kit's by up to 68 ps.
+
+Grids
+-----
+
+Every table starts on the kit's index of the same timing group of that cell
+at that corner, read from the kit's Liberty when the run starts. Only the
+index points are read, never the values. The load index follows the drive
+(dfxtp_4 goes to 0.54658 pF at tt, dfrtp_1 to 0.1748757 pF), so each cell is
+characterised over its own range and compared with the kit on every point.
+Where the tables of one kit group hold different points, the grid takes them
+all. The kit gate fails when it compares fewer points than the kit's table
+holds, and its report gives both counts.
 
 Kit gate groups
 ---------------

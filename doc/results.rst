@@ -19,6 +19,9 @@ Key                Content
 ``fingerprint``    sha256 over every input listed in ``inputs``
 ``inputs``         sha256 of each input: decks, models, package source, spec, cell
                    description, cell netlist block, and the ngspice version string
+``drive``          the probed settling time of each output, ``{"settle": {"Q": [[load F,
+                   time s], ...]}, "probes": [...]}``, each probe with its load and the
+                   lead it needed (``probe_s``)
 ``pins``           input pin capacitances, ``{"D": {"capacitance": F, "rise_capacitance": F,
                    "fall_capacitance": F}}``
 ``arcs``           list of arcs, below
@@ -47,3 +50,5 @@ Delay tables (``cell_rise``, ``cell_fall``, ``rise_transition``,
 ``index_2``. Constraint tables (``rise_constraint``, ``fall_constraint``) have
 the related (clock) slew as ``index_1`` and the constrained (data) slew as
 ``index_2``. ``values[i][j]`` belongs to ``index_1[i]`` and ``index_2[j]``.
+Each index holds the kit's index points of the same timing group of that cell
+and corner.

@@ -11,6 +11,9 @@ THRESHOLDS = {
     "slew_derate": 1.0,
 }
 
+# Settling times of a dfxtp_4 Q at its smallest and largest kit load at tt, rounded
+DRIVE = {"Q": [[0.5e-15, 0.28e-9], [0.54658e-12, 4.8e-9]]}
+
 
 class FakeSession:
     """Stands in for libngspice. A run reaches `reach` of its stop time; `refuse` fails one command."""
@@ -53,4 +56,6 @@ def fake_worker(tmp_path, monkeypatch):
         "config": configuration("baseline", bench_spec=spec), "models": str(models), "spec": spec,
         "thresholds": THRESHOLDS,
     }
-    return worker.Worker(job)
+    bench_worker = worker.Worker(job)
+    bench_worker.use(DRIVE)
+    return bench_worker

@@ -145,6 +145,7 @@ from vetch.characterise import prepare
 folder, slew, load = sys.argv[1], float(sys.argv[2]), float(sys.argv[3])
 job = dict(prepare("sky130_fd_sc_hd__dfxtp_4", "baseline", "pushout")["job"], run_folder=folder, cache_folder=folder + "/cache")
 bench_worker = worker.Worker(job)
+bench_worker.use({"Q": [[0.5e-15, 0.28e-9], [0.54658e-12, 4.8e-9]]})
 trial = bench_worker.layout.delay("D", slew, load)
 waves = bench_worker.run(trial)
 output, rising, reference, end = trial.events[0]

@@ -15,7 +15,8 @@ SETUP_KEY = f"kit:baseline/{CELL}/tt/D:setup_rising"
 def group(name, kind, value, passes):
     bound = 25 if kind == "delay" else 30
     figure = "median_pct" if kind == "delay" else "median_ps"
-    return {"group": name, "kind": kind, "figure": figure, "value": value, "bound": bound, "pass": passes, "points": 18}
+    return {"group": name, "kind": kind, "figure": figure, "value": value, "bound": bound, "pass": passes, "points": 18,
+            "kit_points": 18}
 
 
 def report(*groups):

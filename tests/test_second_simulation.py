@@ -15,6 +15,8 @@ folder = sys.argv[1]
 run = prepare("sky130_fd_sc_hd__dfxtp_4", "baseline", "pushout")
 worker.setup(dict(run["job"], run_folder=folder, cache_folder=folder + "/cache"))
 bench = worker.WORKER
+drive = {"Q": [[0.5e-15, 0.28e-9], [0.54658e-12, 4.8e-9]]}
+bench.use(drive)
 layout = bench.layout
 found = {"folder": str(bench.folder), "vdd": bench.vdd}
 
@@ -24,9 +26,9 @@ found["capacitance"] = {"rise": capacitance["rise"], "fall": capacitance["fall"]
                         "tran": bench.tran(trial.stop), "windows": trial.events}
 
 clock_slew, data_slew = 0.01e-9, 0.5e-9
-row = worker.constraint_row("D", "setup", True, clock_slew, [data_slew], 10.0, search_settings(run["spec"]))
+row = worker.constraint_row("D", "setup", True, clock_slew, [data_slew], 10.0, search_settings(run["spec"]), drive)
 setup, window = row["values"][0], row["windows"][0]
-relaxed_window = layout.window(clock_slew, layout.constraint_load)
+relaxed_window = layout.relaxed_window(clock_slew)
 trials = {
     "reference": layout.constraint("D", "setup", True, clock_slew, data_slew,
                                    layout.relaxed_offset("setup", clock_slew, data_slew, relaxed_window), relaxed_window),

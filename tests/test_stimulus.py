@@ -2,7 +2,9 @@ import pytest
 
 from vetch.spec import bench, cell_description
 from vetch.stimulus import StimulusError, Waveform, check_increasing, ramp_length
-from vetch.testbench import POINTS, FlipFlopLayout, parameter_name
+from vetch.testbench import POINTS, Drive, FlipFlopLayout, parameter_name
+
+from conftest import DRIVE
 
 THRESHOLDS = {
     "input_rise": 50.0, "input_fall": 50.0, "output_rise": 50.0, "output_fall": 50.0,
@@ -15,7 +17,8 @@ FAST = 0.01e-9 / 0.6
 
 def layout(corner="ss"):
     spec = bench()
-    return FlipFlopLayout(cell_description("sky130_fd_sc_hd__dfxtp_4"), spec["corners"][corner], spec, THRESHOLDS)
+    return FlipFlopLayout(cell_description("sky130_fd_sc_hd__dfxtp_4"), spec["corners"][corner], spec, THRESHOLDS,
+                          Drive(DRIVE))
 
 
 def pin_points(parameters, pin):

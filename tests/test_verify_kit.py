@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from vetch import kit, verify
-from vetch.spec import ROOT, bench
+from vetch.spec import ROOT
 
 CASES = Path(__file__).parent / "cases" / "verify"
 CELL = "sky130_fd_sc_hd__dfxtp_4"
@@ -39,6 +39,14 @@ def shifted(values, picoseconds):
 
 def flat(value):
     return [[value] * 3 for _ in range(3)]
+
+
+def cut(full, rows, columns):
+    return table(
+        [full["index_1"][i] for i in rows],
+        [full["index_2"][j] for j in columns],
+        [[full["values"][i][j] for j in columns] for i in rows],
+    )
 
 
 def delay_pair(rise_errors, fall_errors, transition_errors=flat(2)):
@@ -94,6 +102,7 @@ def test_delay_median_against_hand_calculation():
     assert group["kind"] == "delay"
     assert group["figure"] == "median_pct"
     assert group["points"] == 9 + 9
+    assert group["kit_points"] == 9 + 9
     assert group["value"] == pytest.approx((45 + 50) / 2, abs=1e-6)
     assert group["pass"] is False
     assert group["transition_median_pct"] == pytest.approx(2, abs=1e-6)
@@ -146,6 +155,7 @@ def test_constraint_median_against_hand_calculation():
     assert group["kind"] == "constraint"
     assert group["figure"] == "median_ps"
     assert group["points"] == 18
+    assert group["kit_points"] == 18
     assert group["value"] == pytest.approx((9 + 10) / 2, abs=1e-6)
     assert group["worst"]["error"] == pytest.approx(90)
     assert group["worst"]["table"] == "fall_constraint"
@@ -187,8 +197,53 @@ def test_refined_grid_compares_common_points_only():
         arc["tables"][name] = table(refined_slews, LOADS + [100e-15], [row + [1e-6] for row in rows[:2] + [extra] + rows[2:]])
     group = only_group(arc, kit_groups)
     assert group["points"] == 9 + 9
+    assert group["kit_points"] == 9 + 9
     assert group["value"] == pytest.approx((10 + 20) / 2, abs=1e-6)
     assert group["worst"]["error"] == pytest.approx(20)
+
+    # refined grid that drops a kit load
+    for name, our_table in arc["tables"].items():
+        arc["tables"][name] = cut(our_table, range(4), [0, 2, 3])
+    with pytest.raises(verify.KitGateError, match="cell_rise: compares 6 of the kit's 9 points"):
+        only_group(arc, kit_groups)
+
+
+# KIT COVERAGE
+
+@pytest.mark.parametrize("pair, key, first", [
+    (delay_pair, DELAY_KEY, "cell_rise"),
+    (setup_pair, SETUP_KEY, "rise_constraint"),
+])
+@pytest.mark.parametrize("rows, columns", [([0, 1, 2], [1]), ([0, 2], [0, 1])])
+def test_result_with_fewer_points_than_the_kit(pair, key, first, rows, columns):
+    arc, kit_groups = pair(flat(10), flat(10))
+    arc["tables"] = {name: cut(our_table, rows, columns) for name, our_table in arc["tables"].items()}
+    compared = len(rows) * len(columns)
+    with pytest.raises(verify.KitGateError, match=f"when None {first}: compares {compared} of the kit's 9 points"):
+        only_group(arc, kit_groups)
+
+    # kit table of the same points
+    kit_groups[key] = {name: cut(kit_table, rows, columns) for name, kit_table in kit_groups[key].items()}
+    group = only_group(arc, kit_groups)
+    assert group["points"] == group["kit_points"] == 2 * compared
+    assert group["pass"] is True
+
+
+def test_transition_table_with_fewer_points_than_the_kit():
+    arc, kit_groups = delay_pair(flat(10), flat(10))
+    arc["tables"]["fall_transition"] = cut(arc["tables"]["fall_transition"], [0, 1, 2], [0, 1])
+    with pytest.raises(verify.KitGateError, match="fall_transition: compares 6 of the kit's 9 points"):
+        only_group(arc, kit_groups)
+
+
+def test_two_result_index_values_on_one_kit_value():
+    arc, kit_groups = setup_pair(flat(10), flat(10))
+    doubled = [SLEWS[0], SLEWS[0] * (1 + 0.5e-5)] + SLEWS[1:]
+    for name, our_table in arc["tables"].items():
+        values = our_table["values"]
+        arc["tables"][name] = table(doubled, SLEWS, values[:1] + values)
+    with pytest.raises(verify.KitGateError, match="rise_constraint: two index_1 values of the result match one kit"):
+        only_group(arc, kit_groups)
 
 
 def test_index_tolerance():
@@ -328,6 +383,7 @@ def test_group_of_several_arcs():
     report = verify.kit_report(results(rise_arc, hold_arc), kit_groups, BOUNDS)
     assert [group["group"] for group in report["groups"]] == ["D:setup_rising"]
     assert report["groups"][0]["points"] == 36
+    assert report["groups"][0]["kit_points"] == 36
     assert report["groups"][0]["value"] == pytest.approx((10 + 40) / 2, abs=1e-6)
 
 
@@ -362,8 +418,11 @@ def test_unreadable_kit_table_fails_when_compared():
     arc = {
         "pin": "Q", "related_pin": "CK", "timing_type": "rising_edge", "when": None, "group": "CK->Q",
         "tables": {
-            "cell_rise": table([10e-12], [2e-15], [[110e-12]]),
-            "cell_fall": table([10e-12], [2e-15], [[110e-12]]),
+            name: table(
+                [10e-12, 100e-12, 1000e-12], [2e-15, 20e-15],
+                [[110e-12, 210e-12], [120e-12, 220e-12], [130e-12, 230e-12]],
+            )
+            for name in ("cell_rise", "cell_fall")
         },
     }
     with pytest.raises(verify.KitGateError, match="template slew_load is not in the kit header"):
@@ -388,9 +447,10 @@ def test_figure_text():
 # REAL KIT
 
 def test_real_kit_groups_of_dfxtp_4():
-    spec = bench()
     groups = verify.kit_groups(CELL, "tt")
-    grid = spec["grids"]["tt"]
+    grid = {"delay_slew": [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5],
+            "delay_load": [0.0005, 0.00160479, 0.00515068, 0.0165315, 0.053059, 0.170297, 0.54658],
+            "constraint_related_slew": [0.01, 0.5, 1.5], "constraint_constrained_slew": [0.01, 0.5, 1.5]}
 
     delay = groups[DELAY_KEY]
     assert {"cell_rise", "cell_fall", "rise_transition", "fall_transition"} <= set(delay)
@@ -466,7 +526,26 @@ def test_command_on_the_real_kit(tmp_path):
     assert report["kit_liberty"] == "sky130_fd_sc_hd__tt_025C_1v80"
     values = {group["group"]: group["value"] for group in report["groups"]}
     assert values == pytest.approx({"CLK->Q": 10, "D:setup_rising": 12, "D:hold_rising": 45}, abs=1e-6)
-    assert "| D:hold_rising | constraint | median 45.0 ps | 30 ps | 18 |" in out_path.with_suffix(".md").read_text()
+    assert {group["group"]: group["kit_points"] for group in report["groups"]} == {
+        "CLK->Q": 98, "D:setup_rising": 18, "D:hold_rising": 18,
+    }
+    markdown = out_path.with_suffix(".md").read_text()
+    assert "| CLK->Q | delay | median 10.0% | 25% | 98 of 98 |" in markdown
+    assert "| D:hold_rising | constraint | median 45.0 ps | 30 ps | 18 of 18 |" in markdown
+
+
+def test_command_on_a_single_load_column(tmp_path):
+    data = real_results()
+    delay_tables = data["arcs"][0]["tables"]
+    for name, our_table in delay_tables.items():
+        delay_tables[name] = cut(our_table, range(len(our_table["index_1"])), [3])
+    result_path = tmp_path / "cell.json"
+    result_path.write_text(json.dumps(data))
+    out_path = tmp_path / "cell.kit.json"
+    run = run_kit(result_path, out_path)
+    assert run.returncode == 1
+    assert "group CLK->Q pin Q rising_edge when None cell_rise: compares 7 of the kit's 49 points" in run.stderr
+    assert not out_path.exists()
 
 
 def test_extracted_flavour_takes_the_tighter_delay_bound(tmp_path):

@@ -1,5 +1,6 @@
 import hashlib
 import json
+import math
 import multiprocessing
 import os
 import sys
@@ -9,7 +10,7 @@ from concurrent.futures.process import BrokenProcessPool
 from itertools import product
 from pathlib import Path
 
-from . import kit, worker
+from . import kit, verify, worker
 from .cache import files_digest
 from .criteria import criterion as make_criterion
 from .liberty.header import read_header
@@ -61,32 +62,83 @@ def inputs_of(spec_path, config, description, netlist, models, version, spec):
 
 
 class Runner:
-    """Runs worker jobs on a process pool, starting fresh workers when a session dies."""
+    """Runs worker jobs on a process pool, starting fresh workers when a session dies.
+
+    The pool is kept from one map to the next, so that the sessions load their models once a run.
+    """
 
     def __init__(self, job, workers, restarts, initializer=worker.setup):
         self.job, self.workers, self.restarts, self.initializer = job, workers, restarts, initializer
         self.context = multiprocessing.get_context("spawn")
+        self.executor = None
+        self.died = 0
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+    def close(self):
+        if self.executor is not None:
+            self.executor.shutdown(cancel_futures=True)
+            self.executor = None
 
     def pool(self):
         return ProcessPoolExecutor(self.workers, mp_context=self.context, initializer=self.initializer, initargs=(self.job,))
 
     def map(self, calls):
-        results, pending, restarts = {}, dict(enumerate(calls)), 0
+        results, pending = {}, dict(enumerate(calls))
         while pending:
-            executor = self.pool()
+            if self.executor is None:
+                self.executor = self.pool()
             try:
-                futures = {executor.submit(function, *arguments): index for index, (function, arguments) in pending.items()}
+                futures = {self.executor.submit(function, *arguments): index for index, (function, arguments) in pending.items()}
                 for future, index in futures.items():
                     results[index] = future.result()
                     del pending[index]
             except BrokenProcessPool:
-                restarts += 1
-                print(f"ngspice session died; restart {restarts} of {self.restarts}", file=sys.stderr)
-                if restarts > self.restarts:
-                    raise CharacterisationError(f"ngspice sessions died {restarts} times") from None
-            finally:
-                executor.shutdown(cancel_futures=True)
+                self.close()
+                self.died += 1
+                print(f"ngspice session died; restart {self.died} of {self.restarts}", file=sys.stderr)
+                if self.died > self.restarts:
+                    raise CharacterisationError(f"ngspice sessions died {self.died} times") from None
+            except BaseException:
+                self.close()
+                raise
         return [results[index] for index in range(len(calls))]
+
+
+# GRIDS ON THE KIT'S INDEX POINTS
+
+def merged_index(values):
+    merged = []
+    for value in sorted(values):
+        if not merged or not math.isclose(value, merged[-1], rel_tol=verify.INDEX_TOLERANCE):
+            merged.append(value)
+    return merged
+
+
+def grid_of(groups, cell, pin, related_pin, timing_type, when=None):
+    """Index points of the kit's timing group for an arc, over all its tables. Values are never taken."""
+    arc = {"pin": pin, "related_pin": related_pin, "timing_type": timing_type, "when": when,
+           "group": f"{cell} {pin} {timing_type} from {related_pin}"}
+    tables = groups[verify.kit_counterpart(arc, groups)]
+    if not tables:
+        raise CharacterisationError(f"{arc['group']}: the kit's timing group holds no table")
+    index_1, index_2 = [], []
+    for name, table in tables.items():
+        if "error" in table:
+            raise CharacterisationError(table["error"])
+        if "index_2" not in table:
+            raise CharacterisationError(f"{arc['group']}: the kit's {name} has one index, the bench needs two")
+        index_1 += table["index_1"]
+        index_2 += table["index_2"]
+    return {"index_1": merged_index(index_1), "index_2": merged_index(index_2)}
+
+
+def kit_grid(cell, corner, pin, related_pin, timing_type, when=None, spec=None):
+    return grid_of(verify.kit_groups(cell, corner, spec), cell, pin, related_pin, timing_type, when)
 
 
 def search_settings(spec):
@@ -126,33 +178,57 @@ def prepare(cell, config_name, criterion_name, spec_path=None, config_folder=Non
             "description": description, "netlist": netlist, "models": models, "job": job}
 
 
+def probe_settings(spec):
+    stimulus = spec["stimulus"]
+    return {"start_s": stimulus["probe_start_ns"] * 1e-9, "doublings": stimulus["probe_doublings"],
+            "band": stimulus["probe_band"]}
+
+
 def characterise(cell, config_name, criterion_name, workers=2, spec_path=None, out=None, tables=None,
                  config_folder=None, cells_folder=None):
     run = prepare(cell, config_name, criterion_name, spec_path, config_folder, cells_folder)
     spec, spec_path, config, corner = run["spec"], run["spec_path"], run["config"], run["corner"]
     criterion, description, netlist, models, job = (run[key] for key in ("criterion", "description", "netlist", "models", "job"))
-    grid = spec["grids"][config["corner"]]
     search = search_settings(spec)
 
+    # GRIDS
+    groups = verify.kit_groups(cell, config["corner"], spec)
+    delay_grids = [(arc, grid_of(groups, cell, arc["pin"], arc["related_pin"], arc["timing_type"], arc.get("when")))
+                   for arc in description.get("delay", [])]
+    constraint_grids = {}
+    for arc in description.get("constraint", []):
+        for timing_type in arc["types"]:
+            constraint_grids[(arc["pin"], timing_type)] = grid_of(groups, cell, arc["pin"], arc["related_pin"],
+                                                                  timing_type, arc.get("when"))
+
+    # DRIVE PROBES
+    probes, probe_labels = [], []
+    settings = probe_settings(spec)
+    for arc, grid in delay_grids:
+        for load in sorted({grid["index_2"][0], grid["index_2"][-1]}):
+            probes.append((worker.drive_probe, (arc["data"], arc["pin"], grid["index_1"][0], load, settings)))
+            probe_labels.append((arc["pin"], load))
+    unprobed = set(description["outputs"]) - {output for output, _ in probe_labels}
+    if unprobed:
+        raise CharacterisationError(f"{cell}: no delay arc drives {sorted(unprobed)}, so their drive cannot be probed")
+
     # JOBS
-    slews = [value * 1e-9 for value in grid["delay_slew"]]
-    loads = [value * 1e-12 for value in grid["delay_load"]]
-    clock_slews = [value * 1e-9 for value in grid["constraint_related_slew"]]
-    data_slews = [value * 1e-9 for value in grid["constraint_constrained_slew"]]
     calls, labels = [], []
     wanted = set(tables or ("delay", "constraint", "capacitance"))
-    for arc in description.get("delay", []):
+    for position, (arc, grid) in enumerate(delay_grids):
         if "delay" in wanted:
-            for slew in slews:
-                calls.append((worker.delay_row, (arc["data"], slew, loads)))
-                labels.append(("delay", arc, slew))
-    for arc in description.get("constraint", []):
+            for slew in grid["index_1"]:
+                calls.append((worker.delay_row, (arc["data"], arc["pin"], slew, grid["index_2"])))
+                labels.append(("delay", position, slew))
+    for position, arc in enumerate(description.get("constraint", [])):
         if "constraint" in wanted:
-            for timing_type, data_rising, clock_slew in product(arc["types"], (True, False), clock_slews):
-                kind = timing_type.split("_")[0]
-                calls.append((worker.constraint_row, (arc["pin"], kind, data_rising, clock_slew, data_slews,
-                                                      criterion["percent"], search)))
-                labels.append(("constraint", arc, (timing_type, data_rising, clock_slew)))
+            for timing_type, data_rising in product(arc["types"], (True, False)):
+                grid = constraint_grids[(arc["pin"], timing_type)]
+                for clock_slew in grid["index_1"]:
+                    kind = timing_type.split("_")[0]
+                    calls.append((worker.constraint_row, (arc["pin"], kind, data_rising, clock_slew, grid["index_2"],
+                                                          criterion["percent"], search)))
+                    labels.append(("constraint", position, (timing_type, data_rising, clock_slew)))
     if "capacitance" in wanted:
         for pin in description["inputs"]:
             others = [other for other in description["inputs"] if other != pin]
@@ -162,11 +238,18 @@ def characterise(cell, config_name, criterion_name, workers=2, spec_path=None, o
 
     started = time.time()
     restarts = spec["limits"]["session_restarts"]
-    outcomes = Runner(job, workers, restarts).map(calls)
+    with Runner(job, workers, restarts) as runner:
+        probed = runner.map(probes)
+        drive = {}
+        for (output, load), outcome in zip(probe_labels, probed):
+            drive.setdefault(output, []).append([load, outcome["settle"]])
+        calls = [(function, arguments + (drive,)) if function is not worker.capacitance else (function, arguments)
+                 for function, arguments in calls]
+        outcomes = runner.map(calls)
     elapsed = time.time() - started
 
     # TABLES
-    versions = {outcome["ngspice"] for outcome in outcomes}
+    versions = {outcome["ngspice"] for outcome in outcomes + probed}
     if len(versions) != 1:
         raise CharacterisationError(f"workers ran different ngspice versions: {sorted(versions)}")
     inputs, fingerprint = inputs_of(spec_path, config, description, netlist, models, versions.pop(), spec)
@@ -174,9 +257,9 @@ def characterise(cell, config_name, criterion_name, workers=2, spec_path=None, o
     delay_rows, constraint_rows = {}, {}
     for (kind, subject, point), outcome in zip(labels, outcomes):
         if kind == "delay":
-            delay_rows.setdefault(subject["pin"] + subject["related_pin"], (subject, {}))[1][point] = outcome
+            delay_rows.setdefault(subject, {})[point] = outcome
         elif kind == "constraint":
-            constraint_rows.setdefault(subject["pin"] + subject["related_pin"], (subject, {}))[1][point] = outcome
+            constraint_rows.setdefault(subject, {})[point] = outcome
         else:
             entry = pins.setdefault(subject, {"rise_capacitance": 0.0, "fall_capacitance": 0.0})
             entry["rise_capacitance"] = max(entry["rise_capacitance"], outcome["rise"])
@@ -186,35 +269,42 @@ def characterise(cell, config_name, criterion_name, workers=2, spec_path=None, o
     for entry in pins.values():
         entry["capacitance"] = max(entry["rise_capacitance"], entry["fall_capacitance"])
 
-    for subject, rows in delay_rows.values():
-        for output in description["outputs"]:
-            tables = {}
-            for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                tables[name] = {"index_1": slews, "index_2": loads,
-                                "values": [rows[slew]["outputs"][output][name] for slew in slews]}
-            arcs.append({"pin": output, "related_pin": subject["related_pin"], "timing_type": subject["timing_type"],
-                         "timing_sense": subject.get("timing_sense"), "when": subject.get("when"),
-                         "group": f"{subject['related_pin']}->{output}", "tables": tables})
-    for subject, rows in constraint_rows.values():
+    for position, rows in delay_rows.items():
+        subject, grid = delay_grids[position]
+        output = subject["pin"]
+        tables = {}
+        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            tables[name] = {"index_1": grid["index_1"], "index_2": grid["index_2"],
+                            "values": [rows[slew]["outputs"][output][name] for slew in grid["index_1"]]}
+        arcs.append({"pin": output, "related_pin": subject["related_pin"], "timing_type": subject["timing_type"],
+                     "timing_sense": subject.get("timing_sense"), "when": subject.get("when"),
+                     "group": f"{subject['related_pin']}->{output}", "tables": tables})
+    for position, rows in constraint_rows.items():
+        subject = description["constraint"][position]
         for timing_type in subject["types"]:
+            grid = constraint_grids[(subject["pin"], timing_type)]
             tables, references = {}, {}
             for data_rising in (True, False):
                 name = "rise_constraint" if data_rising else "fall_constraint"
-                tables[name] = {"index_1": clock_slews, "index_2": data_slews,
-                                "values": [rows[(timing_type, data_rising, clock_slew)]["values"] for clock_slew in clock_slews]}
-                references[name] = [rows[(timing_type, data_rising, clock_slew)]["references"] for clock_slew in clock_slews]
+                found = [rows[(timing_type, data_rising, clock_slew)] for clock_slew in grid["index_1"]]
+                tables[name] = {"index_1": grid["index_1"], "index_2": grid["index_2"],
+                                "values": [row["values"] for row in found]}
+                references[name] = [row["references"] for row in found]
             arcs.append({"pin": subject["pin"], "related_pin": subject["related_pin"], "timing_type": timing_type,
                          "when": subject.get("when"), "group": f"{subject['pin']}:{timing_type}", "tables": tables,
                          "references": references})
 
-    trials = {"simulated": sum(outcome["trials"]["simulated"] for outcome in outcomes),
-              "cached": sum(outcome["trials"]["cached"] for outcome in outcomes)}
+    trials = {"simulated": sum(outcome["trials"]["simulated"] for outcome in outcomes + probed),
+              "cached": sum(outcome["trials"]["cached"] for outcome in outcomes + probed)}
     results = {
         "cell": cell, "corner": config["corner"],
         "kit_liberty": f"{spec['kit']['library']}__{corner['liberty']}",
         "config": {key: config[key] for key in ("name", "corner", "flavour", "method", "reltol", "tstep_ns")},
         "flavour": config["flavour"],
         "criterion": criterion, "fingerprint": fingerprint, "inputs": inputs,
+        "drive": {"settle": drive, "probes": [{"output": output, "load": load, "settle": outcome["settle"],
+                                               "probe_s": outcome["probe_s"]}
+                                              for (output, load), outcome in zip(probe_labels, probed)]},
         "pins": pins, "capacitance_states": details, "arcs": arcs, "trials": trials,
         "elapsed_s": round(elapsed, 1), "workers": workers,
     }

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
-from .stimulus import Waveform, ramp_length
+from .stimulus import StimulusError, Waveform, ramp_length
 
 DECKS = Path(__file__).resolve().parent / "decks"
 POINTS = 13  # PWL points a source: the start level and six edges
@@ -15,6 +15,7 @@ class Trial:
     stop: float
     events: list  # (output, rising, reference time, window end)
     what: str
+    setting: str = ""  # how the window was placed, for error messages
 
 
 def parameter_name(pin, kind, index):
@@ -73,13 +74,44 @@ def template_digest():
     return digest.hexdigest()
 
 
+class Drive:
+    """Settling time of each output against its load, from probe trials at the smallest and largest load.
+
+    The settling time runs from the clock edge to the output's last entry into a narrow band about its new
+    rail. Between the probed loads it is interpolated, above them extrapolated, and below the smallest load
+    the smallest load's time is kept.
+    """
+
+    def __init__(self, points):
+        self.points = {}
+        for output, pairs in points.items():
+            pairs = sorted((float(load), float(settle)) for load, settle in pairs)
+            if not pairs or any(settle <= 0 for _, settle in pairs):
+                raise StimulusError(f"{output}: drive needs a positive settling time at one load at least")
+            self.points[output] = pairs
+
+    def settle(self, loads):
+        times = []
+        for output, load in loads.items():
+            if output not in self.points:
+                raise StimulusError(f"{output}: no drive probed")
+            (load_a, time_a), (load_b, time_b) = self.points[output][0], self.points[output][-1]
+            slope = max(time_b - time_a, 0.0) / (load_b - load_a) if load_b > load_a else 0.0
+            times.append(time_a + slope * max(load - load_a, 0.0))
+        return max(times)
+
+    def record(self):
+        return {output: [[load, settle] for load, settle in pairs] for output, pairs in self.points.items()}
+
+
 class FlipFlopLayout:
     """Edge placement for a rising-edge flip-flop whose clock pin and one data pin are moved."""
 
-    def __init__(self, description, corner, spec, thresholds):
+    def __init__(self, description, corner, spec, thresholds, drive=None):
         self.description = description
         self.vdd = float(corner["vdd"])
         self.clock = description["clock"]
+        self.outputs = list(description["outputs"])
         stimulus = spec["stimulus"]
         self.fast = self.length(stimulus["init_slew_ns"] * 1e-9, thresholds)
         self.settle = stimulus["settle_ns"] * 1e-9
@@ -88,8 +120,10 @@ class FlipFlopLayout:
         self.margin = 0.05e-9
         self.thresholds = thresholds
         self.constraint_load = stimulus["constraint_load_pf"] * 1e-12
-        self.delay_window = stimulus["delay_window_ns"] * 1e-9
+        self.lead_factor = stimulus["lead_factor"]
+        self.window_factor = stimulus["delay_window_factor"]
         self.capacitance_slew = stimulus["capacitance_slew_ns"] * 1e-9
+        self.drive = drive
 
     def length(self, slew, thresholds=None):
         thresholds = thresholds or self.thresholds
@@ -106,45 +140,83 @@ class FlipFlopLayout:
             for index, (time, level) in enumerate(points[1:], start=1):
                 values[parameter_name(pin, "t", index)] = time
                 values[parameter_name(pin, "v", index)] = level
-        for pin in self.description["outputs"]:
+        for pin in self.outputs:
             values[load_name(pin)] = loads.get(pin, self.constraint_load)
         return values
 
-    def initialise(self, waves, what):
-        """Clock the old state in with fast edges and bring the clock low again."""
+    # TIMES FROM THE MEASURED DRIVE
+    def loads(self, output=None, load=None):
+        """Every output at the constraint load, and `output` at `load`."""
+        loads = {pin: self.constraint_load for pin in self.outputs}
+        if output is not None:
+            loads[output] = load
+        return loads
+
+    def settling(self, loads):
+        if self.drive is None:
+            raise StimulusError("no drive measured: the trial's lead and window cannot be placed")
+        return self.drive.settle(loads)
+
+    def lead(self, loads):
+        """Time from an edge that moves an output to the start of the next measured clock ramp."""
+        return self.lead_factor * self.settling(loads)
+
+    def window(self, slew, loads):
+        return self.length(slew) + self.window_factor * self.settling(loads)
+
+    def window_setting(self, slew, loads, window):
+        heaviest = max(loads, key=loads.get)
+        return (f"delay window {window * 1e9:.4f} ns at {heaviest} {loads[heaviest] * 1e12:.5g} pF is the clock ramp "
+                f"{self.length(slew) * 1e9:.4f} ns plus [stimulus] delay_window_factor = {self.window_factor:g} "
+                f"times the settling time {self.settling(loads) * 1e9:.4f} ns")
+
+    def initialise(self, waves, what, lead):
+        """Clock the old state in with fast edges and bring the clock low again.
+
+        Returns the time the clock is low again and the earliest start of the measured clock ramp.
+        """
         clock = waves[self.clock]
         rise = 0.05e-9 + self.fast / 2
         clock.edge(rise, self.fast, what)
         fall = rise + self.settle
         clock.edge(fall, self.fast, what)
-        return fall + self.fast / 2
+        return fall + self.fast / 2, rise + lead
 
-    def window(self, slew, load):
-        return self.delay_window + self.length(slew) + 8e-9 * (load / 1e-12)
+    # DELAY TRIAL: THE OUTPUT RISES THEN FALLS
+    def delay(self, data, slew, load, output=None, side=None, lead=None, window=None):
+        """`output` carries the load (the first output by default), the others the constraint load.
 
-    # DELAY TRIAL: Q RISES THEN FALLS
-    def delay(self, data, slew, load, side=None):
-        what = f"delay {self.clock}->{self.description['outputs'][0]} at slew {slew * 1e9:.4g} ns, load {load * 1e12:.4g} pF"
+        A drive probe gives `lead` and `window` itself. Otherwise both follow the measured drive.
+        """
+        output = output or self.outputs[0]
+        what = f"delay {self.clock}->{output} at slew {slew * 1e9:.4g} ns, load {load * 1e12:.4g} pF"
+        loads = self.loads(output, load)
+        if lead is None or window is None:
+            lead = self.lead(loads)
+            window = self.window(slew, loads)
+            setting = self.window_setting(slew, loads, window)
+        else:
+            setting = f"probe lead {lead * 1e9:.4f} ns and window {window * 1e9:.4f} ns"
         waves = self.waveforms(side or {})
         clock, pin = waves[self.clock], waves[data]
         span = self.length(slew)
-        window = self.window(slew, load)
-        low_from = self.initialise(waves, what)
+        low_from, ready = self.initialise(waves, what, lead)
         events = []
         for rising in (True, False):
             arrive = low_from + self.margin + self.fast / 2
             pin.edge(arrive, self.fast, what)
-            edge = max(arrive + self.fast / 2 + self.relaxed + span / 2, low_from + self.gap + span / 2)
+            edge = max(arrive + self.fast / 2 + self.relaxed + span / 2, low_from + self.gap + span / 2,
+                       ready + span / 2)
             clock.edge(edge, span, what)
-            for output in self.description["outputs"]:
-                sense = rising if output != "Q_N" else not rising
-                events.append((output, sense, edge, edge + window))
+            for name in self.outputs:
+                sense = rising if name != "Q_N" else not rising
+                events.append((name, sense, edge, edge + window))
             fall = edge + max(window, span / 2 + self.fast / 2 + self.margin)
             clock.edge(fall, self.fast, what)
             low_from = fall + self.fast / 2
+            ready = edge + lead
         stop = events[-1][3]
-        loads = {output: load for output in self.description["outputs"]}
-        return Trial(self.parameters(waves, stop, loads), stop, events, what)
+        return Trial(self.parameters(waves, stop, loads), stop, events, what, setting)
 
     # CONSTRAINT TRIAL
     def constraint(self, data, kind, data_rising, clock_slew, data_slew, offset, window):
@@ -155,25 +227,29 @@ class FlipFlopLayout:
         waves = self.waveforms({data: not captured_high})
         clock, pin = waves[self.clock], waves[data]
         clock_span, data_span = self.length(clock_slew), self.length(data_slew)
-        low_from = self.initialise(waves, what)
+        low_from, ready = self.initialise(waves, what, self.lead(self.loads()))
         if kind == "setup":
-            edge = max(low_from + self.gap + clock_span / 2,
+            edge = max(low_from + self.gap + clock_span / 2, ready + clock_span / 2,
                        low_from + self.margin + data_span / 2 + offset)
             pin.edge(edge - offset, data_span, what)
         else:
             arrive = low_from + self.margin + self.fast / 2
             pin.edge(arrive, self.fast, what)
-            edge = max(low_from + self.gap + clock_span / 2,
+            edge = max(low_from + self.gap + clock_span / 2, ready + clock_span / 2,
                        arrive + self.fast / 2 + self.relaxed + clock_span / 2,
                        arrive + self.fast / 2 + self.margin + data_span / 2 - offset)
             pin.edge(edge + offset, data_span, what)
         clock.edge(edge, clock_span, what)
         stop = edge + window
         events = []
-        for output in self.description["outputs"]:
+        for output in self.outputs:
             sense = captured_high if output != "Q_N" else not captured_high
             events.append((output, sense, edge, stop))
-        return Trial(self.parameters(waves, stop, {}), stop, events, what)
+        setting = f"constraint window {window * 1e9:.4f} ns"
+        return Trial(self.parameters(waves, stop, {}), stop, events, what, setting)
+
+    def relaxed_window(self, clock_slew):
+        return self.window(clock_slew, self.loads())
 
     def relaxed_offset(self, kind, clock_slew, data_slew, window):
         if kind == "setup":

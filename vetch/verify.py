@@ -257,6 +257,10 @@ def kit_index_pairs(ours, theirs):
     return pairs
 
 
+def kit_size(theirs):
+    return len(theirs["index_1"]) * len(theirs["index_2"])
+
+
 def kit_points(ours, theirs, where):
     if "error" in theirs:
         raise KitGateError(theirs["error"])
@@ -266,6 +270,16 @@ def kit_points(ours, theirs, where):
     columns = kit_index_pairs(ours["index_2"], theirs["index_2"])
     if not rows or not columns:
         raise KitGateError(f"{where}: no index point in common with the kit")
+
+    # Two of our index values on one kit value fail, as they would count one kit point twice
+    for axis, pairs in (("index_1", rows), ("index_2", columns)):
+        matched = [k for _, k in pairs]
+        if len(set(matched)) < len(matched):
+            raise KitGateError(f"{where}: two {axis} values of the result match one kit index value")
+    compared, held = len(rows) * len(columns), kit_size(theirs)
+    if compared < held:
+        raise KitGateError(f"{where}: compares {compared} of the kit's {held} points")
+
     points = []
     for i, k in rows:
         for j, l in columns:
@@ -297,20 +311,24 @@ def kit_table_names(arc, counterpart, names, where):
 
 
 def kit_compare(arcs, kit_groups, names, kind, where):
+    """The compared points, and the number of points the kit's tables hold."""
     compared = []
+    held = 0
     for arc in arcs:
         counterpart = kit_groups[kit_counterpart(arc, kit_groups)]
         arc_where = f"{where} pin {arc['pin']} {arc['timing_type']} when {arc.get('when')}"
         for name in kit_table_names(arc, counterpart, names, arc_where):
             table_where = f"{arc_where} {name}"
-            for point in kit_points(arc["tables"][name], counterpart[name], table_where):
+            points = kit_points(arc["tables"][name], counterpart[name], table_where)
+            held += kit_size(counterpart[name])
+            for point in points:
                 point["error"] = kit_error(kind, point["ours"], point["kit"], table_where)
                 point.update(
                     table=name, pin=arc["pin"], related_pin=arc["related_pin"],
                     timing_type=arc["timing_type"], when=arc.get("when"),
                 )
                 compared.append(point)
-    return compared
+    return compared, held
 
 
 def kit_worst(points):
@@ -328,7 +346,7 @@ def kit_group_report(name, arcs, kit_groups, bounds):
     kind = kinds.pop()
     where = f"group {name}"
 
-    points = kit_compare(arcs, kit_groups, KIT_TABLES[kind], kind, where)
+    points, held = kit_compare(arcs, kit_groups, KIT_TABLES[kind], kind, where)
     if not points:
         raise KitGateError(f"{where}: no {' or '.join(KIT_TABLES[kind])} table on either side")
     errors = [point["error"] for point in points]
@@ -344,6 +362,7 @@ def kit_group_report(name, arcs, kit_groups, bounds):
         "bound": bound,
         "pass": value <= bound,
         "points": len(points),
+        "kit_points": held,
         "worst": kit_worst(points),
         "arcs": [
             {
@@ -357,7 +376,7 @@ def kit_group_report(name, arcs, kit_groups, bounds):
         ],
     }
     if kind == "delay":
-        transitions = kit_compare(arcs, kit_groups, TRANSITION_TABLES, kind, where)
+        transitions, _ = kit_compare(arcs, kit_groups, TRANSITION_TABLES, kind, where)
         median = numpy.median([point["error"] for point in transitions]) if transitions else None
         report["transition_median_pct"] = None if median is None else round(float(median), FIGURE_DIGITS)
     return report
@@ -426,7 +445,7 @@ def kit_markdown(report):
     lines = [
         f"# Kit agreement of {report['cell']} at {report['corner']}",
         "",
-        f"Compared with {report['kit_liberty']} on the index points that both tables hold.",
+        f"Compared with {report['kit_liberty']} on every index point of the kit's tables.",
         "",
         "| Group | Kind | Figure | Bound | Points | Worst | Transition | Result |",
         "| --- | --- | --- | --- | --- | --- | --- | --- |",
@@ -435,7 +454,8 @@ def kit_markdown(report):
         transition = group.get("transition_median_pct")
         lines.append(
             f"| {group['group']} | {group['kind']} | {kit_figure_text(group['kind'], group['value'])} "
-            f"| {kit_bound_text(group['kind'], group['bound'])} | {group['points']} | {kit_worst_text(group)} "
+            f"| {kit_bound_text(group['kind'], group['bound'])} | {group['points']} of {group['kit_points']} "
+            f"| {kit_worst_text(group)} "
             f"| {'' if transition is None else kit_figure_text('delay', transition)} "
             f"| {'pass' if group['pass'] else 'miss'} |"
         )

@@ -2,10 +2,12 @@ import functools
 import os
 from pathlib import Path
 
+import numpy
+
 from .cache import Store, files_digest, trial_key
 from .measure import MeasureError, crossing, final_edge, settles
 from .ngspice import Session, SessionDead, SimulationError
-from .testbench import FlipFlopLayout, deck_text, vector_list
+from .testbench import Drive, FlipFlopLayout, deck_text, vector_list
 
 
 class TrialError(RuntimeError):
@@ -32,6 +34,7 @@ class Worker:
         self.store = Store(job["cache_folder"])
         self.layout = FlipFlopLayout(self.description, self.corner, job["spec"], job["thresholds"])
         self.thresholds = job["thresholds"]
+        self.start_band = job["spec"]["stimulus"]["start_band"]
         self.session = None
         self.simulated = 0
         self.cached = 0
@@ -73,10 +76,26 @@ class Worker:
         self.store.put(key, waves)
         return waves
 
+    def use(self, drive):
+        self.layout.drive = Drive(drive)
+
     # MEASUREMENTS
     def clock_time(self, waves, after):
         level = self.vdd * self.thresholds["input_rise"] / 100
         return crossing(waves["time"], waves[f"v({self.description['clock'].lower()})"], level, True, after, "clock edge")
+
+    def level_at(self, waves, output, moment):
+        return float(numpy.interp(moment, waves["time"], waves[f"v({output.lower()})"]))
+
+    def check_start(self, waves, trial, span):
+        """Every output must sit near its old rail when the measured clock ramp begins."""
+        for output, rising, reference, _ in trial.events:
+            level = self.level_at(waves, output, reference - span / 2)
+            away = level if rising else self.vdd - level
+            if away > self.start_band * self.vdd:
+                raise TrialError(f"{trial.what}: {output} is at {level:.4f} V when the measured clock edge begins, "
+                                 f"{100 * away / self.vdd:.1f}% of VDD from its old rail (bound "
+                                 f"{100 * self.start_band:g}%); {trial.setting}")
 
     def output_event(self, waves, output, rising, reference, end, span, what):
         """Delay and slew of an output's final swing after a clock edge, or None when it does not settle."""
@@ -90,6 +109,33 @@ class Worker:
         except MeasureError:
             return None
         return middle - clock, slew
+
+    def delay_event(self, waves, trial, event, span):
+        output, rising, reference, end = event
+        found = self.output_event(waves, output, rising, reference, end, span, trial.what)
+        if found is None:
+            raise TrialError(f"{trial.what}: {output} does not {'rise' if rising else 'fall'} and settle within "
+                             f"the window; {trial.setting}")
+        return found
+
+    def settling_time(self, waves, event, span, band):
+        """Time from the clock edge until the output stays within `band` of its new rail, or None when the
+        output did not start within `band` of its old rail or is still outside at the window's end."""
+        output, rising, reference, end = event
+        old, new = (0.0, self.vdd) if rising else (self.vdd, 0.0)
+        if abs(self.level_at(waves, output, reference - span / 2) - old) > band * self.vdd:
+            return None
+        clock = self.clock_time(waves, reference - span / 2 - 1e-12)
+        time, wave = numpy.asarray(waves["time"]), numpy.asarray(waves[f"v({output.lower()})"])
+        span_mask = (time >= clock) & (time <= end)
+        indices = numpy.nonzero(span_mask)[0]
+        outside = indices[numpy.abs(wave[indices] - new) > band * self.vdd]
+        if len(indices) == 0 or len(outside) == 0 or outside[-1] == indices[-1]:
+            return None
+        last = outside[-1]
+        level = new - band * self.vdd if rising else new + band * self.vdd
+        t0, t1, v0, v1 = time[last], time[last + 1], wave[last], wave[last + 1]
+        return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0) - clock)
 
 
 # JOBS RUN IN A WORKER PROCESS
@@ -125,25 +171,44 @@ def _counted(function):
 
 
 @_counted
-def delay_row(worker, data, slew, loads):
+def drive_probe(worker, data, output, slew, load, probe):
+    """Settling time of `output` at `load`, doubling the lead and window until it settles at both edges."""
     layout = worker.layout
-    rows = {}
-    for load in loads:
-        trial = layout.delay(data, slew, load)
+    span = layout.length(slew)
+    for doubling in range(probe["doublings"] + 1):
+        length = probe["start_s"] * 2 ** doubling
+        trial = layout.delay(data, slew, load, output, lead=length, window=length + span)
         waves = worker.run(trial)
-        span = layout.length(slew)
-        for output, rising, reference, end in trial.events:
-            found = worker.output_event(waves, output, rising, reference, end, span, trial.what)
-            if found is None:
-                raise TrialError(f"{trial.what}: {output} does not settle within the window")
-            delay, slew_out = found
-            table = rows.setdefault(output, {})
+        times = [worker.settling_time(waves, event, span, probe["band"]) for event in trial.events if event[0] == output]
+        if all(time is not None for time in times):
+            return {"settle": max(times), "probe_s": length}
+    raise TrialError(f"drive probe of {output} at {load * 1e12:.5g} pF: not within {100 * probe['band']:g}% of its "
+                     f"rails after {probe['doublings']} doublings of the probe time, up to {length * 1e9:.4g} ns "
+                     f"([stimulus] probe_start_ns and probe_doublings)")
+
+
+@_counted
+def delay_row(worker, data, output, slew, loads, drive):
+    worker.use(drive)
+    layout = worker.layout
+    span = layout.length(slew)
+    table = {}
+    for load in loads:
+        trial = layout.delay(data, slew, load, output)
+        waves = worker.run(trial)
+        worker.check_start(waves, trial, span)
+        for event in trial.events:
+            if event[0] != output:
+                continue
+            delay, slew_out = worker.delay_event(waves, trial, event, span)
+            rising = event[1]
             table.setdefault("cell_rise" if rising else "cell_fall", []).append(delay)
             table.setdefault("rise_transition" if rising else "fall_transition", []).append(slew_out)
-    return {"outputs": rows}
+    return {"outputs": {output: table}}
 
 
 def _event_delays(worker, trial, waves, span):
+    worker.check_start(waves, trial, span)
     delays = {}
     for output, rising, reference, end in trial.events:
         found = worker.output_event(waves, output, rising, reference, end, span, trial.what)
@@ -154,22 +219,24 @@ def _event_delays(worker, trial, waves, span):
 
 
 @_counted
-def constraint_row(worker, data, kind, data_rising, clock_slew, data_slews, percent, search):
+def constraint_row(worker, data, kind, data_rising, clock_slew, data_slews, percent, search, drive):
     from .criteria import pushout_passes
     from .search import extrapolate
     from .search import search as run_search
 
+    worker.use(drive)
     layout = worker.layout
     factor = search["window_factor"]
     span = layout.length(clock_slew)
     values, references, windows = [], [], []
     for position, data_slew in enumerate(data_slews):
-        relaxed_window = layout.window(clock_slew, layout.constraint_load)
+        relaxed_window = layout.relaxed_window(clock_slew)
         offset = layout.relaxed_offset(kind, clock_slew, data_slew, relaxed_window)
         trial = layout.constraint(data, kind, data_rising, clock_slew, data_slew, offset, relaxed_window)
+        trial.setting = layout.window_setting(clock_slew, layout.loads(), relaxed_window)
         reference = _event_delays(worker, trial, worker.run(trial), span)
         if reference is None:
-            raise TrialError(f"{trial.what}: relaxed reference does not settle")
+            raise TrialError(f"{trial.what}: relaxed reference does not settle; {trial.setting}")
         window = factor * max(reference.values())
 
         def passes(offset):

@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+import argparse
+import bisect
+import json
+import sys
+from pathlib import Path
+
+from vetch import worker
+from vetch.characterise import prepare, search_settings
+from vetch.spec import ROOT
+
+RESULT = ROOT / "build" / "results" / "extracted_c" / "pushout" / "sky130_fd_sc_hd__dfxtp_4.json"
+FOLDER = ROOT / "build" / "run" / "review_draw"
+BOUND_PS = 5.0
+
+# Clock slew and data slew in ns, all in the last interval of both axes
+POINTS = [(0.7761, 0.9961), (1.3278, 1.1616), (0.5055, 1.3836)]
+
+
+def interval(index, point):
+    """Lower index of the interval holding `point`, and the point's weight towards the upper end.
+
+    Index values read back from seconds carry rounding noise, so a point a hair past either end is taken
+    as the end itself.
+    """
+    if len(index) < 2 or any(upper <= lower for lower, upper in zip(index, index[1:])):
+        raise ValueError(f"index {index} is not rising with two points at least")
+    slack = 1e-9 * (index[-1] - index[0])
+    if not index[0] - slack <= point <= index[-1] + slack:
+        raise ValueError(f"{point!r} lies outside the table, {index[0]!r} to {index[-1]!r}")
+    point = min(max(point, index[0]), index[-1])
+    lower = min(bisect.bisect_right(index, point), len(index) - 1) - 1
+    return lower, (point - index[lower]) / (index[lower + 1] - index[lower])
+
+
+def bilinear(index_1, index_2, values, x, y):
+    if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
+        raise ValueError(f"values are not {len(index_1)} rows of {len(index_2)}")
+    i, u = interval(index_1, x)
+    j, v = interval(index_2, y)
+    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
+            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Bilinear interpolation of the constraint tables against a direct search")
+    parser.add_argument("result", nargs="?", type=Path, default=RESULT)
+    arguments = parser.parse_args()
+
+    # RESULT FILE
+    path = arguments.result.resolve()
+    if not path.is_file():
+        sys.exit(f"{path}: no such file")
+    results = json.loads(path.read_text())
+    cell, config_name = results["cell"], results["config"]["name"]
+    percent, drive = results["criterion"]["percent"], results["drive"]["settle"]
+    constraints = [arc for arc in results["arcs"] if arc["timing_type"] in ("setup_rising", "hold_rising")]
+    if sorted(arc["timing_type"] for arc in constraints) != ["hold_rising", "setup_rising"]:
+        sys.exit(f"{path}: wants one setup_rising and one hold_rising arc, has "
+                 f"{sorted(arc['timing_type'] for arc in constraints)}")
+
+    # WORKER
+    run = prepare(cell, config_name, results["criterion"]["name"])
+    worker.setup(dict(run["job"], run_folder=str(FOLDER), cache_folder=str(ROOT / "build" / "cache")))
+    if worker.FAILURE:
+        sys.exit(f"worker did not start: {worker.FAILURE}")
+    search = search_settings(run["spec"])
+    print(f"{path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}: {config_name}, "
+          f"pushout {percent:g}%, fingerprint {results['fingerprint'][:12]}")
+
+    # DIRECT SEARCH AGAINST THE TABLES
+    failures = 0
+    for arc in sorted(constraints, key=lambda arc: arc["timing_type"], reverse=True):
+        kind = arc["timing_type"].split("_")[0]
+        for name in ("rise_constraint", "fall_constraint"):
+            table = arc["tables"][name]
+            for clock_ns, data_ns in POINTS:
+                label = f"{arc['pin']} {arc['timing_type']:12s} {name:15s} CLK {clock_ns:.4f} ns, {arc['pin']} {data_ns:.4f} ns"
+                try:
+                    row = worker.constraint_row(arc["pin"], kind, name == "rise_constraint", clock_ns * 1e-9,
+                                                [data_ns * 1e-9], percent, search, drive)
+                except Exception as error:
+                    failures += 1
+                    print(f"{label}: search failed: {type(error).__name__}: {error}", flush=True)
+                    continue
+                direct = row["values"][0]
+                interpolated = bilinear(table["index_1"], table["index_2"], table["values"], clock_ns * 1e-9, data_ns * 1e-9)
+                error_ps = (interpolated - direct) * 1e12
+                verdict = f"exceeds {BOUND_PS:g} ps" if abs(error_ps) > BOUND_PS else "within bound"
+                print(f"{label}: direct {direct * 1e12:7.1f} ps, bilinear {interpolated * 1e12:7.1f} ps, "
+                      f"error {error_ps:+5.1f} ps, {verdict}", flush=True)
+
+    if failures:
+        sys.exit(f"{failures} of {2 * 2 * len(POINTS)} searches failed")
+
+
+if __name__ == "__main__":
+    main()
