@@ -84,7 +84,7 @@ The fixed lead that this replaced (1 ns after the initialising edge) left the
 dfxtp_4 output short of its rail at the largest load. The table gives the
 C-only cell_rise at 0.54658 pF, down the slew rows, from the hand-over library
 before the change (run fingerprint 95113d16) and after it (``make sample``,
-run fingerprint e37a3065).
+run fingerprint 9193aa55).
 
 =============  ==========  ==========  ==========
 Clock slew     Before      After       Change
@@ -161,7 +161,7 @@ D hold_rising median   30 ps    39.1 ps (left out)  11.1 ps
 =====================  =======  ==================  ==================
 
 The figures come from ``make sample`` (pushout 10%, tstep 5 ps, gear, run
-fingerprints e37a3065 for C-only and the same code for plain), in the kit
+fingerprint 9193aa55 for C-only, the plain run from the same code), in the kit
 reports ``build/verify/CONFIG/pushout/sky130_fd_sc_hd__dfxtp_4.kit.md``.
 The setup group of the extracted flavour passes with 12.2 ps to spare. Its
 worst points lie at a clock slew of 1.5 ns, where our setup is later than the

@@ -79,7 +79,7 @@ def test_settling_time_of_an_unprobed_output_fails():
 
 @pytest.mark.parametrize("points", [[], [[1e-15, 0.0]], [[1e-15, 0.3e-9], [2e-15, -1e-9]]])
 def test_drive_without_a_positive_settling_time_fails(points):
-    with pytest.raises(StimulusError, match="Q: drive needs a positive settling time"):
+    with pytest.raises(StimulusError, match="Q: drive needs positive settling times"):
         Drive({"Q": points})
 
 

@@ -87,7 +87,7 @@ class Drive:
         for output, pairs in points.items():
             pairs = sorted((float(load), float(settle)) for load, settle in pairs)
             if not pairs or any(settle <= 0 for _, settle in pairs):
-                raise StimulusError(f"{output}: drive needs a positive settling time at one load at least")
+                raise StimulusError(f"{output}: drive needs positive settling times at one probed load or more")
             self.points[output] = pairs
 
     def settle(self, loads):
@@ -99,9 +99,6 @@ class Drive:
             slope = max(time_b - time_a, 0.0) / (load_b - load_a) if load_b > load_a else 0.0
             times.append(time_a + slope * max(load - load_a, 0.0))
         return max(times)
-
-    def record(self):
-        return {output: [[load, settle] for load, settle in pairs] for output, pairs in self.points.items()}
 
 
 class FlipFlopLayout:
