@@ -80,11 +80,17 @@ dfxtp_4, C-only        0.428 ns           4.93 ns
 dfxtp_1, plain         0.214 ns           18.5 ns
 =====================  =================  =================
 
+The dfxtp_4 rows come from ``make sample`` (run fingerprint 8f58a7f9 for
+C-only, the plain run from the same code). The dfxtp_1 row comes from one
+run of its probes outside CI, with the description in ``tests/cases/cells``.
+The flow test ``test_lower_drive_flop_settles_at_three_times_its_load_range``
+repeats that probe on every CI run.
+
 The fixed lead that this replaced (1 ns after the initialising edge) left the
 dfxtp_4 output short of its rail at the largest load. The table gives the
 C-only cell_rise at 0.54658 pF, down the slew rows, from the hand-over library
 before the change (run fingerprint 95113d16) and after it (``make sample``,
-run fingerprint 9193aa55).
+run fingerprint 8f58a7f9).
 
 =============  ==========  ==========  ==========
 Clock slew     Before      After       Change
@@ -161,7 +167,7 @@ D hold_rising median   30 ps    39.1 ps (left out)  11.1 ps
 =====================  =======  ==================  ==================
 
 The figures come from ``make sample`` (pushout 10%, tstep 5 ps, gear, run
-fingerprint 9193aa55 for C-only, the plain run from the same code), in the kit
+fingerprint 8f58a7f9 for C-only, the plain run from the same code), in the kit
 reports ``build/verify/CONFIG/pushout/sky130_fd_sc_hd__dfxtp_4.kit.md``.
 The setup group of the extracted flavour passes with 12.2 ps to spare. Its
 worst points lie at a clock slew of 1.5 ns, where our setup is later than the

@@ -141,7 +141,7 @@ def test_output_away_from_its_old_rail_at_the_measured_edge(fake_worker, rising,
 # SETTLING TIME OF A PROBE
 
 def exponential_waves(tau, stop, start=0.0):
-    time = numpy.arange(0.0, stop, 1e-12)
+    time = numpy.linspace(0.0, stop, int(round(stop / 1e-12)) + 1)
     clock = numpy.interp(time, [0, 1e-9, 1.01e-9, stop], [0, 0, VDD, VDD])
     output = numpy.where(time < 1.005e-9, start, VDD - (VDD - start) * numpy.exp(-(time - 1.005e-9) / tau))
     return {"time": time, "v(clk)": clock, "v(q)": output}

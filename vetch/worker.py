@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy
 
 from .cache import Store, files_digest, trial_key
-from .measure import MeasureError, crossing, final_edge, settles
+from .measure import MeasureError, crossing, final_edge, last_crossing, settles
 from .ngspice import Session, SessionDead, SimulationError
 from .testbench import Drive, FlipFlopLayout, deck_text, vector_list
 
@@ -87,13 +87,18 @@ class Worker:
     def level_at(self, waves, output, moment):
         return float(numpy.interp(moment, waves["time"], waves[f"v({output.lower()})"]))
 
+    def start_offset(self, waves, event, span):
+        """How far an event's output sits from its old rail when the measured clock ramp begins."""
+        output, rising, reference, _ = event
+        level = self.level_at(waves, output, reference - span / 2)
+        return level, level if rising else self.vdd - level
+
     def check_start(self, waves, trial, span):
         """Every output must sit near its old rail when the measured clock ramp begins."""
-        for output, rising, reference, _ in trial.events:
-            level = self.level_at(waves, output, reference - span / 2)
-            away = level if rising else self.vdd - level
+        for event in trial.events:
+            level, away = self.start_offset(waves, event, span)
             if away > self.start_band * self.vdd:
-                raise TrialError(f"{trial.what}: {output} is at {level:.4f} V when the measured clock edge begins, "
+                raise TrialError(f"{trial.what}: {event[0]} is at {level:.4f} V when the measured clock edge begins, "
                                  f"{100 * away / self.vdd:.1f}% of VDD from its old rail (bound "
                                  f"{100 * self.start_band:g}%); {trial.setting}")
 
@@ -122,20 +127,18 @@ class Worker:
         """Time from the clock edge until the output stays within `band` of its new rail, or None when the
         output did not start within `band` of its old rail or is still outside at the window's end."""
         output, rising, reference, end = event
-        old, new = (0.0, self.vdd) if rising else (self.vdd, 0.0)
-        if abs(self.level_at(waves, output, reference - span / 2) - old) > band * self.vdd:
+        if abs(self.start_offset(waves, event, span)[1]) > band * self.vdd:
             return None
         clock = self.clock_time(waves, reference - span / 2 - 1e-12)
-        time, wave = numpy.asarray(waves["time"]), numpy.asarray(waves[f"v({output.lower()})"])
-        span_mask = (time >= clock) & (time <= end)
-        indices = numpy.nonzero(span_mask)[0]
-        outside = indices[numpy.abs(wave[indices] - new) > band * self.vdd]
-        if len(indices) == 0 or len(outside) == 0 or outside[-1] == indices[-1]:
+        time, wave = waves["time"], waves[f"v({output.lower()})"]
+        new = self.vdd if rising else 0.0
+        if not settles(time, wave, new, band * self.vdd, clock, end):
             return None
-        last = outside[-1]
-        level = new - band * self.vdd if rising else new + band * self.vdd
-        t0, t1, v0, v1 = time[last], time[last + 1], wave[last], wave[last + 1]
-        return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0) - clock)
+        try:
+            entered = last_crossing(time, wave, new - band * self.vdd if rising else band * self.vdd, rising, clock, end)
+        except MeasureError:
+            return None
+        return entered - clock
 
 
 # JOBS RUN IN A WORKER PROCESS
