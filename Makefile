@@ -23,6 +23,7 @@ export OMP_NUM_THREADS := 1
 
 .PHONY: all setup sample cells rewrite merge handover test clean
 .SECONDARY:
+.DELETE_ON_ERROR:
 
 all: setup sample
 
@@ -35,8 +36,10 @@ build/.setup: requirements.txt
 # C-ONLY EXTRACTION OF THE KIT LAYOUT
 build/extracted/%.spice: vetch/extract_c.tcl
 	mkdir -p build/extracted
-	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) vetch/extract_c.tcl > build/extracted.$*.log 2>&1 || { cat build/extracted.$*.log; exit 1; }
-	grep -q '^\.subckt $* ' $@
+	CELL=$* NETLIST=$@.partial magic -dnull -noconsole -rcfile $(MAGICRC) vetch/extract_c.tcl > build/extracted.$*.log 2>&1 \
+	    && grep -q '^\.subckt $* ' $@.partial && grep -qx '\.ends' $@.partial \
+	    || { cat build/extracted.$*.log; rm -f $@.partial $@; exit 1; }
+	mv $@.partial $@
 
 # CHARACTERISATION, ONE TARGET A CELL, CONFIGURATION AND CRITERION
 $(RESULTS)/%.json: $(SOURCES) $(if $(filter extracted_c,$(FLAVOUR)),build/extracted/%.spice) | build/.setup

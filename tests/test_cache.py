@@ -4,8 +4,9 @@ import json
 import numpy
 import pytest
 
-from vetch.cache import Store, deck_files, files_digest, trial_key
+from vetch.cache import Store, deck_files, files_digest, payload_digest, trial_key
 from vetch.ngspice import SimulationError
+from vetch.results import TABLES
 from vetch.worker import TrialError
 
 DECK = "* trial deck\n.param d_t1=1n\nv_d d 0 pwl(0 0 {d_t1} 1.8)\n.end\n"
@@ -116,13 +117,41 @@ def damage_other_key(path, entry):
     path.write_text(json.dumps(entry))
 
 
+def resealed(path, entry):
+    """Write a damaged entry with a matching sha256, so that the checks behind the digest are reached."""
+    entry["sha256"] = payload_digest(entry["vectors"])
+    path.write_text(json.dumps(entry))
+
+
 def damage_lengths(path, entry):
     entry["vectors"]["v(q)"] = base64.b64encode(numpy.zeros(256).tobytes()).decode()
-    path.write_text(json.dumps(entry))
+    resealed(path, entry)
 
 
 def damage_missing_vector(path, entry):
     del entry["vectors"]["v(d)"]
+    resealed(path, entry)
+
+
+def flipped_exponent(entry, name="v(q)", position=3):
+    """One bit of a stored value's exponent flipped, the entry otherwise well formed."""
+    data = bytearray(base64.b64decode(entry["vectors"][name]))
+    data[8 * position + 6] ^= 0x10
+    entry["vectors"][name] = base64.b64encode(bytes(data)).decode()
+
+
+def damage_flipped_bit(path, entry):
+    flipped_exponent(entry)
+    path.write_text(json.dumps(entry))
+
+
+def damage_no_digest(path, entry):
+    del entry["sha256"]
+    path.write_text(json.dumps(entry))
+
+
+def damage_other_digest(path, entry):
+    entry["sha256"] = "0" * 64
     path.write_text(json.dumps(entry))
 
 
@@ -132,7 +161,8 @@ def damage_base64(path, entry):
 
 
 @pytest.mark.parametrize("damage", [damage_garbage, damage_truncated, damage_other_key, damage_lengths,
-                                    damage_missing_vector, damage_base64])
+                                    damage_missing_vector, damage_base64, damage_flipped_bit, damage_no_digest,
+                                    damage_other_digest])
 def test_damaged_entry_is_removed_and_reported(tmp_path, capsys, damage):
     store = Store(tmp_path)
     store.put(key(), waves())
@@ -176,6 +206,21 @@ def test_trial_sets_every_parameter_then_runs(fake_worker):
     assert commands[-3:] == ["reset", fake_worker.tran(trial.stop), "destroy all"]
 
 
+def test_flipped_bit_in_a_stored_trial_is_recomputed(fake_worker, capsys):
+    trial = delay_trial(fake_worker)
+    first = fake_worker.run(trial)
+    path = stored_entries(fake_worker)[0]
+    entry = json.loads(path.read_text())
+    flipped_exponent(entry, "v(q)")
+    path.write_text(json.dumps(entry))
+
+    again = fake_worker.run(trial)
+    assert (fake_worker.simulated, fake_worker.cached) == (2, 0)
+    assert again["v(q)"].tobytes() == first["v(q)"].tobytes()
+    assert "payload does not match its sha256" in capsys.readouterr().err
+    assert json.loads(path.read_text())["vectors"]["v(q)"] != entry["vectors"]["v(q)"]
+
+
 def test_failed_trial_is_not_stored(fake_worker):
     fake_worker.session.refuse = ("tran", SimulationError("doAnalyses: TRAN:  Timestep too small"))
     trial = delay_trial(fake_worker)
@@ -199,10 +244,16 @@ def _fingerprint_inputs(tmp_path, monkeypatch):
     config = {"path": tmp_path / "config.toml", "corner": "tt"}
     description = {"path": tmp_path / "cell.toml"}
 
-    def fingerprint():
+    def fingerprint(tables=TABLES):
         return characterise.inputs_of(tmp_path / "bench.toml", config, description, ".subckt x a\n.ends\n",
-                                      str(tmp_path / "models.spice"), "ngspice-45", {})[1]
+                                      str(tmp_path / "models.spice"), "ngspice-45", {}, tables)[1]
     return fingerprint
+
+
+def test_fingerprint_of_a_partial_run_differs(tmp_path, monkeypatch):
+    fingerprint = _fingerprint_inputs(tmp_path, monkeypatch)
+    assert fingerprint(["capacitance", "delay"]) != fingerprint()
+    assert fingerprint(["capacitance", "delay"]) != fingerprint(["capacitance"])
 
 
 @pytest.mark.parametrize("name", ["kit.lib", "kit.lef", "models.spice", "bench.toml", "config.toml", "cell.toml"])

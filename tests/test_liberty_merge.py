@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -125,6 +126,83 @@ def test_garbled_input_is_refused(header, tmp_path, damage, message):
         merge([("damaged", damage(first.read_text()))])
 
 
+# CONFIGURATION
+
+def recorded_as(path, field, value):
+    text = path.read_text()
+    match = re.search(rf", {field} ([^,;\"]*)", text)
+    path.write_text(text[:match.start(1)] + value + text[match.end(1):])
+    return match[1]
+
+
+def both_orders(first, second):
+    return [[(str(path), path.read_text()) for path in pair] for pair in ((first, second), (second, first))]
+
+
+def test_differing_reltol_is_refused(header, tmp_path):
+    reference = written("dfrtp_1", header, tmp_path)
+    other = written("dfxtp_4", header, tmp_path)
+    assert recorded_as(other, "reltol", "0.5") == "0.001"
+    for libraries in both_orders(reference, other):
+        with pytest.raises(MergeError) as refusal:
+            merge(libraries)
+        assert str(refusal.value) == f"{other}: reltol 0.5 differs from reltol 0.001 in {reference}"
+    out = tmp_path / "merged.lib"
+    for inputs in ((reference, other), (other, reference)):
+        run = command("merge", "-o", out, *inputs)
+        assert run.returncode != 0
+        assert "reltol 0.5 differs from reltol 0.001" in run.stderr
+        assert not out.exists()
+        assert list(tmp_path.glob("merged.lib*")) == []
+
+
+@pytest.mark.parametrize("field, value", [
+    ("config", "extracted_c"),
+    ("flavour", "extracted_c"),
+    ("criterion", "pass_fail"),
+    ("criterion", "pushout 25%"),
+    ("method", "trap"),
+    ("tstep", "0.001 ns"),
+])
+def test_differing_configuration_is_refused(header, tmp_path, field, value):
+    reference = written("dfrtp_1", header, tmp_path)
+    other = written("dfxtp_4", header, tmp_path)
+    old = recorded_as(other, field, value)
+    assert old != value
+    for libraries in both_orders(reference, other):
+        with pytest.raises(MergeError) as refusal:
+            merge(libraries)
+        assert str(refusal.value) == f"{other}: {field} {value} differs from {field} {old} in {reference}"
+
+
+def test_same_numbers_written_otherwise_merge(header, tmp_path):
+    reference = written("dfrtp_1", header, tmp_path)
+    other = written("dfxtp_4", header, tmp_path)
+    recorded_as(other, "reltol", "1e-3")
+    recorded_as(other, "tstep", "5e-3 ns")
+    recorded_as(other, "criterion", "pushout 10.0%")
+    first, second = [merge(libraries) for libraries in both_orders(reference, other)]
+    assert first == second
+    assert "reltol 1e-3" in first and "reltol 0.001" in first
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: re.sub(r", method [^,]*", "", text, count=1), "comment records no method"),
+    (lambda text: re.sub(r", (tstep [^,]*)", r", \1, \1", text, count=1), "comment records tstep twice"),
+    (lambda text: text.replace(", reltol 0.001,", ", reltol tight,", 1), "comment reltol 'tight' cannot be read"),
+    (lambda text: re.sub(r", (tstep [^ ]*) ns", r", \1", text, count=1), "comment tstep '.*' cannot be read"),
+    (lambda text: text.replace("criterion pushout 10%", "criterion pushout 10% window", 1), "comment criterion"),
+    (lambda text: re.sub(r'comment : "[^"]*"', 'comment : "not a provenance"', text, count=1), "comment records no config"),
+])
+def test_unreadable_comment_is_refused(header, tmp_path, damage, message):
+    reference = written("dfrtp_1", header, tmp_path)
+    other = written("dfxtp_4", header, tmp_path)
+    other.write_text(damage(other.read_text()))
+    for libraries in both_orders(reference, other):
+        with pytest.raises(MergeError, match=f"^{re.escape(str(other))}: {message}"):
+            merge(libraries)
+
+
 def test_missing_input_writes_nothing(header, tmp_path):
     first = written("dfxtp_4", header, tmp_path)
     out = tmp_path / "merged.lib"
@@ -169,6 +247,8 @@ def test_write_command_with_kit_report(tmp_path):
     (["--results", "{cases}/dfxtp_4.json", "--corner", "tt", "--leave-out-report", "{garbled}"], "not JSON"),
     (["--results", "{cases}/dfxtp_4.json", "--corner", "tt", "--leave-out-report", "{partial}"], "no verdict"),
     (["--results", "{broken}", "--corner", "tt"], "not a finite number"),
+    (["--results", "{delay_only}", "--corner", "tt"], "a partial run without capacitance, constraint tables"),
+    (["--results", "{untold}", "--corner", "tt"], "records no list of tables"),
 ])
 def test_write_command_refuses_bad_input(tmp_path, arguments, message):
     garbled = tmp_path / "garbled.json"
@@ -181,7 +261,15 @@ def test_write_command_refuses_bad_input(tmp_path, arguments, message):
     results["arcs"][2]["tables"]["cell_fall"]["values"][3][3] = None
     broken = tmp_path / "broken.json"
     broken.write_text(json.dumps(results))
-    names = {"cases": CASES, "garbled": garbled, "partial": partial, "broken": broken}
+    delay_only = tmp_path / "delay_only.json"
+    results = json.loads((CASES / "dfxtp_4.json").read_text())
+    results["arcs"] = [arc for arc in results["arcs"] if arc["timing_type"] == "rising_edge"]
+    delay_only.write_text(json.dumps(dict(results, tables=["delay"])))
+    untold = tmp_path / "untold.json"
+    del results["tables"]
+    untold.write_text(json.dumps(results))
+    names = {"cases": CASES, "garbled": garbled, "partial": partial, "broken": broken, "delay_only": delay_only,
+             "untold": untold}
     out = tmp_path / "out.lib"
     run = command("write", *[argument.format(**names) for argument in arguments], "--out", out)
     assert run.returncode != 0

@@ -78,6 +78,8 @@ def test_opensta_reads_falling_forms(header, tmp_path):
         arc["timing_type"] = arc["timing_type"].replace("rising", "falling")
     description = spec.cell_description(results["cell"])
     description["ff"]["clocked_on"] = "!CLK"
+    description["delay"] = [dict(arc, timing_type="falling_edge") for arc in description["delay"]]
+    description["constraint"] = [dict(arc, types=["setup_falling", "hold_falling"]) for arc in description["constraint"]]
     path = tmp_path / "falling.lib"
     path.write_text(write_cell(results, description, header))
     status, output = opensta(path, tmp_path, results["cell"])

@@ -330,6 +330,8 @@ def falling_flip_flop():
         arc["timing_type"] = arc["timing_type"].replace("rising", "falling")
         arc["group"] = arc["group"].replace("rising", "falling")
     description = dict(description, ff=dict(description["ff"], clocked_on="!CLK"))
+    description["delay"] = [dict(arc, timing_type="falling_edge") for arc in description["delay"]]
+    description["constraint"] = [dict(arc, types=["setup_falling", "hold_falling"]) for arc in description["constraint"]]
     return results, description
 
 

@@ -6,7 +6,7 @@ import pytest
 from vetch.characterise import CharacterisationError, Runner
 
 
-def start(job):
+def start(job, slots):
     pass
 
 

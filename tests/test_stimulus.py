@@ -172,3 +172,14 @@ def test_delay_trial_is_ordered_at_the_largest_slew():
     for pin in ("CLK", "D"):
         assert_increasing(pin_points(trial.parameters, pin))
     assert trial.parameters["cload_q"] == 0.54658e-12
+
+
+@pytest.mark.parametrize("slew, low, high, message", [
+    (-1e-11, 20.0, 80.0, "slew -1e-11 s is not positive"),
+    (0.0, 20.0, 80.0, "slew 0.0 s is not positive"),
+    (1e-11, 80.0, 20.0, r"wrong order or out of range \(lower 80%, upper 20%\)"),
+    (1e-11, 50.0, 50.0, r"wrong order or out of range \(lower 50%, upper 50%\)"),
+])
+def test_ramp_of_a_bad_slew_or_threshold_order_is_named(slew, low, high, message):
+    with pytest.raises(StimulusError, match=message):
+        ramp_length(slew, low, high)

@@ -81,8 +81,10 @@ def setup_pair(rise_shifts, fall_shifts):
 
 
 def results(*arcs, flavour="plain"):
+    loads = {"capacitance": 1.9e-15, "rise_capacitance": 1.8e-15, "fall_capacitance": 1.9e-15}
     return {"cell": CELL, "corner": "tt", "kit_liberty": "sky130_fd_sc_hd__tt_025C_1v80", "flavour": flavour,
-            "config": {"name": "baseline"}, "arcs": list(arcs)}
+            "config": {"name": "baseline"}, "tables": ["capacitance", "constraint", "delay"],
+            "pins": {"CLK": dict(loads), "D": dict(loads)}, "arcs": list(arcs)}
 
 
 def only_group(arc, kit_groups):
@@ -558,13 +560,14 @@ def test_extracted_flavour_takes_the_tighter_delay_bound(tmp_path):
         assert f"CLK->Q: median {100 * (growth - 1):.1f}%, bound {bound}%, 98 points, {verdict}" in run.stdout
 
 
-def test_result_without_flavour_fails(tmp_path):
+@pytest.mark.parametrize("key, message", [("flavour", "flavour"), ("tables", "records no list of tables")])
+def test_result_without_a_recorded_key_fails(tmp_path, key, message):
     result = real_results()
-    del result["flavour"]
+    del result[key]
     result_path = tmp_path / "result.json"
     result_path.write_text(json.dumps(result))
     run = run_kit(result_path, tmp_path / "result.kit.json")
-    assert run.returncode == 1 and "flavour" in run.stderr
+    assert run.returncode == 1 and message in run.stderr
 
 
 def test_command_on_a_garbled_file(tmp_path):
@@ -584,6 +587,20 @@ def test_command_without_kit_counterpart(tmp_path):
     run = run_kit(result_path, tmp_path / "cell.kit.json")
     assert run.returncode == 1
     assert "no kit timing group for pin Q, related_pin D" in run.stderr
+
+
+@pytest.mark.parametrize("table, arcs", [("constraint", ["CLK->Q"]), ("delay", ["D:setup_rising", "D:hold_rising"])])
+def test_command_refuses_a_partial_run(tmp_path, table, arcs):
+    data = real_results()
+    data["tables"].remove(table)
+    data["arcs"] = [arc for arc in data["arcs"] if arc["group"] in arcs]
+    result_path = tmp_path / "cell.json"
+    result_path.write_text(json.dumps(data))
+    out_path = tmp_path / "cell.kit.json"
+    run = run_kit(result_path, out_path)
+    assert run.returncode == 1
+    assert f"a partial run without {table} tables, which {ROOT}/spec/cells/dfxtp_4.toml declares" in run.stderr
+    assert not out_path.exists() and not out_path.with_suffix(".md").exists()
 
 
 def test_command_with_another_kit_library(tmp_path):

@@ -65,6 +65,10 @@ def _decode(text):
     return numpy.frombuffer(base64.b64decode(text), dtype="<f8").copy()
 
 
+def payload_digest(vectors):
+    return hashlib.sha256(json.dumps(vectors, sort_keys=True).encode()).hexdigest()
+
+
 class Store:
     """One JSON file a trial key; written to a temporary name and renamed."""
 
@@ -82,9 +86,15 @@ class Store:
             return None
         try:
             record = json.loads(path.read_text())
+            if record["key"] != key:
+                raise ValueError("stored under another key")
+            if "sha256" not in record:
+                raise ValueError("no sha256 of its payload")
+            if payload_digest(record["vectors"]) != record["sha256"]:
+                raise ValueError("payload does not match its sha256")
             waves = {name: _decode(record["vectors"][name]) for name in vectors}
-            if record["key"] != key or len({len(wave) for wave in waves.values()}) != 1:
-                raise ValueError("inconsistent entry")
+            if len({len(wave) for wave in waves.values()}) != 1:
+                raise ValueError("vectors of different lengths")
             return waves
         except (ValueError, KeyError, TypeError) as error:
             path.unlink(missing_ok=True)
@@ -95,7 +105,8 @@ class Store:
     def put(self, key, waves):
         path = self.path(key)
         path.parent.mkdir(parents=True, exist_ok=True)
-        record = {"key": key, "vectors": {name: _encode(wave) for name, wave in waves.items()}}
+        vectors = {name: _encode(wave) for name, wave in waves.items()}
+        record = {"key": key, "sha256": payload_digest(vectors), "vectors": vectors}
         temporary = path.with_suffix(f".{os.getpid()}.tmp")
         temporary.write_text(json.dumps(record))
         os.replace(temporary, path)

@@ -3,6 +3,7 @@ import json
 import math
 import multiprocessing
 import os
+import shutil
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -13,9 +14,13 @@ from pathlib import Path
 from . import kit, verify, worker
 from .cache import files_digest
 from .criteria import criterion as make_criterion
-from .liberty.header import read_header
-from .spec import ROOT, SpecError, bench, cell_description, configuration, short_name
+from .liberty.header import check_corner, read_header
+from .spec import CONSTRAINT_TYPES, ROOT, SpecError, bench, cell_description, configuration, short_name
+from .results import TABLES, requested_tables
 from .testbench import template_digest
+
+
+TESTBENCH_TYPES = {"rising_edge", "setup_rising", "hold_rising"}
 
 
 class CharacterisationError(RuntimeError):
@@ -23,6 +28,17 @@ class CharacterisationError(RuntimeError):
 
 
 def thresholds_of(header):
+    """Measurement thresholds of the kit's Liberty, in percent of VDD, checked for range and order."""
+    where = header["path"]
+    for name in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+                 "output_threshold_pct_fall"):
+        if not 0 < header[name] < 100:
+            raise SpecError(f"{where}: {name} {header[name]:g} is not between 0 and 100")
+    for edge in ("rise", "fall"):
+        lower, upper = header[f"slew_lower_threshold_pct_{edge}"], header[f"slew_upper_threshold_pct_{edge}"]
+        if not 0 <= lower < upper <= 100:
+            raise SpecError(f"{where}: slew thresholds of the {edge} are in the wrong order or out of range "
+                            f"(lower {lower:g}%, upper {upper:g}%)")
     return {
         "input_rise": header["input_threshold_pct_rise"], "input_fall": header["input_threshold_pct_fall"],
         "output_rise": header["output_threshold_pct_rise"], "output_fall": header["output_threshold_pct_fall"],
@@ -45,9 +61,11 @@ def source_digest():
     return digest.hexdigest()
 
 
-def inputs_of(spec_path, config, description, netlist, models, version, spec):
-    """Hashes of everything a result depends on: a change in any of them makes committed Liberty stale."""
+def inputs_of(spec_path, config, description, netlist, models, version, spec, tables):
+    """Hashes of everything a result depends on, and the tables run: a change in any of them makes committed
+    Liberty stale."""
     inputs = {
+        "tables": ",".join(tables),
         "decks": template_digest(),
         "models": files_digest([models]),
         "source": source_digest(),
@@ -85,7 +103,10 @@ class Runner:
             self.executor = None
 
     def pool(self):
-        return ProcessPoolExecutor(self.workers, mp_context=self.context, initializer=self.initializer, initargs=(self.job,))
+        """A fresh pool whose workers take slots 0, 1, ... in order of starting, one run folder a slot."""
+        slots = self.context.Value("i", 0)
+        return ProcessPoolExecutor(self.workers, mp_context=self.context, initializer=self.initializer,
+                                   initargs=(self.job, slots))
 
     def map(self, calls):
         results, pending = {}, dict(enumerate(calls))
@@ -134,11 +155,34 @@ def grid_of(groups, cell, pin, related_pin, timing_type, when=None):
             raise CharacterisationError(f"{arc['group']}: the kit's {name} has one index, the bench needs two")
         index_1 += table["index_1"]
         index_2 += table["index_2"]
-    return {"index_1": merged_index(index_1), "index_2": merged_index(index_2)}
+    grid = {"index_1": merged_index(index_1), "index_2": merged_index(index_2)}
+    check_grid(grid, "constraint" if timing_type in CONSTRAINT_TYPES else "delay", arc["group"])
+    return grid
 
 
 def kit_grid(cell, corner, pin, related_pin, timing_type, when=None, spec=None):
     return grid_of(verify.kit_groups(cell, corner, spec), cell, pin, related_pin, timing_type, when)
+
+
+def check_stimulus(spec, where):
+    """Every [stimulus] setting is a positive number, and a band is a fraction of VDD below one."""
+    for name, value in spec["stimulus"].items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise SpecError(f"{where}: [stimulus] {name} = {value!r} is not a positive number")
+        if name.endswith("band") and value >= 1:
+            raise SpecError(f"{where}: [stimulus] {name} = {value!r} is not a fraction of VDD below one")
+
+
+def check_grid(grid, kind, where):
+    """Slews of a grid must be positive and loads must not be negative."""
+    slew, load = (1e9, "ns", False), (1e12, "pF", True)
+    axes = {"delay": (("index_1", "slew", slew), ("index_2", "load", load)),
+            "constraint": (("index_1", "clock slew", slew), ("index_2", "data slew", slew))}[kind]
+    for axis, what, (scale, unit, zero_allowed) in axes:
+        for value in grid[axis]:
+            if value < 0 or (value == 0 and not zero_allowed):
+                raise CharacterisationError(f"{where}: the kit's {axis} holds a {what} of {value * scale:.6g} {unit}, "
+                                            f"which is {'negative' if value < 0 else 'zero'}")
 
 
 def search_settings(spec):
@@ -158,6 +202,7 @@ def prepare(cell, config_name, criterion_name, spec_path=None, config_folder=Non
     """Everything a run reads before its first simulation, checked, and the job that its workers start from."""
     spec_path = Path(spec_path or ROOT / "spec" / "bench.toml")
     spec = bench(spec_path)
+    check_stimulus(spec, str(spec_path))
     config = configuration(config_name, config_folder, bench_spec=spec)
     corner = dict(spec["corners"][config["corner"]], name=config["corner"])
     criterion = make_criterion(criterion_name, spec)
@@ -169,7 +214,9 @@ def prepare(cell, config_name, criterion_name, spec_path=None, config_folder=Non
         raise SpecError(f"{cell}: kit ports {kit.subckt_ports(netlist)} differ from the description's {description['ports']}")
     models = str(kit.models_path(spec))
     kit.lef_size(cell, spec=spec)
-    thresholds = thresholds_of(read_header(kit.liberty_path(config["corner"], spec)))
+    header = read_header(kit.liberty_path(config["corner"], spec))
+    check_corner(header, corner)
+    thresholds = thresholds_of(header)
     run_folder = ROOT / "build" / "run" / config_name / criterion_name / short_name(cell)
     job = {"run_folder": str(run_folder), "netlist": netlist, "description": description, "corner": corner,
            "config": config, "models": models, "cache_folder": str(ROOT / "build" / "cache"), "spec": spec,
@@ -189,9 +236,15 @@ def characterise(cell, config_name, criterion_name, workers=2, spec_path=None, o
     run = prepare(cell, config_name, criterion_name, spec_path, config_folder, cells_folder)
     spec, spec_path, config, corner = run["spec"], run["spec_path"], run["config"], run["corner"]
     criterion, description, netlist, models, job = (run[key] for key in ("criterion", "description", "netlist", "models", "job"))
+    wanted = requested_tables(tables or TABLES, description)
     search = search_settings(spec)
 
     # GRIDS
+    unsupported = {arc["timing_type"] for arc in description.get("delay", [])} - TESTBENCH_TYPES
+    unsupported |= {name for arc in description.get("constraint", []) for name in arc["types"]} - TESTBENCH_TYPES
+    if unsupported:
+        raise SpecError(f"{description['path']}: the testbench has no stimulus for {sorted(unsupported)}; "
+                        f"it runs {sorted(TESTBENCH_TYPES)}")
     groups = verify.kit_groups(cell, config["corner"], spec)
     delay_grids = [(arc, grid_of(groups, cell, arc["pin"], arc["related_pin"], arc["timing_type"], arc.get("when")))
                    for arc in description.get("delay", [])]
@@ -214,7 +267,6 @@ def characterise(cell, config_name, criterion_name, workers=2, spec_path=None, o
 
     # JOBS
     calls, labels = [], []
-    wanted = set(tables or ("delay", "constraint", "capacitance"))
     for position, (arc, grid) in enumerate(delay_grids):
         if "delay" in wanted:
             for slew in grid["index_1"]:
@@ -238,6 +290,7 @@ def characterise(cell, config_name, criterion_name, workers=2, spec_path=None, o
 
     started = time.time()
     restarts = spec["limits"]["session_restarts"]
+    shutil.rmtree(job["run_folder"], ignore_errors=True)
     with Runner(job, workers, restarts) as runner:
         probed = runner.map(probes)
         drive = {}
@@ -250,9 +303,11 @@ def characterise(cell, config_name, criterion_name, workers=2, spec_path=None, o
 
     # TABLES
     versions = {outcome["ngspice"] for outcome in outcomes + probed}
+    if not versions:
+        raise CharacterisationError(f"{cell}: no trial ran")
     if len(versions) != 1:
         raise CharacterisationError(f"workers ran different ngspice versions: {sorted(versions)}")
-    inputs, fingerprint = inputs_of(spec_path, config, description, netlist, models, versions.pop(), spec)
+    inputs, fingerprint = inputs_of(spec_path, config, description, netlist, models, versions.pop(), spec, wanted)
     arcs, pins, details = [], {}, []
     delay_rows, constraint_rows = {}, {}
     for (kind, subject, point), outcome in zip(labels, outcomes):
@@ -301,7 +356,7 @@ def characterise(cell, config_name, criterion_name, workers=2, spec_path=None, o
         "kit_liberty": f"{spec['kit']['library']}__{corner['liberty']}",
         "config": {key: config[key] for key in ("name", "corner", "flavour", "method", "reltol", "tstep_ns")},
         "flavour": config["flavour"],
-        "criterion": criterion, "fingerprint": fingerprint, "inputs": inputs,
+        "criterion": criterion, "fingerprint": fingerprint, "inputs": inputs, "tables": wanted,
         "drive": {"settle": drive, "probes": [{"output": output, "load": load, "settle": outcome["settle"],
                                                "probe_s": outcome["probe_s"]}
                                               for (output, load), outcome in zip(probe_labels, probed)]},

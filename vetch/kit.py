@@ -3,7 +3,10 @@ from pathlib import Path
 
 from .spec import SpecError, bench, pdk_root
 
-CONTROL_LINE = re.compile(r"^\s*(\.control|\.endc|\.include|\.inc|\.lib|shell)\b", re.I)
+# Cards a cell's .subckt may hold; any other dot card sets an analysis, option, temperature, initial
+# condition or output, or reads a file, and would change every trial of the run
+CELL_CARDS = {".param", ".model"}
+CARD = re.compile(r"^\s*(\.[a-z_]+|shell\b)", re.I)
 
 
 class KitError(SpecError):
@@ -30,13 +33,17 @@ def subckt(cell, netlist=None, spec=None):
     if not path.is_file():
         raise KitError(f"{path}: no such netlist")
     text = path.read_text(errors="replace")
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
-    if not match:
+    opening = re.search(rf"^\.subckt\s+{re.escape(cell)}\s", text, re.M | re.I)
+    if not opening:
         raise KitError(f"{path}: no .subckt {cell}")
+    match = re.compile(r".*?^\.ends\b[^\n]*", re.M | re.S | re.I).match(text, opening.start())
+    if not match:
+        raise KitError(f"{path}: the file ends inside .subckt {cell}, which has no .ends")
     block = re.sub(r"\n\+", " ", match[0])
-    for number, line in enumerate(block.split("\n")):
-        if CONTROL_LINE.match(line):
-            raise KitError(f"{path}: control line inside .subckt {cell}: {line.strip()}")
+    for line in block.split("\n")[1:-1]:
+        card = CARD.match(line)
+        if card and card[1].lower() not in CELL_CARDS:
+            raise KitError(f"{path}: control card {card[1]} inside .subckt {cell}: {line.strip()}")
     return block + "\n"
 
 

@@ -1,8 +1,31 @@
+import itertools
 import os
+import re
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+
+
+# LIBERTY NAMES A CELL DESCRIPTION USES
+CONSTRAINT_TYPES = {
+    f"{check}_{edge}" for check in ("setup", "hold", "recovery", "removal") for edge in ("rising", "falling")
+}
+DELAY_TYPES = {"rising_edge", "falling_edge", "combinational", "combinational_rise", "combinational_fall", "clear", "preset"}
+TIMING_SENSES = {"positive_unate", "negative_unate", "non_unate"}
+PG_TYPES = {"primary_power", "primary_ground", "nwell", "pwell"}
+STATE_OPTIONS = ("clear", "preset", "clear_preset_var1", "clear_preset_var2")
+STATE_GROUPS = {"flip_flop": ("ff", ("clocked_on", "next_state")), "latch": ("latch", ("enable", "data_in"))}
+
+# KEYS OF A CELL DESCRIPTION
+CELL_KEYS = {"name", "kind", "clock", "inputs", "outputs", "supplies", "ports", "ff", "latch", "functions",
+             "delay", "constraint"}
+ARC_PINS = (
+    ("delay", {"pin", "related_pin", "timing_type", "timing_sense", "data", "when"},
+     (("pin", "an output"), ("related_pin", "an input"), ("data", "an input"))),
+    ("constraint", {"pin", "related_pin", "types", "output", "when"},
+     (("pin", "an input"), ("related_pin", "an input"), ("output", "an output"))),
+)
 
 
 class SpecError(ValueError):
@@ -33,13 +56,110 @@ def short_name(cell):
     return cell.removeprefix("sky130_fd_sc_hd__")
 
 
+def _names(table, key, where):
+    names = require(table, key, where)
+    if not isinstance(names, list) or not names or not all(isinstance(name, str) and name for name in names):
+        raise SpecError(f"{where}: '{key}' must be a list of one or more pin names")
+    if len(set(names)) != len(names):
+        raise SpecError(f"{where}: '{key}' names a pin twice")
+    return names
+
+
+def _unknown(table, known, where):
+    unknown = set(table) - known
+    if unknown:
+        raise SpecError(f"{where}: unknown keys {sorted(unknown)}")
+
+
+def _pin_of(table, key, pins, what, where):
+    value = require(table, key, where)
+    if value not in pins:
+        raise SpecError(f"{where}: {key} {value!r} is not {what}")
+    return value
+
+
+def _when(arc, inputs, where):
+    if arc.get("when") is None:
+        return
+    strangers = set(re.findall(r"[A-Za-z_]\w*", str(arc["when"]))) - set(inputs)
+    if strangers:
+        raise SpecError(f"{where}: when {arc['when']!r} names {sorted(strangers)}, which are not inputs")
+
+
+def check_description(description, where):
+    """Names, lists and pins of a cell description, checked before anything reads them."""
+    _unknown(description, CELL_KEYS, where)
+    inputs = _names(description, "inputs", where)
+    outputs = _names(description, "outputs", where)
+    ports = _names(description, "ports", where)
+    supplies = require(description, "supplies", where)
+    if not isinstance(supplies, dict) or not supplies:
+        raise SpecError(f"{where}: 'supplies' must map each supply pin to its pg_type")
+    for name, pg_type in supplies.items():
+        if pg_type not in PG_TYPES:
+            raise SpecError(f"{where}: supply {name} has pg_type {pg_type!r}, not one of {sorted(PG_TYPES)}")
+
+    # PORTS
+    groups = {"inputs": set(inputs), "outputs": set(outputs), "supplies": set(supplies)}
+    for (first, one), (second, other) in itertools.combinations(groups.items(), 2):
+        if one & other:
+            raise SpecError(f"{where}: pins {sorted(one & other)} are in both {first} and {second}")
+    unlisted = set(ports) - set().union(*groups.values())
+    if unlisted:
+        raise SpecError(f"{where}: ports {sorted(unlisted)} are in no inputs, outputs or supplies list")
+    portless = set().union(*groups.values()) - set(ports)
+    if portless:
+        raise SpecError(f"{where}: pins {sorted(portless)} are not ports of the cell")
+    _pin_of(description, "clock", inputs, "an input", where)
+
+    # STATE AND FUNCTIONS
+    kind = require(description, "kind", where)
+    if kind not in STATE_GROUPS:
+        raise SpecError(f"{where}: kind {kind!r} is not one of {sorted(STATE_GROUPS)}")
+    group, required = STATE_GROUPS[kind]
+    state = require(description, group, where)
+    _unknown(state, {"state", *required, *STATE_OPTIONS}, f"{where} [{group}]")
+    for key in ("state", *required):
+        require(state, key, f"{where} [{group}]")
+    functions = description.get("functions", {})
+    _unknown(functions, set(outputs), f"{where} [functions]")
+    for output in outputs:
+        require(functions, output, f"{where} [functions]")
+
+    # ARCS
+    directions = {"an input": inputs, "an output": outputs}
+    for section, keys, pins in ARC_PINS:
+        for number, arc in enumerate(description.get(section, [])):
+            arc_where = f"{where} [[{section}]] {number + 1}"
+            _unknown(arc, keys, arc_where)
+            for key, direction in pins:
+                _pin_of(arc, key, directions[direction], direction, arc_where)
+            _when(arc, inputs, arc_where)
+            _timing_types(section, arc, arc_where)
+
+
+def _timing_types(section, arc, where):
+    if section == "delay":
+        if require(arc, "timing_type", where) not in DELAY_TYPES:
+            raise SpecError(f"{where}: timing_type {arc['timing_type']!r} is not a delay timing_type")
+        if arc.get("timing_sense") is not None and arc["timing_sense"] not in TIMING_SENSES:
+            raise SpecError(f"{where}: timing_sense {arc['timing_sense']!r} is not one of {sorted(TIMING_SENSES)}")
+        return
+    types = require(arc, "types", where)
+    if not isinstance(types, list) or not types or len(set(types)) != len(types):
+        raise SpecError(f"{where}: 'types' must list one or more timing_types, each once")
+    strange = [name for name in types if name not in CONSTRAINT_TYPES]
+    if strange:
+        raise SpecError(f"{where}: {strange} are not constraint timing_types")
+
+
 def cell_description(cell, folder=None):
     path = Path(folder or ROOT / "spec" / "cells") / f"{short_name(cell)}.toml"
     description = read_toml(path)
-    for key in ("name", "kind", "clock", "inputs", "outputs", "ports"):
-        require(description, key, str(path))
+    require(description, "name", str(path))
     if description["name"] != cell and short_name(description["name"]) != short_name(cell):
         raise SpecError(f"{path}: describes {description['name']}, not {cell}")
+    check_description(description, str(path))
     description["path"] = str(path)
     return description
 

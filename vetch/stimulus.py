@@ -7,6 +7,10 @@ class StimulusError(ValueError):
 
 def ramp_length(slew, low_pct=20.0, high_pct=80.0, derate=1.0):
     """Rail-to-rail length of a straight ramp whose low-to-high threshold time is the slew."""
+    if not slew > 0:
+        raise StimulusError(f"slew {slew!r} s is not positive")
+    if not 0 <= low_pct < high_pct <= 100:
+        raise StimulusError(f"slew thresholds in the wrong order or out of range (lower {low_pct:g}%, upper {high_pct:g}%)")
     return slew * derate / ((high_pct - low_pct) / 100.0)
 
 

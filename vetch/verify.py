@@ -10,7 +10,8 @@ from liberty.types import EscapedString
 
 from . import kit
 from .liberty.units import UnitError, load_scale, time_scale
-from .spec import SpecError, bench
+from .results import check_complete
+from .spec import SpecError, bench, cell_description
 
 DELAY_TYPES = ("rising_edge", "falling_edge", "combinational", "clear", "preset")
 CONSTRAINT_PREFIXES = ("setup_", "hold_", "recovery_", "removal_")
@@ -478,6 +479,7 @@ def kit_main(arguments):
         if library != results["kit_liberty"]:
             raise KitGateError(f"{arguments.results}: kit_liberty {results['kit_liberty']} is not the kit's {library}")
         report = kit_report(results, groups, kit_bounds(spec, results.get("flavour")))
+        check_complete(results, cell_description(results["cell"], arguments.cells), arguments.results)
     except (KitGateError, SpecError) as error:
         print(f"vetch verify kit: {error}", file=sys.stderr)
         return 1
@@ -498,6 +500,7 @@ def main(argv=None):
     kit_command.add_argument("--results", required=True)
     kit_command.add_argument("--out", required=True)
     kit_command.add_argument("--spec")
+    kit_command.add_argument("--cells", help="folder of cell descriptions (default spec/cells)")
     kit_command.set_defaults(run=kit_main)
 
     arguments = parser.parse_args(argv)

@@ -1,5 +1,6 @@
 import functools
 import os
+import shutil
 from pathlib import Path
 
 import numpy
@@ -17,10 +18,11 @@ class TrialError(RuntimeError):
 class Worker:
     """One ngspice session in its own run folder, serving trials from the shared cache."""
 
-    def __init__(self, job):
+    def __init__(self, job, slot=0):
         self.job = job
-        self.folder = Path(job["run_folder"]) / f"worker-{os.getpid()}"
-        self.folder.mkdir(parents=True, exist_ok=True)
+        self.folder = Path(job["run_folder"]) / f"worker-{slot}"
+        shutil.rmtree(self.folder, ignore_errors=True)
+        self.folder.mkdir(parents=True)
         os.chdir(self.folder)
         (self.folder / "cell.sp").write_text(job["netlist"])
         self.description = job["description"]
@@ -146,13 +148,18 @@ WORKER = None
 FAILURE = None
 
 
-def setup(job):
-    """Start the worker's session. A failure is kept and raised by every job, so that it is reported once and
-    is not mistaken for a dead session."""
+def setup(job, slots=None):
+    """Start the worker's session in the next free slot folder. A failure is kept and raised by every job, so
+    that it is reported once and is not mistaken for a dead session."""
     global WORKER, FAILURE
     os.environ["OMP_NUM_THREADS"] = "1"
     try:
-        WORKER = Worker(job)
+        slot = 0
+        if slots is not None:
+            with slots.get_lock():
+                slot = slots.value
+                slots.value += 1
+        WORKER = Worker(job, slot)
     except Exception as error:
         FAILURE = f"{type(error).__name__}: {error}"
 

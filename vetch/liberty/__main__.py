@@ -7,7 +7,7 @@ from pathlib import Path
 import liberty.parser
 
 from .. import kit, spec
-from .header import read_header
+from .header import check_corner, read_header
 from .merge import merge
 from .writer import WriterError, failed_groups, require, write_cell
 
@@ -34,7 +34,11 @@ def write(arguments):
     results = _json(arguments.results)
     if results.get("corner") != arguments.corner:
         raise WriterError(f"{arguments.results}: results of corner {results.get('corner')}, not {arguments.corner}")
-    header = read_header(kit.liberty_path(arguments.corner))
+    bench_spec = spec.bench()
+    if arguments.corner not in bench_spec["corners"]:
+        raise WriterError(f"corner {arguments.corner} is not in the spec")
+    header = read_header(kit.liberty_path(arguments.corner, bench_spec))
+    check_corner(header, dict(bench_spec["corners"][arguments.corner], name=arguments.corner))
     if results.get("kit_liberty") != header["library"]:
         raise WriterError(f"{arguments.results}: kit library {results.get('kit_liberty')}, not {header['library']}")
     description = spec.cell_description(require(results, "cell", arguments.results), arguments.cells)

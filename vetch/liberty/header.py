@@ -134,3 +134,18 @@ def read_header(path):
             header["voltage_map"][str(entry[0])] = float(entry[1])
     header["lu_table_templates"] = [_template(group, where) for group in library.get_groups("lu_table_template")]
     return header
+
+
+def check_corner(header, corner):
+    """The kit Liberty must describe the corner that the run simulates, in its nominal values and in every
+    operating_conditions group."""
+    where = f"{header['path']}: corner {corner['name']}"
+    wanted = {"voltage": float(corner["vdd"]), "temperature": float(corner["temperature"])}
+    found = [(f"nom_{name}", header[f"nom_{name}"], value) for name, value in wanted.items()]
+    for condition in header["operating_conditions"]:
+        found += [(f"operating_conditions {condition['name']} {name}", condition[name], value)
+                  for name, value in wanted.items()]
+    for name, value, expected in found:
+        if not math.isclose(value, expected, rel_tol=1e-9, abs_tol=1e-12):
+            unit = "V" if name.endswith("voltage") else "C"
+            raise HeaderError(f"{where}: {name} is {value:g} {unit}, the corner's is {expected:g} {unit}")

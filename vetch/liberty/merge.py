@@ -10,6 +10,20 @@ TEMPLATE = re.compile(r'^[ \t]*lu_table_template[ \t]*\([ \t]*"?([^")\s]+)"?[ \t
 BLANK_LINES = re.compile(r"(?:[ \t]*\n)*")
 CELL = re.compile(r'^[ \t]*cell[ \t]*\([ \t]*"?([^")\s]+)"?[ \t]*\)[ \t]*\{', re.M)
 
+# CONFIGURATION IN THE COMMENT
+# Reltol, tstep and the pushout percent are compared as numbers, since 0.001 and 1e-3 are the same setting
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NAME = re.compile(r"[\w.+-]+")
+RECORDED = {
+    "config": (NAME, lambda match: match[0]),
+    "flavour": (NAME, lambda match: match[0]),
+    "criterion": (re.compile(rf"(\w+)(?: ({NUMBER})%)?(?: [a-z_]+ [^ ]+)*"),
+                  lambda match: (match[1], match[2] and float(match[2]))),
+    "method": (NAME, lambda match: match[0]),
+    "reltol": (re.compile(NUMBER), lambda match: float(match[0])),
+    "tstep": (re.compile(rf"({NUMBER}) ns"), lambda match: float(match[1])),
+}
+
 
 class MergeError(ValueError):
     pass
@@ -31,6 +45,29 @@ def _group_end(text, start, where):
 def _difference(first, second):
     lines = itertools.zip_longest(first.splitlines(), second.splitlines(), fillvalue="(end of header)")
     return next(f"{one.strip()} against {other.strip()}" for one, other in lines if one != other)
+
+
+def configurations(comment, where):
+    """Recorded configuration of each cell in a library comment, by field, as (text, comparable value)."""
+    found = []
+    for entry in comment.split("; "):
+        texts = {}
+        for part in entry.split(", ")[1:]:
+            field, _, value = part.partition(" ")
+            if field in RECORDED:
+                if field in texts:
+                    raise MergeError(f"{where}: comment records {field} twice")
+                texts[field] = value
+        fields = {}
+        for field, (pattern, comparable) in RECORDED.items():
+            if field not in texts:
+                raise MergeError(f"{where}: comment records no {field}")
+            match = pattern.fullmatch(texts[field])
+            if not match:
+                raise MergeError(f"{where}: comment {field} '{texts[field]}' cannot be read")
+            fields[field] = (texts[field], comparable(match))
+        found.append(fields)
+    return found
 
 
 def split_library(text, where):
@@ -76,6 +113,7 @@ def merge(libraries):
     if not libraries:
         raise MergeError("no libraries to merge")
     reference = None
+    settings = None
     comments = []
     templates = {}
     template_owners = {}
@@ -91,6 +129,15 @@ def merge(libraries):
         elif head != reference[1]:
             raise MergeError(f"{where}: header differs from {reference[0]} ({_difference(reference[1], head)})")
         comments.append(comment)
+
+        # CONFIGURATION
+        for fields in configurations(comment, where):
+            if settings is None:
+                settings = (where, fields)
+            for field, (value, comparable) in fields.items():
+                first_value, first_comparable = settings[1][field]
+                if comparable != first_comparable:
+                    raise MergeError(f"{where}: {field} {value} differs from {field} {first_value} in {settings[0]}")
 
         # TEMPLATES AND CELLS
         # A refined table can need a template of our own, so templates are gathered by name, not compared as header

@@ -1,0 +1,50 @@
+from .spec import SpecError
+
+TABLES = ("delay", "constraint", "capacitance")
+
+
+class IncompleteResults(SpecError):
+    pass
+
+
+def declared_tables(description):
+    """The tables a full run of the described cell makes: capacitance always, delay and constraint with their arcs."""
+    return {"capacitance"} | {name for name in ("delay", "constraint") if description.get(name)}
+
+
+def requested_tables(names, description):
+    """Table names of a run, checked against the known tables and the description before any simulation."""
+    names = [name.strip() for name in names]
+    unknown = [name for name in names if name not in TABLES]
+    if unknown or not names:
+        raise SpecError(f"tables {unknown or names} are not known; a run makes {', '.join(TABLES)}")
+    undeclared = set(names) - declared_tables(description)
+    if undeclared:
+        raise SpecError(f"{description['path']}: declares no {' or '.join(sorted(undeclared))} arcs, "
+                        f"so a run cannot make those tables")
+    return sorted(set(names))
+
+
+def check_complete(results, description, where):
+    """Refuse a result that lacks a table, arc or pin that the cell description declares."""
+    recorded = results.get("tables")
+    if not isinstance(recorded, list):
+        raise IncompleteResults(f"{where}: records no list of tables, so it cannot be told from a partial run")
+    missing = declared_tables(description) - set(recorded)
+    if missing:
+        raise IncompleteResults(f"{where}: a partial run without {', '.join(sorted(missing))} tables, which "
+                                f"{description['path']} declares")
+
+    # ARCS AND PINS
+    found = {(arc.get("pin"), arc.get("related_pin"), arc.get("timing_type"), arc.get("when"))
+             for arc in results.get("arcs") or [] if isinstance(arc, dict)}
+    wanted = [(arc["pin"], arc["related_pin"], arc["timing_type"], arc.get("when")) for arc in description.get("delay", [])]
+    wanted += [(arc["pin"], arc["related_pin"], timing_type, arc.get("when"))
+               for arc in description.get("constraint", []) for timing_type in arc["types"]]
+    absent = [key for key in wanted if key not in found]
+    if absent:
+        raise IncompleteResults(f"{where}: no arc for {', '.join(f'{pin} {kind} from {related}' for pin, related, kind, _ in absent)}, "
+                                f"which {description['path']} declares")
+    pins = set(description["inputs"]) - set(results.get("pins") or {})
+    if pins:
+        raise IncompleteResults(f"{where}: no capacitance for pins {sorted(pins)}")
