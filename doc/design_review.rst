@@ -4,8 +4,9 @@ Design review
 The vetch-bench architecture note was reviewed twice by readers who had only
 the statement of work and the plan. The table holds one row a fault, first the
 ten of the review of the first plan, then the four cases of the second
-review, and last the four faults found by running the bench on dfxtp_4 and on
-a lower-drive flip-flop of the kit. Each row gives the fix now in the plan or
+review, then the four faults found by running the bench on dfxtp_4 and on
+a lower-drive flip-flop of the kit, and last eight bad inputs that the landed
+bench took with exit status 0. Each row gives the fix now in the plan or
 the code (or the reason for none) and the test or run that covers it, or the
 part it comes with.
 
@@ -190,3 +191,77 @@ they are not in it, and the review stands open on the pending list.
      - ``tests/cases/issue_cases/review_draw.py``, run once outside CI on the
        C-only sample. Its interpolation is tested in
        ``tests/test_review_draw.py``.
+   * - A ``.temp 150`` card placed inside the dfxtp_4 ``.subckt`` moved the CLK
+       capacitance from 1.3317 to 1.3995 fF, labelled tt 25 °C.
+     - high
+     - The cell's block may hold only element lines, ``.param`` and
+       ``.model``. Any other card is refused by name before the first trial.
+     - ``tests/test_characterise_inputs.py``,
+       ``test_control_card_inside_the_cell_is_refused`` (22 cards).
+   * - The tt corner pointed at the kit's tt_100C_1v80 Liberty simulated 25 °C
+       and wrote nom_temperature 100.
+     - high
+     - The kit Liberty's ``nom_voltage``, ``nom_temperature`` and every
+       ``operating_conditions`` group must match the corner, in the run and
+       in the writer.
+     - ``tests/test_characterise_inputs.py``,
+       ``test_kit_liberty_of_another_corner_is_refused`` (nom_temperature
+       25.01 against 25) and ``test_kit_liberty_of_the_100c_corner_is_refused``.
+   * - One flipped exponent bit in a well-formed cache entry gave a CLK
+       capacitance of 2.736 pF.
+     - medium
+     - Each entry stores a sha256 of its vectors, checked on every read. A
+       mismatch is removed, reported and simulated again.
+     - ``tests/test_cache.py``,
+       ``test_flipped_bit_in_a_stored_trial_is_recomputed`` and
+       ``test_damaged_entry_is_removed_and_reported``.
+   * - A ``--tables delay,capacitance`` run had a full run's fingerprint, and
+       the writer made a dfxtp_4 library without setup or hold from it.
+     - high
+     - The results record the tables, which enter the fingerprint. The writer
+       and the kit gate refuse a result that lacks a declared table, arc or
+       pin.
+     - ``tests/test_run_folders.py`` (a capacitance-only run on ngspice),
+       ``tests/test_verify_kit.py``, ``test_command_refuses_a_partial_run``,
+       ``tests/test_liberty_merge.py``,
+       ``test_write_command_refuses_bad_input`` and
+       ``tests/test_cache.py``, ``test_fingerprint_of_a_partial_run_differs``.
+   * - merge joined a file recording extracted_c, pushout 25%, trap and reltol
+       0.5 with a baseline file.
+     - medium
+     - The writer records the flavour in the ``comment``. merge reads
+       configuration, flavour, criterion and percentage, method, reltol and
+       tstep from every comment and refuses a difference or an unreadable
+       comment.
+     - ``tests/test_liberty_merge.py``, ``test_differing_reltol_is_refused``
+       (both orders), ``test_differing_configuration_is_refused`` and
+       ``test_unreadable_comment_is_refused``.
+   * - After Magic died in the middle of a write, the partial netlist stayed
+       and the next ``make`` called it up to date.
+     - medium
+     - ``.DELETE_ON_ERROR``, and Magic writes under a temporary name that make
+       renames only after it finds the ``.subckt`` line and ``.ends``.
+     - ``tests/test_extract_make.py`` (a stand-in for Magic that writes part
+       of a netlist).
+   * - ``outputs = []`` ended in an IndexError, ``[[dealy]]`` and
+       ``--tables delays`` reported differing ngspice versions, 80/20
+       thresholds and a negative slew were reported as ramp overlaps, a
+       netlist cut inside the cell as "no .subckt", and a pin left out of
+       ``inputs`` as a gmin stepping failure.
+     - medium
+     - The cell description, table names, thresholds, ``[stimulus]``
+       settings and grid slews are checked before any simulation, each with
+       its own message.
+     - ``tests/test_characterise_inputs.py``,
+       ``test_bad_cell_description_is_named`` (14 cases),
+       ``test_unknown_table_name_is_named``,
+       ``test_slew_thresholds_in_the_wrong_order_are_named``,
+       ``test_negative_slew_in_the_kit_index_is_named`` and
+       ``test_netlist_that_ends_inside_the_cell_is_named``.
+   * - Worker folders were named by process id, and 35 had gathered after a
+       few runs.
+     - low
+     - One folder a worker slot, cleared when its worker starts. A run clears
+       its run folder before its first worker starts.
+     - ``tests/test_run_folders.py`` (two runs on two workers leave
+       ``worker-0`` and ``worker-1`` only, and a stale folder is gone).

@@ -130,8 +130,43 @@ of the run: the deck templates, the model files (followed recursively from
 cell description, the cell's netlist block, the ngspice version string, and
 the kit's Liberty of the corner and LEF (thresholds, units and area are read
 from them).
-The fingerprint is the hash of all of them. A committed library whose
-fingerprint differs from a fresh run's is stale, whichever input moved.
+The fingerprint is the hash of all of them and of the list of tables run,
+so that a partial run (``--tables delay,capacitance``) never shares a full
+run's fingerprint. The result file records the tables, and the writer and the
+kit gate refuse a result that lacks a table, arc or pin capacitance that the
+cell description declares. A committed library whose fingerprint differs from
+a fresh run's is stale, whichever input moved.
+
+Checks before the first trial
+-----------------------------
+
+A run reads and checks all its inputs before it starts a worker, and a bad
+input stops it with a message that names the input and file, before anything
+is written. The checks are:
+
+- The cell's ``.subckt`` block must end with ``.ends`` and may hold only
+  element lines, ``.param`` and ``.model``. Any other card (``.temp``,
+  ``.option``, ``.tran``, ``.ic``, ``.include``, ``.control`` and the like)
+  would change every trial of the run, so it is refused.
+- The kit Liberty's ``nom_voltage``, ``nom_temperature`` and every
+  ``operating_conditions`` group must match the corner's VDD and temperature.
+  The writer checks the same.
+- Input and output thresholds lie between 0 and 100%, and each slew's lower
+  threshold lies below its upper one. Every ``[stimulus]`` setting is a
+  positive number. Every slew of a grid is positive and no load is negative.
+- The cell description holds only known keys, non-empty pin lists, and every
+  port of the netlist in exactly one of ``inputs``, ``outputs`` and
+  ``supplies``. Each arc names pins of the right direction and a Liberty
+  ``timing_type``, and the testbench must have a stimulus for it.
+- ``--tables`` names only ``delay``, ``constraint`` and ``capacitance``, and
+  only tables that the description declares.
+
+Every trial of the cache carries a sha256 of its stored vectors, which is
+checked on each read. An entry that fails it, or does not parse, is removed,
+reported on standard error and simulated again.
+Each worker runs in the folder of its slot (``build/run/CONFIG/CRITERION/CELL/worker-N``).
+The run folder is cleared when a run starts, and a slot's folder when its
+worker starts, so folders do not pile up.
 
 Netlist flavours
 ----------------
@@ -149,7 +184,11 @@ Magic writes the coupling capacitors in a different order on every run. The
 script sorts and renumbers them, so that the netlist, and with it the run
 fingerprint, does not change from run to run. The extracted dfxtp_4 has the
 kit's port order and the same 30 transistors as the plain netlist (model,
-nodes, W and L), plus 92 capacitors.
+nodes, W and L), plus 92 capacitors. Magic writes the netlist under a
+temporary name, which make renames to ``build/extracted/CELL.spice`` only
+after it has found the cell's ``.subckt`` line and its ``.ends``. A failed or
+partial extraction leaves no netlist behind, so the next ``make`` extracts
+again.
 
 The plain netlist lacks the diffusion areas and perimeters and every wiring
 capacitance, so its clock-to-Q is about a third faster than the kit's tables,
@@ -169,6 +208,9 @@ D hold_rising median   30 ps    39.1 ps (left out)  11.1 ps
 The figures come from ``make sample`` (pushout 10%, tstep 5 ps, gear, run
 fingerprint 8f58a7f9 for C-only, the plain run from the same code), in the kit
 reports ``build/verify/CONFIG/pushout/sky130_fd_sc_hd__dfxtp_4.kit.md``.
+``make sample`` at run fingerprint 0f98a826, after the checks before the
+first trial were added, gave the same medians and tables, and the committed
+library is from that run.
 The setup group of the extracted flavour passes with 12.2 ps to spare. Its
 worst points lie at a clock slew of 1.5 ns, where our setup is later than the
 kit's by up to 68 ps.

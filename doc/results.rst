@@ -14,11 +14,17 @@ Key                Content
 ``cell``           full cell name (``sky130_fd_sc_hd__dfxtp_4``)
 ``corner``         corner name of the spec (``tt``)
 ``kit_liberty``    the kit's library of that corner (``sky130_fd_sc_hd__tt_025C_1v80``)
-``config``         configuration name and its settings (corner, method, reltol, tstep_ns)
+``config``         configuration name and its settings (corner, flavour, method, reltol,
+                   tstep_ns)
+``flavour``        netlist flavour (``plain`` or ``extracted_c``)
 ``criterion``      ``{"name": "pushout", "percent": 10}`` or ``{"name": "pass_fail"}``
-``fingerprint``    sha256 over every input listed in ``inputs``
-``inputs``         sha256 of each input: decks, models, package source, spec, cell
-                   description, cell netlist block, and the ngspice version string
+``fingerprint``    sha256 over everything listed in ``inputs``
+``inputs``         sha256 of each input (decks, models, package source, spec, cell
+                   description, cell netlist block, ngspice version string, kit
+                   Liberty of the corner, kit LEF), and the tables run
+``tables``         the tables the run made, out of ``capacitance``, ``constraint`` and
+                   ``delay``. The writer and the kit gate refuse a result that lacks
+                   a table that the cell description declares.
 ``drive``          the probed settling time of each output, ``{"settle": {"Q": [[load F,
                    time s], ...]}, "probes": [...]}``, each probe with its load and the
                    lead it needed (``probe_s``)
