@@ -8,10 +8,7 @@ CORNER_OF = $(shell sed -n 's/^corner *= *"\(.*\)"/\1/p' spec/configs/$(1).toml)
 FLAVOUR_OF = $(shell sed -n 's/^flavour *= *"\(.*\)"/\1/p' spec/configs/$(1).toml)
 
 CORNER := $(call CORNER_OF,$(CONFIG))
-FLAVOUR := $(call FLAVOUR_OF,$(CONFIG))
 HANDOVER := $(shell $(PYTHON) -m vetch handover $(CORNER) 2>/dev/null)
-RESULTS := build/results/$(CONFIG)/$(CRITERION)
-VERIFY := build/verify/$(CONFIG)/$(CRITERION)
 LIBERTY := build/liberty/$(CONFIG)/$(CRITERION)
 HANDOVER_LIBERTY := build/liberty/$(word 1,$(HANDOVER))/$(word 2,$(HANDOVER))
 HANDOVER_RESULTS := build/results/$(word 1,$(HANDOVER))/$(word 2,$(HANDOVER))
@@ -42,14 +39,23 @@ build/extracted/%.spice: vetch/extract_c.tcl
 	mv $@.partial $@
 
 # CHARACTERISATION, ONE TARGET A CELL, CONFIGURATION AND CRITERION
-$(RESULTS)/%.json: $(SOURCES) $(if $(filter extracted_c,$(FLAVOUR)),build/extracted/%.spice) | build/.setup
-	$(PYTHON) -m vetch run --cell $* --config $(CONFIG) --criterion $(CRITERION) --workers $(WORKERS) --out $@
+# The rules are made for every configuration in spec/configs and both criteria, so that a target names its
+# configuration and criterion in its path alone
+CONFIGS := $(basename $(notdir $(wildcard spec/configs/*.toml)))
+CRITERIA := pushout pass_fail
 
-$(VERIFY)/%.kit.json: $(RESULTS)/%.json
-	$(PYTHON) -m vetch.verify kit --results $< --out $@
+define CELL_RULES
+build/results/$(1)/$(2)/%.json: $$(SOURCES) $(if $(filter extracted_c,$(call FLAVOUR_OF,$(1))),build/extracted/%.spice) | build/.setup
+	@echo "characterise $$* under $(1) ($(call FLAVOUR_OF,$(1)) netlist, $(call CORNER_OF,$(1))), criterion $(2), $$(WORKERS) workers"
+	$$(PYTHON) -m vetch run --cell $$* --config $(1) --criterion $(2) --workers $$(WORKERS) --out $$@
 
-$(LIBERTY)/%.lib: $(RESULTS)/%.json $(VERIFY)/%.kit.json
-	$(PYTHON) -m vetch.liberty write --results $< --corner $(CORNER) --leave-out-report $(VERIFY)/$*.kit.json --out $@
+build/verify/$(1)/$(2)/%.kit.json: build/results/$(1)/$(2)/%.json
+	$$(PYTHON) -m vetch.verify kit --results $$< --out $$@
+
+build/liberty/$(1)/$(2)/%.lib: build/results/$(1)/$(2)/%.json build/verify/$(1)/$(2)/%.kit.json
+	$$(PYTHON) -m vetch.liberty write --results $$< --corner $(call CORNER_OF,$(1)) --leave-out-report build/verify/$(1)/$(2)/$$*.kit.json --out $$@
+endef
+$(foreach config,$(CONFIGS),$(foreach criterion,$(CRITERIA),$(eval $(call CELL_RULES,$(config),$(criterion)))))
 
 cells: $(foreach cell,$(SAMPLE_CELLS),$(LIBERTY)/$(cell).lib)
 

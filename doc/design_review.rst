@@ -1,20 +1,24 @@
 Design review
 =============
 
-The vetch-bench architecture note was reviewed twice by readers who had only
-the statement of work and the plan. The table holds one row a fault, first the
-ten of the review of the first plan, then the four cases of the second
-review, then the four faults found by running the bench on dfxtp_4 and on
-a lower-drive flip-flop of the kit, and last eight bad inputs that the landed
-bench took with exit status 0. Each row gives the fix now in the plan or
-the code (or the reason for none) and the test or run that covers it, or the
-part it comes with.
+The vetch-bench architecture note was reviewed three times by readers who had
+only the statement of work and the plan. The table holds one row a fault,
+first the ten of the review of the first plan, then the four cases of the
+second review, then the four faults found by running the bench on dfxtp_4 and
+on a lower-drive flip-flop of the kit, then eight bad inputs that the landed
+bench took with exit status 0, and last the three faults of the third review.
+Each row gives the fix now in the plan or the code (or the reason for none)
+and the test or run that covers it, or the part it comes with.
 
-The changes made to the plan since (one testbench template, the recorded
-inputs, the kit gate unit, the netlist flavours, the comparison inputs and the
-clock gate hold event) were given to a third reader with the statement of
-work only. Its findings had not come in when this table was last written, so
-they are not in it, and the review stands open on the pending list.
+The third review covered the changes made to the plan since the second (one
+testbench template, the recorded inputs, the kit gate unit, the netlist
+flavours, the comparison inputs, the clock gate hold event, the corner
+models, the per-cell grids and the timed paths), given as the architecture
+note and the method note. The reviewer ran OpenSTA on cut-down copies of the
+kit's tt library and ngspice on its own C-only extraction of dfxtp_4. It also
+worked through the clock gate hold event on dlclkp_2, Magic extraction of
+the six cells, ``when`` conditions under case analysis and the merge of
+per-cell comments, and reported no fault in them.
 
 .. list-table::
    :header-rows: 1
@@ -265,3 +269,43 @@ they are not in it, and the review stands open on the pending list.
        its run folder before its first worker starts.
      - ``tests/test_run_folders.py`` (two runs on two workers leave
        ``worker-0`` and ``worker-1`` only, and a stale folder is gone).
+   * - The kit gate left out only the failing group, so a dfxtp_4 whose hold
+       group missed was written with setup and clock-to-Q alone. In a
+       two-flop chain with 0.6 ns of extra clock latency on the second flop,
+       OpenSTA reported hold slack -0.26 ns with the full library and "No
+       paths found" without the hold group.
+     - high
+     - A cell with any group that misses is left out of the written library
+       whole, and each missed group stands on the pending list with its
+       figure. The plain dfxtp_4, which misses all three groups at tt, is now
+       written as a library header without the cell.
+     - ``tests/test_liberty_writer.py``,
+       ``test_a_missed_group_leaves_the_whole_cell_out`` (hold, setup,
+       clock-to-Q and two groups) and ``tests/test_liberty_merge.py``,
+       ``test_write_command_with_kit_report``.
+   * - With a lock-up latch (dlxtn_1 with GATE_N on the clock) between two
+       dfxtp_4, OpenSTA's arrival plus setup was 1.425 ns where bisecting the
+       period on its own worst slack gave 0.850 ns, so a correct library would
+       fail the 10% path gate. Through dlclkp_2 the arrival at the first
+       register output was 0.305 ns with ideal clocks and 0.459 ns with
+       propagated clocks, and the plan named neither.
+     - medium
+     - OpenSTA's least period is found the way ngspice's is, by bisecting the
+       clock period until the worst setup slack is zero with latch and clock
+       gating checks included, with propagated clocks, and arrivals are
+       compared at one stated period.
+     - Comes with the timed paths and with the latch and clock gate in the
+       shift register. Not built yet, on the pending list.
+   * - Drift is measured on the plain netlist, but the hand-over library is
+       the extracted one. With both junction capacitances of the tt models
+       raised by 20%, dfxtp_4 CLK->Q (0.01 ns, 5 fF) moved by +4.8 and +5.4 ps
+       on the C-only extraction and by +2.6 and +2.3 ps on the plain netlist,
+       so a threshold between 2.6 and 4.8 ps reports no drift on data that
+       was handed over.
+     - medium
+     - The hand-over configuration of each corner becomes its drift
+       baseline, and the acceptance cases run on it. The plain flavour stays
+       as a second comparison.
+     - Comes with the comparison mode (extracted_c against extracted_c with
+       the 20% junction change must report dfxtp_4 CLK->Q). Not built yet,
+       on the pending list.

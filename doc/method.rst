@@ -1,13 +1,69 @@
 Characterisation method
 =======================
 
-vetch-bench characterises each cell from the kit's plain netlist with
-libngspice, loaded in-process through ctypes. A worker process holds one
-session, loads its testbench once and then moves every edge with
-``alterparam`` followed by ``reset`` and ``tran``. Results are written one
-cell a file and turned into Liberty by ``python -m vetch.liberty``. The plan
-of record is the vetch-bench architecture note. This page records how the
-built method departs from it and why.
+vetch-bench characterises every cell in two netlist flavours. The hand-over
+library comes from a C-only extraction of the kit's layout (configuration
+``extracted_c``), and the kit's plain netlist (configuration ``baseline``) is
+the drift baseline. Each flavour is simulated with libngspice, loaded
+in-process through ctypes. A worker process holds one session, loads its
+testbench once and then moves every edge with ``alterparam`` followed by
+``reset`` and ``tran``. Results are written one cell a file and turned into
+Liberty by ``python -m vetch.liberty``. The plan of record is the vetch-bench
+architecture note. This page records how the built method departs from it
+and why.
+
+Netlist flavours
+----------------
+
+The plain flavour (configuration
+``baseline``) takes the cell's ``.subckt`` block from the kit's plain netlist,
+and it is the drift baseline of comparison mode. The extracted flavour
+(configuration ``extracted_c``) takes the kit's Magic layout of the cell and
+extracts it with capacitance only (``vetch/extract_c.tcl``, the kit's tech
+file, ``ext2spice cthresh 0``, no resistance) into
+``build/extracted/CELL.spice``. Its library is the hand-over set, and signoff
+simulates the same extracted netlist.
+
+Magic writes the coupling capacitors in a different order on every run. The
+script sorts and renumbers them, so that the netlist, and with it the run
+fingerprint, does not change from run to run. The extracted dfxtp_4 has the
+kit's port order and the same 30 transistors as the plain netlist (model,
+nodes, W and L), plus 92 capacitors. Magic writes the netlist under a
+temporary name, which make renames to ``build/extracted/CELL.spice`` only
+after it has found the cell's ``.subckt`` line and its ``.ends``. A failed or
+partial extraction leaves no netlist behind, so the next ``make`` extracts
+again.
+
+The plain netlist lacks the diffusion areas and perimeters and every wiring
+capacitance, so its clock-to-Q is about a third faster than the kit's tables,
+which were characterised on extracted layouts. The kit gate holds the plain
+flavour to a 25% delay median and the extracted flavour to 10%. The constraint
+bound is 30 ps in both.
+
+=====================  =======  ==================  ==================
+Group of dfxtp_4, tt   Bound    Plain               C-only extracted
+=====================  =======  ==================  ==================
+CLK->Q delay median    25%/10%  31.7% (miss)        2.3%
+CLK->Q slew median     none     16.1%               3.6%
+D setup_rising median  30 ps    41.5 ps (miss)      17.8 ps
+D hold_rising median   30 ps    39.1 ps (miss)      11.1 ps
+=====================  =======  ==================  ==================
+
+The figures come from ``make sample`` (pushout 10%, tstep 5 ps, gear, run
+fingerprint 8f58a7f9 for C-only, the plain run from the same code), in the kit
+reports ``build/verify/CONFIG/pushout/sky130_fd_sc_hd__dfxtp_4.kit.md``.
+``make sample`` at run fingerprint 0f98a826, after the checks before the
+first trial were added, gave the same medians and tables. ``make sample`` at
+run fingerprint f70d6df4 (C-only; 1ef14f17 plain), after the kit Liberty
+reader, the writer changes and the failure decks, took every trial from the
+cache and gave the same arcs, references, pin capacitances and drive in both
+result files as at 0f98a826, compared field by field, and the same hand-over
+Liberty apart from its ``comment``, compared line by line. The committed
+library is from that run. The plain library lost its cell, as the whole-cell
+rule of the kit gate requires.
+The setup group of the extracted flavour passes with 12.2 ps to spare. Its
+worst points lie at a clock slew of 1.5 ns, where our setup is later than the
+kit's by up to 68 ps.
 
 Testbench
 ---------
@@ -44,7 +100,8 @@ Capacitance            the pin rises and falls at 0.12247 ns with every other in
 =====================  ==================================================================
 
 Under the pushout criterion a trial passes when the output settles within 10%
-of its new rail before the window ends and stays there, and its clock-to-Q
+of its new rail (``[criteria] settle_fraction``, the same band for every
+measured output edge) before the window ends and stays there, and its clock-to-Q
 grows by no more than the criterion's percentage over the relaxed reference at
 the same slews. The window is the spec's factor (3) times the relaxed delay,
 counted from the clock edge.
@@ -168,52 +225,45 @@ Each worker runs in the folder of its slot (``build/run/CONFIG/CRITERION/CELL/wo
 The run folder is cleared when a run starts, and a slot's folder when its
 worker starts, so folders do not pile up.
 
-Netlist flavours
-----------------
+The kit's Liberty
+-----------------
 
-We characterise every cell in two flavours. The plain flavour (configuration
-``baseline``) takes the cell's ``.subckt`` block from the kit's plain netlist,
-and it is the drift baseline of comparison mode. The extracted flavour
-(configuration ``extracted_c``) takes the kit's Magic layout of the cell and
-extracts it with capacitance only (``vetch/extract_c.tcl``, the kit's tech
-file, ``ext2spice cthresh 0``, no resistance) into
-``build/extracted/CELL.spice``. Its library is the hand-over set, and signoff
-simulates the same extracted netlist.
+One reader (``vetch/liberty/reader.py``) reads the kit's Liberty of a corner.
+It parses the library group once, up to the first cell, and a cell's timing
+groups when they are asked for, with every table in seconds and farads and
+its first index the related pin's slew. The run takes the thresholds, the
+corner check and the grids from it, the kit gate the tables it compares, and
+the writer the header attributes it carries into the written library, in the
+reader's own list. The merge uses its brace matching and parse check. The
+timing types, their table names and the table variables are one list
+(``vetch/spec.py``), used by the description check, the writer and the kit
+gate alike. A missing file, a file without a library group before its first
+cell and a header that does not parse each stop the run with the file's name.
 
-Magic writes the coupling capacitors in a different order on every run. The
-script sorts and renumbers them, so that the netlist, and with it the run
-fingerprint, does not change from run to run. The extracted dfxtp_4 has the
-kit's port order and the same 30 transistors as the plain netlist (model,
-nodes, W and L), plus 92 capacitors. Magic writes the netlist under a
-temporary name, which make renames to ``build/extracted/CELL.spice`` only
-after it has found the cell's ``.subckt`` line and its ``.ends``. A failed or
-partial extraction leaves no netlist behind, so the next ``make`` extracts
-again.
+The writer only writes. The kit gate's report decides which groups miss, the
+cell's area comes from the result file (taken from the kit's LEF by the run),
+and each Liberty group (library, operating_conditions, lu_table_template,
+cell, ff or latch, pg_pin, pin, timing and each table) has its own function.
 
-The plain netlist lacks the diffusion areas and perimeters and every wiring
-capacitance, so its clock-to-Q is about a third faster than the kit's tables,
-which were characterised on extracted layouts. The kit gate holds the plain
-flavour to a 25% delay median and the extracted flavour to 10%. The constraint
-bound is 30 ps in both.
+Failed trials
+-------------
 
-=====================  =======  ==================  ==================
-Group of dfxtp_4, tt   Bound    Plain               C-only extracted
-=====================  =======  ==================  ==================
-CLK->Q delay median    25%/10%  31.7% (left out)    2.3%
-CLK->Q slew median     none     16.1%               3.6%
-D setup_rising median  30 ps    41.5 ps (left out)  17.8 ps
-D hold_rising median   30 ps    39.1 ps (left out)  11.1 ps
-=====================  =======  ==================  ==================
+A trial that fails, in ngspice or in its measurement, writes its whole deck
+into its worker's folder as ``failed-K.sp``, and the error ends with the
+deck's path and the command that reruns it (``cd FOLDER && ngspice -b
+failed-K.sp``). The deck holds the testbench with every parameter set to the
+trial's value, a ``.save`` of the vectors the worker reads, and a control
+block with the trial's ``tran`` and a ``write`` of those vectors to
+``failed-K.raw``. The folder gets a ``.spiceinit`` with the settings the
+session uses. A search whose bracket cannot be confirmed writes the deck of
+its last trial. The flow tests rerun such decks: a negative load makes both
+the session and ``ngspice -b`` stop with the same ``Timestep too small`` line,
+and a delay trial whose output has not settled gives the same output voltage
+at the stop time in both.
 
-The figures come from ``make sample`` (pushout 10%, tstep 5 ps, gear, run
-fingerprint 8f58a7f9 for C-only, the plain run from the same code), in the kit
-reports ``build/verify/CONFIG/pushout/sky130_fd_sc_hd__dfxtp_4.kit.md``.
-``make sample`` at run fingerprint 0f98a826, after the checks before the
-first trial were added, gave the same medians and tables, and the committed
-library is from that run.
-The setup group of the extracted flavour passes with 12.2 ps to spare. Its
-worst points lie at a clock slew of 1.5 ns, where our setup is later than the
-kit's by up to 68 ps.
+A run prints one line for each job it finishes (a drive probe, a table row or
+a capacitance state), with the jobs and trials done and the time since the
+run began.
 
 Grids
 -----
@@ -230,9 +280,13 @@ holds, and its report gives both counts.
 Kit gate groups
 ---------------
 
-The kit gate is applied to each timing group of a cell at one corner
-(``CLK->Q``, ``D:setup_rising``, ``D:hold_rising``), so that a setup group can
-be written while the hold group of the same cell is left out.
+The kit gate judges each timing group of a cell at one corner (``CLK->Q``,
+``D:setup_rising``, ``D:hold_rising``) and reports a figure for each. A cell
+with any group that misses is left out of the written library whole, and
+each missed group stands on the pending list with its figure. A flip-flop
+written without its hold check or its launch arc would be timed by OpenSTA
+as if that path were unconstrained, with no violation reported. The plain
+dfxtp_4 misses all three groups at tt, so its library holds the header alone.
 
 Static timing
 -------------

@@ -8,31 +8,48 @@ capacitance in farads, so that the Liberty writer does the only unit conversion.
 Top level
 ---------
 
-=================  ==========================================================
-Key                Content
-=================  ==========================================================
-``cell``           full cell name (``sky130_fd_sc_hd__dfxtp_4``)
-``corner``         corner name of the spec (``tt``)
-``kit_liberty``    the kit's library of that corner (``sky130_fd_sc_hd__tt_025C_1v80``)
-``config``         configuration name and its settings (corner, flavour, method, reltol,
-                   tstep_ns)
-``flavour``        netlist flavour (``plain`` or ``extracted_c``)
-``criterion``      ``{"name": "pushout", "percent": 10}`` or ``{"name": "pass_fail"}``
-``fingerprint``    sha256 over everything listed in ``inputs``
-``inputs``         sha256 of each input (decks, models, package source, spec, cell
-                   description, cell netlist block, ngspice version string, kit
-                   Liberty of the corner, kit LEF), and the tables run
-``tables``         the tables the run made, out of ``capacitance``, ``constraint`` and
-                   ``delay``. The writer and the kit gate refuse a result that lacks
-                   a table that the cell description declares.
-``drive``          the probed settling time of each output, ``{"settle": {"Q": [[load F,
-                   time s], ...]}, "probes": [...]}``, each probe with its load and the
-                   lead it needed (``probe_s``)
-``pins``           input pin capacitances, ``{"D": {"capacitance": F, "rise_capacitance": F,
-                   "fall_capacitance": F}}``
-``arcs``           list of arcs, below
-``trials``         trial counts (simulated, cached)
-=================  ==========================================================
+======================  ==========================================================
+Key                     Content
+======================  ==========================================================
+``cell``                full cell name (``sky130_fd_sc_hd__dfxtp_4``)
+``corner``              corner name of the spec (``tt``)
+``kit_liberty``         name of the kit's library of that corner, as its library group
+                        gives it (``sky130_fd_sc_hd__tt_025C_1v80``)
+``area``                cell area in square microns, width times height of the cell's
+                        ``SIZE`` in the kit's LEF; the writer writes it as ``area``
+``config``              configuration name and its settings (corner, flavour, method,
+                        reltol, tstep_ns)
+``flavour``             netlist flavour (``plain`` or ``extracted_c``)
+``criterion``           ``{"name": "pushout", "percent": 10, "settle_fraction": 0.1}``;
+                        the settle fraction is the band about the new rail in which a
+                        measured output must end
+``fingerprint``         sha256 over ``inputs``
+``inputs``              sha256 of each input: ``decks`` (deck templates), ``models``
+                        (model files, followed from ``sky130.lib.spice``), ``source``
+                        (package source), ``spec`` (bench.toml and the configuration
+                        file), ``cell`` (cell description), ``netlist`` (the cell's
+                        ``.subckt`` block as simulated), ``kit_liberty`` (the kit's
+                        Liberty file of the corner) and ``lef`` (the kit's LEF file);
+                        ``ngspice`` holds the version string and ``tables`` the tables
+                        run, comma-separated
+``tables``              the tables the run made, out of ``capacitance``, ``constraint``
+                        and ``delay``. The writer and the kit gate refuse a result that
+                        lacks a table that the cell description declares.
+``drive``               ``{"settle": {"Q": [[load F, time s], ...]}, "probes": [...]}``.
+                        ``settle`` holds the probed settling time of each output at its
+                        smallest and largest load, and each probe entry its ``output``,
+                        ``load``, ``settle`` and the lead it needed (``probe_s``)
+``pins``                input pin capacitances, ``{"D": {"capacitance": F,
+                        "rise_capacitance": F, "fall_capacitance": F}}``, each the
+                        largest over ``capacitance_states``
+``capacitance_states``  one entry a pin and state of the other inputs:
+                        ``{"pin": "CLK", "side": {"D": false}, "rise": F, "fall": F}``
+``arcs``                list of arcs, below
+``trials``              trial counts, ``{"simulated": n, "cached": n}``
+``elapsed_s``           wall time of the simulations in seconds, from the first probe to
+                        the last job
+``workers``             the number of worker processes
+======================  ==========================================================
 
 Arcs
 ----
@@ -49,6 +66,9 @@ Key                Content
 ``when``           Liberty ``when`` string, or null
 ``group``          the kit-gate group it belongs to (``CLK->Q``, ``D:setup_rising``)
 ``tables``         table name to ``{"index_1": [...], "index_2": [...], "values": [[...]]}``
+``references``     constraint arcs only: for each table, the relaxed clock-to-Q of every
+                   output (``{"Q": s}``) at each point, rows and columns as in
+                   ``values``. The pushout of a trial is measured against it.
 =================  ==========================================================
 
 Delay tables (``cell_rise``, ``cell_fall``, ``rise_transition``,

@@ -4,14 +4,15 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from vetch.spec import cell_description
+from vetch.testbench import trial_deck, vector_list
+from vetch.worker import SESSION_SETTINGS
 
-def deck(testbench, parameters, tran, measures):
-    """A worker's testbench with a trial's values as .param lines and a .control block of measures."""
-    lines = [line for line in testbench.splitlines()
-             if not line.lower().startswith(".param") and line.strip().lower() != ".end"]
-    lines += [f".param {name}={value:.12e}" for name, value in parameters.items()]
-    lines += [".control", tran, *measures, ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+
+def saved_vectors(testbench):
+    """The worker's vector list, from the cell that the testbench instantiates."""
+    cell = re.search(r"^xdut .* (\S+)$", testbench, re.M)[1]
+    return vector_list(cell_description(cell))
 
 
 def run(folder, worker_folder, parameters, tran, measures, names):
@@ -19,8 +20,10 @@ def run(folder, worker_folder, parameters, tran, measures, names):
     folder, worker_folder = Path(folder), Path(worker_folder)
     folder.mkdir(parents=True)
     shutil.copy(worker_folder / "cell.sp", folder / "cell.sp")
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "batch.sp").write_text(deck((worker_folder / "testbench.sp").read_text(), parameters, tran, measures))
+    (folder / ".spiceinit").write_text("".join(f"{setting}\n" for setting in SESSION_SETTINGS))
+    testbench = (worker_folder / "testbench.sp").read_text()
+    deck = trial_deck(testbench, parameters, tran, saved_vectors(testbench), measures, name="batch")
+    (folder / "batch.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "batch.sp"], cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"),
                             capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr

@@ -6,6 +6,7 @@ from vetch import characterise as characterise_module
 from vetch import kit
 from vetch.characterise import characterise
 from vetch.kit import KitError
+from vetch.liberty.reader import KitLiberty
 from vetch.spec import ROOT, SpecError
 
 CELL = "sky130_fd_sc_hd__dfxtp_4"
@@ -204,7 +205,7 @@ def test_stimulus_setting_that_is_not_a_positive_number_is_named(folders, name, 
 
 
 def test_negative_slew_in_the_kit_index_is_named(folders, tmp_path):
-    old = kit.liberty_cell(kit.liberty_path("tt"), CELL)
+    old = KitLiberty(kit.liberty_path("tt")).cell_text(CELL)
     new = old.replace('index_1("0.0100000000, 0.5000000000', 'index_1("-0.0100000000, 0.5000000000')
     assert new != old
     doctored_liberty(folders, tmp_path, old, new)
@@ -273,7 +274,7 @@ def test_table_the_description_does_not_declare_is_refused(folders):
 # LIMITS OF THE CHECKS
 
 def kit_header(**changes):
-    from vetch.liberty.header import read_header
+    from vetch.liberty.reader import read_header
     return dict(read_header(kit.liberty_path("tt")), **changes)
 
 
@@ -326,11 +327,11 @@ def test_grid_value_at_its_limit(kind, axis, value, refused):
 
 @pytest.mark.parametrize("offset, refused", [(0.0, False), (1e-6, True), (-1e-6, True)])
 def test_corner_temperature_at_its_limit(offset, refused):
-    from vetch.liberty.header import HeaderError, check_corner
+    from vetch.liberty.reader import LibertyReadError, check_corner
     header = kit_header(nom_temperature=25.0 + offset)
     corner = {"name": "tt", "vdd": 1.8, "temperature": 25}
     if refused:
-        with pytest.raises(HeaderError, match="nom_temperature"):
+        with pytest.raises(LibertyReadError, match="nom_temperature"):
             check_corner(header, corner)
     else:
         check_corner(header, corner)

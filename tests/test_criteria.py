@@ -63,7 +63,21 @@ def test_reference_not_positive_raises(reference):
 # CRITERIA OF THE SPEC
 
 def test_pushout_criterion_from_the_spec():
-    assert criterion("pushout", bench()) == {"name": "pushout", "percent": 10.0}
+    assert criterion("pushout", bench()) == {"name": "pushout", "percent": 10.0, "settle_fraction": 0.1}
+
+
+@pytest.mark.parametrize("value, refused", [(0.0, True), (1e-9, False), (0.999999, False), (1.0, True), (-0.1, True),
+                                            ("0.1", True), (True, True), (None, True)])
+def test_settle_fraction_limits(value, refused):
+    spec = bench()
+    spec["criteria"]["settle_fraction"] = value
+    if value is None:
+        del spec["criteria"]["settle_fraction"]
+    if refused:
+        with pytest.raises(CriterionError, match="settle_fraction"):
+            criterion("pushout", spec)
+    else:
+        assert criterion("pushout", spec)["settle_fraction"] == value
 
 
 @pytest.mark.parametrize("name, message", [("pass_fail", "not built yet"), ("nocriterion", "unknown criterion")])

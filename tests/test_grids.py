@@ -1,7 +1,7 @@
 import pytest
 
 from vetch.characterise import CharacterisationError, grid_of, kit_grid
-from vetch.verify import KitGateError
+from vetch.liberty.reader import LibertyReadError
 
 # Index points of the kit's dfrtp_1 CLK->Q tables at tt (ns, pF); no values are taken
 DFRTP_1_SLEWS = [0.01, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5]
@@ -43,7 +43,7 @@ def test_ss_grid_is_read_at_ss():
 
 
 def test_arc_the_kit_does_not_hold_fails():
-    with pytest.raises(KitGateError, match="no kit timing group for pin Q, related_pin CLK, falling_edge"):
+    with pytest.raises(LibertyReadError, match="no kit timing group for pin Q, related_pin CLK, falling_edge"):
         kit_grid("sky130_fd_sc_hd__dfxtp_4", "tt", "Q", "CLK", "falling_edge")
 
 

@@ -3,7 +3,7 @@ import re
 import pytest
 
 from vetch import kit
-from vetch.liberty.header import HeaderError, read_header
+from vetch.liberty.reader import KitLiberty, LibertyReadError, read_header
 
 REQUIRED = [
     "time_unit",
@@ -25,7 +25,8 @@ REQUIRED = [
 
 @pytest.fixture(scope="module")
 def kit_header_text():
-    return kit.liberty_header(kit.liberty_path("tt"))
+    text = kit.liberty_path("tt").read_text()
+    return text[:re.search(r"^\s*cell\s*\(", text, re.M).start()].rstrip() + "\n}\n"
 
 
 def library_file(tmp_path, header_text):
@@ -68,27 +69,27 @@ def test_header_of_another_corner():
 
 
 def test_missing_file_raises(tmp_path):
-    with pytest.raises(HeaderError, match="no such"):
+    with pytest.raises(LibertyReadError, match="no such"):
         read_header(tmp_path / "nokit.lib")
 
 
 def test_unbalanced_brace_raises(tmp_path, kit_header_text):
     text = kit_header_text.replace("tree_type : \"balanced_tree\";\n    }", "tree_type : \"balanced_tree\";\n", 1)
     assert text != kit_header_text
-    with pytest.raises(HeaderError, match="does not parse"):
+    with pytest.raises(LibertyReadError, match="does not parse"):
         read_header(library_file(tmp_path, text))
 
 
 def test_garbled_attribute_raises(tmp_path, kit_header_text):
     text = kit_header_text.replace('time_unit : "1ns";', 'time_unit : "1ns" "1ps" ;', 1)
-    with pytest.raises(HeaderError, match="does not parse"):
+    with pytest.raises(LibertyReadError, match="does not parse"):
         read_header(library_file(tmp_path, text))
 
 
 def test_file_without_library_raises(tmp_path):
     path = tmp_path / "case.lib"
     path.write_text("wire_load (\"Small\") {\n}\n")
-    with pytest.raises(HeaderError, match=str(path)):
+    with pytest.raises(LibertyReadError, match=str(path)):
         read_header(path)
 
 
@@ -97,20 +98,20 @@ def test_missing_attribute_raises(tmp_path, kit_header_text, name):
     text, count = re.subn(rf"^\s*{name}\s*[:(].*\n", "", kit_header_text, flags=re.M)
     assert count == 1
     path = library_file(tmp_path, text)
-    with pytest.raises(HeaderError, match=rf"{re.escape(str(path))}: no {name}"):
+    with pytest.raises(LibertyReadError, match=rf"{re.escape(str(path))}: no {name}"):
         read_header(path)
 
 
 def test_missing_operating_conditions_raises(tmp_path, kit_header_text):
     text = re.sub(r"^\s*operating_conditions \(.*?\n    }\n", "", kit_header_text, flags=re.M | re.S)
     text = re.sub(r"^\s*default_operating_conditions.*\n", "", text, flags=re.M)
-    with pytest.raises(HeaderError, match="no operating_conditions"):
+    with pytest.raises(LibertyReadError, match="no operating_conditions"):
         read_header(library_file(tmp_path, text))
 
 
 def test_default_operating_conditions_must_exist(tmp_path, kit_header_text):
     text = kit_header_text.replace('default_operating_conditions : "tt_025C_1v80"', 'default_operating_conditions : "nokit"')
-    with pytest.raises(HeaderError, match="default_operating_conditions nokit"):
+    with pytest.raises(LibertyReadError, match="default_operating_conditions nokit"):
         read_header(library_file(tmp_path, text))
 
 
@@ -121,5 +122,20 @@ def test_default_operating_conditions_must_exist(tmp_path, kit_header_text):
 ])
 def test_unusable_value_raises(tmp_path, kit_header_text, old, new, name):
     assert old in kit_header_text
-    with pytest.raises(HeaderError, match=name):
+    with pytest.raises(LibertyReadError, match=name):
         read_header(library_file(tmp_path, kit_header_text.replace(old, new)))
+
+
+def test_reader_names_the_file_of_a_missing_or_garbled_header(tmp_path, kit_header_text):
+    missing = tmp_path / "nokit.lib"
+    with pytest.raises(LibertyReadError, match=rf"^{re.escape(str(missing))}: no such Liberty file"):
+        KitLiberty(missing)
+
+    headless = tmp_path / "headless.lib"
+    headless.write_text('cell ("case") {\n}\n')
+    with pytest.raises(LibertyReadError, match=rf"^{re.escape(str(headless))}: no library header before the first cell"):
+        KitLiberty(headless)
+
+    garbled = library_file(tmp_path, kit_header_text.replace("nom_voltage : 1.8000000000;", "nom_voltage : 1.8 :;", 1))
+    with pytest.raises(LibertyReadError, match=rf"^{re.escape(str(garbled))}: header: does not parse"):
+        KitLiberty(garbled)

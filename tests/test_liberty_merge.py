@@ -10,7 +10,7 @@ import liberty.parser
 import pytest
 
 from vetch import kit, spec
-from vetch.liberty.header import read_header
+from vetch.liberty.reader import read_header
 from vetch.liberty.merge import MERGED, MergeError, merge
 from vetch.liberty.writer import write_cell
 
@@ -228,11 +228,10 @@ def test_write_command_with_kit_report(tmp_path):
     run = command("write", "--results", CASES / "dfxtp_4.json", "--corner", "tt", "--out", out,
                   "--leave-out-report", report)
     assert run.returncode == 0, run.stderr
-    assert "left out CLK->Q" in run.stdout
+    assert "sky130_fd_sc_hd__dfxtp_4: left out, since CLK->Q miss the kit gate" in run.stdout
     text = out.read_text()
-    assert 'timing_type : "setup_rising"' in text and 'timing_type : "hold_rising"' in text
-    assert "rising_edge" not in text
-    assert 'pin ("Q")' in text
+    assert "cell (" not in text and "timing_type" not in text
+    assert "nom_voltage" in text
 
     run = command("write", "--results", CASES / "dfrtp_1.json", "--corner", "tt", "--out", tmp_path / "dfrtp_1.lib",
                   "--cells", CASES)

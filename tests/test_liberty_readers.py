@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from vetch import kit, spec
-from vetch.liberty.header import read_header
+from vetch.liberty.reader import read_header
 from vetch.liberty.writer import write_cell
 
 CASES = Path(__file__).parent / "cases" / "liberty"

@@ -7,8 +7,8 @@ import liberty.parser
 import pytest
 
 from vetch import kit, spec
-from vetch.liberty.header import read_header
-from vetch.liberty.writer import GENERATED, WriterError, choose_template, failed_groups, number, write_cell
+from vetch.liberty.reader import read_header
+from vetch.liberty.writer import GENERATED, WriterError, choose_template, number, write_cell
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 
@@ -143,17 +143,15 @@ def test_header_and_comment(header):
     assert [plain(group.args[0]) for group in library.get_groups("operating_conditions")] == ["tt_025C_1v80"]
 
 
-def test_leave_out_skips_the_arc_not_the_pin(header):
+@pytest.mark.parametrize("missed", [{"D:hold_rising"}, {"D:setup_rising"}, {"CLK->Q"}, {"CLK->Q", "D:hold_rising"}])
+def test_a_missed_group_leaves_the_whole_cell_out(header, missed):
     results, description = case("dfxtp_4")
-    library, cell = parsed(write_cell(results, description, header, leave_out={"D:hold_rising"}))
-    assert set(timings(pin_group(cell, "D"))) == {"setup_rising"}
-    assert set(timings(pin_group(cell, "Q"))) == {"rising_edge"}
-
-    library, cell = parsed(write_cell(results, description, header, leave_out={"CLK->Q"}))
-    assert timings(pin_group(cell, "Q")) == {}
-    assert plain(pin_group(cell, "Q")["function"]) == "IQ"
-    assert set(timings(pin_group(cell, "D"))) == {"setup_rising", "hold_rising"}
-    assert {plain(group.args[0]) for group in library.get_groups("lu_table_template")} == {"vio_3_3_1"}
+    text = write_cell(results, description, header, leave_out=missed)
+    library = liberty.parser.parse_liberty(text)
+    assert not library.get_groups("cell")
+    assert not library.get_groups("lu_table_template")
+    assert plain(library["nom_voltage"]) == 1.8
+    assert results["cell"] in plain(library["comment"])
 
 
 def test_unknown_leave_out_group_raises(header):
@@ -291,37 +289,6 @@ def test_missing_supply_voltage_raises(header):
     other = dict(header, voltage_map={name: value for name, value in header["voltage_map"].items() if name != "VPB"})
     with pytest.raises(WriterError, match="VPB"):
         write_cell(results, description, other)
-
-
-# KIT REPORT
-
-def kit_report(results, verdicts):
-    return {"cell": results["cell"], "corner": results["corner"],
-            "groups": [{"group": group, "pass": passed, "median_pct": 1.0} for group, passed in verdicts.items()]}
-
-
-def test_failed_groups_of_a_kit_report():
-    results, _ = case("dfxtp_4")
-    verdicts = {"CLK->Q": False, "D:setup_rising": True, "D:hold_rising": True}
-    assert failed_groups(kit_report(results, verdicts), results) == {"CLK->Q"}
-    verdicts = {"CLK->Q": True, "D:setup_rising": False, "D:hold_rising": False}
-    assert failed_groups(kit_report(results, verdicts), results) == {"D:setup_rising", "D:hold_rising"}
-
-
-@pytest.mark.parametrize("change, message", [
-    (lambda report: report.__setitem__("cell", "sky130_fd_sc_hd__dfrtp_1"), "cell"),
-    (lambda report: report.__setitem__("corner", "ss"), "corner"),
-    (lambda report: report["groups"].pop(), "no verdict"),
-    (lambda report: report["groups"][0].__setitem__("pass", "false"), "no pass"),
-    (lambda report: report["groups"].append(dict(report["groups"][0])), "twice"),
-    (lambda report: report.pop("groups"), "groups"),
-])
-def test_unusable_kit_report_raises(change, message):
-    results, _ = case("dfxtp_4")
-    report = kit_report(results, {"CLK->Q": False, "D:setup_rising": True, "D:hold_rising": True})
-    change(report)
-    with pytest.raises(WriterError, match=message):
-        failed_groups(report, results)
 
 
 def falling_flip_flop():

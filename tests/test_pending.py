@@ -100,7 +100,7 @@ def test_two_reports_for_one_cell_and_corner():
 
 def test_suggested_rows_satisfy_the_check():
     rows = pending.kit_rows_needed([MISSED])
-    assert rows == {DELAY_KEY: "median 30.7% against the kit's tables, over the bound of 25%; left out of the written library"}
+    assert rows == {DELAY_KEY: "median 30.7% against the kit's tables, over the bound of 25%; the cell is left out of the written library"}
     assert pending.check_kit(rows, [MISSED]) == []
 
 

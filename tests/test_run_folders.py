@@ -4,7 +4,7 @@ import shutil
 import pytest
 
 from vetch.characterise import characterise
-from vetch.liberty.header import read_header
+from vetch.liberty.reader import read_header
 from vetch.liberty.writer import WriterError, write_cell
 from vetch import kit
 from vetch.spec import ROOT, cell_description

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from vetch.characterise import CharacterisationError, Runner
+from vetch.characterise import CharacterisationError, Progress, Runner
 
 
 def start(job, slots):
@@ -33,3 +33,26 @@ def test_restarts_are_limited_by_count():
     runner = Runner({}, 1, 2, initializer=start)
     with pytest.raises(CharacterisationError, match="died 3 times"):
         runner.map([(always_dies, (1,))])
+
+
+def doubled(value):
+    return {"value": value * 2, "trials": {"simulated": value, "cached": 1}}
+
+
+def test_each_finished_call_is_reported_once(tmp_path):
+    finished = []
+    runner = Runner({}, 2, 1, initializer=start)
+    results = runner.map([(doubled, (value,)) for value in range(5)], lambda index, result: finished.append(index))
+    runner.close()
+    assert [result["value"] for result in results] == [0, 2, 4, 6, 8]
+    assert sorted(finished) == [0, 1, 2, 3, 4]
+
+
+def test_progress_line_counts_jobs_and_trials(capsys):
+    progress = Progress("dfxtp_4 baseline pushout", ["first row", "second row"], started=0.0)
+    progress(1, doubled(3))
+    progress(0, doubled(2))
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("dfxtp_4 baseline pushout: second row done; 1 of 2, 4 trials, ")
+    assert lines[1].startswith("dfxtp_4 baseline pushout: first row done; 2 of 2, 7 trials, ")
+    assert lines[1].endswith(" s")

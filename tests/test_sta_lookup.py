@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from vetch import kit, spec
-from vetch.liberty.header import read_header
+from vetch.liberty.reader import read_header
 from vetch.liberty.writer import write_cell
 
 ROOT = Path(__file__).resolve().parents[1]

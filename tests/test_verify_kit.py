@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from vetch import kit, verify
+from vetch.liberty.reader import KitLiberty, LibertyReadError
 from vetch.spec import ROOT
 
 CASES = Path(__file__).parent / "cases" / "verify"
@@ -393,7 +394,7 @@ def test_group_of_several_arcs():
 
 def test_units_templates_and_when_from_a_written_library():
     path = CASES / "units.lib"
-    groups = verify.kit_parse_cell(kit.liberty_cell(path, "units_ff"), kit.liberty_header(path))
+    groups = KitLiberty(path).timing_groups("units_ff")
     assert set(groups) == {
         ("CK", "CK", "min_pulse_width", None),
         ("D", "CK", "setup_rising", None),
@@ -416,7 +417,7 @@ def test_units_templates_and_when_from_a_written_library():
 
 def test_unreadable_kit_table_fails_when_compared():
     path = CASES / "units.lib"
-    groups = verify.kit_parse_cell(kit.liberty_cell(path, "units_ff"), kit.liberty_header(path))
+    groups = KitLiberty(path).timing_groups("units_ff")
     arc = {
         "pin": "Q", "related_pin": "CK", "timing_type": "rising_edge", "when": None, "group": "CK->Q",
         "tables": {
@@ -431,14 +432,18 @@ def test_unreadable_kit_table_fails_when_compared():
         only_group(arc, groups)
 
 
-def test_kit_header_without_time_unit():
-    with pytest.raises(verify.KitGateError, match="no time_unit"):
-        verify.kit_parse_cell("cell (x) { }", "library (nokit) { capacitive_load_unit (1, pf); }")
+def test_kit_header_without_time_unit(tmp_path):
+    path = tmp_path / "nokit.lib"
+    path.write_text("library (nokit) {\n    capacitive_load_unit (1, pf);\n    cell (x) {\n    }\n}\n")
+    with pytest.raises(LibertyReadError, match=f"{path}: no time_unit"):
+        KitLiberty(path)
 
 
-def test_kit_text_that_does_not_parse():
-    with pytest.raises(verify.KitGateError, match="kit cell"):
-        verify.kit_parse_cell("cell (x) { pin (", (CASES / "units.lib").read_text())
+def test_kit_cell_that_does_not_parse(tmp_path):
+    path = tmp_path / "nokit.lib"
+    path.write_text((CASES / "units.lib").read_text().replace("pin (CK) {", "pin (CK) { pin (", 1))
+    with pytest.raises(LibertyReadError, match=f"{path}: cell units_ff: does not parse"):
+        KitLiberty(path).timing_groups("units_ff")
 
 
 def test_figure_text():
@@ -467,7 +472,7 @@ def test_real_kit_groups_of_dfxtp_4():
             assert len(constraint[name]["values"]) == 3
             assert all(len(row) == 3 for row in constraint[name]["values"])
 
-    assert verify.kit_library_name("tt") == "sky130_fd_sc_hd__tt_025C_1v80"
+    assert verify.kit_library("tt").name == "sky130_fd_sc_hd__tt_025C_1v80"
 
 
 def test_real_kit_without_the_cell():
@@ -484,6 +489,42 @@ def test_bounds_from_spec():
     assert verify.kit_bounds() == {"kit_delay_median_pct": 25, "kit_constraint_median_ps": 30}
     with pytest.raises(verify.SpecError, match="kit_constraint_median_ps"):
         verify.kit_bounds({"gates": {"kit_delay_median_pct": 25}})
+
+
+# GROUPS LEFT OUT OF THE WRITTEN LIBRARY
+
+def kit_report(results, verdicts):
+    return {"cell": results["cell"], "corner": results["corner"],
+            "groups": [{"group": group, "pass": passed, "median_pct": 1.0} for group, passed in verdicts.items()]}
+
+
+def written_case():
+    return json.loads((Path(__file__).parent / "cases" / "liberty" / "dfxtp_4.json").read_text())
+
+
+def test_failed_groups_of_a_kit_report():
+    results = written_case()
+    verdicts = {"CLK->Q": False, "D:setup_rising": True, "D:hold_rising": True}
+    assert verify.kit_failures(kit_report(results, verdicts), results) == {"CLK->Q"}
+    verdicts = {"CLK->Q": True, "D:setup_rising": False, "D:hold_rising": False}
+    assert verify.kit_failures(kit_report(results, verdicts), results) == {"D:setup_rising", "D:hold_rising"}
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda report: report.__setitem__("cell", "sky130_fd_sc_hd__dfrtp_1"), "cell"),
+    (lambda report: report.__setitem__("corner", "ss"), "corner"),
+    (lambda report: report["groups"].pop(), "no verdict"),
+    (lambda report: report["groups"][0].__setitem__("pass", "false"), "no pass"),
+    (lambda report: report["groups"].append(dict(report["groups"][0])), "twice"),
+    (lambda report: report.pop("groups"), "groups"),
+    (lambda report: report["groups"][0].pop("group"), "no name"),
+])
+def test_unusable_kit_report_raises(change, message):
+    results = written_case()
+    report = kit_report(results, {"CLK->Q": False, "D:setup_rising": True, "D:hold_rising": True})
+    change(report)
+    with pytest.raises(verify.KitGateError, match=message):
+        verify.kit_failures(report, results)
 
 
 # COMMAND LINE

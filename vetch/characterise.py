@@ -6,15 +6,15 @@ import os
 import shutil
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from concurrent.futures.process import BrokenProcessPool
 from itertools import product
 from pathlib import Path
 
-from . import kit, verify, worker
+from . import kit, worker
 from .cache import files_digest
 from .criteria import criterion as make_criterion
-from .liberty.header import check_corner, read_header
+from .liberty.reader import INDEX_TOLERANCE, KitLiberty, check_corner, counterpart
 from .spec import CONSTRAINT_TYPES, ROOT, SpecError, bench, cell_description, configuration, short_name
 from .results import TABLES, requested_tables
 from .testbench import template_digest
@@ -108,16 +108,20 @@ class Runner:
         return ProcessPoolExecutor(self.workers, mp_context=self.context, initializer=self.initializer,
                                    initargs=(self.job, slots))
 
-    def map(self, calls):
+    def map(self, calls, finished=None):
+        """Results of the calls in their order; `finished(index, result)` is called as each one ends."""
         results, pending = {}, dict(enumerate(calls))
         while pending:
             if self.executor is None:
                 self.executor = self.pool()
             try:
                 futures = {self.executor.submit(function, *arguments): index for index, (function, arguments) in pending.items()}
-                for future, index in futures.items():
+                for future in as_completed(futures):
+                    index = futures[future]
                     results[index] = future.result()
                     del pending[index]
+                    if finished:
+                        finished(index, results[index])
             except BrokenProcessPool:
                 self.close()
                 self.died += 1
@@ -130,12 +134,26 @@ class Runner:
         return [results[index] for index in range(len(calls))]
 
 
+class Progress:
+    """One line a finished job: what it was, jobs and trials done so far, and the time since the run began."""
+
+    def __init__(self, title, names, started):
+        self.title, self.names, self.started = title, names, started
+        self.done = self.trials = 0
+
+    def __call__(self, index, outcome):
+        self.done += 1
+        self.trials += outcome["trials"]["simulated"] + outcome["trials"]["cached"]
+        print(f"{self.title}: {self.names[index]} done; {self.done} of {len(self.names)}, {self.trials} trials, "
+              f"{time.time() - self.started:.0f} s", flush=True)
+
+
 # GRIDS ON THE KIT'S INDEX POINTS
 
 def merged_index(values):
     merged = []
     for value in sorted(values):
-        if not merged or not math.isclose(value, merged[-1], rel_tol=verify.INDEX_TOLERANCE):
+        if not merged or not math.isclose(value, merged[-1], rel_tol=INDEX_TOLERANCE):
             merged.append(value)
     return merged
 
@@ -144,7 +162,7 @@ def grid_of(groups, cell, pin, related_pin, timing_type, when=None):
     """Index points of the kit's timing group for an arc, over all its tables. Values are never taken."""
     arc = {"pin": pin, "related_pin": related_pin, "timing_type": timing_type, "when": when,
            "group": f"{cell} {pin} {timing_type} from {related_pin}"}
-    tables = groups[verify.kit_counterpart(arc, groups)]
+    tables = groups[counterpart(groups, arc)]
     if not tables:
         raise CharacterisationError(f"{arc['group']}: the kit's timing group holds no table")
     index_1, index_2 = [], []
@@ -161,7 +179,8 @@ def grid_of(groups, cell, pin, related_pin, timing_type, when=None):
 
 
 def kit_grid(cell, corner, pin, related_pin, timing_type, when=None, spec=None):
-    return grid_of(verify.kit_groups(cell, corner, spec), cell, pin, related_pin, timing_type, when)
+    library = KitLiberty(kit.liberty_path(corner, spec))
+    return grid_of(library.timing_groups(cell), cell, pin, related_pin, timing_type, when)
 
 
 def check_stimulus(spec, where):
@@ -212,9 +231,15 @@ def prepare(cell, config_name, criterion_name, spec_path=None, config_folder=Non
     netlist = kit.subckt(cell, netlist=ROOT / override if override else None, spec=spec)
     if kit.subckt_ports(netlist) != description["ports"]:
         raise SpecError(f"{cell}: kit ports {kit.subckt_ports(netlist)} differ from the description's {description['ports']}")
+    unsupported = {arc["timing_type"] for arc in description.get("delay", [])} - TESTBENCH_TYPES
+    unsupported |= {name for arc in description.get("constraint", []) for name in arc["types"]} - TESTBENCH_TYPES
+    if unsupported:
+        raise SpecError(f"{description['path']}: the testbench has no stimulus for {sorted(unsupported)}; "
+                        f"it runs {sorted(TESTBENCH_TYPES)}")
     models = str(kit.models_path(spec))
-    kit.lef_size(cell, spec=spec)
-    header = read_header(kit.liberty_path(config["corner"], spec))
+    width, height = kit.lef_size(cell, spec=spec)
+    library = KitLiberty(kit.liberty_path(config["corner"], spec))
+    header = library.header()
     check_corner(header, corner)
     thresholds = thresholds_of(header)
     run_folder = ROOT / "build" / "run" / config_name / criterion_name / short_name(cell)
@@ -222,7 +247,8 @@ def prepare(cell, config_name, criterion_name, spec_path=None, config_folder=Non
            "config": config, "models": models, "cache_folder": str(ROOT / "build" / "cache"), "spec": spec,
            "thresholds": thresholds}
     return {"spec": spec, "spec_path": spec_path, "config": config, "corner": corner, "criterion": criterion,
-            "description": description, "netlist": netlist, "models": models, "job": job}
+            "description": description, "netlist": netlist, "models": models, "job": job,
+            "library": library, "area": width * height}
 
 
 def probe_settings(spec):
@@ -234,18 +260,13 @@ def probe_settings(spec):
 def characterise(cell, config_name, criterion_name, workers=2, spec_path=None, out=None, tables=None,
                  config_folder=None, cells_folder=None):
     run = prepare(cell, config_name, criterion_name, spec_path, config_folder, cells_folder)
-    spec, spec_path, config, corner = run["spec"], run["spec_path"], run["config"], run["corner"]
+    spec, spec_path, config = run["spec"], run["spec_path"], run["config"]
     criterion, description, netlist, models, job = (run[key] for key in ("criterion", "description", "netlist", "models", "job"))
     wanted = requested_tables(tables or TABLES, description)
     search = search_settings(spec)
 
     # GRIDS
-    unsupported = {arc["timing_type"] for arc in description.get("delay", [])} - TESTBENCH_TYPES
-    unsupported |= {name for arc in description.get("constraint", []) for name in arc["types"]} - TESTBENCH_TYPES
-    if unsupported:
-        raise SpecError(f"{description['path']}: the testbench has no stimulus for {sorted(unsupported)}; "
-                        f"it runs {sorted(TESTBENCH_TYPES)}")
-    groups = verify.kit_groups(cell, config["corner"], spec)
+    groups = run["library"].timing_groups(cell)
     delay_grids = [(arc, grid_of(groups, cell, arc["pin"], arc["related_pin"], arc["timing_type"], arc.get("when")))
                    for arc in description.get("delay", [])]
     constraint_grids = {}
@@ -255,23 +276,25 @@ def characterise(cell, config_name, criterion_name, workers=2, spec_path=None, o
                                                                   timing_type, arc.get("when"))
 
     # DRIVE PROBES
-    probes, probe_labels = [], []
+    probes, probe_labels, probe_names = [], [], []
     settings = probe_settings(spec)
     for arc, grid in delay_grids:
         for load in sorted({grid["index_2"][0], grid["index_2"][-1]}):
             probes.append((worker.drive_probe, (arc["data"], arc["pin"], grid["index_1"][0], load, settings)))
             probe_labels.append((arc["pin"], load))
+            probe_names.append(f"drive probe of {arc['pin']} at {load * 1e12:.4g} pF")
     unprobed = set(description["outputs"]) - {output for output, _ in probe_labels}
     if unprobed:
         raise CharacterisationError(f"{cell}: no delay arc drives {sorted(unprobed)}, so their drive cannot be probed")
 
     # JOBS
-    calls, labels = [], []
+    calls, labels, names = [], [], []
     for position, (arc, grid) in enumerate(delay_grids):
         if "delay" in wanted:
             for slew in grid["index_1"]:
                 calls.append((worker.delay_row, (arc["data"], arc["pin"], slew, grid["index_2"])))
                 labels.append(("delay", position, slew))
+                names.append(f"{arc['related_pin']}->{arc['pin']} row at slew {slew * 1e9:.4g} ns")
     for position, arc in enumerate(description.get("constraint", [])):
         if "constraint" in wanted:
             for timing_type, data_rising in product(arc["types"], (True, False)):
@@ -281,24 +304,29 @@ def characterise(cell, config_name, criterion_name, workers=2, spec_path=None, o
                     calls.append((worker.constraint_row, (arc["pin"], kind, data_rising, clock_slew, grid["index_2"],
                                                           criterion["percent"], search)))
                     labels.append(("constraint", position, (timing_type, data_rising, clock_slew)))
+                    names.append(f"{arc['pin']}:{timing_type} {'rise' if data_rising else 'fall'}_constraint row "
+                                 f"at clock slew {clock_slew * 1e9:.4g} ns")
     if "capacitance" in wanted:
         for pin in description["inputs"]:
             others = [other for other in description["inputs"] if other != pin]
             for levels in product((False, True), repeat=len(others)):
                 calls.append((worker.capacitance, (pin, dict(zip(others, levels)))))
                 labels.append(("capacitance", pin, levels))
+                side = ", ".join(f"{other} {int(level)}" for other, level in zip(others, levels))
+                names.append(f"capacitance of {pin} with {side}")
 
     started = time.time()
     restarts = spec["limits"]["session_restarts"]
     shutil.rmtree(job["run_folder"], ignore_errors=True)
     with Runner(job, workers, restarts) as runner:
-        probed = runner.map(probes)
+        title = f"{short_name(cell)} {config_name} {criterion_name}"
+        probed = runner.map(probes, Progress(title, probe_names, started))
         drive = {}
         for (output, load), outcome in zip(probe_labels, probed):
             drive.setdefault(output, []).append([load, outcome["settle"]])
         calls = [(function, arguments + (drive,)) if function is not worker.capacitance else (function, arguments)
                  for function, arguments in calls]
-        outcomes = runner.map(calls)
+        outcomes = runner.map(calls, Progress(title, names, started))
     elapsed = time.time() - started
 
     # TABLES
@@ -352,8 +380,7 @@ def characterise(cell, config_name, criterion_name, workers=2, spec_path=None, o
     trials = {"simulated": sum(outcome["trials"]["simulated"] for outcome in outcomes + probed),
               "cached": sum(outcome["trials"]["cached"] for outcome in outcomes + probed)}
     results = {
-        "cell": cell, "corner": config["corner"],
-        "kit_liberty": f"{spec['kit']['library']}__{corner['liberty']}",
+        "cell": cell, "corner": config["corner"], "kit_liberty": run["library"].name, "area": run["area"],
         "config": {key: config[key] for key in ("name", "corner", "flavour", "method", "reltol", "tstep_ns")},
         "flavour": config["flavour"],
         "criterion": criterion, "fingerprint": fingerprint, "inputs": inputs, "tables": wanted,

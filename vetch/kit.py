@@ -52,41 +52,6 @@ def subckt_ports(block):
     return [word for word in words[2:] if "=" not in word]
 
 
-def _group(text, start):
-    depth = 0
-    for index in range(text.index("{", start), len(text)):
-        if text[index] == "{":
-            depth += 1
-        elif text[index] == "}":
-            depth -= 1
-            if depth == 0:
-                return text[start:index + 1]
-    raise KitError("unbalanced braces in Liberty group")
-
-
-def liberty_header(path):
-    """The library group up to its first cell, closed, so that it parses on its own."""
-    path = Path(path)
-    if not path.is_file():
-        raise KitError(f"{path}: no such Liberty file")
-    text = path.read_text(errors="replace")
-    cell = re.search(r"^\s*cell\s*\(", text, re.M)
-    if not text.lstrip().startswith("library") or not cell:
-        raise KitError(f"{path}: no library header before the first cell")
-    return text[:cell.start()].rstrip() + "\n}\n"
-
-
-def liberty_cell(path, cell):
-    path = Path(path)
-    if not path.is_file():
-        raise KitError(f"{path}: no such Liberty file")
-    text = path.read_text(errors="replace")
-    match = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', text, re.M)
-    if not match:
-        raise KitError(f"{path}: no cell {cell}")
-    return _group(text, match.start())
-
-
 def lef_size(cell, lef=None, spec=None):
     path = Path(lef) if lef else kit_path("lef", spec)
     if not path.is_file():

@@ -53,7 +53,7 @@ def kit_key(report, group):
 def kit_reason(group):
     figure = kit_figure_text(group["kind"], group["value"])
     bound = kit_bound_text(group["kind"], group["bound"])
-    return f"{figure} against the kit's tables, over the bound of {bound}; left out of the written library"
+    return f"{figure} against the kit's tables, over the bound of {bound}; the cell is left out of the written library"
 
 
 def read_kit_report(path):

@@ -16,6 +16,14 @@ TIMING_SENSES = {"positive_unate", "negative_unate", "non_unate"}
 PG_TYPES = {"primary_power", "primary_ground", "nwell", "pwell"}
 STATE_OPTIONS = ("clear", "preset", "clear_preset_var1", "clear_preset_var2")
 STATE_GROUPS = {"flip_flop": ("ff", ("clocked_on", "next_state")), "latch": ("latch", ("enable", "data_in"))}
+TABLE_KINDS = {
+    "delay": ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
+    "constraint": ("rise_constraint", "fall_constraint"),
+}
+TABLE_VARIABLES = {
+    "delay": ("input_net_transition", "total_output_net_capacitance"),
+    "constraint": ("related_pin_transition", "constrained_pin_transition"),
+}
 
 # KEYS OF A CELL DESCRIPTION
 CELL_KEYS = {"name", "kind", "clock", "inputs", "outputs", "supplies", "ports", "ff", "latch", "functions",
@@ -30,6 +38,15 @@ ARC_PINS = (
 
 class SpecError(ValueError):
     pass
+
+
+def timing_kind(timing_type, where="arc"):
+    """Whether a timing_type holds delay or constraint tables."""
+    if timing_type in DELAY_TYPES:
+        return "delay"
+    if timing_type in CONSTRAINT_TYPES:
+        return "constraint"
+    raise SpecError(f"{where}: unknown timing_type {timing_type}")
 
 
 def read_toml(path):

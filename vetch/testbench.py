@@ -1,4 +1,6 @@
 import hashlib
+import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
@@ -7,6 +9,10 @@ from .stimulus import StimulusError, Waveform, ramp_length
 
 DECKS = Path(__file__).resolve().parent / "decks"
 POINTS = 13  # PWL points a source: the start level and six edges
+
+
+class DeckError(ValueError):
+    pass
 
 
 @dataclass
@@ -65,6 +71,59 @@ def deck_text(description, corner, config, models, cell_file="cell.sp"):
         parameters="\n".join(parameters), supplies="\n".join(supplies).replace("$vdd", str(corner["vdd"])),
         sources="\n".join(sources), ports=" ".join(pin.lower() for pin in description["ports"]), loads="\n".join(loads))
     return text
+
+
+def declared_parameters(testbench):
+    names = []
+    for line in testbench.splitlines()[1:]:
+        if line.lower().startswith(".param"):
+            names += re.findall(r"(\w+)\s*=", line[len(".param"):])
+    return names
+
+
+def finite(value):
+    try:
+        return math.isfinite(float(value))
+    except (TypeError, ValueError):
+        return False
+
+
+def trial_deck(testbench, parameters, tran, vectors, measures=(), name="trial"):
+    """A worker's testbench that runs one trial on its own through `ngspice -b` and writes its vectors to
+    NAME.raw. Every parameter the testbench declares takes the trial's value, as alterparam gives it."""
+    if not parameters:
+        raise DeckError("no trial parameters")
+    declared = declared_parameters(testbench)
+    undeclared = [parameter for parameter in parameters if parameter not in declared]
+    if undeclared:
+        raise DeckError(f"not declared in the testbench: {', '.join(undeclared)}")
+    missing = [parameter for parameter in declared if parameter not in parameters]
+    if missing:
+        raise DeckError(f"no trial value for {', '.join(missing)}")
+    garbled = [parameter for parameter, value in parameters.items() if not finite(value)]
+    if garbled:
+        raise DeckError(f"value is not a finite number: {', '.join(garbled)}")
+    saved = [vector for vector in vectors if vector != "time"]
+    if not saved:
+        raise DeckError("no vectors to save")
+    lines = testbench.rstrip().split("\n")
+    if lines[-1].strip().lower() != ".end":
+        raise DeckError("testbench does not end in .end")
+
+    # Trial values in place of the defaults
+    values = [f".param {parameter}={float(value):.12e}" for parameter, value in parameters.items()]
+    deck = lines[:1]
+    for line in lines[1:-1]:
+        if line.lower().startswith(".param"):
+            deck += values
+            values = []
+        else:
+            deck.append(line)
+
+    # Saved vectors and the run
+    deck += ["", "* TRIAL RUN", ".save " + " ".join(saved), ".control", tran, *measures,
+             f"write {name}.raw " + " ".join(saved), ".endc", ".end"]
+    return "\n".join(deck) + "\n"
 
 
 def template_digest():

@@ -5,30 +5,17 @@ import sys
 from pathlib import Path
 
 import numpy
-from liberty.parser import LibertyParserError, parse_liberty
-from liberty.types import EscapedString
 
 from . import kit
-from .liberty.units import UnitError, load_scale, time_scale
+from .liberty.reader import INDEX_TOLERANCE, KitLiberty, LibertyReadError, counterpart
 from .results import check_complete
-from .spec import SpecError, bench, cell_description
+from .spec import TABLE_KINDS, SpecError, bench, cell_description, timing_kind
 
-DELAY_TYPES = ("rising_edge", "falling_edge", "combinational", "clear", "preset")
-CONSTRAINT_PREFIXES = ("setup_", "hold_", "recovery_", "removal_")
+# Delays and constraints are judged, transitions reported beside the delays
+KIT_TABLES = {"delay": TABLE_KINDS["delay"][:2], "constraint": TABLE_KINDS["constraint"]}
+TRANSITION_TABLES = TABLE_KINDS["delay"][2:]
 
-KIT_TABLES = {
-    "delay": ("cell_rise", "cell_fall"),
-    "constraint": ("rise_constraint", "fall_constraint"),
-}
-TRANSITION_TABLES = ("rise_transition", "fall_transition")
-TABLE_VARIABLES = {
-    "delay": ("input_net_transition", "total_output_net_capacitance"),
-    "constraint": ("related_pin_transition", "constrained_pin_transition"),
-}
-
-INDEX_TOLERANCE = 1e-5
 FIGURE_DIGITS = 6
-
 
 
 class KitGateError(ValueError):
@@ -37,140 +24,15 @@ class KitGateError(ValueError):
 
 # KIT LIBERTY
 
-def kit_text(value):
-    if isinstance(value, EscapedString):
-        return value.value
-    return str(value)
-
-
-def kit_parse(text, where):
-    try:
-        return parse_liberty(text)
-    except LibertyParserError as error:
-        raise KitGateError(f"{where}: {error}") from None
-
-
-def kit_units(header):
-    time_unit, load_unit = header.get("time_unit"), header.get("capacitive_load_unit")
-    if time_unit is None or not isinstance(load_unit, list) or len(load_unit) != 2:
-        raise KitGateError(f"kit header has no time_unit or no capacitive_load_unit ({time_unit}, {load_unit})")
-    try:
-        return {"time": time_scale(kit_text(time_unit)),
-                "capacitance": load_scale((kit_text(load_unit[0]), kit_text(load_unit[1])))}
-    except UnitError as error:
-        raise KitGateError(f"kit header: {error}") from None
-
-
-def kit_templates(header):
-    templates = {}
-    for template in header.get_groups("lu_table_template"):
-        variables = []
-        for number in (1, 2, 3):
-            variable = template.get(f"variable_{number}")
-            if variable is not None:
-                variables.append(kit_text(variable))
-        indices = {key: template.get_array(key)[0] for key in ("index_1", "index_2") if template.get(key) is not None}
-        templates[kit_text(template.args[0])] = {"variables": variables, "indices": indices}
-    return templates
-
-
-def kit_table_kind(name):
-    if name in KIT_TABLES["delay"] or name in TRANSITION_TABLES:
-        return "delay"
-    if name in KIT_TABLES["constraint"]:
-        return "constraint"
-    return None
-
-
-def kit_table(table, templates, units, where):
-    name = table.group_name
-    template_name = kit_text(table.args[0]) if table.args else None
-    if template_name not in templates:
-        raise KitGateError(f"{where} {name}: template {template_name} is not in the kit header")
-    template = templates[template_name]
-    variables = template["variables"]
-    expected = TABLE_VARIABLES[kit_table_kind(name)]
-    if not 1 <= len(variables) <= 2 or not set(variables) <= set(expected) or len(set(variables)) < len(variables):
-        raise KitGateError(f"{where} {name}: template {template_name} has variables {variables}")
-
-    # Index scale by variable
-    indices = []
-    for number, variable in enumerate(variables, 1):
-        key = f"index_{number}"
-        if table.get(key) is not None:
-            index = table.get_array(key)[0]
-        elif key in template["indices"]:
-            index = template["indices"][key]
-        else:
-            raise KitGateError(f"{where} {name}: no {key}")
-        scale = units["capacitance"] if variable.endswith("capacitance") else units["time"]
-        indices.append([float(value) * scale for value in index])
-
-    values = table.get_array("values") * units["time"]
-    if len(variables) == 1:
-        values = values.reshape(-1)
-        if values.shape != (len(indices[0]),):
-            raise KitGateError(f"{where} {name}: values do not fit index_1")
-        return {"index_1": indices[0], "values": values.tolist()}
-
-    if values.shape != (len(indices[0]), len(indices[1])):
-        raise KitGateError(f"{where} {name}: values of shape {values.shape} do not fit the indices")
-
-    # Kit template in the other variable order
-    if variables[0] != expected[0]:
-        indices.reverse()
-        values = values.T
-    return {"index_1": indices[0], "index_2": indices[1], "values": values.tolist()}
-
-
-def kit_parse_cell(cell_text, header_text, where="kit"):
-    header = kit_parse(header_text, f"{where} header")
-    units = kit_units(header)
-    templates = kit_templates(header)
-    cell = kit_parse(cell_text, f"{where} cell")
-
-    groups = {}
-    for pin in cell.get_groups("pin"):
-        pin_name = kit_text(pin.args[0])
-        for timing in pin.get_groups("timing"):
-            related_pin = timing.get("related_pin")
-            timing_type = timing.get("timing_type")
-            when = timing.get("when")
-            key = (
-                pin_name,
-                kit_text(related_pin) if related_pin is not None else None,
-                kit_text(timing_type) if timing_type is not None else "combinational",
-                kit_text(when) if when is not None else None,
-            )
-            if key in groups:
-                raise KitGateError(f"{where}: two timing groups for {key}")
-            place = f"{where} pin {pin_name} timing {key[2]} from {key[1]}"
-            groups[key] = {}
-            for table in timing.groups:
-                if not kit_table_kind(table.group_name):
-                    continue
-
-                # A table we cannot read fails only when a gate compares it
-                try:
-                    groups[key][table.group_name] = kit_table(table, templates, units, place)
-                except KitGateError as error:
-                    groups[key][table.group_name] = {"error": str(error)}
-                except ValueError as error:
-                    groups[key][table.group_name] = {"error": f"{place} {table.group_name}: {error}"}
-    return groups
-
-
-def kit_library_name(corner, spec=None):
-    header = kit_parse(kit.liberty_header(kit.liberty_path(corner, spec)), f"kit header at {corner}")
-    return kit_text(header.args[0])
-
-
-def kit_groups(cell, corner, spec=None):
+def kit_library(corner, spec=None):
     spec = spec or bench()
     if corner not in spec["corners"]:
         raise KitGateError(f"corner {corner} is not in the spec")
-    path = kit.liberty_path(corner, spec)
-    return kit_parse_cell(kit.liberty_cell(path, cell), kit.liberty_header(path), str(path))
+    return KitLiberty(kit.liberty_path(corner, spec))
+
+
+def kit_groups(cell, corner, spec=None):
+    return kit_library(corner, spec).timing_groups(cell)
 
 
 # RESULTS
@@ -224,28 +86,17 @@ def kit_load_results(path):
 # COMPARISON
 
 def kit_kind(timing_type):
-    if timing_type in DELAY_TYPES:
-        return "delay"
-    if timing_type.startswith(CONSTRAINT_PREFIXES):
-        return "constraint"
-    raise KitGateError(f"timing_type {timing_type} has no kit gate")
+    try:
+        return timing_kind(timing_type)
+    except SpecError:
+        raise KitGateError(f"timing_type {timing_type} has no kit gate") from None
 
 
 def kit_counterpart(arc, kit_groups):
-    when = arc.get("when")
-    key = (arc["pin"], arc["related_pin"], arc["timing_type"], when)
-    if key in kit_groups:
-        return key
-
-    # The kit writes no when on these cells, so an arc with a when compares with the
-    # kit's only timing group of the same pin, related pin and type.
-    similar = [other for other in kit_groups if other[:3] == key[:3]]
-    if when is not None and similar == [key[:3] + (None,)]:
-        return similar[0]
-    raise KitGateError(
-        f"group {arc['group']}: no kit timing group for pin {arc['pin']}, related_pin "
-        f"{arc['related_pin']}, {arc['timing_type']}, when {when}"
-    )
+    try:
+        return counterpart(kit_groups, arc)
+    except LibertyReadError as error:
+        raise KitGateError(str(error)) from None
 
 
 def kit_index_pairs(ours, theirs):
@@ -414,6 +265,34 @@ def kit_bounds(spec=None, flavour="plain"):
     return bounds
 
 
+def kit_failures(report, results, where="kit report"):
+    """Groups that a kit report fails, after checking that it judges every group of the results."""
+    for key in ("cell", "corner"):
+        if not isinstance(report, dict) or report.get(key) is None:
+            raise KitGateError(f"{where}: missing '{key}'")
+        if report[key] != results.get(key):
+            raise KitGateError(f"{where}: {key} {report[key]} is not the results' {results.get(key)}")
+    if not isinstance(report.get("groups"), list):
+        raise KitGateError(f"{where}: missing 'groups'")
+    verdicts = {}
+    for entry in report["groups"]:
+        group = entry.get("group") if isinstance(entry, dict) else None
+        if group is None:
+            raise KitGateError(f"{where}: a group entry has no name")
+        if not isinstance(entry.get("pass"), bool):
+            raise KitGateError(f"{where}: group {group} has no pass true or false")
+        if group in verdicts:
+            raise KitGateError(f"{where}: group {group} is judged twice")
+        verdicts[group] = entry["pass"]
+    arcs = results.get("arcs")
+    if not isinstance(arcs, list):
+        raise KitGateError(f"{where}: the results hold no arcs")
+    unjudged = {arc.get("group") for arc in arcs} - set(verdicts)
+    if unjudged:
+        raise KitGateError(f"{where}: no verdict for groups {sorted(unjudged)}")
+    return {group for group, passed in verdicts.items() if not passed}
+
+
 # REPORT TEXT
 
 def kit_figure_text(kind, value):
@@ -474,10 +353,10 @@ def kit_main(arguments):
     try:
         spec = bench(arguments.spec)
         results = kit_load_results(arguments.results)
-        groups = kit_groups(results["cell"], results["corner"], spec)
-        library = kit_library_name(results["corner"], spec)
-        if library != results["kit_liberty"]:
-            raise KitGateError(f"{arguments.results}: kit_liberty {results['kit_liberty']} is not the kit's {library}")
+        library = kit_library(results["corner"], spec)
+        if library.name != results["kit_liberty"]:
+            raise KitGateError(f"{arguments.results}: kit_liberty {results['kit_liberty']} is not the kit's {library.name}")
+        groups = library.timing_groups(results["cell"])
         report = kit_report(results, groups, kit_bounds(spec, results.get("flavour")))
         check_complete(results, cell_description(results["cell"], arguments.cells), arguments.results)
     except (KitGateError, SpecError) as error:

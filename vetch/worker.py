@@ -8,7 +8,10 @@ import numpy
 from .cache import Store, files_digest, trial_key
 from .measure import MeasureError, crossing, final_edge, last_crossing, settles
 from .ngspice import Session, SessionDead, SimulationError
-from .testbench import Drive, FlipFlopLayout, deck_text, vector_list
+from .search import SearchError
+from .testbench import DeckError, Drive, FlipFlopLayout, deck_text, trial_deck, vector_list
+
+SESSION_SETTINGS = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
 
 
 class TrialError(RuntimeError):
@@ -37,14 +40,16 @@ class Worker:
         self.layout = FlipFlopLayout(self.description, self.corner, job["spec"], job["thresholds"])
         self.thresholds = job["thresholds"]
         self.start_band = job["spec"]["stimulus"]["start_band"]
+        self.settle_band = job["spec"]["criteria"]["settle_fraction"]
         self.session = None
         self.simulated = 0
         self.cached = 0
+        self.failed = 0
         self.start()
 
     def start(self):
         self.session = Session()
-        for command in ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"):
+        for command in SESSION_SETTINGS:
             self.session.checked(command)
         self.session.load(self.deck)
         self.version = self.session.version
@@ -71,12 +76,30 @@ class Worker:
         except SessionDead:
             raise
         except SimulationError as error:
-            raise TrialError(f"{trial.what}: {error}") from None
+            raise self.failure(trial, f"{trial.what}: {error}", tran) from None
         if waves["time"][-1] < trial.stop * (1 - 1e-9):
-            raise TrialError(f"{trial.what}: run ended at {waves['time'][-1] * 1e9:.4f} ns, before {trial.stop * 1e9:.4f} ns")
+            raise self.failure(trial, f"{trial.what}: run ended at {waves['time'][-1] * 1e9:.4f} ns, "
+                                      f"before {trial.stop * 1e9:.4f} ns", tran)
         self.simulated += 1
         self.store.put(key, waves)
         return waves
+
+    def failure(self, trial, message, tran=None):
+        """The trial's TrialError, naming a deck in the run folder that reruns the trial through `ngspice -b`."""
+        name = f"failed-{self.failed + 1}"
+        try:
+            deck = trial_deck(self.deck, trial.parameters, tran or self.tran(trial.stop), self.vectors, name=name)
+        except DeckError as error:
+            return TrialError(f"{message}; no rerun deck: {error}")
+        self.failed += 1
+
+        # Written with the first deck only: the session took these settings as commands, and only reruns read the file
+        settings = self.folder / ".spiceinit"
+        if not settings.exists():
+            settings.write_text("".join(f"{setting}\n" for setting in SESSION_SETTINGS))
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        return TrialError(f"{message}; rerun deck {path}: cd {self.folder} && ngspice -b {path.name}")
 
     def use(self, drive):
         self.layout.drive = Drive(drive)
@@ -100,16 +123,16 @@ class Worker:
         for event in trial.events:
             level, away = self.start_offset(waves, event, span)
             if away > self.start_band * self.vdd:
-                raise TrialError(f"{trial.what}: {event[0]} is at {level:.4f} V when the measured clock edge begins, "
-                                 f"{100 * away / self.vdd:.1f}% of VDD from its old rail (bound "
-                                 f"{100 * self.start_band:g}%); {trial.setting}")
+                raise self.failure(trial, f"{trial.what}: {event[0]} is at {level:.4f} V when the measured clock edge "
+                                          f"begins, {100 * away / self.vdd:.1f}% of VDD from its old rail (bound "
+                                          f"{100 * self.start_band:g}%); {trial.setting}")
 
     def output_event(self, waves, output, rising, reference, end, span, what):
         """Delay and slew of an output's final swing after a clock edge, or None when it does not settle."""
         time, wave = waves["time"], waves[f"v({output.lower()})"]
         target = self.vdd if rising else 0.0
         clock = self.clock_time(waves, reference - span / 2 - 1e-12)
-        if not settles(time, wave, target, 0.1 * self.vdd, clock, end):
+        if not settles(time, wave, target, self.settle_band * self.vdd, clock, end):
             return None
         try:
             middle, slew = final_edge(time, wave, self.vdd, rising, clock - span / 2, end, self.thresholds, what)
@@ -121,8 +144,8 @@ class Worker:
         output, rising, reference, end = event
         found = self.output_event(waves, output, rising, reference, end, span, trial.what)
         if found is None:
-            raise TrialError(f"{trial.what}: {output} does not {'rise' if rising else 'fall'} and settle within "
-                             f"the window; {trial.setting}")
+            raise self.failure(trial, f"{trial.what}: {output} does not {'rise' if rising else 'fall'} and settle "
+                                      f"within the window; {trial.setting}")
         return found
 
     def settling_time(self, waves, event, span, band):
@@ -192,9 +215,9 @@ def drive_probe(worker, data, output, slew, load, probe):
         times = [worker.settling_time(waves, event, span, probe["band"]) for event in trial.events if event[0] == output]
         if all(time is not None for time in times):
             return {"settle": max(times), "probe_s": length}
-    raise TrialError(f"drive probe of {output} at {load * 1e12:.5g} pF: not within {100 * probe['band']:g}% of its "
-                     f"rails after {probe['doublings']} doublings of the probe time, up to {length * 1e9:.4g} ns "
-                     f"([stimulus] probe_start_ns and probe_doublings)")
+    raise worker.failure(trial, f"drive probe of {output} at {load * 1e12:.5g} pF: not within {100 * probe['band']:g}% "
+                                f"of its rails after {probe['doublings']} doublings of the probe time, up to "
+                                f"{length * 1e9:.4g} ns ([stimulus] probe_start_ns and probe_doublings)")
 
 
 @_counted
@@ -246,10 +269,11 @@ def constraint_row(worker, data, kind, data_rising, clock_slew, data_slews, perc
         trial.setting = layout.window_setting(clock_slew, layout.loads(), relaxed_window)
         reference = _event_delays(worker, trial, worker.run(trial), span)
         if reference is None:
-            raise TrialError(f"{trial.what}: relaxed reference does not settle; {trial.setting}")
+            raise worker.failure(trial, f"{trial.what}: relaxed reference does not settle; {trial.setting}")
         window = factor * max(reference.values())
 
         def passes(offset):
+            nonlocal trial
             trial = layout.constraint(data, kind, data_rising, clock_slew, data_slew, offset, window)
             delays = _event_delays(worker, trial, worker.run(trial), span)
             return delays is not None and pushout_passes(delays, reference, percent)
@@ -260,7 +284,11 @@ def constraint_row(worker, data, kind, data_rising, clock_slew, data_slews, perc
             width = search["seeded_span_s"]
         else:
             guess, width = search["first_guess_s"], search["first_span_s"]
-        values.append(run_search(passes, guess, width, search["resolution_s"], search["max_widen"], search["max_steps"], what))
+        try:
+            values.append(run_search(passes, guess, width, search["resolution_s"], search["max_widen"],
+                                     search["max_steps"], what))
+        except SearchError as error:
+            raise worker.failure(trial, str(error)) from None
         references.append(reference)
         windows.append(window)
     return {"values": values, "references": references, "windows": windows}
@@ -277,5 +305,5 @@ def capacitance(worker, pin, side):
     start, end = trial.events["fall"]
     fall = charge(waves["time"], current, start, end) / worker.vdd
     if not (rise > 0 and fall > 0):
-        raise TrialError(f"{trial.what}: charge has the wrong sign (rise {rise:.3g} F, fall {fall:.3g} F)")
+        raise worker.failure(trial, f"{trial.what}: charge has the wrong sign (rise {rise:.3g} F, fall {fall:.3g} F)")
     return {"rise": rise, "fall": fall}

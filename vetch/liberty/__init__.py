@@ -1,4 +1,4 @@
-from .header import HeaderError, read_header
 from .merge import MergeError, merge
+from .reader import KitLiberty, LibertyReadError, check_corner, read_header
 from .units import UnitError, from_load, from_time, to_load, to_time
-from .writer import WriterError, failed_groups, write_cell
+from .writer import WriterError, write_cell

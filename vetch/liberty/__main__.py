@@ -4,12 +4,11 @@ import os
 import sys
 from pathlib import Path
 
-import liberty.parser
-
 from .. import kit, spec
-from .header import check_corner, read_header
+from ..verify import kit_failures
 from .merge import merge
-from .writer import WriterError, failed_groups, require, write_cell
+from .reader import KitLiberty, LibertyReadError, check_corner, parse
+from .writer import WriterError, require, write_cell
 
 
 def _json(path):
@@ -37,24 +36,24 @@ def write(arguments):
     bench_spec = spec.bench()
     if arguments.corner not in bench_spec["corners"]:
         raise WriterError(f"corner {arguments.corner} is not in the spec")
-    header = read_header(kit.liberty_path(arguments.corner, bench_spec))
+    header = KitLiberty(kit.liberty_path(arguments.corner, bench_spec)).header()
     check_corner(header, dict(bench_spec["corners"][arguments.corner], name=arguments.corner))
     if results.get("kit_liberty") != header["library"]:
         raise WriterError(f"{arguments.results}: kit library {results.get('kit_liberty')}, not {header['library']}")
     description = spec.cell_description(require(results, "cell", arguments.results), arguments.cells)
     leave_out = set()
     if arguments.leave_out_report:
-        leave_out = failed_groups(_json(arguments.leave_out_report), results, arguments.leave_out_report)
+        leave_out = kit_failures(_json(arguments.leave_out_report), results, arguments.leave_out_report)
     text = write_cell(results, description, header, leave_out)
 
     # Written text that liberty-parser rejects is a writer fault, so it never reaches the file
     try:
-        liberty.parser.parse_liberty(text)
-    except Exception as error:
-        raise WriterError(f"written library does not parse: {error}") from None
+        parse(text, "written library")
+    except LibertyReadError as error:
+        raise WriterError(str(error)) from None
     _publish(text, arguments.out)
-    for group in sorted(leave_out):
-        print(f"{results['cell']}: left out {group}")
+    if leave_out:
+        print(f"{results['cell']}: left out, since {', '.join(sorted(leave_out))} miss the kit gate")
 
 
 def merge_files(arguments):

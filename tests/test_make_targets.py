@@ -1,0 +1,29 @@
+import subprocess
+
+import pytest
+
+from vetch.spec import ROOT
+
+CELL = "sky130_fd_sc_hd__dfxtp_4"
+
+
+def planned(target):
+    """The commands that make would run for a target from scratch, without running them."""
+    run = subprocess.run(["make", "-n", "-B", target], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    return run.stdout
+
+
+@pytest.mark.parametrize("config, extracted", [("baseline", False), ("extracted_c", True)])
+def test_a_cell_target_names_its_configuration_in_its_path_alone(config, extracted):
+    commands = planned(f"build/liberty/{config}/pushout/{CELL}.lib")
+    assert f"-m vetch run --cell {CELL} --config {config} --criterion pushout" in commands
+    assert f"--results build/results/{config}/pushout/{CELL}.json --corner tt" in commands
+    assert (f"NETLIST=build/extracted/{CELL}.spice.partial" in commands) == extracted
+    assert f"characterise {CELL} under {config}" in commands
+
+
+def test_a_configuration_without_a_file_has_no_target():
+    run = subprocess.run(["make", "-n", f"build/liberty/nokit/pushout/{CELL}.lib"], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "No rule to make target" in run.stderr

@@ -11,7 +11,16 @@ make          # installs the Python packages, then extracts and characterises th
 make test     # unit and flow tests
 ```
 
-`make` leaves the result files in build/results/CONFIG/pushout/, the kit comparisons in build/verify/CONFIG/pushout/ and the Liberty in build/liberty/CONFIG/pushout/, with the hand-over pair's files merged into build/liberty/vetch_tt.lib. One cell under another configuration or criterion is one make target, for example `make build/liberty/baseline/pushout/sky130_fd_sc_hd__dfxtp_4.lib WORKERS=8`. `make handover CELLS="..."` copies the hand-over pair's files into liberty/.
+`make` leaves the result files in build/results/CONFIG/pushout/, the kit comparisons in build/verify/CONFIG/pushout/ and the Liberty in build/liberty/CONFIG/pushout/, with the hand-over pair's files merged into build/liberty/vetch_tt.lib. One cell under one configuration and criterion is one make target, named by its path alone, for example `make build/liberty/extracted_c/pushout/sky130_fd_sc_hd__dfxtp_4.lib WORKERS=8` or the same under `baseline`. A run prints a line for every table row it finishes, with the trials done and the time since it began. `make handover CELLS="..."` copies the hand-over pair's files into liberty/.
+
+Two folders are kept between runs:
+
+| Folder | Content |
+| --- | --- |
+| build/cache | every simulated trial's vectors, keyed by the deck, its parameters, the tran command, the ngspice version and the netlist and model files, each entry with a sha256 of its vectors. A later run takes a trial from here instead of simulating it again. Delete the folder to simulate every trial afresh. |
+| build/run/CONFIG/CRITERION/CELL | one worker-N folder a worker of the last run, holding its testbench and cell netlist. A trial that fails leaves failed-K.sp there, which `ngspice -b failed-K.sp` in that folder runs again. |
+
+`make clean` removes build/results, build/verify, build/liberty, build/run, build/signoff and build/extracted. It keeps build/cache and the Python setup (build/.setup).
 
 ## Tools the project needs
 
