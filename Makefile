@@ -13,7 +13,9 @@ LIBERTY := build/liberty/$(CONFIG)/$(CRITERION)
 HANDOVER_LIBERTY := build/liberty/$(word 1,$(HANDOVER))/$(word 2,$(HANDOVER))
 HANDOVER_RESULTS := build/results/$(word 1,$(HANDOVER))/$(word 2,$(HANDOVER))
 HANDOVER_VERIFY := build/verify/$(word 1,$(HANDOVER))/$(word 2,$(HANDOVER))
-SOURCES := $(wildcard vetch/*.py vetch/*/*.py vetch/decks/*.sp spec/*.toml spec/cells/*.toml spec/configs/*.toml)
+RUN ?=
+SOURCES := $(wildcard vetch/*.py vetch/*/*.py vetch/decks/*.sp spec/*.toml)
+DESCRIPTION_OF = spec/cells/$(patsubst sky130_fd_sc_hd__%,%,$(1)).toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export OMP_NUM_THREADS := 1
@@ -21,6 +23,7 @@ export OMP_NUM_THREADS := 1
 .PHONY: all setup sample cells rewrite merge handover test clean
 .SECONDARY:
 .DELETE_ON_ERROR:
+.SECONDEXPANSION:
 
 all: setup sample
 
@@ -33,9 +36,13 @@ build/.setup: requirements.txt
 # C-ONLY EXTRACTION OF THE KIT LAYOUT
 build/extracted/%.spice: vetch/extract_c.tcl
 	mkdir -p build/extracted
-	CELL=$* NETLIST=$@.partial magic -dnull -noconsole -rcfile $(MAGICRC) vetch/extract_c.tcl > build/extracted.$*.log 2>&1 \
-	    && grep -q '^\.subckt $* ' $@.partial && grep -qx '\.ends' $@.partial \
-	    || { cat build/extracted.$*.log; rm -f $@.partial $@; exit 1; }
+	CELL=$* NETLIST=$@.partial magic -dnull -noconsole -rcfile $(MAGICRC) vetch/extract_c.tcl > build/extracted.$*.log 2>&1; \
+	status=$$?; \
+	if [ $$status -ne 0 ] || ! grep -q '^\.subckt $* ' $@.partial 2>/dev/null || ! grep -qx '\.ends' $@.partial; then \
+	    cat build/extracted.$*.log; \
+	    echo "extract $*: magic exited with status $$status, and $@.partial is incomplete (it needs .subckt $* and .ends); both removed" >&2; \
+	    rm -f $@.partial $@; exit 1; \
+	fi
 	mv $@.partial $@
 
 # CHARACTERISATION, ONE TARGET A CELL, CONFIGURATION AND CRITERION
@@ -45,9 +52,9 @@ CONFIGS := $(basename $(notdir $(wildcard spec/configs/*.toml)))
 CRITERIA := pushout pass_fail
 
 define CELL_RULES
-build/results/$(1)/$(2)/%.json: $$(SOURCES) $(if $(filter extracted_c,$(call FLAVOUR_OF,$(1))),build/extracted/%.spice) | build/.setup
+build/results/$(1)/$(2)/%.json: $$(SOURCES) spec/configs/$(1).toml $$$$(call DESCRIPTION_OF,$$$$*) $(if $(filter extracted_c,$(call FLAVOUR_OF,$(1))),build/extracted/%.spice) | build/.setup
 	@echo "characterise $$* under $(1) ($(call FLAVOUR_OF,$(1)) netlist, $(call CORNER_OF,$(1))), criterion $(2), $$(WORKERS) workers"
-	$$(PYTHON) -m vetch run --cell $$* --config $(1) --criterion $(2) --workers $$(WORKERS) --out $$@
+	$$(RUN) $$(PYTHON) -m vetch run --cell $$* --config $(1) --criterion $(2) --workers $$(WORKERS) --out $$@
 
 build/verify/$(1)/$(2)/%.kit.json: build/results/$(1)/$(2)/%.json
 	$$(PYTHON) -m vetch.verify kit --results $$< --out $$@
@@ -75,7 +82,8 @@ merge:
 	$(PYTHON) -m vetch.liberty merge -o build/liberty/vetch_$(CORNER).lib $(foreach cell,$(CELLS),$(HANDOVER_LIBERTY)/$(cell).lib)
 
 # COMMITTED HAND-OVER SET, REFRESHED FROM A FLOW RUN
-handover: merge
+handover: $(foreach cell,$(CELLS),$(HANDOVER_LIBERTY)/$(cell).lib)
+	$(MAKE) merge CELLS="$(CELLS)"
 	mkdir -p liberty/$(CORNER)
 	cp $(foreach cell,$(CELLS),$(HANDOVER_LIBERTY)/$(cell).lib) liberty/$(CORNER)/
 	$(PYTHON) -m vetch.liberty merge -o liberty/vetch_$(CORNER).lib liberty/$(CORNER)/*.lib

@@ -6,8 +6,9 @@ only the statement of work and the plan. The table holds one row a fault,
 first the ten of the review of the first plan, then the four cases of the
 second review, then the four faults found by running the bench on dfxtp_4 and
 on a lower-drive flip-flop of the kit, then eight bad inputs that the landed
-bench took with exit status 0, and last the three faults of the third review.
-Each row gives the fix now in the plan or the code (or the reason for none)
+bench took with exit status 0, then the three faults of the third review, and
+last the faults of a review that ran the landed bench as a new user and as a
+hostile one. Each row gives the fix now in the plan or the code (or the reason for none)
 and the test or run that covers it, or the part it comes with.
 
 The third review covered the changes made to the plan since the second (one
@@ -19,6 +20,15 @@ kit's tt library and ngspice on its own C-only extraction of dfxtp_4. It also
 worked through the clock gate hold event on dlclkp_2, Magic extraction of
 the six cells, ``when`` conditions under case analysis and the merge of
 per-cell comments, and reported no fault in them.
+
+The review of the landed bench (dfxtp_4 at tt) also scored the committed
+constraint tables against a second simulation that shares no code with the
+bench. It agreed within 0.3 ps at every grid point, but 22 of 48 values at
+off-grid points drawn with seed 90417 (three in each quadrant of the 3x3
+grid) missed the 5 ps bound, worst 17.2 ps. The project's own direct searches
+at those points (``review_draw.py --draw 90417``) agree with the review's
+within 0.3 ps. The ten points with a miss stand on the pending list with both
+sets of errors until grid refinement and the unseen-point gate take them over.
 
 .. list-table::
    :header-rows: 1
@@ -309,3 +319,117 @@ per-cell comments, and reported no fault in them.
      - Comes with the comparison mode (extracted_c against extracted_c with
        the 20% junction change must report dfxtp_4 CLK->Q). Not built yet,
        on the pending list.
+   * - A copy of the dfxtp_4 library whose comment records other ``models``,
+       ngspice version and ``kit_liberty`` hashes merged with the original,
+       exit 0, two cells in one file.
+     - high
+     - Merge compares every recorded input except the cell's own (description,
+       netlist block and the fingerprint over them) and names the input and
+       both files. The README says how every committed cell of a corner is
+       refreshed together from the cache.
+     - ``tests/test_merge_inputs.py``,
+       ``test_differing_shared_input_is_refused`` (each input, both orders,
+       through the command) and ``test_entry_without_an_input_is_refused``.
+   * - One setup value changed from 98.4 ps to -500 ps and one cell_rise
+       multiplied by 1.5 in a result file passed the kit gate (setup median
+       17.8 to 21.2 ps), were written and merged, exit 0.
+     - high
+     - The result file carries ``measured_sha256`` over every other field,
+       checked by the kit gate and the writer. The writer records it with a
+       sha256 of the cell group, which merge checks. The writer refuses a delay
+       or transition table that is not positive or falls along the load.
+     - ``tests/test_result_digest.py`` (``test_any_changed_field_is_refused``,
+       ``test_kit_gate_refuses_an_altered_result``,
+       ``test_writer_refuses_an_altered_result_and_leaves_no_library``),
+       ``tests/test_merge_inputs.py``, ``test_edited_cell_group_is_refused``,
+       and ``tests/test_writer_refusals.py``,
+       ``test_delay_falling_one_step_with_load_is_refused``.
+   * - ``[criteria.pushout] percent = 0`` wrote tables from noise with exit 0,
+       ``percent = 1000`` passed, and a negative percent, ``resolution_ns = 0``
+       and ``max_steps = 3`` failed only after trials, without naming the
+       setting.
+     - high
+     - Checked before any trial, naming the file and key: the percent lies
+       above 0 and below (window_factor - 1) x 100%, the resolution is
+       positive, and ``max_steps`` halvings bring the seeded bracket, the first
+       bracket and both widened ``max_widen`` times down to the resolution.
+     - ``tests/test_spec_settings.py``
+       (``test_pushout_percent_outside_the_window_is_refused``,
+       ``test_pushout_percent_inside_the_window_is_kept``,
+       ``test_bad_search_setting_is_named``,
+       ``test_max_steps_at_the_wider_bracket``,
+       ``test_max_steps_at_the_widest_bracket``).
+   * - A corner whose model section the model library lacks (``nokit``) and a
+       delay arc whose data pin is the clock failed only after the workers
+       started, without naming spec/bench.toml or the key.
+     - medium
+     - The model library's sections are read before any worker starts. The
+       description check refuses a data pin that is the clock, a constraint pin
+       that is its own related pin, a related pin other than the clock and a
+       ``when`` that the testbench cannot apply.
+     - ``tests/test_spec_settings.py``
+       (``test_model_section_the_library_lacks_is_named``,
+       ``test_arc_that_moves_its_clock_is_refused``,
+       ``test_arc_the_testbench_cannot_run_is_refused``).
+   * - SIGTERM left two workers and the resource tracker running (140 more
+       cache entries), and SIGINT left a 0-byte temporary cache file and a
+       traceback.
+     - medium
+     - The run kills its workers on either signal, removes their temporary
+       files and exits non-zero with one line. Workers ignore SIGINT and die
+       with their parent (PR_SET_PDEATHSIG). A run removes the temporary
+       entries that dead processes of its host left.
+     - ``tests/test_stopped_run.py``,
+       ``test_a_stopped_run_kills_its_workers_and_leaves_no_temporary_file``
+       (SIGTERM and SIGINT, workers gone within 100 polls) and ``test_a_run_rem
+       oves_the_entries_that_dead_processes_of_this_host_left``.
+   * - ``--workers 0`` deleted the previous run folder and its failure decks
+       before it failed.
+     - low
+     - The count is checked first, naming ``--workers``.
+     - ``tests/test_target_lock.py``,
+       ``test_a_command_on_no_workers_leaves_the_earlier_run_folder``.
+   * - Two runs of one target both simulated in full and the second cleared the
+       first's run folder.
+     - medium
+     - An fcntl lock on build/results/CONFIG/CRITERION/CELL.lock for the whole
+       run, holding the holder's process id and command line. The make recipe
+       runs through the prefix ``RUN`` for a batch scheduler.
+     - ``tests/test_target_lock.py``, ``test_a_second_run_fails_at_once_and_a_k
+       illed_run_leaves_its_lock_to_the_next``, and
+       ``tests/test_run_prefix.py``,
+       ``test_a_target_runs_through_the_recipe_prefix``.
+   * - A failed write left the previous Liberty of its target in place, where
+       ``make merge`` took it.
+     - medium
+     - Write and merge remove their output before they start.
+     - ``tests/test_writer_refusals.py``,
+       ``test_failed_write_removes_the_earlier_library``.
+   * - A Magic extraction that died after a partial write and printed nothing
+       ended with make's "Error 1" alone.
+     - low
+     - The recipe names Magic's exit status and the incomplete netlist.
+     - ``tests/test_extract_make.py``, ``test_magic_dying_silently_is_named_wit
+       h_its_status_and_the_incomplete_netlist``.
+   * - As a new user: the README never named ``make merge``, every per-cell
+       library had the same name (OpenSTA warned "already exists" on two), the
+       progress lines restarted their count after the drive probes, and every
+       cell target depended on every cell description.
+     - low
+     - The README names merge, handover and rewrite. Each per-cell library is
+       named after its cell and the merged one after the kit's library. One
+       progress count runs over probes and tables. A target depends on its own
+       description and configuration only.
+     - ``tests/test_merge_inputs.py``,
+       ``test_opensta_reads_two_written_libraries_together``;
+       ``tests/test_runner.py``,
+       ``test_progress_counts_on_across_the_probes_and_the_tables``;
+       ``tests/test_make_targets.py``, ``test_a_cell_target_depends_on_its_own_
+       description_and_configuration_only``.
+   * - Ten of twelve off-grid points of the seed-90417 draw miss the 5 ps bound
+       against the 3x3 constraint tables, setup and hold in opposite senses.
+     - high
+     - Grid refinement at interval midpoints and the unseen-point gate on a
+       list fixed by rule, never chosen from these points.
+     - Comes with refinement and the unseen-point gate. Until then the ten
+       points stand on the pending list with their errors.

@@ -58,9 +58,14 @@ run fingerprint f70d6df4 (C-only; 1ef14f17 plain), after the kit Liberty
 reader, the writer changes and the failure decks, took every trial from the
 cache and gave the same arcs, references, pin capacitances and drive in both
 result files as at 0f98a826, compared field by field, and the same hand-over
-Liberty apart from its ``comment``, compared line by line. The committed
-library is from that run. The plain library lost its cell, as the whole-cell
-rule of the kit gate requires.
+Liberty apart from its ``comment``, compared line by line. ``make sample`` at
+run fingerprint 90505563 (C-only; 90bb22f9 plain), after the repairs of the
+review of the landed bench, took every trial from the cache, and its result
+files differ from those at f70d6df4 only in the inputs, fingerprint, digest,
+wall time and worker count, compared field by field. The committed library
+is from that run and differs from the one before only in its name and
+``comment``. The plain library lost its cell, as the whole-cell rule of the
+kit gate requires.
 The setup group of the extracted flavour passes with 12.2 ps to spare. Its
 worst points lie at a clock slew of 1.5 ns, where our setup is later than the
 kit's by up to 68 ps.
@@ -194,6 +199,28 @@ kit gate refuse a result that lacks a table, arc or pin capacitance that the
 cell description declares. A committed library whose fingerprint differs from
 a fresh run's is stale, whichever input moved.
 
+The result file also carries ``measured_sha256``, a sha256 over every other
+field of the file. The kit gate and the writer recompute it and refuse a file
+whose digest is missing or differs, so a value edited after the run is never
+taken as measured. The writer records that digest in the cell's comment entry
+with a sha256 of the cell group it wrote (``cell_group_sha256``), and merge
+recomputes the latter from the text and refuses a library whose cell was
+edited after writing. The writer also refuses a delay or transition table
+with a value that is not positive or that falls as the load grows, naming
+the point.
+
+Every per-cell library is named after the kit's library and its cell
+(``vetch_sky130_fd_sc_hd__tt_025C_1v80__dfxtp_4``), so OpenSTA can read two
+of them together, and the merged library after the kit's library alone
+(``vetch_sky130_fd_sc_hd__tt_025C_1v80``). Merge compares the configuration,
+flavour, criterion, method, reltol and tstep of every entry, and every
+recorded input except the cell's own (the cell description, its netlist block
+and the fingerprint over them). One model library, ngspice version, kit
+Liberty and LEF, deck template, spec and package source therefore stand
+behind a merged library, and a difference stops the merge with the input and
+both files named. A write or merge that fails leaves no file at its output,
+so an earlier library of that target is never merged by mistake.
+
 Checks before the first trial
 -----------------------------
 
@@ -216,7 +243,21 @@ is written. The checks are:
   ``supplies``. Each arc names pins of the right direction and a Liberty
   ``timing_type``, and the testbench must have a stimulus for it.
 - ``--tables`` names only ``delay``, ``constraint`` and ``capacitance``, and
-  only tables that the description declares.
+  only tables that the description declares. ``--workers`` is a positive
+  whole number, checked before anything is read or removed.
+- The pushout percent lies above 0 and below (window_factor - 1) x 100%
+  (200% with the window at three relaxed delays), since a larger pushout
+  could not end inside the trial window.
+- ``[search]`` holds a positive resolution and seeded span, whole numbers of
+  halvings and widenings, and a first bracket whose ends are in order. Its
+  ``max_steps`` halvings must bring the seeded bracket, the first bracket and
+  both after ``max_widen`` widenings down to the resolution, as the
+  bisection stops (19 halvings for the widened first bracket with the
+  committed settings, against 24).
+- The model library defines the corner's section (``.lib tt`` to ``.endl``).
+- A delay arc's data pin is not the clock, a constraint pin is not its own
+  related pin, every arc is timed from the cell's clock, and no arc carries a
+  ``when``, because the testbench holds the other inputs low.
 
 Every trial of the cache carries a sha256 of its stored vectors, which is
 checked on each read. An entry that fails it, or does not parse, is removed,
@@ -224,6 +265,17 @@ reported on standard error and simulated again.
 Each worker runs in the folder of its slot (``build/run/CONFIG/CRITERION/CELL/worker-N``).
 The run folder is cleared when a run starts, and a slot's folder when its
 worker starts, so folders do not pile up.
+
+A run holds an fcntl lock on ``build/results/CONFIG/CRITERION/CELL.lock``,
+with its process id and command line in the file, from before its run folder
+is cleared until its result is written. A second run of the target fails at
+once and names the first. The kernel drops the lock when the holder dies, so
+a run killed by a batch scheduler leaves no stale lock. Result files and
+cache entries are written under a temporary name and renamed. A run stopped
+by SIGTERM or SIGINT kills its workers, removes the temporary files they were
+writing and exits with one line and status 143 or 130. Workers ignore SIGINT
+and die with their parent, and a run removes the temporary entries that dead
+processes of its host left in the cache.
 
 The kit's Liberty
 -----------------

@@ -49,6 +49,10 @@ Key                     Content
 ``elapsed_s``           wall time of the simulations in seconds, from the first probe to
                         the last job
 ``workers``             the number of worker processes
+``measured_sha256``     sha256 of the canonical JSON (keys sorted, no spaces) of every
+                        other top-level field; the kit gate and the writer refuse a
+                        file whose digest is missing or differs, and the writer
+                        records it in the Liberty comment
 ======================  ==========================================================
 
 Arcs

@@ -1,8 +1,11 @@
+import shutil
+
 import numpy
 import pytest
 
+from vetch import characterise as characterise_module
 from vetch import worker
-from vetch.spec import bench, cell_description, configuration
+from vetch.spec import ROOT, bench, cell_description, configuration
 
 CELL = "sky130_fd_sc_hd__dfxtp_4"
 THRESHOLDS = {
@@ -59,3 +62,23 @@ def fake_worker(tmp_path, monkeypatch):
     bench_worker = worker.Worker(job)
     bench_worker.use(DRIVE)
     return bench_worker
+
+
+class NoSimulation:
+    """Stands in for the worker pool: a bad setting or input must be refused before the first trial."""
+
+    def __init__(self, *arguments, **options):
+        raise AssertionError("the run reached its first simulation")
+
+
+@pytest.fixture
+def folders(tmp_path, monkeypatch):
+    """A copy of the spec, the baseline config and the dfxtp_4 cell in tmp_path, where no run reaches a simulation."""
+    monkeypatch.setattr(characterise_module, "Runner", NoSimulation)
+    configs, cells = tmp_path / "configs", tmp_path / "cells"
+    configs.mkdir()
+    cells.mkdir()
+    shutil.copy(ROOT / "spec" / "configs" / "baseline.toml", configs)
+    shutil.copy(ROOT / "spec" / "cells" / "dfxtp_4.toml", cells)
+    shutil.copy(ROOT / "spec" / "bench.toml", tmp_path / "bench.toml")
+    return tmp_path

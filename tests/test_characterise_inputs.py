@@ -1,5 +1,3 @@
-import shutil
-
 import pytest
 
 from vetch import characterise as characterise_module
@@ -10,25 +8,6 @@ from vetch.liberty.reader import KitLiberty
 from vetch.spec import ROOT, SpecError
 
 CELL = "sky130_fd_sc_hd__dfxtp_4"
-
-
-class NoSimulation:
-    """Stands in for the worker pool: a bad input must be refused before the first trial."""
-
-    def __init__(self, *arguments, **options):
-        raise AssertionError("the run reached its first simulation")
-
-
-@pytest.fixture
-def folders(tmp_path, monkeypatch):
-    monkeypatch.setattr(characterise_module, "Runner", NoSimulation)
-    configs, cells = tmp_path / "configs", tmp_path / "cells"
-    configs.mkdir()
-    cells.mkdir()
-    shutil.copy(ROOT / "spec" / "configs" / "baseline.toml", configs)
-    shutil.copy(ROOT / "spec" / "cells" / "dfxtp_4.toml", cells)
-    shutil.copy(ROOT / "spec" / "bench.toml", tmp_path / "bench.toml")
-    return tmp_path
 
 
 def run(folders, config="baseline"):

@@ -79,3 +79,11 @@ def test_complete_netlist_becomes_the_target(bench):
     again = make(bench, FULL, 0)
     assert again.returncode == 0
     assert runs(bench) == 1
+
+
+def test_magic_dying_silently_is_named_with_its_status_and_the_incomplete_netlist(bench):
+    (bench / "tools" / "magic").write_text(f'#!/bin/sh\nprintf ".subckt {CELL} CLK D\\n" > "$NETLIST"\nexit 3\n')
+    run = make(bench, PARTIAL, 3)
+    assert run.returncode != 0
+    assert f"magic exited with status 3, and {TARGET}.partial is incomplete" in run.stderr
+    assert left(bench) == []

@@ -1,40 +1,20 @@
 import json
-import os
 import re
 import shutil
 import subprocess
-import sys
-from pathlib import Path
 
 import liberty.parser
 import pytest
 
-from vetch import kit, spec
+from liberty_cases import CASES, case, command, stamped, written
+from vetch import kit
 from vetch.liberty.reader import read_header
 from vetch.liberty.merge import MERGED, MergeError, merge
-from vetch.liberty.writer import write_cell
-
-ROOT = spec.ROOT
-CASES = Path(__file__).parent / "cases" / "liberty"
 
 
 @pytest.fixture(scope="module")
 def header():
     return read_header(kit.liberty_path("tt"))
-
-
-def written(cell, header, folder, name=None):
-    results = json.loads((CASES / f"{cell}.json").read_text())
-    description = spec.cell_description(results["cell"], None if cell == "dfxtp_4" else CASES)
-    path = folder / (name or f"{cell}.lib")
-    path.write_text(write_cell(results, description, header))
-    return path
-
-
-def command(*arguments):
-    environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    return subprocess.run([sys.executable, "-m", "vetch.liberty", *map(str, arguments)], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
 
 
 def cells_of(text):
@@ -220,12 +200,18 @@ def kit_report(results, failing):
             "groups": [{"group": group, "pass": group not in failing, "median_pct": 30.7} for group in groups]}
 
 
+def stamped_case(cell, folder):
+    path = folder / f"{cell}.json"
+    path.write_text(json.dumps(stamped(case(cell))))
+    return path
+
+
 def test_write_command_with_kit_report(tmp_path):
-    results = json.loads((CASES / "dfxtp_4.json").read_text())
+    results = case("dfxtp_4")
     report = tmp_path / "kit.json"
     report.write_text(json.dumps(kit_report(results, {"CLK->Q"})))
     out = tmp_path / "lib" / "dfxtp_4.lib"
-    run = command("write", "--results", CASES / "dfxtp_4.json", "--corner", "tt", "--out", out,
+    run = command("write", "--results", stamped_case("dfxtp_4", tmp_path), "--corner", "tt", "--out", out,
                   "--leave-out-report", report)
     assert run.returncode == 0, run.stderr
     assert "sky130_fd_sc_hd__dfxtp_4: left out, since CLK->Q miss the kit gate" in run.stdout
@@ -233,8 +219,8 @@ def test_write_command_with_kit_report(tmp_path):
     assert "cell (" not in text and "timing_type" not in text
     assert "nom_voltage" in text
 
-    run = command("write", "--results", CASES / "dfrtp_1.json", "--corner", "tt", "--out", tmp_path / "dfrtp_1.lib",
-                  "--cells", CASES)
+    run = command("write", "--results", stamped_case("dfrtp_1", tmp_path), "--corner", "tt",
+                  "--out", tmp_path / "dfrtp_1.lib", "--cells", CASES)
     assert run.returncode == 0, run.stderr
     assert 'when : "RESET_B"' in (tmp_path / "dfrtp_1.lib").read_text()
 
@@ -242,9 +228,9 @@ def test_write_command_with_kit_report(tmp_path):
 @pytest.mark.parametrize("arguments, message", [
     (["--results", "{cases}/nocell.json", "--corner", "tt"], "no such file"),
     (["--results", "{garbled}", "--corner", "tt"], "not JSON"),
-    (["--results", "{cases}/dfxtp_4.json", "--corner", "ss"], "corner tt, not ss"),
-    (["--results", "{cases}/dfxtp_4.json", "--corner", "tt", "--leave-out-report", "{garbled}"], "not JSON"),
-    (["--results", "{cases}/dfxtp_4.json", "--corner", "tt", "--leave-out-report", "{partial}"], "no verdict"),
+    (["--results", "{stamped}", "--corner", "ss"], "corner tt, not ss"),
+    (["--results", "{stamped}", "--corner", "tt", "--leave-out-report", "{garbled}"], "not JSON"),
+    (["--results", "{stamped}", "--corner", "tt", "--leave-out-report", "{partial}"], "no verdict"),
     (["--results", "{broken}", "--corner", "tt"], "not a finite number"),
     (["--results", "{delay_only}", "--corner", "tt"], "a partial run without capacitance, constraint tables"),
     (["--results", "{untold}", "--corner", "tt"], "records no list of tables"),
@@ -252,23 +238,23 @@ def test_write_command_with_kit_report(tmp_path):
 def test_write_command_refuses_bad_input(tmp_path, arguments, message):
     garbled = tmp_path / "garbled.json"
     garbled.write_text('{"cell": "sky130_fd_sc_hd__dfxtp_4", ')
-    results = json.loads((CASES / "dfxtp_4.json").read_text())
+    results = case("dfxtp_4")
     partial = tmp_path / "partial.json"
     report = kit_report(results, set())
     report["groups"].pop()
     partial.write_text(json.dumps(report))
     results["arcs"][2]["tables"]["cell_fall"]["values"][3][3] = None
     broken = tmp_path / "broken.json"
-    broken.write_text(json.dumps(results))
+    broken.write_text(json.dumps(stamped(results)))
     delay_only = tmp_path / "delay_only.json"
-    results = json.loads((CASES / "dfxtp_4.json").read_text())
+    results = case("dfxtp_4")
     results["arcs"] = [arc for arc in results["arcs"] if arc["timing_type"] == "rising_edge"]
-    delay_only.write_text(json.dumps(dict(results, tables=["delay"])))
+    delay_only.write_text(json.dumps(stamped(dict(results, tables=["delay"]))))
     untold = tmp_path / "untold.json"
     del results["tables"]
-    untold.write_text(json.dumps(results))
+    untold.write_text(json.dumps(stamped(results)))
     names = {"cases": CASES, "garbled": garbled, "partial": partial, "broken": broken, "delay_only": delay_only,
-             "untold": untold}
+             "untold": untold, "stamped": stamped_case("dfxtp_4", tmp_path)}
     out = tmp_path / "out.lib"
     run = command("write", *[argument.format(**names) for argument in arguments], "--out", out)
     assert run.returncode != 0

@@ -1,15 +1,13 @@
-import json
 import shutil
 import subprocess
-from pathlib import Path
 
 import pytest
 
+from liberty_cases import case, stamped, written
 from vetch import kit, spec
 from vetch.liberty.reader import read_header
-from vetch.liberty.writer import write_cell
+from vetch.liberty.writer import library_name, write_cell
 
-CASES = Path(__file__).parent / "cases" / "liberty"
 CELLS = ["dfxtp_4", "dfrtp_1", "dlxtp_1"]
 
 
@@ -18,20 +16,12 @@ def header():
     return read_header(kit.liberty_path("tt"))
 
 
-def written(cell, header, folder):
-    results = json.loads((CASES / f"{cell}.json").read_text())
-    description = spec.cell_description(results["cell"], None if cell == "dfxtp_4" else CASES)
-    path = folder / f"{cell}.lib"
-    path.write_text(write_cell(results, description, header))
-    return path, results["cell"]
-
-
 def opensta(path, tmp_path, cell=None):
     assert shutil.which("sta"), "OpenSTA (sta) is not installed"
     script = tmp_path / "read.tcl"
     lines = [f"read_liberty {path}"]
     if cell:
-        lines.append(f"report_lib_cell vetch_sky130_fd_sc_hd__tt_025C_1v80/{cell}")
+        lines.append(f"report_lib_cell {library_name('sky130_fd_sc_hd__tt_025C_1v80', cell)}/{cell}")
     script.write_text("\n".join(lines) + "\n")
     run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
                          capture_output=True, text=True, timeout=60)
@@ -44,7 +34,8 @@ def complaints(output):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_opensta_reads_written_cell(cell, header, tmp_path):
-    path, name = written(cell, header, tmp_path)
+    path = written(cell, header, tmp_path)
+    name = case(cell)["cell"]
     status, output = opensta(path, tmp_path, name)
     assert status == 0, output
     assert complaints(output) == []
@@ -53,7 +44,7 @@ def test_opensta_reads_written_cell(cell, header, tmp_path):
 
 
 def test_opensta_check_is_not_blind(header, tmp_path):
-    path, name = written("dfxtp_4", header, tmp_path)
+    path = written("dfxtp_4", header, tmp_path)
     text = path.read_text()
     # Drop the last entry of the first setup row, so the row is shorter than index_2
     row_end = text.index('"', text.index('values("', text.index("rise_constraint")) + len('values("'))
@@ -66,14 +57,14 @@ def test_opensta_check_is_not_blind(header, tmp_path):
 @pytest.mark.parametrize("cell", CELLS)
 def test_yosys_reads_written_cell(cell, header, tmp_path):
     assert shutil.which("yosys"), "Yosys is not installed"
-    path, name = written(cell, header, tmp_path)
+    path = written(cell, header, tmp_path)
     run = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stdout + run.stderr
     assert complaints(run.stdout + run.stderr) == []
 
 
 def test_opensta_reads_falling_forms(header, tmp_path):
-    results = json.loads((CASES / "dfxtp_4.json").read_text())
+    results = case("dfxtp_4")
     for arc in results["arcs"]:
         arc["timing_type"] = arc["timing_type"].replace("rising", "falling")
     description = spec.cell_description(results["cell"])
@@ -81,7 +72,7 @@ def test_opensta_reads_falling_forms(header, tmp_path):
     description["delay"] = [dict(arc, timing_type="falling_edge") for arc in description["delay"]]
     description["constraint"] = [dict(arc, types=["setup_falling", "hold_falling"]) for arc in description["constraint"]]
     path = tmp_path / "falling.lib"
-    path.write_text(write_cell(results, description, header))
+    path.write_text(write_cell(stamped(results), description, header))
     status, output = opensta(path, tmp_path, results["cell"])
     assert status == 0, output
     assert complaints(output) == []

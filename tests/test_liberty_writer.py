@@ -1,27 +1,18 @@
 import copy
-import json
 import math
-from pathlib import Path
 
 import liberty.parser
 import pytest
 
-from vetch import kit, spec
+from liberty_cases import described, stamped
+from vetch import kit
 from vetch.liberty.reader import read_header
 from vetch.liberty.writer import GENERATED, WriterError, choose_template, number, write_cell
-
-CASES = Path(__file__).parent / "cases" / "liberty"
 
 
 @pytest.fixture(scope="module")
 def header():
     return read_header(kit.liberty_path("tt"))
-
-
-def case(cell):
-    results = json.loads((CASES / f"{cell}.json").read_text())
-    folder = None if cell == "dfxtp_4" else CASES
-    return results, spec.cell_description(results["cell"], folder)
 
 
 def parsed(text):
@@ -50,11 +41,11 @@ def table_values(group):
 # GROUPS OF THE FLIP-FLOP
 
 def test_flip_flop_groups(header):
-    results, description = case("dfxtp_4")
+    results, description = described("dfxtp_4")
     text = write_cell(results, description, header)
     assert text.splitlines()[0] == GENERATED
     library, cell = parsed(text)
-    assert plain(library.args[0]) == "vetch_sky130_fd_sc_hd__tt_025C_1v80"
+    assert plain(library.args[0]) == "vetch_sky130_fd_sc_hd__tt_025C_1v80__dfxtp_4"
     assert plain(cell.args[0]) == "sky130_fd_sc_hd__dfxtp_4"
 
     [ff] = cell.get_groups("ff")
@@ -91,7 +82,7 @@ def test_flip_flop_groups(header):
 
 
 def test_values_in_header_units(header):
-    results, description = case("dfxtp_4")
+    results, description = described("dfxtp_4")
     library, cell = parsed(write_cell(results, description, header))
 
     # Hand values of the synthetic case: setup rise 0.111 + 0.05 i - 0.02 j ns, cell_rise 0.3123 + 0.1 i + 0.013 j ns
@@ -118,7 +109,7 @@ def test_values_in_header_units(header):
 
 
 def test_values_in_picoseconds_and_femtofarads(header):
-    results, description = case("dfxtp_4")
+    results, description = described("dfxtp_4")
     other = dict(header, time_unit="1ps", capacitive_load_unit=(1, "ff"))
     library, cell = parsed(write_cell(results, description, other))
     setup = timings(pin_group(cell, "D"))["setup_rising"].get_groups("rise_constraint")[0]
@@ -129,7 +120,7 @@ def test_values_in_picoseconds_and_femtofarads(header):
 
 
 def test_header_and_comment(header):
-    results, description = case("dfxtp_4")
+    results, description = described("dfxtp_4")
     library, cell = parsed(write_cell(results, description, header))
     comment = plain(library["comment"])
     for word in ("pushout 10%", "method gear", "reltol 0.001", "tstep 0.005 ns", "config baseline",
@@ -145,7 +136,7 @@ def test_header_and_comment(header):
 
 @pytest.mark.parametrize("missed", [{"D:hold_rising"}, {"D:setup_rising"}, {"CLK->Q"}, {"CLK->Q", "D:hold_rising"}])
 def test_a_missed_group_leaves_the_whole_cell_out(header, missed):
-    results, description = case("dfxtp_4")
+    results, description = described("dfxtp_4")
     text = write_cell(results, description, header, leave_out=missed)
     library = liberty.parser.parse_liberty(text)
     assert not library.get_groups("cell")
@@ -155,7 +146,7 @@ def test_a_missed_group_leaves_the_whole_cell_out(header, missed):
 
 
 def test_unknown_leave_out_group_raises(header):
-    results, description = case("dfxtp_4")
+    results, description = described("dfxtp_4")
     with pytest.raises(WriterError, match="CLK->QN"):
         write_cell(results, description, header, leave_out={"CLK->QN"})
 
@@ -163,7 +154,7 @@ def test_unknown_leave_out_group_raises(header):
 # OTHER CELL FORMS
 
 def test_clear_when_and_own_template(header):
-    results, description = case("dfrtp_1")
+    results, description = described("dfrtp_1")
     library, cell = parsed(write_cell(results, description, header))
     [ff] = cell.get_groups("ff")
     assert plain(ff["clear"]) == "!RESET_B"
@@ -182,7 +173,7 @@ def test_clear_when_and_own_template(header):
 
 
 def test_latch_with_falling_checks(header):
-    results, description = case("dlxtp_1")
+    results, description = described("dlxtp_1")
     library, cell = parsed(write_cell(results, description, header))
     assert not cell.get_groups("ff")
     [latch] = cell.get_groups("latch")
@@ -196,15 +187,15 @@ def test_latch_with_falling_checks(header):
 
 
 def test_unsupported_kind_raises(header):
-    results, description = case("dfxtp_4")
+    results, description = described("dfxtp_4")
     description = dict(description, kind="clock_gate")
     with pytest.raises(WriterError, match="kind clock_gate"):
         write_cell(results, description, header)
 
 
 def test_description_of_another_cell_raises(header):
-    results, _ = case("dfxtp_4")
-    _, description = case("dfrtp_1")
+    results, _ = described("dfxtp_4")
+    _, description = described("dfrtp_1")
     with pytest.raises(WriterError, match="describes"):
         write_cell(results, description, header)
 
@@ -239,10 +230,10 @@ def test_number_format():
 # BROKEN RESULTS
 
 def broken(mutate):
-    results, description = case("dfxtp_4")
+    results, description = described("dfxtp_4")
     results = copy.deepcopy(results)
     mutate(results)
-    return results, description
+    return stamped(results), description
 
 
 def setup_table(results):
@@ -285,21 +276,21 @@ def test_broken_results_raise(header, mutate, message):
 
 
 def test_missing_supply_voltage_raises(header):
-    results, description = case("dfxtp_4")
+    results, description = described("dfxtp_4")
     other = dict(header, voltage_map={name: value for name, value in header["voltage_map"].items() if name != "VPB"})
     with pytest.raises(WriterError, match="VPB"):
         write_cell(results, description, other)
 
 
 def falling_flip_flop():
-    results, description = case("dfxtp_4")
+    results, description = described("dfxtp_4")
     for arc in results["arcs"]:
         arc["timing_type"] = arc["timing_type"].replace("rising", "falling")
         arc["group"] = arc["group"].replace("rising", "falling")
     description = dict(description, ff=dict(description["ff"], clocked_on="!CLK"))
     description["delay"] = [dict(arc, timing_type="falling_edge") for arc in description["delay"]]
     description["constraint"] = [dict(arc, types=["setup_falling", "hold_falling"]) for arc in description["constraint"]]
-    return results, description
+    return stamped(results), description
 
 
 def test_falling_flip_flop(header):

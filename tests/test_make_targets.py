@@ -1,3 +1,4 @@
+import shutil
 import subprocess
 
 import pytest
@@ -27,3 +28,19 @@ def test_a_configuration_without_a_file_has_no_target():
     run = subprocess.run(["make", "-n", f"build/liberty/nokit/pushout/{CELL}.lib"], cwd=ROOT, capture_output=True, text=True)
     assert run.returncode != 0
     assert "No rule to make target" in run.stderr
+
+
+def test_a_cell_target_depends_on_its_own_description_and_configuration_only(tmp_path):
+    shutil.copy(ROOT / "Makefile", tmp_path)
+    for path in ("vetch/__init__.py", "spec/bench.toml", "spec/cells/dfxtp_4.toml", "spec/cells/dfxtp_1.toml",
+                 "spec/configs/other.toml"):
+        (tmp_path / path).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / path).write_text("")
+    (tmp_path / "spec/configs/baseline.toml").write_text('corner = "tt"\nflavour = "plain"\n')
+    target = f"build/results/baseline/pushout/{CELL}.json"
+    run = subprocess.run(["make", "-p", "-n", target], cwd=tmp_path, capture_output=True, text=True)
+    rule = next(line for line in run.stdout.splitlines() if line.startswith(f"{target}:"))
+    prerequisites = rule.split(":", 1)[1].split("|")[0].split()
+    assert "spec/cells/dfxtp_4.toml" in prerequisites and "spec/configs/baseline.toml" in prerequisites
+    assert "spec/cells/dfxtp_1.toml" not in prerequisites and "spec/configs/other.toml" not in prerequisites
+    assert {"vetch/__init__.py", "spec/bench.toml"} <= set(prerequisites)

@@ -56,3 +56,15 @@ def test_progress_line_counts_jobs_and_trials(capsys):
     assert lines[0].startswith("dfxtp_4 baseline pushout: second row done; 1 of 2, 4 trials, ")
     assert lines[1].startswith("dfxtp_4 baseline pushout: first row done; 2 of 2, 7 trials, ")
     assert lines[1].endswith(" s")
+
+
+def test_progress_counts_on_across_the_probes_and_the_tables(capsys):
+    progress = Progress("dfxtp_4 baseline pushout", ["probe", "first row", "second row"], started=0.0)
+    progress(0, doubled(1))
+    later = progress.after(1)
+    later(1, doubled(3))
+    later(0, doubled(2))
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("dfxtp_4 baseline pushout: probe done; 1 of 3, 2 trials, ")
+    assert lines[1].startswith("dfxtp_4 baseline pushout: second row done; 2 of 3, 6 trials, ")
+    assert lines[2].startswith("dfxtp_4 baseline pushout: first row done; 3 of 3, 9 trials, ")

@@ -10,6 +10,7 @@ import pytest
 from vetch import kit, spec
 from vetch.liberty.reader import read_header
 from vetch.liberty.writer import write_cell
+from vetch.results import DIGEST, measured_digest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -40,6 +41,7 @@ def library(tmp_path):
         for name, table in arc["tables"].items():
             if (arc["timing_type"], name) in TABLES:
                 table["values"] = [[value * 1e-12 for value in row] for row in TABLES[arc["timing_type"], name]]
+    results[DIGEST] = measured_digest(results)
     path = tmp_path / "dfxtp_4.lib"
     path.write_text(write_cell(results, spec.cell_description(results["cell"]), read_header(kit.liberty_path("tt"))))
     return path

@@ -8,6 +8,7 @@ import pytest
 
 from vetch import kit, verify
 from vetch.liberty.reader import KitLiberty, LibertyReadError
+from vetch.results import DIGEST, measured_digest
 from vetch.spec import ROOT
 
 CASES = Path(__file__).parent / "cases" / "verify"
@@ -21,6 +22,11 @@ SETUP_KEY = ("D", "CLK", "setup_rising", None)
 
 
 # SYNTHETIC TABLES
+
+def result_text(results):
+    """A result file's text, stamped with the digest of its values as a run stamps it."""
+    return json.dumps(dict(results, **{DIGEST: measured_digest(results)}))
+
 
 def table(index_1, index_2, values):
     return {"index_1": list(index_1), "index_2": list(index_2), "values": [list(row) for row in values]}
@@ -276,7 +282,7 @@ def test_result_file_missing(tmp_path):
 
 def test_result_file_without_arcs(tmp_path):
     path = tmp_path / "cell.json"
-    path.write_text(json.dumps({"cell": CELL, "corner": "tt", "kit_liberty": "x"}))
+    path.write_text(result_text({"cell": CELL, "corner": "tt", "kit_liberty": "x"}))
     with pytest.raises(verify.KitGateError, match="missing 'arcs'"):
         verify.kit_load_results(path)
 
@@ -285,7 +291,7 @@ def test_result_table_that_does_not_fit(tmp_path):
     arc, _ = delay_pair(flat(10), flat(10))
     arc["tables"]["cell_rise"]["values"][2].pop()
     path = tmp_path / "cell.json"
-    path.write_text(json.dumps(results(arc)))
+    path.write_text(result_text(results(arc)))
     with pytest.raises(verify.KitGateError, match="cell_rise: values are not a full grid"):
         verify.kit_load_results(path)
 
@@ -294,7 +300,7 @@ def test_result_index_that_does_not_fit(tmp_path):
     arc, _ = delay_pair(flat(10), flat(10))
     arc["tables"]["cell_fall"]["index_2"].append(100e-15)
     path = tmp_path / "cell.json"
-    path.write_text(json.dumps(results(arc)))
+    path.write_text(result_text(results(arc)))
     with pytest.raises(verify.KitGateError, match="cell_fall: values do not fit index_1 and index_2"):
         verify.kit_load_results(path)
 
@@ -303,7 +309,7 @@ def test_result_value_that_is_null(tmp_path):
     arc, _ = delay_pair(flat(10), flat(10))
     arc["tables"]["cell_fall"]["values"][1][1] = None
     path = tmp_path / "cell.json"
-    path.write_text(json.dumps(results(arc)))
+    path.write_text(result_text(results(arc)))
     with pytest.raises(verify.KitGateError, match="not finite"):
         verify.kit_load_results(path)
 
@@ -555,7 +561,7 @@ def run_kit(result_path, out_path):
 def test_command_on_the_real_kit(tmp_path):
     result_path = tmp_path / "results" / f"{CELL}.json"
     result_path.parent.mkdir()
-    result_path.write_text(json.dumps(real_results()))
+    result_path.write_text(result_text(real_results()))
     out_path = tmp_path / "verify" / f"{CELL}.kit.json"
 
     run = run_kit(result_path, out_path)
@@ -583,7 +589,7 @@ def test_command_on_a_single_load_column(tmp_path):
     for name, our_table in delay_tables.items():
         delay_tables[name] = cut(our_table, range(len(our_table["index_1"])), [3])
     result_path = tmp_path / "cell.json"
-    result_path.write_text(json.dumps(data))
+    result_path.write_text(result_text(data))
     out_path = tmp_path / "cell.kit.json"
     run = run_kit(result_path, out_path)
     assert run.returncode == 1
@@ -594,7 +600,7 @@ def test_command_on_a_single_load_column(tmp_path):
 def test_extracted_flavour_takes_the_tighter_delay_bound(tmp_path):
     for flavour, growth, verdict in (("extracted_c", 1.1, "pass"), ("extracted_c", 1.1001, "MISS"), ("plain", 1.1001, "pass")):
         result_path = tmp_path / f"{flavour}-{growth}.json"
-        result_path.write_text(json.dumps(real_results(flavour, growth)))
+        result_path.write_text(result_text(real_results(flavour, growth)))
         run = run_kit(result_path, tmp_path / f"{flavour}-{growth}.kit.json")
         assert run.returncode == 0, run.stderr
         bound = 10 if flavour == "extracted_c" else 25
@@ -606,7 +612,7 @@ def test_result_without_a_recorded_key_fails(tmp_path, key, message):
     result = real_results()
     del result[key]
     result_path = tmp_path / "result.json"
-    result_path.write_text(json.dumps(result))
+    result_path.write_text(result_text(result))
     run = run_kit(result_path, tmp_path / "result.kit.json")
     assert run.returncode == 1 and message in run.stderr
 
@@ -624,7 +630,7 @@ def test_command_without_kit_counterpart(tmp_path):
     data = real_results()
     data["arcs"][0]["related_pin"] = "D"
     result_path = tmp_path / "cell.json"
-    result_path.write_text(json.dumps(data))
+    result_path.write_text(result_text(data))
     run = run_kit(result_path, tmp_path / "cell.kit.json")
     assert run.returncode == 1
     assert "no kit timing group for pin Q, related_pin D" in run.stderr
@@ -636,7 +642,7 @@ def test_command_refuses_a_partial_run(tmp_path, table, arcs):
     data["tables"].remove(table)
     data["arcs"] = [arc for arc in data["arcs"] if arc["group"] in arcs]
     result_path = tmp_path / "cell.json"
-    result_path.write_text(json.dumps(data))
+    result_path.write_text(result_text(data))
     out_path = tmp_path / "cell.kit.json"
     run = run_kit(result_path, out_path)
     assert run.returncode == 1
@@ -648,7 +654,7 @@ def test_command_with_another_kit_library(tmp_path):
     data = real_results()
     data["kit_liberty"] = "nokit_tt"
     result_path = tmp_path / "cell.json"
-    result_path.write_text(json.dumps(data))
+    result_path.write_text(result_text(data))
     run = run_kit(result_path, tmp_path / "cell.kit.json")
     assert run.returncode == 1
     assert "kit_liberty nokit_tt" in run.stderr

@@ -1,7 +1,39 @@
 import argparse
+import signal
 import sys
 
 from .spec import SpecError
+
+
+class Stopped(BaseException):
+    """A run stopped by a signal. Like KeyboardInterrupt it is no Exception, so that no handler of a failed
+    trial or file can take it for one."""
+
+    def __init__(self, number):
+        self.signal = signal.Signals(number)
+        super().__init__(self.signal.name)
+
+
+def stop_on_signals(numbers=(signal.SIGINT, signal.SIGTERM)):
+    """Raises Stopped in the main thread on the first of the signals and ignores the rest, so that a second
+    Ctrl-C cannot break off the killing of the workers and the removal of their files."""
+    def stop(number, frame):
+        for other in numbers:
+            signal.signal(other, signal.SIG_IGN)
+        raise Stopped(number)
+
+    for number in numbers:
+        signal.signal(number, stop)
+
+
+def worker_count(text):
+    try:
+        count = int(text)
+    except ValueError:
+        count = None
+    if count is None or count < 1:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a positive whole number of workers")
+    return count
 
 
 def main(argv=None):
@@ -11,7 +43,7 @@ def main(argv=None):
     run.add_argument("--cell", required=True)
     run.add_argument("--config", required=True)
     run.add_argument("--criterion", required=True, choices=("pushout", "pass_fail"))
-    run.add_argument("--workers", type=int, default=2)
+    run.add_argument("--workers", type=worker_count, default=2)
     run.add_argument("--tables", default="delay,constraint,capacitance")
     run.add_argument("--out")
     handover = commands.add_parser("handover", help="print the hand-over configuration and criterion of a corner")
@@ -28,6 +60,7 @@ def main(argv=None):
         return 0
 
     if arguments.command == "run":
+        stop_on_signals()
         from .characterise import characterise
         results, out = characterise(arguments.cell, arguments.config, arguments.criterion, arguments.workers,
                                     out=arguments.out, tables=arguments.tables.split(","))
@@ -39,6 +72,9 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
+    except Stopped as stop:
+        print(f"vetch: run stopped by {stop}; workers ended and temporary files removed", file=sys.stderr)
+        sys.exit(128 + stop.signal)
     except (SpecError, RuntimeError, ValueError, OSError) as error:
         print(f"vetch: {error}", file=sys.stderr)
         sys.exit(1)

@@ -3,12 +3,14 @@ import hashlib
 import json
 import os
 import re
+import socket
 import sys
 from pathlib import Path
 
 import numpy
 
 INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(.*)$", re.I | re.M)
+HOST = socket.gethostname()
 
 
 def file_digest(path):
@@ -107,6 +109,63 @@ class Store:
         path.parent.mkdir(parents=True, exist_ok=True)
         vectors = {name: _encode(wave) for name, wave in waves.items()}
         record = {"key": key, "sha256": payload_digest(vectors), "vectors": vectors}
-        temporary = path.with_suffix(f".{os.getpid()}.tmp")
-        temporary.write_text(json.dumps(record))
-        os.replace(temporary, path)
+        temporary = temporary_path(path)
+        try:
+            temporary.write_text(json.dumps(record))
+            os.replace(temporary, path)
+        except BaseException:
+            temporary.unlink(missing_ok=True)
+            raise
+
+
+def temporary_ending(pid=None):
+    """Ending of the name an entry is written under before it is renamed into place. The cache can sit on
+    storage shared by several hosts, so it holds the host as well as the process."""
+    return f".{HOST}.{pid or os.getpid()}.tmp"
+
+
+def temporary_path(path):
+    return Path(path).with_suffix(temporary_ending())
+
+
+def remove_temporaries(folder, pids):
+    """Removes the entries that the given processes of this host left half written, and returns their paths."""
+    endings = tuple(temporary_ending(pid) for pid in pids)
+    removed = []
+    if not endings or not Path(folder).is_dir():
+        return removed
+    for shard in os.scandir(folder):
+        if shard.is_dir():
+            for entry in os.scandir(shard.path):
+                if entry.name.endswith(endings):
+                    Path(entry.path).unlink(missing_ok=True)
+                    removed.append(Path(entry.path))
+    return removed
+
+
+def remove_orphans(folder):
+    """Removes the entries that dead processes of this host left half written. A run killed with SIGKILL takes
+    its workers with it before they can clean up, so the next run does it."""
+    pattern = re.compile(rf"\.{re.escape(HOST)}\.(\d+)\.tmp$")
+    removed = []
+    if not Path(folder).is_dir():
+        return removed
+    for shard in os.scandir(folder):
+        if not shard.is_dir():
+            continue
+        for entry in os.scandir(shard.path):
+            match = pattern.search(entry.name)
+            if match and not _alive(int(match[1])):
+                Path(entry.path).unlink(missing_ok=True)
+                removed.append(Path(entry.path))
+    return removed
+
+
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True

@@ -1,9 +1,14 @@
+import fcntl
+import functools
 import hashlib
+import inspect
 import json
 import math
 import multiprocessing
 import os
+import shlex
 import shutil
+import signal
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -12,15 +17,16 @@ from itertools import product
 from pathlib import Path
 
 from . import kit, worker
-from .cache import files_digest
+from .cache import files_digest, remove_orphans, remove_temporaries
 from .criteria import criterion as make_criterion
 from .liberty.reader import INDEX_TOLERANCE, KitLiberty, check_corner, counterpart
 from .spec import CONSTRAINT_TYPES, ROOT, SpecError, bench, cell_description, configuration, short_name
-from .results import TABLES, requested_tables
+from .results import DIGEST, TABLES, check_measured, measured_digest, requested_tables
 from .testbench import template_digest
 
 
 TESTBENCH_TYPES = {"rising_edge", "setup_rising", "hold_rising"}
+STOP_SIGNALS = {signal.SIGINT, signal.SIGTERM}
 
 
 class CharacterisationError(RuntimeError):
@@ -94,44 +100,134 @@ class Runner:
     def __enter__(self):
         return self
 
-    def __exit__(self, *exception):
-        self.close()
+    def __exit__(self, kind, error, traceback):
+        self.close(kill=kind is not None)
 
-    def close(self):
-        if self.executor is not None:
-            self.executor.shutdown(cancel_futures=True)
-            self.executor = None
+    def close(self, kill=False):
+        """Shuts the pool down. With `kill`, after a failure or a stop, the workers are killed at once instead
+        of finishing their jobs, and the cache entries that they were writing are removed."""
+        if self.executor is None:
+            return
+
+        # ProcessPoolExecutor offers no way to kill its workers before Python 3.14, so they are taken from its
+        # process table
+        processes = list((self.executor._processes or {}).values())
+        if kill:
+            for process in processes:
+                process.kill()
+        self.executor.shutdown(cancel_futures=True)
+        self.executor = None
+        if kill:
+            for process in processes:
+                process.join()
+            if "cache_folder" in self.job:
+                remove_temporaries(self.job["cache_folder"], [process.pid for process in processes])
 
     def pool(self):
         """A fresh pool whose workers take slots 0, 1, ... in order of starting, one run folder a slot."""
         slots = self.context.Value("i", 0)
-        return ProcessPoolExecutor(self.workers, mp_context=self.context, initializer=self.initializer,
-                                   initargs=(self.job, slots))
+        return ProcessPoolExecutor(self.workers, mp_context=self.context, initializer=worker.join_pool,
+                                   initargs=(self.initializer, self.job, slots))
+
+    def submit(self, pending):
+        """Futures of the pending calls. Workers start here with SIGINT and SIGTERM blocked, and their
+        initializer unblocks them once SIGINT is left to this process."""
+        held = signal.pthread_sigmask(signal.SIG_BLOCK, STOP_SIGNALS)
+        try:
+            return {self.executor.submit(function, *arguments): index for index, (function, arguments) in pending.items()}
+        finally:
+            signal.pthread_sigmask(signal.SIG_SETMASK, held)
 
     def map(self, calls, finished=None):
         """Results of the calls in their order; `finished(index, result)` is called as each one ends."""
         results, pending = {}, dict(enumerate(calls))
-        while pending:
-            if self.executor is None:
-                self.executor = self.pool()
-            try:
-                futures = {self.executor.submit(function, *arguments): index for index, (function, arguments) in pending.items()}
-                for future in as_completed(futures):
-                    index = futures[future]
-                    results[index] = future.result()
-                    del pending[index]
-                    if finished:
-                        finished(index, results[index])
-            except BrokenProcessPool:
-                self.close()
-                self.died += 1
-                print(f"ngspice session died; restart {self.died} of {self.restarts}", file=sys.stderr)
-                if self.died > self.restarts:
-                    raise CharacterisationError(f"ngspice sessions died {self.died} times") from None
-            except BaseException:
-                self.close()
-                raise
+        try:
+            while pending:
+                if self.executor is None:
+                    self.executor = self.pool()
+                try:
+                    futures = self.submit(pending)
+                    for future in as_completed(futures):
+                        index = futures[future]
+                        results[index] = future.result()
+                        del pending[index]
+                        if finished:
+                            finished(index, results[index])
+                except BrokenProcessPool:
+                    self.close(kill=True)
+                    self.died += 1
+                    print(f"ngspice session died; restart {self.died} of {self.restarts}", file=sys.stderr)
+                    if self.died > self.restarts:
+                        raise CharacterisationError(f"ngspice sessions died {self.died} times") from None
+        except BaseException:
+            self.close(kill=True)
+            raise
         return [results[index] for index in range(len(calls))]
+
+
+# ONE RUN A TARGET
+def check_workers(workers):
+    if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
+        raise CharacterisationError(f"worker count {workers!r} (--workers) is not a positive whole number")
+
+
+def result_path(cell, config_name, criterion_name, out=None):
+    return Path(out or ROOT / "build" / "results" / config_name / criterion_name / f"{cell}.json")
+
+
+class TargetLock:
+    """An flock on the target's lock file for a whole run, with the holder's process id and command line in the
+    file. The kernel drops the lock when the holder dies, even by SIGKILL, so no stale lock is left."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        self.handle = None
+
+    def __enter__(self):
+        self.path.parent.mkdir(parents=True, exist_ok=True)
+
+        # Opened without truncation, so that a run that is refused cannot wipe the holder's record
+        handle = open(self.path, "a+")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.seek(0)
+            holder = handle.read().split("\n")
+            handle.close()
+            if len(holder) < 2 or not holder[0].startswith("pid ") or not holder[1].startswith("command "):
+                raise CharacterisationError(f"{self.path}: the target is locked by another run, which has not "
+                                            f"written its process id and command line yet") from None
+            raise CharacterisationError(f"{self.path}: the target is being run by process {holder[0][4:]} "
+                                        f"({holder[1][8:]}); a second run would clear its run folder") from None
+        handle.truncate(0)
+        handle.write(f"pid {os.getpid()}\ncommand {shlex.join(sys.orig_argv)}\n")
+        handle.flush()
+        self.handle = handle
+        return self
+
+    def __exit__(self, *exception):
+        self.handle.truncate(0)
+        self.handle.close()
+        self.handle = None
+
+
+def one_run_a_target(characterise):
+    """Checks the worker count before anything is read or removed, and then runs `characterise` under the
+    target's lock, so that a second run of the target fails at once."""
+    signature = inspect.signature(characterise)
+
+    @functools.wraps(characterise)
+    def locked(*arguments, **options):
+        run = signature.bind(*arguments, **options)
+        run.apply_defaults()
+        run = run.arguments
+        check_workers(run["workers"])
+        out = result_path(run["cell"], run["config_name"], run["criterion_name"], run["out"])
+        if out.suffix == ".lock":
+            raise CharacterisationError(f"{out}: the result (--out) cannot take the name of its own lock file")
+        with TargetLock(out.with_suffix(".lock")):
+            return characterise(*arguments, **options)
+    return locked
 
 
 class Progress:
@@ -140,12 +236,18 @@ class Progress:
     def __init__(self, title, names, started):
         self.title, self.names, self.started = title, names, started
         self.done = self.trials = 0
+        self.offset = 0
+
+    def after(self, offset):
+        """The same count for a later map, whose job 0 is job `offset` of the names."""
+        self.offset = offset
+        return self
 
     def __call__(self, index, outcome):
         self.done += 1
         self.trials += outcome["trials"]["simulated"] + outcome["trials"]["cached"]
-        print(f"{self.title}: {self.names[index]} done; {self.done} of {len(self.names)}, {self.trials} trials, "
-              f"{time.time() - self.started:.0f} s", flush=True)
+        print(f"{self.title}: {self.names[self.offset + index]} done; {self.done} of {len(self.names)}, "
+              f"{self.trials} trials, {time.time() - self.started:.0f} s", flush=True)
 
 
 # GRIDS ON THE KIT'S INDEX POINTS
@@ -217,14 +319,76 @@ def search_settings(spec):
     }
 
 
+def halvings(width, resolution):
+    """Halvings that bring a bracket no wider than the resolution, as bisect stops."""
+    steps = 0
+    while width > resolution:
+        width /= 2
+        steps += 1
+    return steps
+
+
+def check_search(spec, where):
+    """[search] settings, and enough halvings to bring either starting bracket down to the resolution."""
+    search = spec.get("search")
+    if not isinstance(search, dict):
+        raise SpecError(f"{where}: no [search] section")
+    for name in ("resolution_ns", "max_steps", "max_widen", "seeded_span_ns", "first_bracket_ns"):
+        if name not in search:
+            raise SpecError(f"{where}: [search] {name} is missing")
+
+    def number(value):
+        return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+    for name in ("resolution_ns", "seeded_span_ns"):
+        if not number(search[name]) or search[name] <= 0:
+            raise SpecError(f"{where}: [search] {name} = {search[name]!r} is not a positive number")
+    for name in ("max_steps", "max_widen"):
+        if isinstance(search[name], bool) or not isinstance(search[name], int) or search[name] < 0:
+            raise SpecError(f"{where}: [search] {name} = {search[name]!r} is not a whole number of zero or more")
+    first = search["first_bracket_ns"]
+    if not (isinstance(first, list) and len(first) == 2 and all(number(value) for value in first)
+            and first[0] < first[1]):
+        raise SpecError(f"{where}: [search] first_bracket_ns = {first!r} is not two numbers, the first below the second")
+
+    # Widths as bracket() first sets them and after max_widen widenings, each of which doubles the step
+    settings = search_settings(spec)
+    widen = search["max_widen"]
+    brackets = [("seeded bracket (twice seeded_span_ns)", 2 * settings["seeded_span_s"]),
+                ("first bracket (first_bracket_ns)", 2 * settings["first_span_s"])]
+    if widen:
+        brackets += [(f"seeded bracket widened max_widen = {widen} times", settings["seeded_span_s"] * 2 ** widen),
+                     (f"first bracket widened max_widen = {widen} times", settings["first_span_s"] * 2 ** widen)]
+    needed, what, width = max((halvings(width, settings["resolution_s"]), what, width) for what, width in brackets)
+    if needed > search["max_steps"]:
+        raise SpecError(f"{where}: [search] max_steps = {search['max_steps']} cannot halve the {what}, "
+                        f"{width * 1e9:g} ns wide, down to resolution_ns = {search['resolution_ns']:g}, "
+                        f"which takes {needed} halvings")
+
+
+def check_testbench_arcs(description):
+    """The testbench clocks the cell's clock and moves one data pin against it, holding the other inputs low."""
+    clock = description["clock"]
+    for section, moved in (("delay", "data"), ("constraint", "pin")):
+        for number, arc in enumerate(description.get(section, []), start=1):
+            where = f"{description['path']} [[{section}]] {number}"
+            if arc["related_pin"] != clock:
+                raise SpecError(f"{where}: related_pin {arc['related_pin']!r} is not the clock {clock}, the only "
+                                f"pin the testbench clocks")
+            if arc.get("when") is not None:
+                raise SpecError(f"{where}: when {arc['when']!r} cannot be applied, because the testbench holds every "
+                                f"input other than {clock} and {arc[moved]} low")
+
+
 def prepare(cell, config_name, criterion_name, spec_path=None, config_folder=None, cells_folder=None):
     """Everything a run reads before its first simulation, checked, and the job that its workers start from."""
     spec_path = Path(spec_path or ROOT / "spec" / "bench.toml")
     spec = bench(spec_path)
     check_stimulus(spec, str(spec_path))
+    check_search(spec, str(spec_path))
     config = configuration(config_name, config_folder, bench_spec=spec)
     corner = dict(spec["corners"][config["corner"]], name=config["corner"])
-    criterion = make_criterion(criterion_name, spec)
+    criterion = make_criterion(criterion_name, spec, str(spec_path))
     description = cell_description(cell, cells_folder)
     override = config.get("netlists")
     override = override.format(cell=cell) if isinstance(override, str) else (override or {}).get(cell)
@@ -236,7 +400,8 @@ def prepare(cell, config_name, criterion_name, spec_path=None, config_folder=Non
     if unsupported:
         raise SpecError(f"{description['path']}: the testbench has no stimulus for {sorted(unsupported)}; "
                         f"it runs {sorted(TESTBENCH_TYPES)}")
-    models = str(kit.models_path(spec))
+    check_testbench_arcs(description)
+    models = str(kit.check_models_section(config["corner"], spec, str(spec_path)))
     width, height = kit.lef_size(cell, spec=spec)
     library = KitLiberty(kit.liberty_path(config["corner"], spec))
     header = library.header()
@@ -257,6 +422,7 @@ def probe_settings(spec):
             "band": stimulus["probe_band"]}
 
 
+@one_run_a_target
 def characterise(cell, config_name, criterion_name, workers=2, spec_path=None, out=None, tables=None,
                  config_folder=None, cells_folder=None):
     run = prepare(cell, config_name, criterion_name, spec_path, config_folder, cells_folder)
@@ -318,15 +484,17 @@ def characterise(cell, config_name, criterion_name, workers=2, spec_path=None, o
     started = time.time()
     restarts = spec["limits"]["session_restarts"]
     shutil.rmtree(job["run_folder"], ignore_errors=True)
+    remove_orphans(job["cache_folder"])
     with Runner(job, workers, restarts) as runner:
-        title = f"{short_name(cell)} {config_name} {criterion_name}"
-        probed = runner.map(probes, Progress(title, probe_names, started))
+        # One count over the probes and the tables, so the last line agrees with the run's summary
+        progress = Progress(f"{short_name(cell)} {config_name} {criterion_name}", probe_names + names, started)
+        probed = runner.map(probes, progress)
         drive = {}
         for (output, load), outcome in zip(probe_labels, probed):
             drive.setdefault(output, []).append([load, outcome["settle"]])
         calls = [(function, arguments + (drive,)) if function is not worker.capacitance else (function, arguments)
                  for function, arguments in calls]
-        outcomes = runner.map(calls, Progress(title, names, started))
+        outcomes = runner.map(calls, progress.after(len(probes)))
     elapsed = time.time() - started
 
     # TABLES
@@ -392,9 +560,17 @@ def characterise(cell, config_name, criterion_name, workers=2, spec_path=None, o
     }
     if trials["simulated"] + trials["cached"] > spec["limits"]["trials_per_cell"]:
         raise CharacterisationError(f"{trials} trials exceed the spec's limit of {spec['limits']['trials_per_cell']}")
+
+    # DIGEST AND FILE
+    # The digest is taken over the values as they read back from JSON, which is how the gate and writer see them
+    results[DIGEST] = measured_digest(json.loads(json.dumps(results)))
     out = Path(out or ROOT / "build" / "results" / config_name / criterion_name / f"{cell}.json")
     out.parent.mkdir(parents=True, exist_ok=True)
-    temporary = out.with_suffix(".tmp")
-    temporary.write_text(json.dumps(results, indent=1))
-    os.replace(temporary, out)
+    temporary = out.with_name(f"{out.name}.{os.getpid()}.tmp")
+    try:
+        temporary.write_text(json.dumps(results, indent=1))
+        check_measured(json.loads(temporary.read_text()), temporary)
+        os.replace(temporary, out)
+    finally:
+        temporary.unlink(missing_ok=True)
     return results, out

@@ -1,3 +1,10 @@
+import math
+
+from .spec import ROOT
+
+SPEC = str(ROOT / "spec" / "bench.toml")
+
+
 class CriterionError(ValueError):
     pass
 
@@ -19,17 +26,49 @@ def pushout_passes(delays, references, percent):
     return pushout_percent(delays, references) <= percent
 
 
-def settle_fraction(spec):
-    value = spec["criteria"].get("settle_fraction")
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < 1:
-        raise CriterionError(f"[criteria] settle_fraction = {value!r} is not a fraction of VDD between 0 and 1")
+def _number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float))
+
+
+def settle_fraction(spec, where=SPEC):
+    value = spec.get("criteria", {}).get("settle_fraction")
+    if not _number(value) or not 0 < value < 1:
+        raise CriterionError(f"{where}: [criteria] settle_fraction = {value!r} is not a fraction of VDD between 0 and 1")
     return float(value)
 
 
-def criterion(name, spec):
+def pushout_limit(spec, where=SPEC):
+    """Largest pushout in percent, exclusive, that a trial window can show.
+
+    The window runs from the clock edge for window_factor times the relaxed clock-to-Q, so a delay that grows
+    by (window_factor - 1) x 100% or more has no room to settle inside it.
+    """
+    factor = spec.get("stimulus", {}).get("window_factor")
+    if not _number(factor) or not math.isfinite(factor):
+        raise CriterionError(f"{where}: [stimulus] window_factor = {factor!r} is not a number")
+    if factor <= 1:
+        raise CriterionError(f"{where}: [stimulus] window_factor = {factor!r} leaves no room for a pushout; "
+                             f"the window must be longer than the relaxed clock-to-Q")
+    return (factor - 1) * 100
+
+
+def pushout_setting(spec, where=SPEC):
+    section = spec.get("criteria", {}).get("pushout")
+    if not isinstance(section, dict) or "percent" not in section:
+        raise CriterionError(f"{where}: [criteria.pushout] percent is missing")
+    percent, limit = section["percent"], pushout_limit(spec, where)
+    if not _number(percent) or not 0 < percent < limit:
+        raise CriterionError(
+            f"{where}: [criteria.pushout] percent = {percent!r} is not a number above 0 and below {limit:g}; "
+            f"[stimulus] window_factor = {spec['stimulus']['window_factor']:g} ends the trial window when the "
+            f"clock-to-Q has grown by {limit:g}%")
+    return float(percent)
+
+
+def criterion(name, spec, where=SPEC):
     if name == "pushout":
-        return {"name": "pushout", "percent": float(spec["criteria"]["pushout"]["percent"]),
-                "settle_fraction": settle_fraction(spec)}
+        return {"name": "pushout", "percent": pushout_setting(spec, where),
+                "settle_fraction": settle_fraction(spec, where)}
     if name == "pass_fail":
         raise CriterionError("the pass_fail criterion is not built yet")
     raise CriterionError(f"unknown criterion {name}")

@@ -27,6 +27,47 @@ def models_path(spec=None):
     return kit_path("models", spec)
 
 
+def model_sections(path):
+    """Sections that a model library defines with `.lib NAME` ... `.endl`, in lower case as ngspice reads them."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"{path}: no such model library")
+    sections, open_section = set(), None
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        words = line.lower().split()
+        if not words or words[0] not in (".lib", ".endl"):
+            continue
+
+        # A .lib card with a file and a section reads another library and opens nothing
+        if words[0] == ".lib" and len(words) == 2:
+            if open_section:
+                raise KitError(f"{path}:{number}: .lib {words[1]} opens inside section {open_section}")
+            open_section = words[1]
+        elif words[0] == ".endl":
+            if not open_section or words[1:2] not in ([], [open_section]):
+                raise KitError(f"{path}:{number}: {line.strip()} closes no open section")
+            sections.add(open_section)
+            open_section = None
+    if open_section:
+        raise KitError(f"{path}: section {open_section} has no .endl")
+    return sections
+
+
+def check_models_section(corner, spec, where):
+    """The corner's models section must be defined by the kit's model library."""
+    section = spec["corners"][corner].get("models")
+    if not isinstance(section, str) or not section.strip():
+        raise KitError(f"{where}: [corners.{corner}] models = {section!r} is not the name of a model library section")
+    path = models_path(spec)
+    if not path.is_file():
+        raise KitError(f"{where}: [kit] models names {path}, and there is no such model library")
+    sections = model_sections(path)
+    if section.strip().lower() not in sections:
+        raise KitError(f"{where}: [corners.{corner}] models = {section!r} is not a section of the model library "
+                       f"{path}, which defines {', '.join(sorted(sections)) or 'none'}")
+    return path
+
+
 def subckt(cell, netlist=None, spec=None):
     """The cell's .subckt block, with continuation lines joined."""
     path = Path(netlist) if netlist else kit_path("netlist", spec)

@@ -1,10 +1,42 @@
+import hashlib
+import json
+
 from .spec import SpecError
 
 TABLES = ("delay", "constraint", "capacitance")
+DIGEST = "measured_sha256"
 
 
 class IncompleteResults(SpecError):
     pass
+
+
+class AlteredResults(SpecError):
+    pass
+
+
+# DIGEST OF THE MEASURED VALUES
+
+def measured_digest(results):
+    """sha256 of every field of a result but the digest itself, as canonical JSON: keys sorted, no spaces,
+    ASCII only."""
+    body = {key: value for key, value in results.items() if key != DIGEST}
+    text = json.dumps(body, sort_keys=True, separators=(",", ":"), ensure_ascii=True)
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def check_measured(results, where):
+    """Refuse a result whose values were changed after the run, or that carries no digest."""
+    if not isinstance(results, dict):
+        raise AlteredResults(f"{where}: not a result")
+    recorded = results.get(DIGEST)
+    if recorded is None:
+        raise AlteredResults(f"{where}: records no {DIGEST}, so values changed after the run could not be told")
+    actual = measured_digest(results)
+    if recorded != actual:
+        raise AlteredResults(f"{where}: {DIGEST} {recorded} is not the digest of the file's values ({actual}), "
+                             f"so they were changed after the run")
+    return results
 
 
 def declared_tables(description):

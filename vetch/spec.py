@@ -153,6 +153,16 @@ def check_description(description, where):
                 _pin_of(arc, key, directions[direction], direction, arc_where)
             _when(arc, inputs, arc_where)
             _timing_types(section, arc, arc_where)
+            _moved_pins(section, arc, description["clock"], arc_where)
+
+
+def _moved_pins(section, arc, clock, where):
+    if section == "delay" and arc["data"] == clock:
+        raise SpecError(f"{where}: data {arc['data']!r} is the cell's clock; data must be the input whose value "
+                        f"the clock captures")
+    if section == "constraint" and arc["pin"] == arc["related_pin"]:
+        raise SpecError(f"{where}: pin {arc['pin']!r} is also the related_pin; a constraint holds one pin against "
+                        f"another")
 
 
 def _timing_types(section, arc, where):

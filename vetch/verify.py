@@ -8,7 +8,7 @@ import numpy
 
 from . import kit
 from .liberty.reader import INDEX_TOLERANCE, KitLiberty, LibertyReadError, counterpart
-from .results import check_complete
+from .results import AlteredResults, check_complete, check_measured
 from .spec import TABLE_KINDS, SpecError, bench, cell_description, timing_kind
 
 # Delays and constraints are judged, transitions reported beside the delays
@@ -64,6 +64,10 @@ def kit_load_results(path):
         raise KitGateError(f"{path}: not a result file ({error})") from None
     if not isinstance(results, dict):
         raise KitGateError(f"{path}: not a result file")
+    try:
+        check_measured(results, path)
+    except AlteredResults as error:
+        raise KitGateError(str(error)) from None
     for key in ("cell", "corner", "kit_liberty", "arcs"):
         if key not in results:
             raise KitGateError(f"{path}: missing '{key}'")

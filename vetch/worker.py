@@ -1,6 +1,9 @@
+import ctypes
 import functools
+import multiprocessing
 import os
 import shutil
+import signal
 from pathlib import Path
 
 import numpy
@@ -12,6 +15,7 @@ from .search import SearchError
 from .testbench import DeckError, Drive, FlipFlopLayout, deck_text, trial_deck, vector_list
 
 SESSION_SETTINGS = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
+PR_SET_PDEATHSIG = 1  # linux/prctl.h
 
 
 class TrialError(RuntimeError):
@@ -169,6 +173,23 @@ class Worker:
 # JOBS RUN IN A WORKER PROCESS
 WORKER = None
 FAILURE = None
+
+
+def join_pool(initializer, *arguments):
+    """Pool initializer: ties the worker to its parent and then runs `initializer`. SIGINT from a terminal
+    reaches the whole process group, so the worker ignores it and leaves the stop to the parent, which kills
+    it. The parent starts workers with SIGINT and SIGTERM blocked, and they are unblocked here."""
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.pthread_sigmask(signal.SIG_UNBLOCK, {signal.SIGINT, signal.SIGTERM})
+
+    # Killed with the parent, so that an orphan never runs on and blocks on the pool's pipes
+    libc = ctypes.CDLL(None, use_errno=True)
+    libc.prctl.argtypes = [ctypes.c_int, ctypes.c_ulong, ctypes.c_ulong, ctypes.c_ulong, ctypes.c_ulong]
+    if libc.prctl(PR_SET_PDEATHSIG, signal.SIGKILL, 0, 0, 0) != 0:
+        raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) refused")
+    if os.getppid() != multiprocessing.parent_process().pid:
+        os._exit(1)  # the parent died before the call above, which therefore never fires
+    initializer(*arguments)
 
 
 def setup(job, slots=None):

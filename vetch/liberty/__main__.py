@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from .. import kit, spec
+from ..results import check_measured
 from ..verify import kit_failures
 from .merge import merge
 from .reader import KitLiberty, LibertyReadError, check_corner, parse
@@ -21,16 +22,31 @@ def _json(path):
         raise WriterError(f"{path}: not JSON ({error})") from None
 
 
+def _scratch(out):
+    return out.with_name(out.name + ".partial")
+
+
+def _clear(out):
+    """Remove an earlier library at the output, so a run that fails leaves none behind for a later merge."""
+    out = Path(out)
+    for path in (out, _scratch(out)):
+        path.unlink(missing_ok=True)
+
+
 def _publish(text, out):
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    scratch = out.with_name(out.name + ".partial")
-    scratch.write_text(text)
-    os.replace(scratch, out)
+    scratch = _scratch(out)
+    try:
+        scratch.write_text(text)
+        os.replace(scratch, out)
+    finally:
+        scratch.unlink(missing_ok=True)
 
 
 def write(arguments):
-    results = _json(arguments.results)
+    _clear(arguments.out)
+    results = check_measured(_json(arguments.results), arguments.results)
     if results.get("corner") != arguments.corner:
         raise WriterError(f"{arguments.results}: results of corner {results.get('corner')}, not {arguments.corner}")
     bench_spec = spec.bench()
@@ -57,11 +73,12 @@ def write(arguments):
 
 
 def merge_files(arguments):
-    libraries = []
-    for path in arguments.inputs:
-        if not Path(path).is_file():
-            raise WriterError(f"{path}: no such file")
-        libraries.append((path, Path(path).read_text()))
+    # Inputs are read before the output is cleared, in case the output is one of them
+    missing = [path for path in arguments.inputs if not Path(path).is_file()]
+    libraries = [(path, Path(path).read_text()) for path in arguments.inputs if path not in missing]
+    _clear(arguments.output)
+    if missing:
+        raise WriterError(f"{missing[0]}: no such file")
     _publish(merge(libraries), arguments.output)
 
 

@@ -1,9 +1,10 @@
+import hashlib
 import math
 import re
 
 import numpy
 
-from ..results import IncompleteResults, check_complete
+from ..results import DIGEST, AlteredResults, IncompleteResults, check_complete, check_measured
 from ..spec import (PG_TYPES, STATE_GROUPS, STATE_OPTIONS, TABLE_KINDS, TABLE_VARIABLES, TIMING_SENSES, SpecError,
                     short_name, timing_kind)
 from .reader import HEADER_NUMBERS, HEADER_STRINGS
@@ -87,7 +88,23 @@ def convert_table(name, table, header, where):
             count = len(row) if isinstance(row, list) else "no"
             raise WriterError(f"{where}: values row {row_number} holds {count} entries for {len(index_2)} index_2 points")
         rows.append([to_time(finite(value, f"{where} values[{row_number}]"), time_unit) for value in row])
+    if name in TABLE_KINDS["delay"]:
+        _check_load_rise(rows, table, where)
     return {"variables": variables, "index_1": index_1, "index_2": index_2, "values": rows}
+
+
+def _check_load_rise(rows, table, where):
+    """Refuse a delay or transition that is not positive, or that falls as the load grows."""
+    def point(i, j):
+        return f"index_1 {table['index_1'][i] * 1e9:g} ns, index_2 {table['index_2'][j] * 1e12:g} pF"
+
+    for i, row in enumerate(rows):
+        for j, value in enumerate(row):
+            if value <= 0:
+                raise WriterError(f"{where}: {number(value)} at {point(i, j)} is not positive")
+            if j and value < row[j - 1]:
+                raise WriterError(f"{where}: {number(value)} at {point(i, j)} is less than {number(row[j - 1])} at "
+                                  f"index_2 {table['index_2'][j - 1] * 1e12:g} pF, so it falls as the load grows")
 
 
 def choose_template(variables, shape, header):
@@ -130,7 +147,25 @@ def _template_lines(template, depth):
 
 # LIBRARY HEADER
 
-def provenance(results):
+def library_name(kit_library, cell=None):
+    """Name of the merged library, or of the library of one cell when the cell is given."""
+    return f"vetch_{kit_library}" + (f"__{short_name(cell)}" if cell else "")
+
+
+def cell_group_digest(text):
+    """sha256 of a cell group as it stands in the file, from the indent of its cell line to the newline after its
+    closing brace."""
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def header_digest(text):
+    """sha256 of the library group's attributes between its name and its first cell, without the comment and the
+    templates, line by line with the indent dropped, so that a written and a merged library give the same."""
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    return hashlib.sha256("\n".join(lines).encode()).hexdigest()
+
+
+def provenance(results, cell_digest=None, header_sha256=None):
     where = f"results of {results.get('cell', 'unknown cell')}"
     criterion = require(results, "criterion", where)
     config = require(results, "config", where)
@@ -147,7 +182,12 @@ def provenance(results):
         f"reltol {require(config, 'reltol', f'{where} config')}",
         f"tstep {require(config, 'tstep_ns', f'{where} config')} ns",
         f"fingerprint {require(results, 'fingerprint', where)}",
+        f"{DIGEST} {require(results, DIGEST, where)}",
     ]
+    if cell_digest:
+        parts.append(f"cell_group_sha256 {cell_digest}")
+    if header_sha256:
+        parts.append(f"header_sha256 {header_sha256}")
     inputs = require(results, "inputs", where)
     if not isinstance(inputs, dict) or not inputs:
         raise WriterError(f"{where}: 'inputs' holds no hashes")
@@ -165,10 +205,10 @@ def _operating_conditions_lines(condition):
     return lines
 
 
-def _library_lines(header, comment, templates):
+def _library_lines(library, header, comment, templates):
     """The library group's opening and the kit header's attributes, operating conditions and templates; the
     cells and the closing brace follow."""
-    lines = [GENERATED, f"library ({quoted('vetch_' + header['library'])}) {{"]
+    lines = [GENERATED, f"library ({quoted(library)}) {{"]
     lines.append(attribute(1, "comment", quoted(comment, "comment")))
     for name in HEADER_STRINGS:
         if header.get(name):
@@ -370,6 +410,10 @@ def write_cell(results, description, header, leave_out=()):
     A sequential cell is written whole or not at all, because a cell without its launch arc or one of its
     checks would be timed by STA as if that path were unconstrained.
     """
+    try:
+        check_measured(results, f"results of {results.get('cell')}")
+    except AlteredResults as error:
+        raise WriterError(str(error)) from None
     templates = {}
     cell_lines = _cell_lines(results, description, header, templates)
     try:
@@ -381,5 +425,11 @@ def write_cell(results, description, header, leave_out=()):
         raise WriterError(f"results of {results['cell']}: groups to leave out {sorted(unknown)} are not in the results")
     if leave_out:
         cell_lines, templates = [], {}
-    lines = _library_lines(header, provenance(results), templates) + cell_lines + ["}", ""]
+
+    # The cell group's digest covers its lines and the newline after them, as the group stands in the file
+    digest = cell_group_digest("\n".join(cell_lines) + "\n") if cell_lines else None
+    library = library_name(header["library"], results["cell"])
+    # Lines 0 to 2 are the generated-by line, the library line and the comment
+    attributes = header_digest("\n".join(_library_lines(library, header, "", {})[3:]))
+    lines = _library_lines(library, header, provenance(results, digest, attributes), templates) + cell_lines + ["}", ""]
     return "\n".join(lines)

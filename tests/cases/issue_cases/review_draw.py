@@ -13,8 +13,14 @@ RESULT = ROOT / "build" / "results" / "extracted_c" / "pushout" / "sky130_fd_sc_
 FOLDER = ROOT / "build" / "run" / "review_draw"
 BOUND_PS = 5.0
 
-# Clock slew and data slew in ns, all in the last interval of both axes
-POINTS = [(0.7761, 0.9961), (1.3278, 1.1616), (0.5055, 1.3836)]
+# Clock slew and data slew in ns of each review draw. Seed 7211 drew three points in the last interval of
+# both axes, seed 90417 three points in each quadrant of the 3x3 grid.
+DRAWS = {
+    "7211": [(0.7761, 0.9961), (1.3278, 1.1616), (0.5055, 1.3836)],
+    "90417": [(0.3758, 0.4435), (0.2589, 0.2211), (0.0485, 0.2846), (1.2819, 0.1761), (1.3649, 0.2609),
+              (1.4272, 0.2424), (0.1600, 0.6602), (0.4449, 1.2101), (0.2884, 0.9441), (1.0788, 0.5504),
+              (1.3274, 1.2538), (1.4154, 0.6163)],
+}
 
 
 def interval(index, point):
@@ -45,7 +51,9 @@ def bilinear(index_1, index_2, values, x, y):
 def main():
     parser = argparse.ArgumentParser(description="Bilinear interpolation of the constraint tables against a direct search")
     parser.add_argument("result", nargs="?", type=Path, default=RESULT)
+    parser.add_argument("--draw", choices=sorted(DRAWS), default="7211", help="seed of the review draw")
     arguments = parser.parse_args()
+    points = DRAWS[arguments.draw]
 
     # RESULT FILE
     path = arguments.result.resolve()
@@ -74,7 +82,7 @@ def main():
         kind = arc["timing_type"].split("_")[0]
         for name in ("rise_constraint", "fall_constraint"):
             table = arc["tables"][name]
-            for clock_ns, data_ns in POINTS:
+            for clock_ns, data_ns in points:
                 label = f"{arc['pin']} {arc['timing_type']:12s} {name:15s} CLK {clock_ns:.4f} ns, {arc['pin']} {data_ns:.4f} ns"
                 try:
                     row = worker.constraint_row(arc["pin"], kind, name == "rise_constraint", clock_ns * 1e-9,
@@ -91,7 +99,7 @@ def main():
                       f"error {error_ps:+5.1f} ps, {verdict}", flush=True)
 
     if failures:
-        sys.exit(f"{failures} of {2 * 2 * len(POINTS)} searches failed")
+        sys.exit(f"{failures} of {2 * 2 * len(points)} searches failed")
 
 
 if __name__ == "__main__":

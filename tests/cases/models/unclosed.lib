@@ -1,0 +1,3 @@
+* A section with no .endl
+.lib tt
+.param corner_factor=1

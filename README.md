@@ -11,7 +11,17 @@ make          # installs the Python packages, then extracts and characterises th
 make test     # unit and flow tests
 ```
 
-`make` leaves the result files in build/results/CONFIG/pushout/, the kit comparisons in build/verify/CONFIG/pushout/ and the Liberty in build/liberty/CONFIG/pushout/, with the hand-over pair's files merged into build/liberty/vetch_tt.lib. One cell under one configuration and criterion is one make target, named by its path alone, for example `make build/liberty/extracted_c/pushout/sky130_fd_sc_hd__dfxtp_4.lib WORKERS=8` or the same under `baseline`. A run prints a line for every table row it finishes, with the trials done and the time since it began. `make handover CELLS="..."` copies the hand-over pair's files into liberty/.
+`make` leaves the result files in build/results/CONFIG/pushout/, the kit comparisons in build/verify/CONFIG/pushout/ and the Liberty in build/liberty/CONFIG/pushout/, with the hand-over pair's files merged into build/liberty/vetch_tt.lib. One cell under one configuration and criterion is one make target, named by its path alone, for example `make build/liberty/extracted_c/pushout/sky130_fd_sc_hd__dfxtp_4.lib WORKERS=8` or the same under `baseline`. A target depends on the package, spec/bench.toml, its own configuration and its own cell description, so editing one description reruns only that cell. A run prints a line for every probe and table row it finishes, with the jobs and trials done and the time since it began.
+
+| Command | Effect |
+| --- | --- |
+| `make merge CELLS="..."` | merges the hand-over pair's per-cell libraries of the corner (CONFIG picks the corner, tt by default) into build/liberty/vetch_CORNER.lib |
+| `make handover CELLS="..."` | builds and merges the cells, copies their per-cell libraries into liberty/CORNER/ and merges everything there into liberty/vetch_CORNER.lib |
+| `make rewrite` | writes the hand-over pair's Liberty again from the result files already built, with no simulation |
+
+A merged library comes from one model library, ngspice version, kit Liberty and LEF, deck template, spec, configuration and package source, and merge refuses per-cell libraries that record different ones. After any change to the package, the spec or the kit, every committed cell of the corner must therefore be refreshed together, for example `make handover CELLS="$(ls liberty/tt/*.lib | xargs -n1 basename | sed 's/\.lib$//')" WORKERS=8`. Trials whose decks did not change come from build/cache, so the refresh simulates only what the change touched.
+
+A run holds a lock on build/results/CONFIG/CRITERION/CELL.lock, so a second run of the same target fails at once and names the first. The lock goes with the process, so a run that dies or is killed leaves none behind. Targets can be handed to a batch scheduler through the recipe prefix `RUN`, for example `make -j 64 RUN="srun -c 8 --" WORKERS=8 ...` under Slurm, with build/ on shared storage.
 
 Two folders are kept between runs:
 
