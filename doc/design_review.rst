@@ -364,13 +364,15 @@ sets of errors until grid refinement and the unseen-point gate take them over.
        started, without naming spec/bench.toml or the key.
      - medium
      - The model library's sections are read before any worker starts. The
-       description check refuses a data pin that is the clock, a constraint pin
-       that is its own related pin, a related pin other than the clock and a
-       ``when`` that the testbench cannot apply.
+       description check refuses a data pin that is the clock or that the
+       clock does not capture, a constraint pin that is its own related pin,
+       a related pin other than the clock and a ``when`` that the testbench
+       cannot apply.
      - ``tests/test_spec_settings.py``
        (``test_model_section_the_library_lacks_is_named``,
        ``test_arc_that_moves_its_clock_is_refused``,
-       ``test_arc_the_testbench_cannot_run_is_refused``).
+       ``test_arc_the_testbench_cannot_run_is_refused``,
+       ``test_delay_data_the_clock_does_not_capture_is_refused``).
    * - SIGTERM left two workers and the resource tracker running (140 more
        cache entries), and SIGINT left a 0-byte temporary cache file and a
        traceback.

@@ -62,9 +62,12 @@ Liberty apart from its ``comment``, compared line by line. ``make sample`` at
 run fingerprint 90505563 (C-only; 90bb22f9 plain), after the repairs of the
 review of the landed bench, took every trial from the cache, and its result
 files differ from those at f70d6df4 only in the inputs, fingerprint, digest,
-wall time and worker count, compared field by field. The committed library
-is from that run and differs from the one before only in its name and
-``comment``. The plain library lost its cell, as the whole-cell rule of the
+wall time and worker count, compared field by field. The check of the pins
+that the clock captures came after it, and ``make sample`` at run
+fingerprint acae3598 (C-only; aebd3e4d plain) gave a hand-over library that
+differs from the one of 90505563 only in its ``comment``, compared line by
+line. The committed library is from that run and differs from the one
+before the repairs only in its name and ``comment``. The plain library lost its cell, as the whole-cell rule of the
 kit gate requires.
 The setup group of the extracted flavour passes with 12.2 ps to spare. Its
 worst points lie at a clock slew of 1.5 ns, where our setup is later than the
@@ -256,8 +259,10 @@ is written. The checks are:
   committed settings, against 24).
 - The model library defines the corner's section (``.lib tt`` to ``.endl``).
 - A delay arc's data pin is not the clock, a constraint pin is not its own
-  related pin, every arc is timed from the cell's clock, and no arc carries a
-  ``when``, because the testbench holds the other inputs low.
+  related pin, and the pin that an edge delay, a setup or a hold moves is
+  named in ``next_state`` (``data_in`` for a latch). Every arc is timed from
+  the cell's clock, and no arc carries a ``when``, because the testbench
+  holds the other inputs low.
 
 Every trial of the cache carries a sha256 of its stored vectors, which is
 checked on each read. An entry that fails it, or does not parse, is removed,

@@ -7,7 +7,7 @@ from vetch.characterise import characterise, check_search, halvings, prepare, se
 from vetch.criteria import CriterionError
 from vetch.kit import KitError
 from vetch.search import SearchError, bisect, bracket
-from vetch.spec import ROOT, SpecError, bench
+from vetch.spec import ROOT, SpecError, bench, check_description, read_toml
 
 CELL = "sky130_fd_sc_hd__dfxtp_4"
 MODELS = ROOT / "tests" / "cases" / "models"
@@ -249,7 +249,7 @@ def test_arc_that_moves_its_clock_is_refused(folders, old, new, message):
     ('related_pin = "CLK"\ntiming_type', 'related_pin = "D"\ntiming_type',
      r"\[\[delay\]\] 1: related_pin 'D' is not the clock CLK"),
     ('pin = "D"\nrelated_pin = "CLK"', 'pin = "CLK"\nrelated_pin = "D"',
-     r"\[\[constraint\]\] 1: related_pin 'D' is not the clock CLK"),
+     r"\[\[constraint\]\] 1: pin 'CLK' has setup_rising, hold_rising but is not in \[ff\] next_state = 'D'"),
     ('data = "D"', 'data = "D"\nwhen = "D"', r"\[\[delay\]\] 1: when 'D' cannot be applied"),
     ('output = "Q"', 'output = "Q"\nwhen = "!D"', r"\[\[constraint\]\] 1: when '!D' cannot be applied"),
 ])
@@ -262,3 +262,45 @@ def test_committed_arcs_are_kept(folders):
     run = prepared(folders)
     assert [arc["data"] for arc in run["description"]["delay"]] == ["D"]
     assert [arc["pin"] for arc in run["description"]["constraint"]] == ["D"]
+
+
+# PINS THE CLOCK CAPTURES
+# dfrtp_1 has a third input, RESET_B, which the clock edge never captures
+
+def reset_flop(delay_data="D", constraint_pin="D", types=("setup_rising", "hold_rising")):
+    description = read_toml(ROOT / "tests" / "cases" / "liberty" / "dfrtp_1.toml")
+    description["delay"] = [{"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
+                             "timing_sense": "non_unate", "data": delay_data}]
+    description["constraint"] = [{"pin": constraint_pin, "related_pin": "CLK", "types": list(types), "output": "Q"}]
+    return description
+
+
+def test_captured_pins_are_kept():
+    check_description(reset_flop(), "dfrtp_1.toml")
+
+
+def test_delay_data_the_clock_does_not_capture_is_refused():
+    with pytest.raises(SpecError, match=r"^dfrtp_1.toml \[\[delay\]\] 1: data 'RESET_B' is not in \[ff\] next_state = 'D'"):
+        check_description(reset_flop(delay_data="RESET_B"), "dfrtp_1.toml")
+
+
+def test_setup_on_a_pin_the_clock_does_not_capture_is_refused():
+    with pytest.raises(SpecError, match=r"^dfrtp_1.toml \[\[constraint\]\] 1: pin 'RESET_B' has setup_rising, "
+                                        r"hold_rising but is not in \[ff\] next_state = 'D'"):
+        check_description(reset_flop(constraint_pin="RESET_B"), "dfrtp_1.toml")
+
+
+def test_recovery_on_a_pin_outside_next_state_is_left_to_its_own_check():
+    check_description(reset_flop(constraint_pin="RESET_B", types=("recovery_rising",)), "dfrtp_1.toml")
+
+
+def test_latch_data_is_read_from_data_in():
+    description = read_toml(ROOT / "tests" / "cases" / "liberty" / "dlxtp_1.toml")
+    description["constraint"] = [{"pin": "D", "related_pin": description["clock"], "types": ["setup_falling"],
+                                  "output": description["outputs"][0]}]
+    check_description(description, "dlxtp_1.toml")
+    description["latch"]["data_in"] = "!D"
+    check_description(description, "dlxtp_1.toml")
+    description["latch"]["data_in"] = "Q_N"
+    with pytest.raises(SpecError, match=r"pin 'D' has setup_falling but is not in \[latch\] data_in = 'Q_N'"):
+        check_description(description, "dlxtp_1.toml")

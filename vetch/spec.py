@@ -153,16 +153,29 @@ def check_description(description, where):
                 _pin_of(arc, key, directions[direction], direction, arc_where)
             _when(arc, inputs, arc_where)
             _timing_types(section, arc, arc_where)
-            _moved_pins(section, arc, description["clock"], arc_where)
+            _moved_pins(section, arc, description["clock"], (group, required[1], state[required[1]]), arc_where)
 
 
-def _moved_pins(section, arc, clock, where):
-    if section == "delay" and arc["data"] == clock:
-        raise SpecError(f"{where}: data {arc['data']!r} is the cell's clock; data must be the input whose value "
-                        f"the clock captures")
-    if section == "constraint" and arc["pin"] == arc["related_pin"]:
+def _moved_pins(section, arc, clock, captured, where):
+    """The pin an arc moves against the clock: never the clock itself, and for an edge delay, setup or hold, a pin
+    of the expression that the clock captures (next_state or data_in)."""
+    group, key, expression = captured
+    names = set(re.findall(r"[A-Za-z_]\w*", str(expression)))
+    if section == "delay":
+        if arc["data"] == clock:
+            raise SpecError(f"{where}: data {arc['data']!r} is the cell's clock; data must be the input whose value "
+                            f"the clock captures")
+        if arc["timing_type"] in ("rising_edge", "falling_edge") and arc["data"] not in names:
+            raise SpecError(f"{where}: data {arc['data']!r} is not in [{group}] {key} = {expression!r}, so the clock "
+                            f"edge would not carry it to {arc['pin']}")
+        return
+    if arc["pin"] == arc["related_pin"]:
         raise SpecError(f"{where}: pin {arc['pin']!r} is also the related_pin; a constraint holds one pin against "
                         f"another")
+    checks = [name for name in arc.get("types", []) if name.split("_")[0] in ("setup", "hold")]
+    if checks and arc["pin"] not in names:
+        raise SpecError(f"{where}: pin {arc['pin']!r} has {', '.join(checks)} but is not in [{group}] {key} = "
+                        f"{expression!r}, so the clock edge does not capture it")
 
 
 def _timing_types(section, arc, where):
