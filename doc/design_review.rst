@@ -336,12 +336,16 @@ sets of errors until grid refinement and the unseen-point gate take them over.
      - high
      - The result file carries ``measured_sha256`` over every other field,
        checked by the kit gate and the writer. The writer records it with a
-       sha256 of the cell group, which merge checks. The writer refuses a delay
-       or transition table that is not positive or falls along the load.
+       sha256 of the cell group and one of the header, which merge checks.
+       The kit report carries the results' digest and its own, checked by the
+       writer and the pending check. The writer refuses a delay or transition
+       table that is not positive or falls along the load.
      - ``tests/test_result_digest.py`` (``test_any_changed_field_is_refused``,
        ``test_kit_gate_refuses_an_altered_result``,
        ``test_writer_refuses_an_altered_result_and_leaves_no_library``),
-       ``tests/test_merge_inputs.py``, ``test_edited_cell_group_is_refused``,
+       ``tests/test_merge_inputs.py`` (``test_edited_cell_group_is_refused``,
+       ``test_edited_header_is_refused``), ``tests/test_liberty_merge.py``,
+       ``test_write_command_refuses_a_kit_report_changed_after_the_gate``,
        and ``tests/test_writer_refusals.py``,
        ``test_delay_falling_one_step_with_load_is_refused``.
    * - ``[criteria.pushout] percent = 0`` wrote tables from noise with exit 0,

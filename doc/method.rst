@@ -63,10 +63,10 @@ run fingerprint 90505563 (C-only; 90bb22f9 plain), after the repairs of the
 review of the landed bench, took every trial from the cache, and its result
 files differ from those at f70d6df4 only in the inputs, fingerprint, digest,
 wall time and worker count, compared field by field. The check of the pins
-that the clock captures came after it, and ``make sample`` at run
-fingerprint acae3598 (C-only; aebd3e4d plain) gave a hand-over library that
-differs from the one of 90505563 only in its ``comment``, compared line by
-line. The committed library is from that run and differs from the one
+that the clock captures and the kit report's digests came after it, and
+``make sample`` at run fingerprint 13c1e05d (C-only; 0afdf502 plain) gave a
+hand-over library that differs from the one of 90505563 only in its
+``comment``, compared line by line. The committed library is from that run and differs from the one
 before the repairs only in its name and ``comment``. The plain library lost its cell, as the whole-cell rule of the
 kit gate requires.
 The setup group of the extracted flavour passes with 12.2 ps to spare. Its
@@ -208,7 +208,12 @@ whose digest is missing or differs, so a value edited after the run is never
 taken as measured. The writer records that digest in the cell's comment entry
 with a sha256 of the cell group it wrote (``cell_group_sha256``), and merge
 recomputes the latter from the text and refuses a library whose cell was
-edited after writing. The writer also refuses a delay or transition table
+edited after writing, and a sha256 of the library header, which merge
+checks the same way. The kit report carries the digest of the results it
+judged and one of its own. The writer, which takes its leave-out list from
+the report, and the pending check recompute them, so a verdict edited after
+the gate, or a report of other results, is refused. The writer also refuses a
+delay or transition table
 with a value that is not positive or that falls as the load grows, naming
 the point.
 

@@ -10,6 +10,8 @@ from liberty_cases import CASES, case, command, stamped, written
 from vetch import kit
 from vetch.liberty.reader import read_header
 from vetch.liberty.merge import MERGED, MergeError, merge
+from vetch.results import DIGEST, measured_digest
+from vetch.verify import REPORT_DIGEST
 
 
 @pytest.fixture(scope="module")
@@ -194,10 +196,14 @@ def test_missing_input_writes_nothing(header, tmp_path):
 
 # WRITE COMMAND
 
-def kit_report(results, failing):
+def kit_report(results, failing, change=None):
+    """A kit report on the stamped results, carrying both digests as the gate writes them."""
     groups = sorted({arc["group"] for arc in results["arcs"]})
-    return {"cell": results["cell"], "corner": results["corner"],
-            "groups": [{"group": group, "pass": group not in failing, "median_pct": 30.7} for group in groups]}
+    report = {"cell": results["cell"], "corner": results["corner"], "results_sha256": stamped(results)[DIGEST],
+              "groups": [{"group": group, "pass": group not in failing, "median_pct": 30.7} for group in groups]}
+    if change:
+        change(report)
+    return dict(report, **{REPORT_DIGEST: measured_digest(report, REPORT_DIGEST)})
 
 
 def stamped_case(cell, folder):
@@ -225,6 +231,20 @@ def test_write_command_with_kit_report(tmp_path):
     assert 'when : "RESET_B"' in (tmp_path / "dfrtp_1.lib").read_text()
 
 
+def test_write_command_refuses_a_kit_report_changed_after_the_gate(tmp_path):
+    report = kit_report(case("dfxtp_4"), {"CLK->Q"})
+    report["groups"] = [dict(group, **{"pass": True}) for group in report["groups"]]
+    path = tmp_path / "kit.json"
+    path.write_text(json.dumps(report))
+    out = tmp_path / "dfxtp_4.lib"
+    out.write_text("library (earlier) {\n}\n")
+    run = command("write", "--results", stamped_case("dfxtp_4", tmp_path), "--corner", "tt", "--out", out,
+                  "--leave-out-report", path)
+    assert run.returncode != 0
+    assert f"{path}: {REPORT_DIGEST} " in run.stderr and "changed after the kit gate wrote it" in run.stderr
+    assert not out.exists()
+
+
 @pytest.mark.parametrize("arguments, message", [
     (["--results", "{cases}/nocell.json", "--corner", "tt"], "no such file"),
     (["--results", "{garbled}", "--corner", "tt"], "not JSON"),
@@ -240,8 +260,7 @@ def test_write_command_refuses_bad_input(tmp_path, arguments, message):
     garbled.write_text('{"cell": "sky130_fd_sc_hd__dfxtp_4", ')
     results = case("dfxtp_4")
     partial = tmp_path / "partial.json"
-    report = kit_report(results, set())
-    report["groups"].pop()
+    report = kit_report(results, set(), change=lambda report: report["groups"].pop())
     partial.write_text(json.dumps(report))
     results["arcs"][2]["tables"]["cell_fall"]["values"][3][3] = None
     broken = tmp_path / "broken.json"

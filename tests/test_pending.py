@@ -5,6 +5,8 @@ import sys
 import pytest
 
 from vetch import pending
+from vetch.results import measured_digest
+from vetch.verify import REPORT_DIGEST
 from vetch.spec import ROOT
 
 CELL = "sky130_fd_sc_hd__dfxtp_4"
@@ -30,6 +32,11 @@ MISSED = report(group("CLK->Q", "delay", 30.66, False), group("D:setup_rising", 
 def write(path, text):
     path.write_text(text)
     return path
+
+
+def saved(report):
+    """A report as the kit gate writes it, with its own digest."""
+    return json.dumps(dict(report, **{REPORT_DIGEST: measured_digest(report, REPORT_DIGEST)}))
 
 
 # PENDING LIST
@@ -111,7 +118,7 @@ def run(*arguments):
 
 
 def test_command_check_kit(tmp_path):
-    report_path = write(tmp_path / f"{CELL}.kit.json", json.dumps(MISSED))
+    report_path = write(tmp_path / f"{CELL}.kit.json", saved(MISSED))
     empty = write(tmp_path / "empty", "# nothing pending\n")
     failed = run("check-kit", "--pending", empty, report_path)
     assert failed.returncode == 1
@@ -125,6 +132,20 @@ def test_command_check_kit(tmp_path):
     assert "2 groups in 1 reports, 0 problems" in passed.stdout
 
 
+def test_command_check_kit_on_an_edited_report(tmp_path):
+    edited = json.loads(saved(MISSED))
+    edited["groups"][0]["pass"] = True
+    report_path = write(tmp_path / f"{CELL}.kit.json", json.dumps(edited))
+    failed = run("check-kit", "--pending", write(tmp_path / "empty", ""), report_path)
+    assert failed.returncode == 1
+    assert f"{report_path}: {REPORT_DIGEST} " in failed.stderr and "changed after the kit gate wrote it" in failed.stderr
+
+    unstamped = write(tmp_path / "unstamped.kit.json", json.dumps(MISSED))
+    failed = run("check-kit", "--pending", write(tmp_path / "empty", ""), unstamped)
+    assert failed.returncode == 1
+    assert f"{unstamped}: records no {REPORT_DIGEST}" in failed.stderr
+
+
 def test_command_check_kit_on_a_garbled_report(tmp_path):
     report_path = write(tmp_path / "cell.kit.json", '{"cell": "x", "groups": [')
     empty = write(tmp_path / "empty", "")
@@ -134,14 +155,14 @@ def test_command_check_kit_on_a_garbled_report(tmp_path):
 
 
 def test_command_check_kit_on_a_report_without_groups(tmp_path):
-    report_path = write(tmp_path / "cell.kit.json", json.dumps(report()))
+    report_path = write(tmp_path / "cell.kit.json", saved(report()))
     failed = run("check-kit", "--pending", write(tmp_path / "empty", ""), report_path)
     assert failed.returncode == 1
     assert "no groups" in failed.stderr
 
 
 def test_command_check_kit_names_rows_it_did_not_judge(tmp_path):
-    report_path = write(tmp_path / f"{CELL}.kit.json", json.dumps(report(group("CLK->Q", "delay", 20.0, True))))
+    report_path = write(tmp_path / f"{CELL}.kit.json", saved(report(group("CLK->Q", "delay", 20.0, True))))
     other = "kit:baseline/sky130_fd_sc_hd__dlxtn_1/tt/D->Q"
     listed = write(tmp_path / "listed", f"{other}  median 33.0% against the kit's tables\n")
     passed = run("check-kit", "--pending", listed, report_path)

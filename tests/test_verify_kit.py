@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from liberty_cases import stamped
 from vetch import kit, verify
 from vetch.liberty.reader import KitLiberty, LibertyReadError
 from vetch.results import DIGEST, measured_digest
@@ -500,12 +501,17 @@ def test_bounds_from_spec():
 # GROUPS LEFT OUT OF THE WRITTEN LIBRARY
 
 def kit_report(results, verdicts):
-    return {"cell": results["cell"], "corner": results["corner"],
-            "groups": [{"group": group, "pass": passed, "median_pct": 1.0} for group, passed in verdicts.items()]}
+    report = {"cell": results["cell"], "corner": results["corner"], "results_sha256": results[DIGEST],
+              "groups": [{"group": group, "pass": passed, "median_pct": 1.0} for group, passed in verdicts.items()]}
+    return restamped(report)
+
+
+def restamped(report):
+    return dict(report, **{verify.REPORT_DIGEST: measured_digest(report, verify.REPORT_DIGEST)})
 
 
 def written_case():
-    return json.loads((Path(__file__).parent / "cases" / "liberty" / "dfxtp_4.json").read_text())
+    return stamped(json.loads((Path(__file__).parent / "cases" / "liberty" / "dfxtp_4.json").read_text()))
 
 
 def test_failed_groups_of_a_kit_report():
@@ -529,8 +535,39 @@ def test_unusable_kit_report_raises(change, message):
     results = written_case()
     report = kit_report(results, {"CLK->Q": False, "D:setup_rising": True, "D:hold_rising": True})
     change(report)
-    with pytest.raises(verify.KitGateError, match=message):
+    altered = f"kit report: {verify.REPORT_DIGEST} .* changed after the kit gate wrote it"
+    with pytest.raises(verify.KitGateError, match=altered):
         verify.kit_failures(report, results)
+    with pytest.raises(verify.KitGateError, match=message):
+        verify.kit_failures(restamped(report), results)
+
+
+def test_kit_report_of_a_verdict_changed_after_the_gate_is_refused():
+    results = written_case()
+    report = kit_report(results, {"CLK->Q": False, "D:setup_rising": True, "D:hold_rising": True})
+    report["groups"][0]["pass"] = True
+    with pytest.raises(verify.KitGateError, match=f"{verify.REPORT_DIGEST} .* changed after the kit gate wrote it"):
+        verify.kit_failures(report, results)
+    report.pop(verify.REPORT_DIGEST)
+    with pytest.raises(verify.KitGateError, match=f"records no {verify.REPORT_DIGEST}"):
+        verify.kit_failures(report, results)
+
+
+def test_kit_report_of_other_results_is_refused():
+    results = written_case()
+    report = kit_report(results, {"CLK->Q": True, "D:setup_rising": True, "D:hold_rising": True})
+    delay = next(arc for arc in results["arcs"] if arc["timing_type"] == "rising_edge")
+    delay["tables"]["cell_rise"]["values"][0][0] *= 1.5
+    results = stamped(results)
+    with pytest.raises(verify.KitGateError, match="kit report: judged results with measured_sha256 .*, not these"):
+        verify.kit_failures(report, results)
+
+
+def test_kit_report_of_the_gate_carries_both_digests():
+    results = stamped(real_results())
+    report = verify.kit_report(results, verify.kit_groups(CELL, "tt"), BOUNDS)
+    assert report["results_sha256"] == results[DIGEST]
+    assert verify.kit_failures(report, results) == {"D:hold_rising"}  # 45 ps later than the kit, bound 30 ps
 
 
 # COMMAND LINE

@@ -4,7 +4,8 @@ import sys
 from pathlib import Path
 
 from .spec import ROOT
-from .verify import kit_bound_text, kit_figure_text
+from .results import AlteredResults, check_measured
+from .verify import REPORT_DIGEST, kit_bound_text, kit_figure_text
 
 DEFAULT_LIST = ROOT / "signoff" / "pending"
 
@@ -66,6 +67,10 @@ def read_kit_report(path):
         raise PendingError(f"{path}: not a kit report ({error})") from None
     if not isinstance(report, dict) or not {"cell", "corner", "groups"} <= report.keys():
         raise PendingError(f"{path}: not a kit report (needs cell, corner and groups)")
+    try:
+        check_measured(report, path, REPORT_DIGEST, "the kit gate wrote it")
+    except AlteredResults as error:
+        raise PendingError(str(error)) from None
     if not isinstance(report["groups"], list) or not report["groups"]:
         raise PendingError(f"{path}: no groups")
     for group in report["groups"]:

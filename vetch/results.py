@@ -17,25 +17,25 @@ class AlteredResults(SpecError):
 
 # DIGEST OF THE MEASURED VALUES
 
-def measured_digest(results):
-    """sha256 of every field of a result but the digest itself, as canonical JSON: keys sorted, no spaces,
-    ASCII only."""
-    body = {key: value for key, value in results.items() if key != DIGEST}
+def measured_digest(results, digest=DIGEST):
+    """sha256 of every field of a result (or a report) but the digest itself, as canonical JSON: keys sorted, no
+    spaces, ASCII only."""
+    body = {key: value for key, value in results.items() if key != digest}
     text = json.dumps(body, sort_keys=True, separators=(",", ":"), ensure_ascii=True)
     return hashlib.sha256(text.encode()).hexdigest()
 
 
-def check_measured(results, where):
-    """Refuse a result whose values were changed after the run, or that carries no digest."""
+def check_measured(results, where, digest=DIGEST, after="the run"):
+    """Refuse a result (or a report) whose values were changed after it was written, or that carries no digest."""
     if not isinstance(results, dict):
         raise AlteredResults(f"{where}: not a result")
-    recorded = results.get(DIGEST)
+    recorded = results.get(digest)
     if recorded is None:
-        raise AlteredResults(f"{where}: records no {DIGEST}, so values changed after the run could not be told")
-    actual = measured_digest(results)
+        raise AlteredResults(f"{where}: records no {digest}, so values changed after {after} could not be told")
+    actual = measured_digest(results, digest)
     if recorded != actual:
-        raise AlteredResults(f"{where}: {DIGEST} {recorded} is not the digest of the file's values ({actual}), "
-                             f"so they were changed after the run")
+        raise AlteredResults(f"{where}: {digest} {recorded} is not the digest of the file's values ({actual}), "
+                             f"so they were changed after {after}")
     return results
 
 

@@ -8,7 +8,7 @@ import numpy
 
 from . import kit
 from .liberty.reader import INDEX_TOLERANCE, KitLiberty, LibertyReadError, counterpart
-from .results import AlteredResults, check_complete, check_measured
+from .results import DIGEST, AlteredResults, check_complete, check_measured, measured_digest
 from .spec import TABLE_KINDS, SpecError, bench, cell_description, timing_kind
 
 # Delays and constraints are judged, transitions reported beside the delays
@@ -16,6 +16,7 @@ KIT_TABLES = {"delay": TABLE_KINDS["delay"][:2], "constraint": TABLE_KINDS["cons
 TRANSITION_TABLES = TABLE_KINDS["delay"][2:]
 
 FIGURE_DIGITS = 6
+REPORT_DIGEST = "report_sha256"
 
 
 class KitGateError(ValueError):
@@ -251,6 +252,11 @@ def kit_report(results, kit_groups, bounds):
     for key in ("config", "criterion"):
         if key in results:
             report[key] = results[key]
+
+    # The writer takes its leave-out list from this report, so it carries the digest of the results it judged
+    # and one of its own
+    report["results_sha256"] = results.get(DIGEST)
+    report[REPORT_DIGEST] = measured_digest(json.loads(json.dumps(report)), REPORT_DIGEST)
     return report
 
 
@@ -270,7 +276,15 @@ def kit_bounds(spec=None, flavour="plain"):
 
 
 def kit_failures(report, results, where="kit report"):
-    """Groups that a kit report fails, after checking that it judges every group of the results."""
+    """Groups that a kit report fails, after checking that it is unchanged, judged these results and judges every
+    group of them."""
+    try:
+        check_measured(report, where, REPORT_DIGEST, "the kit gate wrote it")
+    except AlteredResults as error:
+        raise KitGateError(str(error)) from None
+    if report.get("results_sha256") is None or report["results_sha256"] != results.get(DIGEST):
+        raise KitGateError(f"{where}: judged results with {DIGEST} {report.get('results_sha256')}, not these "
+                           f"({results.get(DIGEST)})")
     for key in ("cell", "corner"):
         if not isinstance(report, dict) or report.get(key) is None:
             raise KitGateError(f"{where}: missing '{key}'")
