@@ -63,8 +63,9 @@ run fingerprint 90505563 (C-only; 90bb22f9 plain), after the repairs of the
 review of the landed bench, took every trial from the cache, and its result
 files differ from those at f70d6df4 only in the inputs, fingerprint, digest,
 wall time and worker count, compared field by field. The check of the pins
-that the clock captures and the kit report's digests came after it, and
-``make sample`` at run fingerprint 13c1e05d (C-only; 0afdf502 plain) gave a
+that the clock captures, the kit report's digests and a simplification of
+the run's lock and cache clean-up came after it, and ``make sample`` at run
+fingerprint a334fcd7 (C-only; 33e6f6d9 plain) gave a
 hand-over library that differs from the one of 90505563 only in its
 ``comment``, compared line by line. The committed library is from that run and differs from the one
 before the repairs only in its name and ``comment``. The plain library lost its cell, as the whole-cell rule of the

@@ -128,24 +128,9 @@ def temporary_path(path):
     return Path(path).with_suffix(temporary_ending())
 
 
-def remove_temporaries(folder, pids):
-    """Removes the entries that the given processes of this host left half written, and returns their paths."""
-    endings = tuple(temporary_ending(pid) for pid in pids)
-    removed = []
-    if not endings or not Path(folder).is_dir():
-        return removed
-    for shard in os.scandir(folder):
-        if shard.is_dir():
-            for entry in os.scandir(shard.path):
-                if entry.name.endswith(endings):
-                    Path(entry.path).unlink(missing_ok=True)
-                    removed.append(Path(entry.path))
-    return removed
-
-
-def remove_orphans(folder):
-    """Removes the entries that dead processes of this host left half written. A run killed with SIGKILL takes
-    its workers with it before they can clean up, so the next run does it."""
+def _remove_written_by(folder, doomed):
+    """Removes the half-written entries of this host whose writer's process id `doomed` picks, and returns
+    their paths."""
     pattern = re.compile(rf"\.{re.escape(HOST)}\.(\d+)\.tmp$")
     removed = []
     if not Path(folder).is_dir():
@@ -155,10 +140,22 @@ def remove_orphans(folder):
             continue
         for entry in os.scandir(shard.path):
             match = pattern.search(entry.name)
-            if match and not _alive(int(match[1])):
+            if match and doomed(int(match[1])):
                 Path(entry.path).unlink(missing_ok=True)
                 removed.append(Path(entry.path))
     return removed
+
+
+def remove_temporaries(folder, pids):
+    """Removes the entries that the given processes of this host left half written."""
+    pids = set(pids)
+    return _remove_written_by(folder, pids.__contains__) if pids else []
+
+
+def remove_orphans(folder):
+    """Removes the entries that dead processes of this host left half written. A run killed with SIGKILL takes
+    its workers with it before they can clean up, so the next run does it."""
+    return _remove_written_by(folder, lambda pid: not _alive(pid))
 
 
 def _alive(pid):

@@ -1,7 +1,5 @@
 import fcntl
-import functools
 import hashlib
-import inspect
 import json
 import math
 import multiprocessing
@@ -211,25 +209,6 @@ class TargetLock:
         self.handle = None
 
 
-def one_run_a_target(characterise):
-    """Checks the worker count before anything is read or removed, and then runs `characterise` under the
-    target's lock, so that a second run of the target fails at once."""
-    signature = inspect.signature(characterise)
-
-    @functools.wraps(characterise)
-    def locked(*arguments, **options):
-        run = signature.bind(*arguments, **options)
-        run.apply_defaults()
-        run = run.arguments
-        check_workers(run["workers"])
-        out = result_path(run["cell"], run["config_name"], run["criterion_name"], run["out"])
-        if out.suffix == ".lock":
-            raise CharacterisationError(f"{out}: the result (--out) cannot take the name of its own lock file")
-        with TargetLock(out.with_suffix(".lock")):
-            return characterise(*arguments, **options)
-    return locked
-
-
 class Progress:
     """One line a finished job: what it was, jobs and trials done so far, and the time since the run began."""
 
@@ -422,9 +401,20 @@ def probe_settings(spec):
             "band": stimulus["probe_band"]}
 
 
-@one_run_a_target
 def characterise(cell, config_name, criterion_name, workers=2, spec_path=None, out=None, tables=None,
                  config_folder=None, cells_folder=None):
+    """One run of a target. The worker count is checked before anything is read or removed, and the run holds
+    the target's lock throughout, so that a second run of the target fails at once."""
+    check_workers(workers)
+    out = result_path(cell, config_name, criterion_name, out)
+    if out.suffix == ".lock":
+        raise CharacterisationError(f"{out}: the result (--out) cannot take the name of its own lock file")
+    with TargetLock(out.with_suffix(".lock")):
+        return _characterise(cell, config_name, criterion_name, workers, spec_path, out, tables, config_folder,
+                             cells_folder)
+
+
+def _characterise(cell, config_name, criterion_name, workers, spec_path, out, tables, config_folder, cells_folder):
     run = prepare(cell, config_name, criterion_name, spec_path, config_folder, cells_folder)
     spec, spec_path, config = run["spec"], run["spec_path"], run["config"]
     criterion, description, netlist, models, job = (run[key] for key in ("criterion", "description", "netlist", "models", "job"))
@@ -564,7 +554,6 @@ def characterise(cell, config_name, criterion_name, workers=2, spec_path=None, o
     # DIGEST AND FILE
     # The digest is taken over the values as they read back from JSON, which is how the gate and writer see them
     results[DIGEST] = measured_digest(json.loads(json.dumps(results)))
-    out = Path(out or ROOT / "build" / "results" / config_name / criterion_name / f"{cell}.json")
     out.parent.mkdir(parents=True, exist_ok=True)
     temporary = out.with_name(f"{out.name}.{os.getpid()}.tmp")
     try:

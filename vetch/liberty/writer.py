@@ -4,7 +4,7 @@ import re
 
 import numpy
 
-from ..results import DIGEST, AlteredResults, IncompleteResults, check_complete, check_measured
+from ..results import DIGEST, IncompleteResults, check_complete
 from ..spec import (PG_TYPES, STATE_GROUPS, STATE_OPTIONS, TABLE_KINDS, TABLE_VARIABLES, TIMING_SENSES, SpecError,
                     short_name, timing_kind)
 from .reader import HEADER_NUMBERS, HEADER_STRINGS
@@ -410,10 +410,6 @@ def write_cell(results, description, header, leave_out=()):
     A sequential cell is written whole or not at all, because a cell without its launch arc or one of its
     checks would be timed by STA as if that path were unconstrained.
     """
-    try:
-        check_measured(results, f"results of {results.get('cell')}")
-    except AlteredResults as error:
-        raise WriterError(str(error)) from None
     templates = {}
     cell_lines = _cell_lines(results, description, header, templates)
     try:
