@@ -59,8 +59,12 @@ build/results/$(1)/$(2)/%.json: $$(SOURCES) spec/configs/$(1).toml $$$$(call DES
 build/verify/$(1)/$(2)/%.kit.json: build/results/$(1)/$(2)/%.json
 	$$(PYTHON) -m vetch.verify kit --results $$< --out $$@
 
-build/liberty/$(1)/$(2)/%.lib: build/results/$(1)/$(2)/%.json build/verify/$(1)/$(2)/%.kit.json
-	$$(PYTHON) -m vetch.liberty write --results $$< --corner $(call CORNER_OF,$(1)) --leave-out-report build/verify/$(1)/$(2)/$$*.kit.json --out $$@
+build/verify/$(1)/$(2)/%.points.json: build/results/$(1)/$(2)/%.json
+	$$(RUN) $$(PYTHON) -m vetch.verify points --results $$< --out $$@ --workers $$(WORKERS)
+
+build/liberty/$(1)/$(2)/%.lib: build/results/$(1)/$(2)/%.json build/verify/$(1)/$(2)/%.kit.json build/verify/$(1)/$(2)/%.points.json
+	$$(PYTHON) -m vetch.liberty write --results $$< --corner $(call CORNER_OF,$(1)) --leave-out-report build/verify/$(1)/$(2)/$$*.kit.json \
+	    --points-report build/verify/$(1)/$(2)/$$*.points.json --out $$@
 endef
 $(foreach config,$(CONFIGS),$(foreach criterion,$(CRITERIA),$(eval $(call CELL_RULES,$(config),$(criterion)))))
 
@@ -73,7 +77,8 @@ sample:
 # LIBERTY OF THE HAND-OVER PAIR REWRITTEN FROM THE RESULTS ALREADY BUILT, NO SIMULATION
 rewrite:
 	$(foreach cell,$(SAMPLE_CELLS),$(PYTHON) -m vetch.liberty write --results $(HANDOVER_RESULTS)/$(cell).json --corner $(CORNER) \
-	    --leave-out-report $(HANDOVER_VERIFY)/$(cell).kit.json --out $(HANDOVER_LIBERTY)/$(cell).lib &&) true
+	    --leave-out-report $(HANDOVER_VERIFY)/$(cell).kit.json --points-report $(HANDOVER_VERIFY)/$(cell).points.json \
+	    --out $(HANDOVER_LIBERTY)/$(cell).lib &&) true
 	$(MAKE) merge CELLS="$(SAMPLE_CELLS)"
 
 # MERGE, HAND-OVER PAIR ONLY

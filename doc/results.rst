@@ -46,6 +46,16 @@ Key                     Content
                         ``{"pin": "CLK", "side": {"D": false}, "rise": F, "fall": F}``
 ``arcs``                list of arcs, below
 ``trials``              trial counts, ``{"simulated": n, "cached": n}``
+``budget``              trials used by each table against its limit,
+                        ``{"D:setup_rising rise_constraint": {"trials": n, "limit": n,
+                        "searches": n}}``; the limit is ``[limits] search_trials`` times
+                        the planned searches. The four delay tables of an arc share one
+                        entry (``CLK->Q``), and the drive probes and capacitance trials
+                        have one each
+``searches``            constraint searches and their trials, reference included, by
+                        table, stage (``start`` on the kit's index, ``refinement``) and
+                        seeding (``unseeded`` from the spec's first bracket, ``seeded``
+                        from the row or from interpolation)
 ``elapsed_s``           wall time of the simulations in seconds, from the first probe to
                         the last job
 ``workers``             the number of worker processes
@@ -73,6 +83,14 @@ Key                Content
 ``references``     constraint arcs only: for each table, the relaxed clock-to-Q of every
                    output (``{"Q": s}``) at each point, rows and columns as in
                    ``values``. The pushout of a trial is measured against it.
+``windows``        constraint arcs only: for each table, the trial window of each
+                   point in seconds, rows and columns as in ``values``
+``refinement``     what refinement did: ``rounds`` run, the index points that joined
+                   (``joined_index_1``, ``joined_index_2``) and every ``test``, a point
+                   judged in a round with its ``measured`` and ``interpolated`` values,
+                   ``error`` (interpolated minus measured), ``bound`` and ``missed``.
+                   A delay arc has one entry for its four tables, a constraint arc one
+                   a table.
 =================  ==========================================================
 
 Delay tables (``cell_rise``, ``cell_fall``, ``rise_transition``,
@@ -80,5 +98,6 @@ Delay tables (``cell_rise``, ``cell_fall``, ``rise_transition``,
 ``index_2``. Constraint tables (``rise_constraint``, ``fall_constraint``) have
 the related (clock) slew as ``index_1`` and the constrained (data) slew as
 ``index_2``. ``values[i][j]`` belongs to ``index_1[i]`` and ``index_2[j]``.
-Each index holds the kit's index points of the same timing group of that cell
-and corner.
+Each index starts from the kit's index points of the same timing group of that
+cell and corner and holds the midpoints that refinement added, so two tables of
+one arc can have different indexes.

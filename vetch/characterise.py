@@ -15,8 +15,10 @@ from itertools import product
 from pathlib import Path
 
 from . import kit, worker
+from .budget import Budget, bound_of, error_bounds, planned_searches, refinement_settings, search_trials
 from .cache import files_digest, remove_orphans, remove_temporaries
 from .criteria import criterion as make_criterion
+from .grid import Refinement, seed
 from .liberty.reader import INDEX_TOLERANCE, KitLiberty, check_corner, counterpart
 from .spec import CONSTRAINT_TYPES, ROOT, SpecError, bench, cell_description, configuration, short_name
 from .results import DIGEST, TABLES, check_measured, measured_digest, requested_tables
@@ -222,6 +224,12 @@ class Progress:
         self.offset = offset
         return self
 
+    def extend(self, names):
+        """The same count for a later map of jobs not named yet, whose names join the list."""
+        offset = len(self.names)
+        self.names = self.names + list(names)
+        return self.after(offset)
+
     def __call__(self, index, outcome):
         self.done += 1
         self.trials += outcome["trials"]["simulated"] + outcome["trials"]["cached"]
@@ -365,6 +373,9 @@ def prepare(cell, config_name, criterion_name, spec_path=None, config_folder=Non
     spec = bench(spec_path)
     check_stimulus(spec, str(spec_path))
     check_search(spec, str(spec_path))
+    refinement_settings(spec, str(spec_path))
+    search_trials(spec, str(spec_path))
+    error_bounds(spec, str(spec_path))
     config = configuration(config_name, config_folder, bench_spec=spec)
     corner = dict(spec["corners"][config["corner"]], name=config["corner"])
     criterion = make_criterion(criterion_name, spec, str(spec_path))
@@ -399,6 +410,111 @@ def probe_settings(spec):
     stimulus = spec["stimulus"]
     return {"start_s": stimulus["probe_start_ns"] * 1e-9, "doublings": stimulus["probe_doublings"],
             "band": stimulus["probe_band"]}
+
+
+# TABLES UNDER REFINEMENT
+
+def delay_key(arc):
+    return f"{arc['related_pin']}->{arc['pin']}"
+
+
+def constraint_key(arc, timing_type, data_rising):
+    return f"{arc['pin']}:{timing_type} {'rise' if data_rising else 'fall'}_constraint"
+
+
+def start_tables(labels, outcomes, delay_grids, description, constraint_grids, bounds):
+    """A refinement for each delay arc (its four tables together) and each constraint table, holding the rows
+    measured on the starting index."""
+    delay_rows, constraint_rows = {}, {}
+    for (kind, subject, point, _), outcome in zip(labels, outcomes):
+        if kind == "delay":
+            delay_rows.setdefault(subject, {})[point] = outcome
+        elif kind == "constraint":
+            constraint_rows.setdefault(subject, {})[point] = outcome
+    subjects = []
+    for position, rows in delay_rows.items():
+        arc, grid = delay_grids[position]
+        measured = {}
+        for slew in grid["index_1"]:
+            table = rows[slew]["outputs"][arc["pin"]]
+            for column, load in enumerate(grid["index_2"]):
+                measured[(slew, load)] = {name: values[column] for name, values in table.items()}
+        key = delay_key(arc)
+        subjects.append({"kind": "delay", "key": key, "arc": arc, "done": False, "searches": [],
+                         "refinement": Refinement(key, grid["index_1"], grid["index_2"], measured,
+                                                  bound_of(bounds, "delay"))})
+    for position, rows in constraint_rows.items():
+        arc = description["constraint"][position]
+        for timing_type, data_rising in product(arc["types"], (True, False)):
+            grid = constraint_grids[(arc["pin"], timing_type)]
+            name = "rise_constraint" if data_rising else "fall_constraint"
+            measured, extra, searches = {}, {}, []
+            for clock_slew in grid["index_1"]:
+                row = rows[(timing_type, data_rising, clock_slew)]
+                for column, data_slew in enumerate(grid["index_2"]):
+                    measured[(clock_slew, data_slew)] = {name: row["values"][column]}
+                    extra[(clock_slew, data_slew)] = (row["references"][column], row["windows"][column])
+                    searches.append(dict(row["searches"][column], stage="start"))
+            key = constraint_key(arc, timing_type, data_rising)
+            subjects.append({"kind": "constraint", "key": key, "arc": arc, "timing_type": timing_type,
+                             "check": timing_type.split("_")[0], "data_rising": data_rising, "table": name,
+                             "extra": extra, "searches": searches, "done": False,
+                             "refinement": Refinement(key, grid["index_1"], grid["index_2"], measured,
+                                                      bound_of(bounds, "constraint"))})
+    return subjects
+
+
+def take_point(subject, point, outcome):
+    if subject["kind"] == "delay":
+        subject["refinement"].add(point, outcome["outputs"][subject["arc"]["pin"]])
+        return
+    subject["refinement"].add(point, {subject["table"]: outcome["value"]})
+    subject["extra"][point] = (outcome["reference"], outcome["window"])
+    subject["searches"].append(dict(outcome["search"], stage="refinement"))
+
+
+def arcs_of(subjects, description):
+    arcs = []
+    for subject in subjects:
+        if subject["kind"] != "delay":
+            continue
+        arc, refinement = subject["arc"], subject["refinement"]
+        arcs.append({"pin": arc["pin"], "related_pin": arc["related_pin"], "timing_type": arc["timing_type"],
+                     "timing_sense": arc.get("timing_sense"), "when": arc.get("when"), "group": subject["key"],
+                     "tables": {name: refinement.table(name) for name in
+                                ("cell_rise", "cell_fall", "rise_transition", "fall_transition")},
+                     "refinement": refinement.record()})
+    for arc in description.get("constraint", []):
+        for timing_type in arc["types"]:
+            tables, references, windows, records = {}, {}, {}, {}
+            for subject in subjects:
+                if subject["kind"] != "constraint" or subject["arc"] is not arc or subject["timing_type"] != timing_type:
+                    continue
+                refinement, name = subject["refinement"], subject["table"]
+                tables[name] = refinement.table(name)
+                references[name] = [[subject["extra"][(x, y)][0] for y in refinement.index_2] for x in refinement.index_1]
+                windows[name] = [[subject["extra"][(x, y)][1] for y in refinement.index_2] for x in refinement.index_1]
+                records[name] = refinement.record()
+            if tables:
+                arcs.append({"pin": arc["pin"], "related_pin": arc["related_pin"], "timing_type": timing_type,
+                             "when": arc.get("when"), "group": f"{arc['pin']}:{timing_type}", "tables": tables,
+                             "references": references, "windows": windows, "refinement": records})
+    return arcs
+
+
+def search_counts(subjects):
+    """Searches and their trials, reference included, for each constraint table by stage and seeding."""
+    counts = {}
+    for subject in subjects:
+        if subject["kind"] != "constraint":
+            continue
+        table = counts.setdefault(subject["key"], {})
+        for entry in subject["searches"]:
+            group = table.setdefault(entry["stage"], {}).setdefault("seeded" if entry["seeded"] else "unseeded",
+                                                                    {"searches": 0, "trials": 0})
+            group["searches"] += 1
+            group["trials"] += entry["trials"]
+    return counts
 
 
 def characterise(cell, config_name, criterion_name, workers=2, spec_path=None, out=None, tables=None,
@@ -443,65 +559,112 @@ def _characterise(cell, config_name, criterion_name, workers, spec_path, out, ta
     if unprobed:
         raise CharacterisationError(f"{cell}: no delay arc drives {sorted(unprobed)}, so their drive cannot be probed")
 
-    # JOBS
+    # STARTING INDEX, ONE JOB A ROW
+    spec_where = str(spec_path)
+    refine = refinement_settings(spec, spec_where)
+    bounds = error_bounds(spec, spec_where)
+    budget = Budget(search_trials(spec, spec_where))
+    budget.plan("drive probes", len(probes))
     calls, labels, names = [], [], []
     for position, (arc, grid) in enumerate(delay_grids):
         if "delay" in wanted:
+            key = delay_key(arc)
+            budget.plan(key, planned_searches(len(grid["index_1"]), len(grid["index_2"]), refine["rounds"])["final_index"])
             for slew in grid["index_1"]:
                 calls.append((worker.delay_row, (arc["data"], arc["pin"], slew, grid["index_2"])))
-                labels.append(("delay", position, slew))
-                names.append(f"{arc['related_pin']}->{arc['pin']} row at slew {slew * 1e9:.4g} ns")
+                labels.append(("delay", position, slew, key))
+                names.append(f"{key} row at slew {slew * 1e9:.4g} ns")
     for position, arc in enumerate(description.get("constraint", [])):
         if "constraint" in wanted:
             for timing_type, data_rising in product(arc["types"], (True, False)):
                 grid = constraint_grids[(arc["pin"], timing_type)]
+                key = constraint_key(arc, timing_type, data_rising)
+                budget.plan(key, planned_searches(len(grid["index_1"]), len(grid["index_2"]), refine["rounds"])["final_index"])
                 for clock_slew in grid["index_1"]:
                     kind = timing_type.split("_")[0]
                     calls.append((worker.constraint_row, (arc["pin"], kind, data_rising, clock_slew, grid["index_2"],
                                                           criterion["percent"], search)))
-                    labels.append(("constraint", position, (timing_type, data_rising, clock_slew)))
-                    names.append(f"{arc['pin']}:{timing_type} {'rise' if data_rising else 'fall'}_constraint row "
-                                 f"at clock slew {clock_slew * 1e9:.4g} ns")
+                    labels.append(("constraint", position, (timing_type, data_rising, clock_slew), key))
+                    names.append(f"{key} row at clock slew {clock_slew * 1e9:.4g} ns")
     if "capacitance" in wanted:
         for pin in description["inputs"]:
             others = [other for other in description["inputs"] if other != pin]
             for levels in product((False, True), repeat=len(others)):
                 calls.append((worker.capacitance, (pin, dict(zip(others, levels)))))
-                labels.append(("capacitance", pin, levels))
+                labels.append(("capacitance", pin, levels, "capacitance"))
                 side = ", ".join(f"{other} {int(level)}" for other, level in zip(others, levels))
                 names.append(f"capacitance of {pin} with {side}")
+        budget.plan("capacitance", sum(label[0] == "capacitance" for label in labels))
+
+    def counted(progress, keys):
+        """Progress line and the budget of the job's table, after every finished job."""
+        def finished(index, outcome):
+            progress(index, outcome)
+            budget.charge(keys[index], outcome["trials"]["simulated"] + outcome["trials"]["cached"])
+        return finished
 
     started = time.time()
     restarts = spec["limits"]["session_restarts"]
     shutil.rmtree(job["run_folder"], ignore_errors=True)
     remove_orphans(job["cache_folder"])
+    refined = []
     with Runner(job, workers, restarts) as runner:
         # One count over the probes and the tables, so the last line agrees with the run's summary
         progress = Progress(f"{short_name(cell)} {config_name} {criterion_name}", probe_names + names, started)
-        probed = runner.map(probes, progress)
+        probed = runner.map(probes, counted(progress, ["drive probes"] * len(probes)))
         drive = {}
         for (output, load), outcome in zip(probe_labels, probed):
             drive.setdefault(output, []).append([load, outcome["settle"]])
         calls = [(function, arguments + (drive,)) if function is not worker.capacitance else (function, arguments)
                  for function, arguments in calls]
-        outcomes = runner.map(calls, progress.after(len(probes)))
+        outcomes = runner.map(calls, counted(progress.after(len(probes)), [label[3] for label in labels]))
+
+        # REFINEMENT AT MIDPOINTS
+        subjects = start_tables(labels, outcomes, delay_grids, description, constraint_grids, bounds)
+        for round_number in range(1, refine["rounds"] + 1):
+            jobs, owners, points, job_names = [], [], [], []
+            for subject in subjects:
+                if subject["done"]:
+                    continue
+                refinement = subject["refinement"]
+                current = {name: refinement.table(name) for name in refinement.names}
+                for x, y in refinement.round_points():
+                    if subject["kind"] == "delay":
+                        arc = subject["arc"]
+                        jobs.append((worker.delay_point, (arc["data"], arc["pin"], x, y, drive)))
+                        job_names.append(f"{subject['key']} round {round_number} at slew {x * 1e9:.4g} ns, "
+                                         f"load {y * 1e12:.4g} pF")
+                    else:
+                        table = current[subject["table"]]
+                        guess, width = seed(table["index_1"], table["index_2"], table["values"], x, y,
+                                            refine["least_span_s"], search["seeded_span_s"])
+                        jobs.append((worker.constraint_point, (subject["arc"]["pin"], subject["check"], subject["data_rising"],
+                                                               x, y, guess, width, criterion["percent"], search, drive)))
+                        job_names.append(f"{subject['key']} round {round_number} at clock slew {x * 1e9:.4g} ns, "
+                                         f"data slew {y * 1e9:.4g} ns")
+                    owners.append(subject)
+                    points.append((x, y))
+            if all(subject["done"] for subject in subjects):
+                break
+            found = runner.map(jobs, counted(progress.extend(job_names), [owner["key"] for owner in owners])) if jobs else []
+            for subject, point, outcome in zip(owners, points, found):
+                take_point(subject, point, outcome)
+                refined.append(outcome)
+            for subject in subjects:
+                if not subject["done"]:
+                    subject["done"] = not subject["refinement"].close_round()
     elapsed = time.time() - started
 
     # TABLES
-    versions = {outcome["ngspice"] for outcome in outcomes + probed}
+    versions = {outcome["ngspice"] for outcome in outcomes + probed + refined}
     if not versions:
         raise CharacterisationError(f"{cell}: no trial ran")
     if len(versions) != 1:
         raise CharacterisationError(f"workers ran different ngspice versions: {sorted(versions)}")
     inputs, fingerprint = inputs_of(spec_path, config, description, netlist, models, versions.pop(), spec, wanted)
     arcs, pins, details = [], {}, []
-    delay_rows, constraint_rows = {}, {}
-    for (kind, subject, point), outcome in zip(labels, outcomes):
-        if kind == "delay":
-            delay_rows.setdefault(subject, {})[point] = outcome
-        elif kind == "constraint":
-            constraint_rows.setdefault(subject, {})[point] = outcome
-        else:
+    for (kind, subject, point, _), outcome in zip(labels, outcomes):
+        if kind == "capacitance":
             entry = pins.setdefault(subject, {"rise_capacitance": 0.0, "fall_capacitance": 0.0})
             entry["rise_capacitance"] = max(entry["rise_capacitance"], outcome["rise"])
             entry["fall_capacitance"] = max(entry["fall_capacitance"], outcome["fall"])
@@ -509,34 +672,10 @@ def _characterise(cell, config_name, criterion_name, workers, spec_path, out, ta
                             "rise": outcome["rise"], "fall": outcome["fall"]})
     for entry in pins.values():
         entry["capacitance"] = max(entry["rise_capacitance"], entry["fall_capacitance"])
+    arcs = arcs_of(subjects, description)
 
-    for position, rows in delay_rows.items():
-        subject, grid = delay_grids[position]
-        output = subject["pin"]
-        tables = {}
-        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            tables[name] = {"index_1": grid["index_1"], "index_2": grid["index_2"],
-                            "values": [rows[slew]["outputs"][output][name] for slew in grid["index_1"]]}
-        arcs.append({"pin": output, "related_pin": subject["related_pin"], "timing_type": subject["timing_type"],
-                     "timing_sense": subject.get("timing_sense"), "when": subject.get("when"),
-                     "group": f"{subject['related_pin']}->{output}", "tables": tables})
-    for position, rows in constraint_rows.items():
-        subject = description["constraint"][position]
-        for timing_type in subject["types"]:
-            grid = constraint_grids[(subject["pin"], timing_type)]
-            tables, references = {}, {}
-            for data_rising in (True, False):
-                name = "rise_constraint" if data_rising else "fall_constraint"
-                found = [rows[(timing_type, data_rising, clock_slew)] for clock_slew in grid["index_1"]]
-                tables[name] = {"index_1": grid["index_1"], "index_2": grid["index_2"],
-                                "values": [row["values"] for row in found]}
-                references[name] = [row["references"] for row in found]
-            arcs.append({"pin": subject["pin"], "related_pin": subject["related_pin"], "timing_type": timing_type,
-                         "when": subject.get("when"), "group": f"{subject['pin']}:{timing_type}", "tables": tables,
-                         "references": references})
-
-    trials = {"simulated": sum(outcome["trials"]["simulated"] for outcome in outcomes + probed),
-              "cached": sum(outcome["trials"]["cached"] for outcome in outcomes + probed)}
+    trials = {"simulated": sum(outcome["trials"]["simulated"] for outcome in outcomes + probed + refined),
+              "cached": sum(outcome["trials"]["cached"] for outcome in outcomes + probed + refined)}
     results = {
         "cell": cell, "corner": config["corner"], "kit_liberty": run["library"].name, "area": run["area"],
         "config": {key: config[key] for key in ("name", "corner", "flavour", "method", "reltol", "tstep_ns")},
@@ -546,10 +685,9 @@ def _characterise(cell, config_name, criterion_name, workers, spec_path, out, ta
                                                "probe_s": outcome["probe_s"]}
                                               for (output, load), outcome in zip(probe_labels, probed)]},
         "pins": pins, "capacitance_states": details, "arcs": arcs, "trials": trials,
+        "budget": budget.summary(), "searches": search_counts(subjects),
         "elapsed_s": round(elapsed, 1), "workers": workers,
     }
-    if trials["simulated"] + trials["cached"] > spec["limits"]["trials_per_cell"]:
-        raise CharacterisationError(f"{trials} trials exceed the spec's limit of {spec['limits']['trials_per_cell']}")
 
     # DIGEST AND FILE
     # The digest is taken over the values as they read back from JSON, which is how the gate and writer see them

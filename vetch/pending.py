@@ -3,6 +3,7 @@ import json
 import sys
 from pathlib import Path
 
+from .points import GATE as POINTS_GATE, worst_text
 from .spec import ROOT
 from .results import AlteredResults, check_measured
 from .verify import REPORT_DIGEST, kit_bound_text, kit_figure_text
@@ -121,6 +122,89 @@ def check_kit(rows, reports):
     return problems
 
 
+# UNSEEN-POINT GATE ROWS
+
+def points_key(report, group="", table=""):
+    config = report.get("config", {}).get("name") if isinstance(report.get("config"), dict) else None
+    if not config:
+        raise PendingError(f"the points report of {report['cell']} at {report['corner']} names no configuration")
+    key = f"points:{config}/{report['cell']}/{report['corner']}/" + (f"{group}/{table}" if group else "")
+    if len(key.split()) != 1:
+        raise PendingError(f"table {group} {table} of {report['cell']} at {report['corner']} cannot form a key")
+    return key
+
+
+def points_reason(entry):
+    return f"{worst_text(entry)}; the cell is left out of the written library"
+
+
+def read_points_report(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PendingError(f"{path}: no such points report")
+    try:
+        report = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise PendingError(f"{path}: not a points report ({error})") from None
+    if not isinstance(report, dict) or not {"cell", "corner", "tables"} <= report.keys():
+        raise PendingError(f"{path}: not a points report (needs cell, corner and tables)")
+    try:
+        check_measured(report, path, REPORT_DIGEST, "the points gate wrote it")
+    except AlteredResults as error:
+        raise PendingError(str(error)) from None
+    if report.get("gate") != POINTS_GATE:
+        raise PendingError(f"{path}: not a points report (gate {report.get('gate')!r})")
+    if not isinstance(report["tables"], list) or not report["tables"]:
+        raise PendingError(f"{path}: no tables")
+    for entry in report["tables"]:
+        if not isinstance(entry, dict) or not {"group", "table", "kind", "pass", "worst"} <= entry.keys():
+            raise PendingError(f"{path}: a table lacks group, table, kind, pass or worst")
+        where = f"{path}: {entry['group']} {entry['table']}"
+        if entry["kind"] not in ("delay", "constraint") or not isinstance(entry["pass"], bool):
+            raise PendingError(f"{where} has kind {entry['kind']} and pass {entry['pass']}")
+        worst = entry["worst"]
+        if not isinstance(worst, dict) or not all(isinstance(worst.get(name), (int, float))
+                                                  for name in ("error", "bound", "index_1", "index_2")):
+            raise PendingError(f"{where} has no numeric worst error, bound and place")
+    return report
+
+
+def points_rows_needed(reports):
+    rows = {}
+    for report in reports:
+        for entry in report["tables"]:
+            if not entry["pass"]:
+                rows[points_key(report, entry["group"], entry["table"])] = points_reason(entry)
+    return rows
+
+
+def check_points(rows, reports):
+    problems = []
+    judged = set()
+    for report in reports:
+        prefix = points_key(report)
+        if prefix in judged:
+            raise PendingError(f"two points reports for {report['cell']} at {report['corner']} under {prefix}")
+        judged.add(prefix)
+
+        names = set()
+        for entry in report["tables"]:
+            key = points_key(report, entry["group"], entry["table"])
+            names.add(key)
+            figure = worst_text(entry)
+            if entry["pass"] and key in rows:
+                problems.append(f"{key}: passes ({figure}) and must leave the list")
+            elif not entry["pass"] and key not in rows:
+                problems.append(f"{key}: misses ({figure}) and has no row")
+            elif not entry["pass"] and figure not in rows[key]:
+                problems.append(f"{key}: misses with {figure}, which its row does not give")
+
+        for key in rows:
+            if key.startswith(prefix) and key not in names:
+                problems.append(f"{key}: the report has no such table")
+    return problems
+
+
 # COMMAND LINE
 
 def command_print(arguments):
@@ -148,9 +232,33 @@ def command_check_kit(arguments):
     return 1 if problems else 0
 
 
+def command_check_points(arguments):
+    rows = read_pending(arguments.pending)
+    reports = [read_points_report(path) for path in arguments.reports]
+    problems = check_points(rows, reports)
+    for problem in problems:
+        print(problem)
+
+    places = {points_key(report) for report in reports}
+    unjudged = [key for key in rows if key.startswith("points:") and not key.startswith(tuple(places))]
+    for key in unjudged:
+        print(f"{key}: not judged, no report for its cell and corner")
+
+    tables = sum(len(report["tables"]) for report in reports)
+    print(f"{tables} tables in {len(reports)} reports, {len(problems)} problems")
+    return 1 if problems else 0
+
+
 def command_suggest(arguments):
     reports = [read_kit_report(path) for path in arguments.reports]
     for line in format_rows(kit_rows_needed(reports)):
+        print(line)
+    return 0
+
+
+def command_suggest_points(arguments):
+    reports = [read_points_report(path) for path in arguments.reports]
+    for line in format_rows(points_rows_needed(reports)):
         print(line)
     return 0
 
@@ -168,9 +276,18 @@ def main(argv=None):
     check_command.add_argument("reports", nargs="+")
     check_command.set_defaults(run=command_check_kit)
 
+    points_command = commands.add_parser("check-points", help="match unseen-point gate misses with the pending list")
+    points_command.add_argument("--pending", default=str(DEFAULT_LIST))
+    points_command.add_argument("reports", nargs="+")
+    points_command.set_defaults(run=command_check_points)
+
     suggest_command = commands.add_parser("suggest", help="print the rows that kit reports need")
     suggest_command.add_argument("reports", nargs="+")
     suggest_command.set_defaults(run=command_suggest)
+
+    suggest_points = commands.add_parser("suggest-points", help="print the rows that points reports need")
+    suggest_points.add_argument("reports", nargs="+")
+    suggest_points.set_defaults(run=command_suggest_points)
 
     arguments = parser.parse_args(argv)
     try:

@@ -389,6 +389,12 @@ def kit_main(arguments):
     return 0
 
 
+def run_points(arguments):
+    # Imported here, as the points gate reads this module's report helpers
+    from .points import points_main
+    return points_main(arguments)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="vetch verify")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -399,6 +405,14 @@ def main(argv=None):
     kit_command.add_argument("--spec")
     kit_command.add_argument("--cells", help="folder of cell descriptions (default spec/cells)")
     kit_command.set_defaults(run=kit_main)
+
+    points_command = commands.add_parser("points", help="compare each table with direct runs at its unseen points")
+    points_command.add_argument("--results", required=True)
+    points_command.add_argument("--out", required=True)
+    points_command.add_argument("--workers", type=int, default=2)
+    points_command.add_argument("--spec")
+    points_command.add_argument("--cells", help="folder of cell descriptions (default spec/cells)")
+    points_command.set_defaults(run=run_points)
 
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)

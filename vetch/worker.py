@@ -241,24 +241,36 @@ def drive_probe(worker, data, output, slew, load, probe):
                                 f"{length * 1e9:.4g} ns ([stimulus] probe_start_ns and probe_doublings)")
 
 
+def _delay_point(worker, data, output, slew, load):
+    span = worker.layout.length(slew)
+    trial = worker.layout.delay(data, slew, load, output)
+    waves = worker.run(trial)
+    worker.check_start(waves, trial, span)
+    found = {}
+    for event in trial.events:
+        if event[0] != output:
+            continue
+        delay, slew_out = worker.delay_event(waves, trial, event, span)
+        rising = event[1]
+        found["cell_rise" if rising else "cell_fall"] = delay
+        found["rise_transition" if rising else "fall_transition"] = slew_out
+    return found
+
+
 @_counted
 def delay_row(worker, data, output, slew, loads, drive):
     worker.use(drive)
-    layout = worker.layout
-    span = layout.length(slew)
     table = {}
     for load in loads:
-        trial = layout.delay(data, slew, load, output)
-        waves = worker.run(trial)
-        worker.check_start(waves, trial, span)
-        for event in trial.events:
-            if event[0] != output:
-                continue
-            delay, slew_out = worker.delay_event(waves, trial, event, span)
-            rising = event[1]
-            table.setdefault("cell_rise" if rising else "cell_fall", []).append(delay)
-            table.setdefault("rise_transition" if rising else "fall_transition", []).append(slew_out)
+        for name, value in _delay_point(worker, data, output, slew, load).items():
+            table.setdefault(name, []).append(value)
     return {"outputs": {output: table}}
+
+
+@_counted
+def delay_point(worker, data, output, slew, load, drive):
+    worker.use(drive)
+    return {"outputs": {output: _delay_point(worker, data, output, slew, load)}}
 
 
 def _event_delays(worker, trial, waves, span):
@@ -272,47 +284,66 @@ def _event_delays(worker, trial, waves, span):
     return delays
 
 
-@_counted
-def constraint_row(worker, data, kind, data_rising, clock_slew, data_slews, percent, search, drive):
+def _constraint_search(worker, data, kind, data_rising, clock_slew, data_slew, guess, width, percent, search):
+    """One constraint point: the relaxed reference, then the search from a bracket of half width `width` about
+    `guess` (the spec's first bracket when `guess` is None). The trials it took are counted in the result."""
     from .criteria import pushout_passes
-    from .search import extrapolate
     from .search import search as run_search
 
-    worker.use(drive)
     layout = worker.layout
-    factor = search["window_factor"]
+    before = worker.simulated + worker.cached
     span = layout.length(clock_slew)
-    values, references, windows = [], [], []
+    relaxed_window = layout.relaxed_window(clock_slew)
+    offset = layout.relaxed_offset(kind, clock_slew, data_slew, relaxed_window)
+    trial = layout.constraint(data, kind, data_rising, clock_slew, data_slew, offset, relaxed_window)
+    trial.setting = layout.window_setting(clock_slew, layout.loads(), relaxed_window)
+    reference = _event_delays(worker, trial, worker.run(trial), span)
+    if reference is None:
+        raise worker.failure(trial, f"{trial.what}: relaxed reference does not settle; {trial.setting}")
+    window = search["window_factor"] * max(reference.values())
+
+    def passes(offset):
+        nonlocal trial
+        trial = layout.constraint(data, kind, data_rising, clock_slew, data_slew, offset, window)
+        delays = _event_delays(worker, trial, worker.run(trial), span)
+        return delays is not None and pushout_passes(delays, reference, percent)
+
+    what = (f"{data} {kind} {'rise' if data_rising else 'fall'}_constraint at clock slew {clock_slew * 1e9:.4g} ns, "
+            f"data slew {data_slew * 1e9:.4g} ns")
+    seeded = guess is not None
+    if not seeded:
+        guess, width = search["first_guess_s"], search["first_span_s"]
+    try:
+        value = run_search(passes, guess, width, search["resolution_s"], search["max_widen"], search["max_steps"], what)
+    except SearchError as error:
+        raise worker.failure(trial, str(error)) from None
+    return {"value": value, "reference": reference, "window": window,
+            "search": {"seeded": seeded, "trials": worker.simulated + worker.cached - before}}
+
+
+@_counted
+def constraint_row(worker, data, kind, data_rising, clock_slew, data_slews, percent, search, drive):
+    from .search import extrapolate
+
+    worker.use(drive)
+    values, references, windows, searches = [], [], [], []
     for position, data_slew in enumerate(data_slews):
-        relaxed_window = layout.relaxed_window(clock_slew)
-        offset = layout.relaxed_offset(kind, clock_slew, data_slew, relaxed_window)
-        trial = layout.constraint(data, kind, data_rising, clock_slew, data_slew, offset, relaxed_window)
-        trial.setting = layout.window_setting(clock_slew, layout.loads(), relaxed_window)
-        reference = _event_delays(worker, trial, worker.run(trial), span)
-        if reference is None:
-            raise worker.failure(trial, f"{trial.what}: relaxed reference does not settle; {trial.setting}")
-        window = factor * max(reference.values())
-
-        def passes(offset):
-            nonlocal trial
-            trial = layout.constraint(data, kind, data_rising, clock_slew, data_slew, offset, window)
-            delays = _event_delays(worker, trial, worker.run(trial), span)
-            return delays is not None and pushout_passes(delays, reference, percent)
-
-        what = f"{data} {kind} {'rise' if data_rising else 'fall'}_constraint at clock slew {clock_slew * 1e9:.4g} ns, data slew {data_slew * 1e9:.4g} ns"
-        if any(value is not None for value in values):
+        guess = width = None
+        if values:
             guess = extrapolate(values + [None], list(data_slews[:position + 1]), position, None)
             width = search["seeded_span_s"]
-        else:
-            guess, width = search["first_guess_s"], search["first_span_s"]
-        try:
-            values.append(run_search(passes, guess, width, search["resolution_s"], search["max_widen"],
-                                     search["max_steps"], what))
-        except SearchError as error:
-            raise worker.failure(trial, str(error)) from None
-        references.append(reference)
-        windows.append(window)
-    return {"values": values, "references": references, "windows": windows}
+        point = _constraint_search(worker, data, kind, data_rising, clock_slew, data_slew, guess, width, percent, search)
+        values.append(point["value"])
+        references.append(point["reference"])
+        windows.append(point["window"])
+        searches.append(point["search"])
+    return {"values": values, "references": references, "windows": windows, "searches": searches}
+
+
+@_counted
+def constraint_point(worker, data, kind, data_rising, clock_slew, data_slew, guess, width, percent, search, drive):
+    worker.use(drive)
+    return _constraint_search(worker, data, kind, data_rising, clock_slew, data_slew, guess, width, percent, search)
 
 
 @_counted

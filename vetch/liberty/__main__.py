@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from .. import kit, spec
+from ..points import points_failures
 from ..results import check_measured
 from ..verify import kit_failures
 from .merge import merge
@@ -57,9 +58,12 @@ def write(arguments):
     if results.get("kit_liberty") != header["library"]:
         raise WriterError(f"{arguments.results}: kit library {results.get('kit_liberty')}, not {header['library']}")
     description = spec.cell_description(require(results, "cell", arguments.results), arguments.cells)
-    leave_out = set()
+    gates = {}
     if arguments.leave_out_report:
-        leave_out = kit_failures(_json(arguments.leave_out_report), results, arguments.leave_out_report)
+        gates["kit gate"] = kit_failures(_json(arguments.leave_out_report), results, arguments.leave_out_report)
+    if arguments.points_report:
+        gates["unseen-point gate"] = points_failures(_json(arguments.points_report), results, arguments.points_report)
+    leave_out = set().union(*gates.values())
     text = write_cell(results, description, header, leave_out)
 
     # Written text that liberty-parser rejects is a writer fault, so it never reaches the file
@@ -69,7 +73,8 @@ def write(arguments):
         raise WriterError(str(error)) from None
     _publish(text, arguments.out)
     if leave_out:
-        print(f"{results['cell']}: left out, since {', '.join(sorted(leave_out))} miss the kit gate")
+        reasons = [f"{', '.join(sorted(groups))} miss the {gate}" for gate, groups in gates.items() if groups]
+        print(f"{results['cell']}: left out, since {' and '.join(reasons)}")
 
 
 def merge_files(arguments):
@@ -89,7 +94,8 @@ def main(argv=None):
     command.add_argument("--results", required=True)
     command.add_argument("--corner", required=True)
     command.add_argument("--out", required=True)
-    command.add_argument("--leave-out-report")
+    command.add_argument("--leave-out-report", help="kit gate report")
+    command.add_argument("--points-report", help="unseen-point gate report")
     command.add_argument("--cells", help="folder of cell descriptions (default spec/cells)")
     command.set_defaults(run=write)
     command = commands.add_parser("merge", help="merge libraries of single cells into one")

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 import argparse
-import bisect
 import json
 import sys
 from pathlib import Path
 
 from vetch import worker
 from vetch.characterise import prepare, search_settings
+from vetch.grid import bilinear
 from vetch.spec import ROOT
 
 RESULT = ROOT / "build" / "results" / "extracted_c" / "pushout" / "sky130_fd_sc_hd__dfxtp_4.json"
@@ -21,31 +21,6 @@ DRAWS = {
               (1.4272, 0.2424), (0.1600, 0.6602), (0.4449, 1.2101), (0.2884, 0.9441), (1.0788, 0.5504),
               (1.3274, 1.2538), (1.4154, 0.6163)],
 }
-
-
-def interval(index, point):
-    """Lower index of the interval holding `point`, and the point's weight towards the upper end.
-
-    Index values read back from seconds carry rounding noise, so a point a hair past either end is taken
-    as the end itself.
-    """
-    if len(index) < 2 or any(upper <= lower for lower, upper in zip(index, index[1:])):
-        raise ValueError(f"index {index} is not rising with two points at least")
-    slack = 1e-9 * (index[-1] - index[0])
-    if not index[0] - slack <= point <= index[-1] + slack:
-        raise ValueError(f"{point!r} lies outside the table, {index[0]!r} to {index[-1]!r}")
-    point = min(max(point, index[0]), index[-1])
-    lower = min(bisect.bisect_right(index, point), len(index) - 1) - 1
-    return lower, (point - index[lower]) / (index[lower + 1] - index[lower])
-
-
-def bilinear(index_1, index_2, values, x, y):
-    if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
-        raise ValueError(f"values are not {len(index_1)} rows of {len(index_2)}")
-    i, u = interval(index_1, x)
-    j, v = interval(index_2, y)
-    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
-            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
 
 
 def main():

@@ -1,11 +1,6 @@
-import sys
-from pathlib import Path
-
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "issue_cases"))
-
-from review_draw import bilinear  # noqa: E402
+from vetch.grid import bilinear
 
 # Uneven steps on both axes, rows and columns differing
 INDEX_1 = [0.0, 1.0, 3.0]

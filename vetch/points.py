@@ -1,0 +1,492 @@
+import json
+import shutil
+import sys
+from pathlib import Path
+
+import numpy
+
+from . import worker
+from .budget import Budget, bound_of, error_bounds, refinement_settings, search_trials
+from .cache import remove_orphans
+from .characterise import Runner, prepare, search_settings
+from .grid import bilinear, seed, unseen_points
+from .results import DIGEST, AlteredResults, check_complete, check_measured, measured_digest
+from .search import SearchError, search
+from .spec import TABLE_KINDS, cell_description, timing_kind
+from .stimulus import StimulusError
+from .testbench import Drive
+from .verify import REPORT_DIGEST, KitGateError, kit_check_table
+
+GATE = "points"
+TESTBENCH_KINDS = {"rising_edge": "delay", "setup_rising": "setup", "hold_rising": "hold"}
+
+
+class PointsGateError(ValueError):
+    pass
+
+
+class EventError(ValueError):
+    pass
+
+
+# MEASUREMENT
+
+def crossings(time, wave, level, rising, after, before):
+    """Times in (after, before] at which the wave crosses `level` in the given sense, linearly interpolated."""
+    time = numpy.asarray(time, dtype=float)
+    wave = numpy.asarray(wave, dtype=float)
+    if rising:
+        hits = numpy.nonzero((wave[:-1] < level) & (wave[1:] >= level))[0]
+    else:
+        hits = numpy.nonzero((wave[:-1] > level) & (wave[1:] <= level))[0]
+    t0, t1, v0, v1 = time[hits], time[hits + 1], wave[hits], wave[hits + 1]
+    moments = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return moments[(moments > after) & (moments <= before)]
+
+
+def clock_crossing(time, clock, reference, span, vdd, thresholds):
+    """Input threshold crossing of the rising clock ramp centred on `reference` and lasting `span`."""
+    level = vdd * thresholds["input_rise"] / 100
+    found = crossings(time, clock, level, True, reference - span / 2, reference + span / 2)
+    if len(found) == 0:
+        raise EventError(f"the clock does not rise through {level:.4g} V in its ramp at {reference * 1e9:.4f} ns")
+    return float(found[0])
+
+
+def settled(time, wave, rising, end, vdd, band):
+    """True when the wave sits within `band` of VDD of its new rail at `end`."""
+    final = float(numpy.interp(end, time, wave))
+    return abs(final - (vdd if rising else 0.0)) <= band * vdd
+
+
+def output_timing(time, wave, rising, clock, start, end, vdd, thresholds):
+    """Delay from the clock crossing to the output's last crossing of its threshold before `end`, and the slew
+    of that final swing, from its last crossing of the first slew threshold after `start`."""
+    edge = "rise" if rising else "fall"
+    middle_level = vdd * thresholds[f"output_{edge}"] / 100
+    lower = vdd * thresholds[f"slew_lower_{edge}"] / 100
+    upper = vdd * thresholds[f"slew_upper_{edge}"] / 100
+    first, second = (lower, upper) if rising else (upper, lower)
+    middles = crossings(time, wave, middle_level, rising, clock, end)
+    if len(middles) == 0:
+        raise EventError(f"no {'rising' if rising else 'falling'} crossing of {middle_level:.4g} V after the clock")
+    middle = middles[-1]
+    starts = crossings(time, wave, first, rising, start, middle)
+    finishes = crossings(time, wave, second, rising, middle, end)
+    if len(starts) == 0 or len(finishes) == 0:
+        raise EventError(f"the final swing does not cross both {lower:.4g} V and {upper:.4g} V in the window")
+    return float(middle - clock), float((finishes[0] - starts[-1]) / thresholds["slew_derate"])
+
+
+def event_timing(waves, clock_pin, event, span, vdd, thresholds, band):
+    """Delay and slew of one event of a trial, or None when its output does not end on its new rail or has no
+    final swing. A clock that does not cross raises EventError."""
+    output, rising, reference, end = event
+    time, wave = waves["time"], waves[f"v({output.lower()})"]
+    clock = clock_crossing(time, waves[f"v({clock_pin.lower()})"], reference, span, vdd, thresholds)
+    if not settled(time, wave, rising, end, vdd, band):
+        return None
+    try:
+        return output_timing(time, wave, rising, clock, reference - span / 2, end, vdd, thresholds)
+    except EventError:
+        return None
+
+
+# JOBS RUN IN A WORKER
+
+def trial_timing(bench, trial, span):
+    """Delay and slew of every event of a trial, or None when one of them does not complete."""
+    waves = bench.run(trial)
+    found = {}
+    for event in trial.events:
+        try:
+            timing = event_timing(waves, bench.description["clock"], event, span, bench.vdd, bench.thresholds,
+                                  bench.settle_band)
+        except EventError as error:
+            raise bench.failure(trial, f"{trial.what}: {error}") from None
+        if timing is None:
+            return None
+        found[event] = timing
+    return found
+
+
+@worker._counted
+def direct_delay(bench, data, output, slew, load, drive):
+    bench.use(drive)
+    trial = bench.layout.delay(data, slew, load, output)
+    found = trial_timing(bench, trial, bench.layout.length(slew))
+    if found is None:
+        raise bench.failure(trial, f"{trial.what}: an output does not end within {100 * bench.settle_band:g}% of VDD "
+                                   f"of its new rail, or has no final swing; {trial.setting}")
+    values = {}
+    for (name, rising, _, _), (delay, transition) in found.items():
+        if name == output:
+            values["cell_rise" if rising else "cell_fall"] = delay
+            values["rise_transition" if rising else "fall_transition"] = transition
+    return {"values": values}
+
+
+@worker._counted
+def direct_constraint(bench, data, kind, data_rising, clock_slew, data_slew, guess, span, what, percent, settings,
+                      drive):
+    """The constraint at one point, searched from a bracket of half width `span` about `guess`."""
+    bench.use(drive)
+    layout = bench.layout
+    clock_span = layout.length(clock_slew)
+
+    # Relaxed reference
+    relaxed = layout.relaxed_window(clock_slew)
+    offset = layout.relaxed_offset(kind, clock_slew, data_slew, relaxed)
+    trial = layout.constraint(data, kind, data_rising, clock_slew, data_slew, offset, relaxed)
+    trial.setting = layout.window_setting(clock_slew, layout.loads(), relaxed)
+    found = trial_timing(bench, trial, clock_span)
+    if found is None:
+        raise bench.failure(trial, f"{trial.what}: relaxed reference does not complete; {trial.setting}")
+    reference = {event[0]: delay for event, (delay, _) in found.items()}
+    if min(reference.values()) <= 0:
+        raise bench.failure(trial, f"{trial.what}: relaxed reference delays {reference} are not all positive")
+    window = settings["window_factor"] * max(reference.values())
+
+    def passes(offset):
+        nonlocal trial
+        trial = layout.constraint(data, kind, data_rising, clock_slew, data_slew, offset, window)
+        found = trial_timing(bench, trial, clock_span)
+        if found is None:
+            return False
+        return all(delay <= reference[event[0]] * (1 + percent / 100) for event, (delay, _) in found.items())
+
+    try:
+        value = search(passes, guess, span, settings["resolution_s"], settings["max_widen"], settings["max_steps"],
+                       what)
+    except SearchError as error:
+        raise bench.failure(trial, str(error)) from None
+    return {"value": value, "reference": reference, "window": window}
+
+
+# RESULTS
+
+def load_results(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PointsGateError(f"{path}: no such result file")
+    try:
+        results = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise PointsGateError(f"{path}: not a result file ({error})") from None
+    try:
+        check_measured(results, path)
+    except AlteredResults as error:
+        raise PointsGateError(str(error)) from None
+    for key in ("cell", "corner", "config", "criterion", "drive", "arcs"):
+        if key not in results:
+            raise PointsGateError(f"{path}: missing '{key}'")
+    for key in ("config", "criterion"):
+        if not isinstance(results[key], dict) or not isinstance(results[key].get("name"), str):
+            raise PointsGateError(f"{path}: '{key}' names no {key}")
+    settle = results["drive"].get("settle") if isinstance(results["drive"], dict) else None
+    try:
+        Drive(settle if isinstance(settle, dict) else {})
+    except (StimulusError, TypeError, ValueError) as error:
+        raise PointsGateError(f"{path}: drive settle is not a drive ({error})") from None
+    if not settle or not isinstance(results["arcs"], list) or not results["arcs"]:
+        raise PointsGateError(f"{path}: no drive or no arcs")
+    return results
+
+
+def gate_arcs(results, description, where):
+    """The arcs of a result with their kind, data pin and tables, checked to hold every table of their kind."""
+    arcs, judged = [], set()
+    for number, arc in enumerate(results["arcs"]):
+        arc_where = f"{where}: arc {number}"
+        if not isinstance(arc, dict) or not isinstance(arc.get("tables"), dict):
+            raise PointsGateError(f"{arc_where}: not an arc with tables")
+        for key in ("pin", "related_pin", "timing_type", "group"):
+            if key not in arc:
+                raise PointsGateError(f"{arc_where}: missing '{key}'")
+        arc_where = f"{where}: {arc['group']}"
+        if arc["timing_type"] not in TESTBENCH_KINDS:
+            raise PointsGateError(f"{arc_where}: the testbench has no stimulus for {arc['timing_type']}")
+        kind = timing_kind(arc["timing_type"], arc_where)
+        names = TABLE_KINDS[kind]
+        missing = [name for name in names if name not in arc["tables"]]
+        if missing:
+            raise PointsGateError(f"{arc_where}: no {', '.join(missing)} table")
+        unknown = sorted(set(arc["tables"]) - set(names))
+        if unknown:
+            raise PointsGateError(f"{arc_where}: {', '.join(unknown)} is no {kind} table")
+        for name in names:
+            try:
+                kit_check_table(arc["tables"][name], f"{arc_where} {name}")
+            except KitGateError as error:
+                raise PointsGateError(str(error)) from None
+            if (arc["group"], name) in judged:
+                raise PointsGateError(f"{arc_where}: two arcs of the group hold {name}")
+            judged.add((arc["group"], name))
+
+        data = arc["pin"]
+        if kind == "delay":
+            matches = [entry for entry in description.get("delay", [])
+                       if (entry["pin"], entry["related_pin"], entry["timing_type"], entry.get("when"))
+                       == (arc["pin"], arc["related_pin"], arc["timing_type"], arc.get("when"))]
+            if len(matches) != 1:
+                raise PointsGateError(f"{arc_where}: {description['path']} describes {len(matches)} such delay arcs")
+            data = matches[0]["data"]
+        arcs.append({"arc": arc, "kind": kind, "data": data, "where": arc_where})
+    return arcs
+
+
+# PLAN
+
+def delay_points(arc):
+    """Unseen points of every table of a delay arc, each once, in order of first appearance."""
+    points = {}
+    for name in TABLE_KINDS["delay"]:
+        table = arc["tables"][name]
+        for point in unseen_points(table["index_1"], table["index_2"]):
+            points.setdefault(point, None)
+    return list(points)
+
+
+def plan(arcs, budget, percent, settings, least, drive):
+    """Worker calls, and for each the budget key and what it measures. Constraint searches go first, as they
+    run longest."""
+    constraint_calls, delay_calls = [], []
+    for entry in arcs:
+        arc = entry["arc"]
+        if entry["kind"] == "delay":
+            points = delay_points(arc)
+            budget.plan(arc["group"], len(points))
+            for slew, load in points:
+                delay_calls.append(((direct_delay, (entry["data"], arc["pin"], slew, load, drive)),
+                                    (arc["group"], entry, None, (slew, load))))
+            continue
+        kind = TESTBENCH_KINDS[arc["timing_type"]]
+        for name in TABLE_KINDS["constraint"]:
+            table = arc["tables"][name]
+            key = f"{arc['group']}/{name}"
+            points = unseen_points(table["index_1"], table["index_2"])
+            budget.plan(key, len(points))
+            for clock_slew, data_slew in points:
+                guess, span = seed(table["index_1"], table["index_2"], table["values"], clock_slew, data_slew, least,
+                                   settings["seeded_span_s"])
+                what = (f"{arc['group']} {name} unseen point at clock slew {clock_slew * 1e9:.4g} ns, "
+                        f"data slew {data_slew * 1e9:.4g} ns")
+                call = (direct_constraint, (entry["data"], kind, name == "rise_constraint", clock_slew, data_slew,
+                                            guess, span, what, percent, settings, drive))
+                constraint_calls.append((call, (key, entry, name, (clock_slew, data_slew))))
+    return constraint_calls + delay_calls
+
+
+# COMPARISON
+
+def compare_table(table, direct, bound, where):
+    """Each point's direct value against bilinear interpolation of the table, and the table's verdict.
+
+    `direct` maps (index_1, index_2) to the direct value, and `bound` gives the largest error allowed for one.
+    """
+    tests = []
+    for (x, y), value in direct.items():
+        interpolated = bilinear(table["index_1"], table["index_2"], table["values"], x, y, where)
+        error, limit = interpolated - value, bound(value)
+        tests.append({"index_1": x, "index_2": y, "direct": value, "interpolated": interpolated, "error": error,
+                      "bound": limit, "pass": abs(error) <= limit})
+    if not tests:
+        raise PointsGateError(f"{where}: no unseen point")
+    worst = max(tests, key=lambda test: abs(test["error"]) / test["bound"])
+    misses = sum(not test["pass"] for test in tests)
+    return {"points": len(tests), "misses": misses, "pass": misses == 0, "worst": worst, "tests": tests}
+
+
+def table_reports(arcs, measured, bounds):
+    """One entry a table; `measured` maps (group, table name) to the direct values at its unseen points."""
+    entries = []
+    for entry in arcs:
+        arc = entry["arc"]
+        bound = bound_of(bounds, entry["kind"])
+        for name in TABLE_KINDS[entry["kind"]]:
+            table = arc["tables"][name]
+            direct = measured[(arc["group"], name)]
+            verdict = compare_table(table, direct, lambda value: bound(name, value), f"{entry['where']} {name}")
+            entries.append(dict({"group": arc["group"], "table": name, "kind": entry["kind"], "pin": arc["pin"],
+                                 "related_pin": arc["related_pin"], "timing_type": arc["timing_type"],
+                                 "when": arc.get("when")}, **verdict))
+    return entries
+
+
+def points_report(results, tables, bounds, budget, trials, version):
+    report = {"gate": GATE, "cell": results["cell"], "corner": results["corner"], "config": results["config"],
+              "criterion": results["criterion"], "bounds": bounds, "tables": tables, "budget": budget.summary(),
+              "trials": trials, "ngspice": version, "results_sha256": results.get(DIGEST)}
+    report[REPORT_DIGEST] = measured_digest(json.loads(json.dumps(report)), REPORT_DIGEST)
+    return report
+
+
+# GATE RUN
+
+def run_gate(results_path, workers, spec_path=None, cells=None):
+    """The report of one result file, or an exception when the gate cannot run."""
+    results = load_results(results_path)
+    where = str(results_path)
+    description = cell_description(results["cell"], cells)
+    check_complete(results, description, where)
+    arcs = gate_arcs(results, description, where)
+
+    run = prepare(results["cell"], results["config"]["name"], results["criterion"]["name"], spec_path,
+                  cells_folder=cells)
+    if run["corner"]["name"] != results["corner"]:
+        raise PointsGateError(f"{where}: corner {results['corner']}, but configuration {results['config']['name']} "
+                              f"runs {run['corner']['name']}")
+    if run["criterion"] != results["criterion"]:
+        raise PointsGateError(f"{where}: criterion {results['criterion']} is not the spec's {run['criterion']}")
+    changed = sorted(key for key, value in results["config"].items() if run["config"].get(key) != value)
+    if changed:
+        raise PointsGateError(f"{where}: made with configuration settings {', '.join(changed)} that differ from "
+                              f"{run['config']['path']}")
+    spec = run["spec"]
+    bounds = error_bounds(spec, str(run["spec_path"]))
+    budget = Budget(search_trials(spec, str(run["spec_path"])))
+    least = refinement_settings(spec, str(run["spec_path"]))["least_span_s"]
+    calls = plan(arcs, budget, run["criterion"]["percent"], search_settings(spec), least, results["drive"]["settle"])
+
+    # The gate runs in a folder beside the characterisation's, so that it leaves a run's failed decks in place
+    job = dict(run["job"], run_folder=run["job"]["run_folder"] + ".points")
+    shutil.rmtree(job["run_folder"], ignore_errors=True)
+    remove_orphans(job["cache_folder"])
+
+    def charge(index, outcome):
+        budget.charge(calls[index][1][0], outcome["trials"]["simulated"] + outcome["trials"]["cached"])
+
+    with Runner(job, workers, spec["limits"]["session_restarts"]) as runner:
+        outcomes = runner.map([call for call, _ in calls], charge)
+
+    versions = {outcome["ngspice"] for outcome in outcomes}
+    if len(versions) != 1:
+        raise PointsGateError(f"workers ran ngspice versions {sorted(versions)}")
+    measured = {}
+    for (_, (_, entry, name, point)), outcome in zip(calls, outcomes):
+        group = entry["arc"]["group"]
+        if name is None:
+            for table_name, value in outcome["values"].items():
+                measured.setdefault((group, table_name), {})[point] = value
+        else:
+            measured.setdefault((group, name), {})[point] = outcome["value"]
+
+    # A delay table is compared at its own unseen points alone
+    for entry in arcs:
+        if entry["kind"] == "delay":
+            arc = entry["arc"]
+            for name in TABLE_KINDS["delay"]:
+                own = unseen_points(arc["tables"][name]["index_1"], arc["tables"][name]["index_2"])
+                found = measured.get((arc["group"], name), {})
+                measured[(arc["group"], name)] = {point: found[point] for point in own}
+
+    trials = {key: sum(outcome["trials"][key] for outcome in outcomes) for key in ("simulated", "cached")}
+    return points_report(results, table_reports(arcs, measured, bounds), bounds, budget, trials, versions.pop())
+
+
+# REPORT READING
+
+def points_failures(report, results, where="points report"):
+    """Groups with a table that a points report misses, after checking that the report is unchanged, judged
+    these results and judges every table of them."""
+    try:
+        check_measured(report, where, REPORT_DIGEST, "the points gate wrote it")
+    except AlteredResults as error:
+        raise PointsGateError(str(error)) from None
+    if report.get("gate") != GATE:
+        raise PointsGateError(f"{where}: not a points report (gate {report.get('gate')!r})")
+    if report.get("results_sha256") is None or report["results_sha256"] != results.get(DIGEST):
+        raise PointsGateError(f"{where}: judged results with {DIGEST} {report.get('results_sha256')}, not these "
+                              f"({results.get(DIGEST)})")
+    for key in ("cell", "corner"):
+        if report.get(key) is None or report[key] != results.get(key):
+            raise PointsGateError(f"{where}: {key} {report.get(key)} is not the results' {results.get(key)}")
+    if not isinstance(report.get("tables"), list):
+        raise PointsGateError(f"{where}: missing 'tables'")
+    verdicts = {}
+    for entry in report["tables"]:
+        if not isinstance(entry, dict) or not all(isinstance(entry.get(key), str) for key in ("group", "table")):
+            raise PointsGateError(f"{where}: a table entry has no group and table name")
+        key = (entry["group"], entry["table"])
+        if not isinstance(entry.get("pass"), bool):
+            raise PointsGateError(f"{where}: {key[0]} {key[1]} has no pass true or false")
+        if key in verdicts:
+            raise PointsGateError(f"{where}: {key[0]} {key[1]} is judged twice")
+        verdicts[key] = entry["pass"]
+    arcs = results.get("arcs")
+    if not isinstance(arcs, list):
+        raise PointsGateError(f"{where}: the results hold no arcs")
+    tables = {(arc.get("group"), name) for arc in arcs if isinstance(arc, dict) for name in arc.get("tables") or {}}
+    unjudged = sorted(f"{group} {name}" for group, name in tables - set(verdicts))
+    if unjudged:
+        raise PointsGateError(f"{where}: no verdict for {', '.join(unjudged)}")
+    return {group for (group, _), passed in verdicts.items() if not passed}
+
+
+# REPORT TEXT
+
+def place_text(kind, x, y):
+    if kind == "constraint":
+        return f"clock slew {x * 1e9:.3g} ns, data slew {y * 1e9:.3g} ns"
+    return f"slew {x * 1e9:.3g} ns, load {y * 1e12:.3g} pF"
+
+
+def worst_text(entry):
+    worst = entry["worst"]
+    return (f"worst {worst['error'] * 1e12:.1f} ps at {place_text(entry['kind'], worst['index_1'], worst['index_2'])}, "
+            f"bound {worst['bound'] * 1e12:.3g} ps")
+
+
+def points_line(report, entry):
+    return (f"{report['cell']} {report['corner']} {entry['group']} {entry['table']}: {worst_text(entry)}, "
+            f"{entry['misses']} of {entry['points']} points over, {'pass' if entry['pass'] else 'MISS'}")
+
+
+def points_markdown(report):
+    lines = [
+        f"# Unseen points of {report['cell']} at {report['corner']}",
+        "",
+        "Each table is interpolated bilinearly at the point one third of the way into every cell of its index and "
+        "compared with a direct simulation there (a search for constraints). The error is the table minus the "
+        "direct value.",
+        "",
+        "| Group | Table | Points | Over bound | Worst error | At | Bound | Result |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    for entry in report["tables"]:
+        worst = entry["worst"]
+        lines.append(
+            f"| {entry['group']} | {entry['table']} | {entry['points']} | {entry['misses']} "
+            f"| {worst['error'] * 1e12:.1f} ps | {place_text(entry['kind'], worst['index_1'], worst['index_2'])} "
+            f"| {worst['bound'] * 1e12:.3g} ps | {'pass' if entry['pass'] else 'miss'} |"
+        )
+    return "\n".join(lines) + "\n"
+
+
+# COMMAND LINE
+
+def points_main(arguments):
+    from .__main__ import Stopped, stop_on_signals
+    from .characterise import TargetLock, check_workers
+
+    out = Path(arguments.out)
+    markdown = out.with_suffix(".md")
+    try:
+        stop_on_signals()
+        with TargetLock(out.with_suffix(".lock")):
+            for stale in (out, markdown):
+                stale.unlink(missing_ok=True)
+            check_workers(arguments.workers)
+            report = run_gate(arguments.results, arguments.workers, arguments.spec, arguments.cells)
+            out.parent.mkdir(parents=True, exist_ok=True)
+            out.write_text(json.dumps(report, indent=1) + "\n")
+            markdown.write_text(points_markdown(report))
+    except Stopped as stop:
+        print(f"vetch verify points: stopped by {stop}; workers ended", file=sys.stderr)
+        return 128 + stop.signal
+    except (ValueError, RuntimeError, OSError) as error:
+        print(f"vetch verify points: {error}", file=sys.stderr)
+        return 1
+    for entry in report["tables"]:
+        print(points_line(report, entry))
+    return 0
