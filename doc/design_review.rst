@@ -7,8 +7,10 @@ first the ten of the review of the first plan, then the four cases of the
 second review, then the four faults found by running the bench on dfxtp_4 and
 on a lower-drive flip-flop of the kit, then eight bad inputs that the landed
 bench took with exit status 0, then the three faults of the third review, and
-last the faults of a review that ran the landed bench as a new user and as a
-hostile one. Each row gives the fix now in the plan or the code (or the reason for none)
+then the faults of a review that ran the landed bench as a new user and as a
+hostile one, and last the three serious faults of the review of the plan's
+changes at the second review (the unseen points, the trial limit and the
+comparison step's cap). Each row gives the fix now in the plan or the code (or the reason for none)
 and the test or run that covers it, or the part it comes with.
 
 The third review covered the changes made to the plan since the second (one
@@ -437,5 +439,52 @@ sets of errors until grid refinement and the unseen-point gate take them over.
      - high
      - Grid refinement at interval midpoints and the unseen-point gate on a
        list fixed by rule, never chosen from these points.
-     - Comes with refinement and the unseen-point gate. Until then the ten
-       points stand on the pending list with their errors.
+     - ``tests/test_refinement.py``,
+       ``test_a_curve_adds_exactly_the_midpoints_that_miss``, and the
+       unseen-point gate on every table of every ``make sample``. At run
+       fingerprint 241bff57 the project's direct searches at the 15 points of
+       both review draws (``review_draw.py``) are within 3.6 ps of the
+       refined tables at all 60 values, and the rows have left the pending
+       list.
+   * - Unseen points fixed at one third and two thirds of the starting
+       intervals leave the refined edge intervals unchecked: a 9x9 ss table
+       (0.01 to 5.0 ns) has no check in [0.01, 0.6325] or [4.375, 5.0] on
+       either axis, so 48 of its 64 cells are never compared with a direct
+       run.
+     - high
+     - One unseen point in every cell of the final index, one third of the way
+       into it along both axes. A third is never a dyadic fraction of a
+       starting interval, so no refinement point is one of them.
+     - ``tests/test_refinement.py``, ``test_unseen_points_of_a_refined_index_c
+       over_the_first_and_last_cells_and_miss_every_searched_point``;
+       ``tests/test_verify_points.py``,
+       ``test_gate_seeds_each_search_from_its_table`` and
+       ``test_gate_finds_a_planted_constraint_error``.
+   * - A trial limit a table undercounts side states and ss: sdfxbp_1 needs two
+       searches a point in 8 of its 16 constraint tables and four side states
+       for CLK->Q, and a 9x9 ss table about 107 search-equivalents, so
+       sdfxbp_1 at ss needs about 1.8 times a limit a table.
+     - high
+     - ``[limits] search_trials`` a search, times the searches each table
+       plans (its final index at the round limit, its unseen points in the
+       gate's run, the convergence sample and the comparison grid once they
+       are built), each times its side states. A run fails after the job that
+       crosses its table's limit, naming the table and the count.
+     - ``tests/test_refinement.py``,
+       ``test_two_side_states_plan_twice_the_searches_of_one``,
+       ``test_budget_fails_one_search_past_its_limit_and_passes_at_it`` and
+       ``test_run_at_its_trial_limit_passes_and_one_search_past_it_fails``;
+       ``tests/test_verify_points.py``,
+       ``test_gate_over_its_trial_limit_names_the_table``.
+   * - The same rule a table gave the comparison step a 171-minute cap: 84
+       constraint tables at 1,224 trials each on 2 workers is far past 60
+       minutes, while the step needs about 5,400 trials.
+     - high
+     - A comparison-only run is capped by its own points, each times its side
+       states (``vetch.budget.comparison_searches``), not by the plan of a
+       full run.
+     - ``tests/test_refinement.py``,
+       ``test_comparison_only_run_is_capped_by_its_own_points``. The
+       comparison step itself is not built yet (``brief:compare`` and
+       ``brief:comparison_grid`` on the pending list), so its cap and its
+       time on 2 workers are not measured.

@@ -67,9 +67,16 @@ that the clock captures, the kit report's digests and a simplification of
 the run's lock and cache clean-up came after it, and ``make sample`` at run
 fingerprint a334fcd7 (C-only; 33e6f6d9 plain) gave a
 hand-over library that differs from the one of 90505563 only in its
-``comment``, compared line by line. The committed library is from that run and differs from the one
-before the repairs only in its name and ``comment``. The plain library lost its cell, as the whole-cell rule of the
-kit gate requires.
+``comment``, compared line by line. ``make sample`` at run fingerprint
+241bff57 (C-only; 8b92760a plain), with grid refinement, gave the same
+medians, because every kit index point keeps its value (compared line by line
+in the library). ``make sample`` at run fingerprint 2816eefa (C-only;
+f48a14bf plain), after a change to the package that moved no measurement,
+took every trial from the cache, and its result files and unseen-point
+reports differ from those of 241bff57 only in the inputs, fingerprint,
+digest, wall time and worker count, compared field by field. The committed
+library is from that run. The plain library
+lost its cell, as the whole-cell rule of the kit gate requires.
 The setup group of the extracted flavour passes with 12.2 ps to spare. Its
 worst points lie at a clock slew of 1.5 ns, where our setup is later than the
 kit's by up to 68 ps.
@@ -324,9 +331,9 @@ the session and ``ngspice -b`` stop with the same ``Timestep too small`` line,
 and a delay trial whose output has not settled gives the same output voltage
 at the stop time in both.
 
-A run prints one line for each job it finishes (a drive probe, a table row or
-a capacitance state), with the jobs and trials done and the time since the
-run began.
+A run prints one line for each job it finishes (a drive probe, a table row, a
+refinement point or a capacitance state), with the jobs and trials done and
+the time since the run began.
 
 Grids
 -----
@@ -339,6 +346,120 @@ characterised over its own range and compared with the kit on every point.
 Where the tables of one kit group hold different points, the grid takes them
 all. The kit gate fails when it compares fewer points than the kit's table
 holds, and its report gives both counts.
+
+Refinement
+----------
+
+After a table is measured on the kit's index, refinement halves its grid.
+Every point of the halved grid that is not measured yet is searched (or, for
+a delay arc, simulated) directly: the midpoint of each interval on every index
+line of the other axis, and the centre of each cell. Each is judged against
+bilinear interpolation of the current index. A midpoint whose error exceeds
+the bound (5 ps for setup and hold, the larger of 5% and 2 ps for delay and
+slew) joins its axis. A centre that misses where no edge midpoint of its
+lines did joins both axes, because its error cannot be told apart by axis.
+Every point of the new grid has then been measured, so the table is complete
+at once. Rounds repeat until nothing joins, up to ``[refinement] rounds``
+(4). The four delay tables of an arc come from one trial a point and share
+one index, so a miss in any of them adds the point to all four. Each
+constraint table has its own index.
+
+A refinement search is seeded by a biquadratic estimate from the 3x3 index
+points nearest it. Its bracket's half width is half the distance between that
+estimate and the bilinear value, kept between 2 ps (``[refinement]
+least_span_ns``) and the seeded span of 40 ps, and is widened as any bracket
+when the estimate is wrong. The result file records every judged point with
+its error, and the trials of every search by stage and seeding.
+
+The table gives the final constraint indexes of dfxtp_4 at tt from ``make
+sample`` at run fingerprint 241bff57 (C-only; 8b92760a plain). Both axes
+start at 0.01, 0.5 and 1.5 ns. Round 1 missed in every constraint table (15
+of its 16 points in the C-only setup rise table, worst 24.9 ps), and the last
+round that ran missed nowhere. The delay tables (7x7 on the kit's index)
+missed at no midpoint in round 1 (worst 9.5 ps against a bound of 5% of
+about 300 ps and more), so they keep the kit's index.
+
+===============================  ===========  ======  =====================================
+Table                            Flavour      Rounds  Points added (ns)
+===============================  ===========  ======  =====================================
+D setup_rising rise_constraint   C-only       3       0.1325, 0.255, 1.0 on both axes
+D setup_rising fall_constraint   C-only       3       clock 0.1325, 0.255, 1.0; data 0.255,
+                                                      0.75, 1.0
+D hold_rising rise_constraint    C-only       3       0.1325, 0.255, 1.0 on both axes
+D hold_rising fall_constraint    C-only       3       clock 0.1325, 0.255, 1.0; data 0.255,
+                                                      0.75, 1.0
+D setup_rising rise_constraint   plain        4       clock 0.07125, 0.1325, 0.255, 1.0;
+                                                      data 0.1325, 0.255, 1.0
+D setup_rising fall_constraint   plain        4       clock 0.07125, 0.1325, 0.255, 1.0;
+                                                      data 0.255, 0.75, 1.0
+D hold_rising rise_constraint    plain        3       clock 0.1325, 0.255; data 0.1325,
+                                                      0.255, 1.0
+D hold_rising fall_constraint    plain        3       clock 0.1325, 0.255, 1.0; data 0.255,
+                                                      1.0
+===============================  ===========  ======  =====================================
+
+The constraints bend most below a clock slew of 0.5 ns, which the kit's
+three-point index cannot follow. The kit's index points keep their values, so
+the kit gate figures are unchanged (C-only CLK->Q 2.3%, setup 17.8 ps, hold
+11.1 ps).
+
+Unseen points
+-------------
+
+``vetch verify points`` checks each written table at points that no search
+visited. In every cell of the final index it takes the point one third of the
+way into the cell along both axes, so the first and last intervals of both
+axes are checked, and a third of an interval is never a dyadic fraction, so
+no refinement point is ever one of them. Each point is searched or simulated
+again, with a measurement of its own that shares the testbench and the
+simulation with the run but none of the run's event or criterion code, and
+compared with bilinear interpolation of the table under the same bounds as
+refinement. A table that misses leaves its cell out of the written library
+and stands on the pending list with its worst error and point.
+
+Every table of dfxtp_4 at tt passes in both flavours (``make sample`` at
+run fingerprint 241bff57 C-only and 8b92760a plain, reports
+``build/verify/CONFIG/pushout/sky130_fd_sc_hd__dfxtp_4.points.md``). The error
+is the table minus the direct value.
+
+=================  ======  ======  ======================  ======================
+Table              Bound   Points  Worst, C-only           Worst, plain
+=================  ======  ======  ======================  ======================
+cell_rise          5%      36      -7.4 ps (bound 25 ps)   -5.7 ps (bound 16.6 ps)
+cell_fall          5%      36      -8.9 ps (bound 27.2)    -7.0 ps (bound 17.2)
+rise_transition    5%      36      +0.9 ps (bound 4.62)    +0.8 ps (bound 4.26)
+fall_transition    2 ps    36      -0.5 ps                 -0.4 ps
+setup rise         5 ps    25, 30  +2.8 ps                 -2.7 ps
+setup fall         5 ps    25, 30  +4.0 ps                 +2.6 ps
+hold rise          5 ps    25, 20  +2.3 ps                 -3.1 ps
+hold fall          5 ps    25, 20  -2.3 ps                 +3.5 ps
+=================  ======  ======  ======================  ======================
+
+The delay tables' worst points lie in the last slew interval (0.65 to 1.5
+ns). The gate's own delay measurement agrees with a ``.meas`` rerun of the
+same trial through ``ngspice -b`` to 0.0001 ps at one point, and its setup
+search gives the bench's value at another
+(``tests/test_verify_points.py``).
+
+The project's own direct searches at the points of both review draws (seeds
+7211 and 90417, 15 points, ``tests/cases/issue_cases/review_draw.py``) are
+within 3.6 ps of the refined C-only tables at all 60 values (run
+fingerprint 241bff57). Against the 3x3 tables the same searches missed by up
+to 17.1 ps.
+
+Trial limit
+-----------
+
+Every table of a run has a limit of ``[limits] search_trials`` (16) times the
+searches the run plans for it, so a run that would overrun fails after the
+job that crossed the limit, naming the table and its count. A constraint
+table plans the points of its final index at the round limit (a 3x3 start
+with 4 rounds can reach 33x33), a delay arc the same once for its four tables,
+and a delay, capacitance or probe trial counts as one search. The
+unseen-point gate plans one search an unseen point of the final index. Each
+count is multiplied by the arc's side states, one for every arc of dfxtp_4.
+The convergence sample and the comparison grid join the planned count when
+they are built. A comparison-only run will be capped by its own points.
 
 Kit gate groups
 ---------------

@@ -464,6 +464,23 @@ def start_tables(labels, outcomes, delay_grids, description, constraint_grids, b
     return subjects
 
 
+def refinement_job(subject, point, round_number, refine, search, criterion, drive):
+    """The worker call that measures one refinement point, and its name. A constraint search is seeded by the
+    table as it stands before the round."""
+    x, y = point
+    arc = subject["arc"]
+    if subject["kind"] == "delay":
+        return ((worker.delay_point, (arc["data"], arc["pin"], x, y, drive)),
+                f"{subject['key']} round {round_number} at slew {x * 1e9:.4g} ns, load {y * 1e12:.4g} pF")
+    table = subject["refinement"].table(subject["table"])
+    guess, width = seed(table["index_1"], table["index_2"], table["values"], x, y, refine["least_span_s"],
+                        search["seeded_span_s"])
+    arguments = (arc["pin"], subject["check"], subject["data_rising"], x, y, guess, width, criterion["percent"],
+                 search, drive)
+    return ((worker.constraint_point, arguments),
+            f"{subject['key']} round {round_number} at clock slew {x * 1e9:.4g} ns, data slew {y * 1e9:.4g} ns")
+
+
 def take_point(subject, point, outcome):
     if subject["kind"] == "delay":
         subject["refinement"].add(point, outcome["outputs"][subject["arc"]["pin"]])
@@ -626,24 +643,12 @@ def _characterise(cell, config_name, criterion_name, workers, spec_path, out, ta
             for subject in subjects:
                 if subject["done"]:
                     continue
-                refinement = subject["refinement"]
-                current = {name: refinement.table(name) for name in refinement.names}
-                for x, y in refinement.round_points():
-                    if subject["kind"] == "delay":
-                        arc = subject["arc"]
-                        jobs.append((worker.delay_point, (arc["data"], arc["pin"], x, y, drive)))
-                        job_names.append(f"{subject['key']} round {round_number} at slew {x * 1e9:.4g} ns, "
-                                         f"load {y * 1e12:.4g} pF")
-                    else:
-                        table = current[subject["table"]]
-                        guess, width = seed(table["index_1"], table["index_2"], table["values"], x, y,
-                                            refine["least_span_s"], search["seeded_span_s"])
-                        jobs.append((worker.constraint_point, (subject["arc"]["pin"], subject["check"], subject["data_rising"],
-                                                               x, y, guess, width, criterion["percent"], search, drive)))
-                        job_names.append(f"{subject['key']} round {round_number} at clock slew {x * 1e9:.4g} ns, "
-                                         f"data slew {y * 1e9:.4g} ns")
+                for point in subject["refinement"].round_points():
+                    call, name = refinement_job(subject, point, round_number, refine, search, criterion, drive)
+                    jobs.append(call)
+                    job_names.append(name)
                     owners.append(subject)
-                    points.append((x, y))
+                    points.append(point)
             if all(subject["done"] for subject in subjects):
                 break
             found = runner.map(jobs, counted(progress.extend(job_names), [owner["key"] for owner in owners])) if jobs else []

@@ -58,20 +58,26 @@ def kit_reason(group):
     return f"{figure} against the kit's tables, over the bound of {bound}; the cell is left out of the written library"
 
 
-def read_kit_report(path):
+def load_report(path, gate, parts):
+    """A gate's report, read and checked against its own digest; `parts` are the keys it must hold."""
     path = Path(path)
     if not path.is_file():
-        raise PendingError(f"{path}: no such kit report")
+        raise PendingError(f"{path}: no such {gate} report")
     try:
         report = json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise PendingError(f"{path}: not a kit report ({error})") from None
-    if not isinstance(report, dict) or not {"cell", "corner", "groups"} <= report.keys():
-        raise PendingError(f"{path}: not a kit report (needs cell, corner and groups)")
+        raise PendingError(f"{path}: not a {gate} report ({error})") from None
+    if not isinstance(report, dict) or not set(parts) <= report.keys():
+        raise PendingError(f"{path}: not a {gate} report (needs {', '.join(parts[:-1])} and {parts[-1]})")
     try:
-        check_measured(report, path, REPORT_DIGEST, "the kit gate wrote it")
+        check_measured(report, path, REPORT_DIGEST, f"the {gate} gate wrote it")
     except AlteredResults as error:
         raise PendingError(str(error)) from None
+    return report
+
+
+def read_kit_report(path):
+    report = load_report(path, "kit", ("cell", "corner", "groups"))
     if not isinstance(report["groups"], list) or not report["groups"]:
         raise PendingError(f"{path}: no groups")
     for group in report["groups"]:
@@ -139,19 +145,7 @@ def points_reason(entry):
 
 
 def read_points_report(path):
-    path = Path(path)
-    if not path.is_file():
-        raise PendingError(f"{path}: no such points report")
-    try:
-        report = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise PendingError(f"{path}: not a points report ({error})") from None
-    if not isinstance(report, dict) or not {"cell", "corner", "tables"} <= report.keys():
-        raise PendingError(f"{path}: not a points report (needs cell, corner and tables)")
-    try:
-        check_measured(report, path, REPORT_DIGEST, "the points gate wrote it")
-    except AlteredResults as error:
-        raise PendingError(str(error)) from None
+    report = load_report(path, "points", ("cell", "corner", "tables"))
     if report.get("gate") != POINTS_GATE:
         raise PendingError(f"{path}: not a points report (gate {report.get('gate')!r})")
     if not isinstance(report["tables"], list) or not report["tables"]:
