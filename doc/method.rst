@@ -74,8 +74,10 @@ in the library). ``make sample`` at run fingerprint 2816eefa (C-only;
 f48a14bf plain), after a change to the package that moved no measurement,
 took every trial from the cache, and its result files and unseen-point
 reports differ from those of 241bff57 only in the inputs, fingerprint,
-digest, wall time and worker count, compared field by field. The committed
-library is from that run. The plain library
+digest, wall time and worker count, compared field by field. The same holds
+for ``make sample`` at run fingerprint ed2f4fc0 (C-only; 4256596a plain),
+after the pending checks were merged into one, and the committed library is
+from that run. The plain library
 lost its cell, as the whole-cell rule of the kit gate requires.
 The setup group of the extracted flavour passes with 12.2 ps to spare. Its
 worst points lie at a clock slew of 1.5 ns, where our setup is later than the

@@ -430,7 +430,7 @@ def test_gate_on_planes_passes_every_table(fake_pool):
     delay_calls = [function for function, _ in FakeRunner.calls if function is points.direct_delay]
     assert len(delay_calls) == 3 * 2 + 2
     assert report["budget"]["CLK->Q"] == {"trials": 8, "limit": 16 * 8, "searches": 8}
-    assert report["budget"]["D:setup_rising/rise_constraint"] == {"trials": 6, "limit": 16 * 6, "searches": 6}
+    assert report["budget"]["D:setup_rising rise_constraint"] == {"trials": 6, "limit": 16 * 6, "searches": 6}
     assert report["results_sha256"] == found[DIGEST]
     assert points.points_failures(report, found) == set()
 
@@ -459,7 +459,7 @@ def test_gate_finds_a_planted_constraint_error(fake_pool):
 
 def test_gate_over_its_trial_limit_names_the_table(fake_pool):
     FakeRunner.trials = 17
-    with pytest.raises(BudgetError, match=r"^D:setup_rising/rise_constraint: 102 trials, over its limit of 96"):
+    with pytest.raises(BudgetError, match=r"^D:setup_rising rise_constraint: 102 trials, over its limit of 96"):
         points.run_gate(write_results(fake_pool, results()), workers=2)
 
 
@@ -482,7 +482,7 @@ class FailingRunner(FakeRunner):
 
 
 @pytest.mark.parametrize("runner, trials, message", [
-    (FakeRunner, 17, "D:setup_rising/rise_constraint: 102 trials, over its limit of 96"),
+    (FakeRunner, 17, "D:setup_rising rise_constraint: 102 trials, over its limit of 96"),
     (FailingRunner, 1, "no passing end; rerun deck failed-1.sp"),
 ])
 def test_gate_that_fails_mid_run_leaves_no_report(fake_pool, monkeypatch, capsys, runner, trials, message):
@@ -723,6 +723,11 @@ def test_pending_row_for_a_table_the_report_lacks():
     absent = f"points:baseline/{CELL}/tt/D:setup_rising/min_pulse_width"
     rows = {SETUP_FALL: MISSED_TEXT, absent: MISSED_TEXT}
     assert pending.check_points(rows, [missed_report()]) == [f"{absent}: the report has no such table"]
+
+
+def test_pending_two_reports_of_one_place_fail():
+    with pytest.raises(pending.PendingError, match=f"two reports for {CELL} at tt under points:baseline/"):
+        pending.check_points({}, [missed_report(), missed_report()])
 
 
 def pending_command(*arguments):

@@ -99,33 +99,45 @@ def kit_rows_needed(reports):
     return rows
 
 
-def check_kit(rows, reports):
+def check_rows(rows, places, noun):
+    """Problems between the pending rows and the verdicts of gate reports.
+
+    `places` holds, for each report, its key prefix and one (key, passed, figure, shown) a verdict, where
+    `figure` is the text a row must give and `shown` the text a message gives.
+    """
     problems = []
     judged = set()
-    for report in reports:
-        place = kit_key(report, "")
-        if place in judged:
-            raise PendingError(f"two reports for {report['cell']} at {report['corner']} under {place}")
-        judged.add(place)
+    for prefix, verdicts, report in places:
+        if prefix in judged:
+            raise PendingError(f"two reports for {report['cell']} at {report['corner']} under {prefix}")
+        judged.add(prefix)
 
         names = set()
-        for group in report["groups"]:
-            key = kit_key(report, group["group"])
+        for key, passed, figure, shown in verdicts:
             names.add(key)
-            figure = kit_figure_text(group["kind"], group["value"])
-            bound = kit_bound_text(group["kind"], group["bound"])
-            if group["pass"] and key in rows:
-                problems.append(f"{key}: passes ({figure}, bound {bound}) and must leave the list")
-            elif not group["pass"] and key not in rows:
-                problems.append(f"{key}: misses ({figure}, bound {bound}) and has no row")
-            elif not group["pass"] and figure not in rows[key]:
+            if passed and key in rows:
+                problems.append(f"{key}: passes ({shown}) and must leave the list")
+            elif not passed and key not in rows:
+                problems.append(f"{key}: misses ({shown}) and has no row")
+            elif not passed and figure not in rows[key]:
                 problems.append(f"{key}: misses with {figure}, which its row does not give")
 
-        prefix = kit_key(report, "")
         for key in rows:
             if key.startswith(prefix) and key not in names:
-                problems.append(f"{key}: the report has no such group")
+                problems.append(f"{key}: the report has no such {noun}")
     return problems
+
+
+def check_kit(rows, reports):
+    places = []
+    for report in reports:
+        verdicts = []
+        for group in report["groups"]:
+            figure = kit_figure_text(group["kind"], group["value"])
+            shown = f"{figure}, bound {kit_bound_text(group['kind'], group['bound'])}"
+            verdicts.append((kit_key(report, group["group"]), group["pass"], figure, shown))
+        places.append((kit_key(report, ""), verdicts, report))
+    return check_rows(rows, places, "group")
 
 
 # UNSEEN-POINT GATE ROWS
@@ -173,31 +185,12 @@ def points_rows_needed(reports):
 
 
 def check_points(rows, reports):
-    problems = []
-    judged = set()
+    places = []
     for report in reports:
-        prefix = points_key(report)
-        if prefix in judged:
-            raise PendingError(f"two points reports for {report['cell']} at {report['corner']} under {prefix}")
-        judged.add(prefix)
-
-        names = set()
-        for entry in report["tables"]:
-            key = points_key(report, entry["group"], entry["table"])
-            names.add(key)
-            figure = worst_text(entry)
-            if entry["pass"] and key in rows:
-                problems.append(f"{key}: passes ({figure}) and must leave the list")
-            elif not entry["pass"] and key not in rows:
-                problems.append(f"{key}: misses ({figure}) and has no row")
-            elif not entry["pass"] and figure not in rows[key]:
-                problems.append(f"{key}: misses with {figure}, which its row does not give")
-
-        for key in rows:
-            if key.startswith(prefix) and key not in names:
-                problems.append(f"{key}: the report has no such table")
-    return problems
-
+        verdicts = [(points_key(report, entry["group"], entry["table"]), entry["pass"], worst_text(entry),
+                     worst_text(entry)) for entry in report["tables"]]
+        places.append((points_key(report), verdicts, report))
+    return check_rows(rows, places, "table")
 
 # COMMAND LINE
 

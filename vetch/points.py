@@ -263,7 +263,7 @@ def plan(arcs, budget, percent, settings, least, drive):
         kind = TESTBENCH_KINDS[arc["timing_type"]]
         for name in TABLE_KINDS["constraint"]:
             table = arc["tables"][name]
-            key = f"{arc['group']}/{name}"
+            key = f"{arc['group']} {name}"  # as the run names the table
             points = unseen_points(table["index_1"], table["index_2"])
             budget.plan(key, len(points))
             for clock_slew, data_slew in points:
