@@ -20,7 +20,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup sample cells rewrite merge handover test clean
+.PHONY: all setup sample pass-fail-table cells rewrite merge handover test clean
 .SECONDARY:
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
@@ -73,6 +73,21 @@ cells: $(foreach cell,$(SAMPLE_CELLS),$(LIBERTY)/$(cell).lib)
 sample:
 	$(foreach config,$(SAMPLE_CONFIGS),$(MAKE) cells CONFIG=$(config) &&) true
 	$(MAKE) merge CELLS="$(SAMPLE_CELLS)"
+	$(MAKE) pass-fail-table
+
+# ONE CONSTRAINT TABLE UNDER PASS_FAIL, BESIDE THE SAMPLE
+# A run of named tables writes no Liberty. Its result sits under table/, apart from a full run of the cell.
+PASS_FAIL_CONFIG ?= extracted_c
+PASS_FAIL_CELL ?= sky130_fd_sc_hd__dfxtp_4
+PASS_FAIL_TABLE ?= D:setup_rising rise_constraint
+PASS_FAIL_RESULT := build/results/$(PASS_FAIL_CONFIG)/pass_fail/table/$(PASS_FAIL_CELL).json
+
+pass-fail-table: build/verify/$(PASS_FAIL_CONFIG)/pass_fail/table/$(PASS_FAIL_CELL).points.json
+
+$(PASS_FAIL_RESULT): $(SOURCES) spec/configs/$(PASS_FAIL_CONFIG).toml $(call DESCRIPTION_OF,$(PASS_FAIL_CELL)) $(if $(filter extracted_c,$(call FLAVOUR_OF,$(PASS_FAIL_CONFIG))),build/extracted/$(PASS_FAIL_CELL).spice) | build/.setup
+	@echo "characterise $(PASS_FAIL_TABLE) of $(PASS_FAIL_CELL) alone under $(PASS_FAIL_CONFIG), criterion pass_fail, $(WORKERS) workers"
+	$(RUN) $(PYTHON) -m vetch run --cell $(PASS_FAIL_CELL) --config $(PASS_FAIL_CONFIG) --criterion pass_fail \
+	    --only "$(PASS_FAIL_TABLE)" --workers $(WORKERS) --out $@
 
 # LIBERTY OF THE HAND-OVER PAIR REWRITTEN FROM THE RESULTS ALREADY BUILT, NO SIMULATION
 rewrite:

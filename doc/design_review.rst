@@ -10,7 +10,8 @@ bench took with exit status 0, then the three faults of the third review, and
 then the faults of a review that ran the landed bench as a new user and as a
 hostile one, and last the three serious faults of the review of the plan's
 changes at the second review (the unseen points, the trial limit and the
-comparison step's cap). Each row gives the fix now in the plan or the code (or the reason for none)
+comparison step's cap), and one fault found by running the convergence check
+on dfxtp_4. Each row gives the fix now in the plan or the code (or the reason for none)
 and the test or run that covers it, or the part it comes with.
 
 The third review covered the changes made to the plan since the second (one
@@ -488,3 +489,17 @@ sets of errors until grid refinement and the unseen-point gate take them over.
        comparison step itself is not built yet (``brief:compare`` and
        ``brief:comparison_grid`` on the pending list), so its cap and its
        time on 2 workers are not measured.
+   * - The convergence check first compared a constraint's table value,
+       bisected to 0.5 ps, with a search at tstep/2 seeded by it. The plain
+       dfxtp_4 hold rise at a clock slew of 1.5 ns and a data slew of 0.01 ns
+       then differed by 1.00 ps and failed the run, while searches to 0.05 ps
+       at both tsteps differ by 0.77 ps. Two searches on different brackets
+       can differ by the 0.5 ps resolution alone, half the 1 ps bound.
+     - medium
+     - Each constraint sample point is searched again at both tsteps, seeded
+       by its table value, to ``[convergence] resolution_ns`` (0.05 ps, which
+       must stay below half the bound). Delay points need no search and are
+       compared with their table values.
+     - ``tests/test_convergence.py``,
+       ``test_run_reports_the_largest_difference_of_every_table``; ``make
+       sample`` (largest differences in the method note).

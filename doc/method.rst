@@ -76,7 +76,14 @@ took every trial from the cache, and its result files and unseen-point
 reports differ from those of 241bff57 only in the inputs, fingerprint,
 digest, wall time and worker count, compared field by field. The same holds
 for ``make sample`` at run fingerprint ed2f4fc0 (C-only; 4256596a plain),
-after the pending checks were merged into one, and the committed library is
+after the pending checks were merged into one. The convergence sample and
+the comparison grid were first measured at run fingerprint ec435b57 (C-only;
+b18a469a plain). ``make sample`` at b625682a (C-only; bc7b23e0 plain), after
+a change that moved no measurement and the criterion's settings joined the
+fingerprint, took every trial from the cache, and its result files differ
+from those of ec435b57 only in the inputs, fingerprint, digest, wall time and
+trial counts (all cached), compared field by field. Its tables, pin
+capacitances and drive equal those of ed2f4fc0, and the committed library is
 from that run. The plain library
 lost its cell, as the whole-cell rule of the kit gate requires.
 The setup group of the extracted flavour passes with 12.2 ps to spare. Its
@@ -117,12 +124,78 @@ Capacitance            the pin rises and falls at 0.12247 ns with every other in
                        in every combination of their levels.
 =====================  ==================================================================
 
-Under the pushout criterion a trial passes when the output settles within 10%
-of its new rail (``[criteria] settle_fraction``, the same band for every
-measured output edge) before the window ends and stays there, and its clock-to-Q
-grows by no more than the criterion's percentage over the relaxed reference at
-the same slews. The window is the spec's factor (3) times the relaxed delay,
-counted from the clock edge.
+Criteria
+--------
+
+Both criteria judge the same trials. Under pass_fail a trial passes when
+every output that follows the state settles within 10% of VDD of its new rail
+(``[criteria] settle_fraction``) before the window ends and stays there. The
+window is the spec's factor (``[stimulus] window_factor``, 3) times the relaxed
+delay of the same slews, counted from the clock edge, and the run stops at its
+end. Under pushout the trial must also keep its clock-to-Q within the
+criterion's percentage (10%) of that relaxed reference. The criterion is
+chosen per run (``--criterion pass_fail`` or ``pushout``), and the result and
+Liberty paths carry it, so both sets stand side by side. Only the hand-over
+pair of spec/bench.toml (``extracted_c`` under pushout at tt) is merged,
+committed and judged by signoff. A cached trial serves both criteria, since
+the trial reads the same vectors under either.
+
+The table gives the C-only dfxtp_4 at tt on the kit's index points, pushout
+against pass_fail (``make sample`` at run fingerprint b625682a for pushout,
+and the full file under pass_fail at run fingerprint ec5ed883, both from the
+same code). Rows are clock slews and columns data slews, in ns. The pass_fail
+tables were refined to the same indexes as pushout's.
+
+====================  =====  ==================  ==================  ==================
+Table                 Clock  0.01                0.5                 1.5
+====================  =====  ==================  ==================  ==================
+setup rise            0.01   71.7 / 42.7 ps      181.7 / 145.2 ps    253.7 / 200.9 ps
+setup rise            0.5    -1.3 / -15.9        98.4 / 79.1         155.3 / 125.8
+setup rise            1.5    -7.1 / -19.7        87.2 / 72.1         137.7 / 116.8
+setup fall            0.01   109.8 / 94.8        331.3 / 317.0       657.6 / 638.9
+setup fall            0.5    7.8 / -2.7          223.8 / 212.3       544.1 / 529.5
+setup fall            1.5    -54.0 / -62.8       159.1 / 149.4       474.4 / 461.2
+hold rise             0.01   -32.0 / -35.3       -129.2 / -134.3     -171.0 / -179.9
+hold rise             0.5    23.3 / 21.0         -67.9 / -71.2       -107.6 / -112.5
+hold rise             1.5    23.9 / 22.2         -65.4 / -67.8       -105.7 / -108.7
+hold fall             0.01   -36.4 / -72.5       -239.6 / -290.3     -497.2 / -594.5
+hold fall             0.5    60.0 / 28.9         -145.7 / -183.9     -424.7 / -487.3
+hold fall             1.5    113.9 / 88.4        -89.3 / -121.3      -370.4 / -420.8
+====================  =====  ==================  ==================  ==================
+
+At all 144 entries of the four tables the pass_fail value lies below
+pushout's, by 1.8 to 97.3 ps, because pass_fail accepts any delay that still
+ends inside the window. Against the kit's tables the pass_fail setup median
+is 19.9 ps and the hold median 34.4 ps, against 17.8 and 11.1 ps under
+pushout. The kit's tables follow a 10% pushout (its
+``violation_delay_degrade_pct``), and under pass_fail the hold group misses
+the 30 ps bound, so a pass_fail library of dfxtp_4 would leave the cell out.
+No pass_fail library is written in CI or handed over. The pass_fail tables
+all pass the unseen-point gate (worst setup -2.7 and 3.5 ps, hold 2.3 and
+-2.9 ps against 5 ps, report ``build/verify/extracted_c/pass_fail/``).
+
+One point shows the difference in its waveform (setup rise, clock and data
+slew 0.5 ns). ``tests/cases/issue_cases/criterion_waveform.py`` runs the trial
+at four data leads with the pass_fail window (1321.2 ps from the clock edge)
+and measures Q with its own code.
+
+==================  ==========  ==========  ==========  ===========================
+Trial               Data lead   Clock-to-Q  Pushout     Q within 10% of VDD
+==================  ==========  ==========  ==========  ===========================
+relaxed             1833.3 ps   440.4 ps    0%          469.8 ps after the clock
+pushout setup       98.4 ps     484.1 ps    +9.9%       513.5 ps
+pass_fail setup     79.1 ps     753.4 ps    +71.1%      783.3 ps
+1 ps later          78.1 ps     none        none        never, Q stays low
+==================  ==========  ==========  ==========  ===========================
+
+Between 98.4 and 79.1 ps the master latch still captures the new value, but
+ever more slowly, so the clock-to-Q stretches from +10% to +71%. Pushout stops
+where the stretch reaches 10%. Pass_fail goes on to the lead at which the
+latch no longer captures at all. There the flip-flop is close to metastable,
+yet Q settles 783 ps after the clock, 538 ps before the window ends. One
+picosecond later the latch keeps the old value and Q never rises. Within the
+search's 0.5 ps resolution the pass_fail setup is therefore the lead at which
+capture fails, and the window length does not move it at this point.
 
 Settled starts and measured drive
 ---------------------------------
@@ -205,9 +278,10 @@ of the run: the deck templates, the model files (followed recursively from
 cell description, the cell's netlist block, the ngspice version string, and
 the kit's Liberty of the corner and LEF (thresholds, units and area are read
 from them).
-The fingerprint is the hash of all of them and of the list of tables run,
-so that a partial run (``--tables delay,capacitance``) never shares a full
-run's fingerprint. The result file records the tables, and the writer and the
+The fingerprint is the hash of all of them, of the list of tables run and of
+the criterion's settings, so that a partial run (``--tables
+delay,capacitance`` or ``--only``) never shares a full run's fingerprint, and
+the two criteria of one configuration never share one. The result file records the tables, and the writer and the
 kit gate refuse a result that lacks a table, arc or pin capacitance that the
 cell description declares. A committed library whose fingerprint differs from
 a fresh run's is stale, whichever input moved.
@@ -265,7 +339,15 @@ is written. The checks are:
   whole number, checked before anything is read or removed.
 - The pushout percent lies above 0 and below (window_factor - 1) x 100%
   (200% with the window at three relaxed delays), since a larger pushout
-  could not end inside the trial window.
+  could not end inside the trial window. Under pass_fail the window factor
+  must exceed 1.
+- ``[convergence]`` holds positive bounds, a tstep factor between 0 and 1, a
+  sample resolution below half the constraint bound, and sample positions
+  between 0 and 1 that land on index points of every starting index.
+  ``[drift]`` holds rising lists of positive slews and loads and a corner of
+  the spec, and every comparison point lies inside the kit's index of each
+  table at that corner. A missing section or key is named.
+- ``--only`` names tables of the cell, as the budget names them.
 - ``[search]`` holds a positive resolution and seeded span, whole numbers of
   halvings and widenings, and a first bracket whose ends are in order. Its
   ``max_steps`` halvings must bring the seeded bracket, the first bracket and
@@ -334,7 +416,8 @@ and a delay trial whose output has not settled gives the same output voltage
 at the stop time in both.
 
 A run prints one line for each job it finishes (a drive probe, a table row, a
-refinement point or a capacitance state), with the jobs and trials done and
+refinement point, a comparison row, a convergence point or a capacitance
+state), with the jobs and trials done and
 the time since the run began.
 
 Grids
@@ -449,6 +532,61 @@ within 3.6 ps of the refined C-only tables at all 60 values (run
 fingerprint 241bff57). Against the 3x3 tables the same searches missed by up
 to 17.1 ps.
 
+Convergence
+-----------
+
+Every run checks its time step on a fixed sample of each table, listed in the
+spec (``[convergence] sample``): the four corners and the centre of the
+starting index, which for the kit's 3x3 constraint and 7x7 delay indexes are
+index points. A sample position that falls between index points fails the run
+before its first trial. The sample runs again at ``tstep_factor`` (0.5) times
+the configuration's tstep, 2.5 ps for both configurations. A delay point is
+simulated once more and its four tables are compared with their values. A
+constraint point is searched again at both time steps, seeded by its table
+value, to ``resolution_ns`` (0.05 ps), because two searches at the table's
+0.5 ps resolution from different brackets can differ by the resolution
+alone, half the bound. A difference over 1 ps for a constraint, or over the
+larger of 0.5% and 1 ps for a delay or slew (0.5% of the finer value), fails
+the run with every failing table and point named, and no result is written.
+The result file holds every sample test and each table's largest
+difference.
+
+The largest difference of each table of dfxtp_4 at tt, run value minus the
+value at 2.5 ps, with the place (slew in ns, and load in pF or data slew in
+ns), from ``make sample`` at run fingerprint b625682a (C-only) and bc7b23e0
+(plain), and the full pass_fail file at ec5ed883:
+
+=================  ==============================  ==============================  ==============================
+Table              C-only, pushout                 Plain, pushout                  C-only, pass_fail
+=================  ==============================  ==============================  ==============================
+cell_rise          -0.30 ps (0.01, 0.0005)         +0.24 ps (0.1225, 0.01653)      -0.30 ps (0.01, 0.0005)
+cell_fall          -0.22 ps (0.01, 0.5466)         +0.28 ps (0.1225, 0.01653)      -0.22 ps (0.01, 0.5466)
+rise_transition    +0.66 ps (0.01, 0.0005)         +0.87 ps (0.01, 0.0005)         +0.66 ps (0.01, 0.0005)
+fall_transition    +0.27 ps (0.1225, 0.01653)      +0.41 ps (1.5, 0.0005)          +0.27 ps (0.1225, 0.01653)
+setup rise         -0.50 ps (1.5, 0.01)            -0.78 ps (1.5, 0.01)            -0.53 ps (1.5, 0.01)
+setup fall         -0.53 ps (1.5, 0.01)            +0.69 ps (0.01, 1.5)            +0.56 ps (0.01, 1.5)
+hold rise          +0.50 ps (1.5, 0.01)            +0.78 ps (1.5, 0.01)            +0.53 ps (1.5, 0.01)
+hold fall          +0.37 ps (1.5, 0.01)            -0.94 ps (0.01, 1.5)            -0.56 ps (0.01, 1.5)
+=================  ==============================  ==============================  ==============================
+
+Every table passes. The delay bounds are 1 ps at most of these points and
+1.3 to 4.0 ps at the larger delays. The plain hold fall comes within 0.06 ps
+of its bound, so a slower corner or a smaller reltol may need a finer tstep.
+
+Comparison grid
+---------------
+
+The spec's ``[drift]`` section holds one comparison grid: clock and data
+slews of 0.05 and 0.5 ns for constraint tables, and input slews of 0.05 and
+0.5 ns with loads of 5 and 50 fF for delay tables. The points are absolute
+and the same for every configuration and corner, and each must lie inside
+the kit's index of its table at ``range_corner`` (tt), which the run checks
+before its first trial. Every run measures them directly in its first round
+of jobs, beside the starting index, one row a clock or input slew, with no
+refinement and no interpolation. Each arc of the result file holds them under
+``comparison``. Comparison mode will match two result sets on these points
+alone.
+
 Trial limit
 -----------
 
@@ -460,8 +598,17 @@ with 4 rounds can reach 33x33), a delay arc the same once for its four tables,
 and a delay, capacitance or probe trial counts as one search. The
 unseen-point gate plans one search an unseen point of the final index. Each
 count is multiplied by the arc's side states, one for every arc of dfxtp_4.
-The convergence sample and the comparison grid join the planned count when
-they are built. A comparison-only run will be capped by its own points.
+The plan also holds the convergence sample (two searches a point for a
+constraint table, one trial a point for a delay arc) and the comparison grid
+(one search a point). A comparison-only run will be capped by its own points.
+
+A run can be limited to named tables (``--only 'D:setup_rising
+rise_constraint'``, named as the budget names them), and then plans and runs
+those alone, convergence and comparison grid included. Its result records
+them under ``only``, and the writer and the kit gate refuse it, since a
+library needs every table. CI runs that table of the C-only dfxtp_4 under
+pass_fail beside the sample (``make pass-fail-table``), and the unseen-point
+gate judges it like any other table.
 
 Kit gate groups
 ---------------

@@ -20,9 +20,11 @@ Key                     Content
 ``config``              configuration name and its settings (corner, flavour, method,
                         reltol, tstep_ns)
 ``flavour``             netlist flavour (``plain`` or ``extracted_c``)
-``criterion``           ``{"name": "pushout", "percent": 10, "settle_fraction": 0.1}``;
-                        the settle fraction is the band about the new rail in which a
-                        measured output must end
+``criterion``           ``{"name": "pushout", "percent": 10, "settle_fraction": 0.1}``
+                        or ``{"name": "pass_fail", "settle_fraction": 0.1,
+                        "window_factor": 3.0}``; the settle fraction is the band about
+                        the new rail in which a measured output must end, and the
+                        window factor times the relaxed delay gives the window
 ``fingerprint``         sha256 over ``inputs``
 ``inputs``              sha256 of each input: ``decks`` (deck templates), ``models``
                         (model files, followed from ``sky130.lib.spice``), ``source``
@@ -31,10 +33,23 @@ Key                     Content
                         ``.subckt`` block as simulated), ``kit_liberty`` (the kit's
                         Liberty file of the corner) and ``lef`` (the kit's LEF file);
                         ``ngspice`` holds the version string and ``tables`` the tables
-                        run, comma-separated
+                        run, comma-separated, followed by ``only`` and the named tables
+                        of a run limited to them; ``criterion_settings`` is the sha256
+                        of the canonical JSON of ``criterion``
 ``tables``              the tables the run made, out of ``capacitance``, ``constraint``
                         and ``delay``. The writer and the kit gate refuse a result that
                         lacks a table that the cell description declares.
+``only``                null, or the tables a run was limited to (``--only``), named as
+                        in ``budget``; the writer and the kit gate refuse such a file
+``comparison_grid``     the spec's comparison grid in seconds and farads,
+                        ``{"constraint": {"index_1": [...], "index_2": [...]},
+                        "delay": {...}}``, the same for every configuration and corner
+``convergence``         ``{"tstep_ns": t, "tables": [...]}``, the finer tstep and one
+                        entry a table with its ``group``, ``table``, ``kind``,
+                        ``largest`` test, ``pass`` and every ``test``: the sample
+                        point (``index_1``, ``index_2``), its ``value`` at the run's
+                        tstep, the ``finer`` value, ``difference`` (value minus
+                        finer) and ``bound``
 ``drive``               ``{"settle": {"Q": [[load F, time s], ...]}, "probes": [...]}``.
                         ``settle`` holds the probed settling time of each output at its
                         smallest and largest load, and each probe entry its ``output``,
@@ -53,7 +68,8 @@ Key                     Content
                         entry (``CLK->Q``), and the drive probes and capacitance trials
                         have one each
 ``searches``            constraint searches and their trials, reference included, by
-                        table, stage (``start`` on the kit's index, ``refinement``) and
+                        table, stage (``start`` on the kit's index, ``refinement``,
+                        ``comparison`` and ``convergence``) and
                         seeding (``unseeded`` from the spec's first bracket, ``seeded``
                         from the row or from interpolation)
 ``elapsed_s``           wall time of the simulations in seconds, from the first probe to
@@ -91,6 +107,10 @@ Key                Content
                    ``error`` (interpolated minus measured), ``bound`` and ``missed``.
                    A delay arc has one entry for its four tables, a constraint arc one
                    a table.
+``comparison``     for each table, its values on the comparison grid,
+                   ``{"index_1": [...], "index_2": [...], "values": [[...]]}``, measured
+                   directly beside the starting index and never refined;
+                   constraint tables also hold their ``references``
 =================  ==========================================================
 
 Delay tables (``cell_rise``, ``cell_fall``, ``rise_transition``,

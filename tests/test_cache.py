@@ -234,6 +234,9 @@ def test_failed_trial_is_not_stored(fake_worker):
     assert len(stored_entries(fake_worker)) == 1
 
 
+PUSHOUT = {"name": "pushout", "percent": 10.0, "settle_fraction": 0.1}
+
+
 def _fingerprint_inputs(tmp_path, monkeypatch):
     """A spec, configuration and cell description in tmp_path, with the kit's Liberty and LEF redirected there."""
     from vetch import characterise, kit
@@ -244,9 +247,9 @@ def _fingerprint_inputs(tmp_path, monkeypatch):
     config = {"path": tmp_path / "config.toml", "corner": "tt"}
     description = {"path": tmp_path / "cell.toml"}
 
-    def fingerprint(tables=TABLES):
+    def fingerprint(tables=TABLES, only=None, criterion=PUSHOUT):
         return characterise.inputs_of(tmp_path / "bench.toml", config, description, ".subckt x a\n.ends\n",
-                                      str(tmp_path / "models.spice"), "ngspice-45", {}, tables)[1]
+                                      str(tmp_path / "models.spice"), "ngspice-45", {}, tables, only, criterion)[1]
     return fingerprint
 
 
@@ -254,6 +257,14 @@ def test_fingerprint_of_a_partial_run_differs(tmp_path, monkeypatch):
     fingerprint = _fingerprint_inputs(tmp_path, monkeypatch)
     assert fingerprint(["capacitance", "delay"]) != fingerprint()
     assert fingerprint(["capacitance", "delay"]) != fingerprint(["capacitance"])
+    assert fingerprint(["constraint"], ["D:setup_rising rise_constraint"]) != fingerprint(["constraint"])
+
+
+def test_fingerprint_of_each_criterion_differs(tmp_path, monkeypatch):
+    fingerprint = _fingerprint_inputs(tmp_path, monkeypatch)
+    pass_fail = {"name": "pass_fail", "settle_fraction": 0.1, "window_factor": 3.0}
+    assert fingerprint(criterion=pass_fail) != fingerprint()
+    assert fingerprint(criterion=dict(PUSHOUT, percent=20.0)) != fingerprint()
 
 
 @pytest.mark.parametrize("name", ["kit.lib", "kit.lef", "models.spice", "bench.toml", "config.toml", "cell.toml"])

@@ -1,6 +1,6 @@
 import pytest
 
-from vetch.criteria import CriterionError, criterion, pushout_passes, pushout_percent
+from vetch.criteria import CriterionError, criterion, pushout_passes, pushout_percent, trial_passes
 from vetch.spec import bench
 
 PERCENT = 10.0
@@ -80,7 +80,31 @@ def test_settle_fraction_limits(value, refused):
         assert criterion("pushout", spec)["settle_fraction"] == value
 
 
-@pytest.mark.parametrize("name, message", [("pass_fail", "not built yet"), ("nocriterion", "unknown criterion")])
-def test_other_criteria_raise(name, message):
-    with pytest.raises(CriterionError, match=message):
-        criterion(name, bench())
+def test_pass_fail_criterion_from_the_spec():
+    assert criterion("pass_fail", bench()) == {"name": "pass_fail", "settle_fraction": 0.1, "window_factor": 3.0}
+
+
+def test_pass_fail_refuses_a_window_no_longer_than_the_relaxed_delay():
+    spec = bench()
+    spec["stimulus"]["window_factor"] = 1.0
+    with pytest.raises(CriterionError, match="window_factor = 1.0 leaves no room"):
+        criterion("pass_fail", spec)
+
+
+def test_unknown_criterion_raises():
+    with pytest.raises(CriterionError, match="unknown criterion nocriterion"):
+        criterion("nocriterion", bench())
+
+
+# VERDICT OF A TRIAL
+
+def test_an_output_that_did_not_settle_fails_under_both_criteria():
+    for name in ("pass_fail", "pushout"):
+        assert not trial_passes(criterion(name, bench()), None, REFERENCES)
+
+
+@pytest.mark.parametrize("percent", [9.0, 11.0, 150.0])
+def test_pass_fail_takes_any_settled_delay_and_pushout_only_up_to_its_percentage(percent):
+    delays = {output: grown(reference, percent) for output, reference in REFERENCES.items()}
+    assert trial_passes(criterion("pass_fail", bench()), delays, REFERENCES)
+    assert trial_passes(criterion("pushout", bench()), delays, REFERENCES) is (percent <= PERCENT)

@@ -15,6 +15,8 @@ from vetch.worker import SESSION_SETTINGS, TrialError
 from conftest import DRIVE
 from test_ngspice import run_python
 
+PUSHOUT = {"name": "pushout", "percent": 10.0, "settle_fraction": 0.1}
+
 SLEW, LOAD = 0.05e-9, 0.005e-12
 MEASURES = ["meas tran qend find v(q) at=1e-9"]
 
@@ -190,7 +192,7 @@ def test_search_failure_names_the_last_trial_searched(fake_worker, monkeypatch):
     settings = {"window_factor": 4.0, "first_guess_s": 0.1e-9, "first_span_s": 0.05e-9, "seeded_span_s": 0.02e-9,
                 "resolution_s": 1e-12, "max_widen": 1, "max_steps": 20}
     with pytest.raises(TrialError) as caught:
-        worker.constraint_row.__wrapped__(fake_worker, "D", "setup", True, 0.01e-9, [0.5e-9], 10.0, settings, DRIVE)
+        worker.constraint_row.__wrapped__(fake_worker, "D", "setup", True, 0.01e-9, [0.5e-9], PUSHOUT, settings, DRIVE)
     message = str(caught.value)
     assert message.startswith("D setup rise_constraint at clock slew 0.01 ns, data slew 0.5 ns: no passing end up "
                               "to 0.2500 ns after 1 widenings; rerun deck ")

@@ -258,20 +258,21 @@ class FakeRunner:
         rows = [self.delay_values(slew, load) for load in loads]
         return {"outputs": {output: {name: [row[name] for row in rows] for name in rows[0]}}, "count": len(loads)}
 
-    def delay_point(self, data, output, slew, load, drive):
+    def delay_point(self, data, output, slew, load, drive, tstep=None):
         return {"outputs": {output: self.delay_values(slew, load)}}
 
     def search(self, clock_slew, data_slew):
         return {"value": constraint_value(clock_slew, data_slew), "reference": {"Q": 0.3 * NS}, "window": 0.9 * NS}
 
-    def constraint_row(self, data, kind, data_rising, clock_slew, data_slews, percent, search, drive):
+    def constraint_row(self, data, kind, data_rising, clock_slew, data_slews, criterion, search, drive):
         points = [self.search(clock_slew, data_slew) for data_slew in data_slews]
         count = self.trials * len(points) + self.extra.get((kind, data_rising, clock_slew), 0)
         return {"values": [point["value"] for point in points], "references": [point["reference"] for point in points],
                 "windows": [point["window"] for point in points], "count": count,
                 "searches": [{"seeded": position > 0, "trials": self.trials} for position in range(len(points))]}
 
-    def constraint_point(self, data, kind, data_rising, clock_slew, data_slew, guess, width, percent, search, drive):
+    def constraint_point(self, data, kind, data_rising, clock_slew, data_slew, guess, width, criterion, search, drive,
+                         tstep=None):
         assert width > 0
         return dict(self.search(clock_slew, data_slew), count=self.trials,
                     search={"seeded": True, "trials": self.trials})
@@ -312,14 +313,14 @@ def test_run_refines_the_curved_constraint_tables_and_leaves_the_linear_delay_ta
 
 def test_run_at_its_trial_limit_passes_and_one_search_past_it_fails(synthetic, folders):
     # With no refinement, one trial a search and a limit of one trial a search, each 3x3 constraint table may
-    # use exactly its 9 trials
+    # use exactly its 23 trials: 9 on the index, 4 on the comparison grid and 5 for convergence at each tstep
     setting(folders, "refinement", "rounds", "0")
     setting(folders, "limits", "search_trials", "1")
     results = synthetic()
-    assert results["budget"]["D:setup_rising rise_constraint"] == {"trials": 9, "limit": 9, "searches": 9}
+    assert results["budget"]["D:setup_rising rise_constraint"] == {"trials": 23, "limit": 23, "searches": 23}
 
     FakeRunner.extra = {("setup", True, 0.5 * NS): 1}
-    with pytest.raises(BudgetError, match=r"^D:setup_rising rise_constraint: 10 trials, over its limit of 9 "):
+    with pytest.raises(BudgetError, match=r"^D:setup_rising rise_constraint: 24 trials, over its limit of 23 "):
         synthetic()
 
 

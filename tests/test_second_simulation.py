@@ -26,7 +26,7 @@ found["capacitance"] = {"rise": capacitance["rise"], "fall": capacitance["fall"]
                         "tran": bench.tran(trial.stop), "windows": trial.events}
 
 clock_slew, data_slew = 0.01e-9, 0.5e-9
-row = worker.constraint_row("D", "setup", True, clock_slew, [data_slew], 10.0, search_settings(run["spec"]), drive)
+row = worker.constraint_row("D", "setup", True, clock_slew, [data_slew], run["criterion"], search_settings(run["spec"]), drive)
 setup, window = row["values"][0], row["windows"][0]
 relaxed_window = layout.relaxed_window(clock_slew)
 trials = {

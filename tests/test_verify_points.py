@@ -331,11 +331,12 @@ class StubBench:
 
 
 SEARCH = {"resolution_s": 0.5e-12, "max_widen": 8, "max_steps": 24, "window_factor": 3.0}
+PUSHOUT = {"name": "pushout", "percent": 10.0, "settle_fraction": 0.1}
 
 
 def stub_search(bench, guess=0.07e-9, span=0.02e-9):
     return points.direct_constraint.__wrapped__(bench, "D", "setup", True, 0.1e-9, 0.1e-9, guess, span,
-                                                "D:setup_rising rise_constraint stub point", 10.0, SEARCH, DRIVE)
+                                                "D:setup_rising rise_constraint stub point", PUSHOUT, SEARCH, DRIVE)
 
 
 @pytest.mark.parametrize("guess, span", [(0.07e-9, 0.02e-9), (0.3e-9, 0.002e-9), (-0.2e-9, 0.002e-9)])
@@ -687,8 +688,8 @@ def test_writer_refuses_an_edited_report(tmp_path):
 
 # PENDING ROWS
 
-SETUP_FALL = f"points:baseline/{CELL}/tt/D:setup_rising/fall_constraint"
-HOLD_RISE = f"points:baseline/{CELL}/tt/D:hold_rising/rise_constraint"
+SETUP_FALL = f"points:baseline/pushout/{CELL}/tt/D:setup_rising/fall_constraint"
+HOLD_RISE = f"points:baseline/pushout/{CELL}/tt/D:hold_rising/rise_constraint"
 MISSED_TEXT = "worst 6.2 ps at clock slew 0.17 ns, data slew 0.17 ns, bound 5 ps"
 
 
@@ -720,13 +721,13 @@ def test_pending_row_with_another_figure():
 
 
 def test_pending_row_for_a_table_the_report_lacks():
-    absent = f"points:baseline/{CELL}/tt/D:setup_rising/min_pulse_width"
+    absent = f"points:baseline/pushout/{CELL}/tt/D:setup_rising/min_pulse_width"
     rows = {SETUP_FALL: MISSED_TEXT, absent: MISSED_TEXT}
     assert pending.check_points(rows, [missed_report()]) == [f"{absent}: the report has no such table"]
 
 
 def test_pending_two_reports_of_one_place_fail():
-    with pytest.raises(pending.PendingError, match=f"two reports for {CELL} at tt under points:baseline/"):
+    with pytest.raises(pending.PendingError, match=f"two reports for {CELL} at tt under points:baseline/pushout/"):
         pending.check_points({}, [missed_report(), missed_report()])
 
 
@@ -788,10 +789,10 @@ found["delay"] = {"values": delay["values"], "trials": delay["trials"], "paramet
                   "tran": bench.tran(trial.stop), "events": trial.events, "span": layout.length(slew)}
 
 settings = search_settings(run["spec"])
-row = worker.constraint_row("D", "setup", True, clock_slew, [data_slew], 10.0, settings, drive)
+row = worker.constraint_row("D", "setup", True, clock_slew, [data_slew], run["criterion"], settings, drive)
 setup = row["values"][0]
 gate = points.direct_constraint("D", "setup", True, clock_slew, data_slew, setup + 10e-12, 20e-12,
-                                "D:setup_rising rise_constraint flow test point", 10.0, settings, drive)
+                                "D:setup_rising rise_constraint flow test point", run["criterion"], settings, drive)
 found["setup"] = {"bench": setup, "bench_reference": row["references"][0]["Q"], "gate": gate["value"],
                   "reference": gate["reference"]["Q"], "trials": gate["trials"], "resolution": settings["resolution_s"]}
 print(json.dumps(found))

@@ -45,6 +45,9 @@ def main(argv=None):
     run.add_argument("--criterion", required=True, choices=("pushout", "pass_fail"))
     run.add_argument("--workers", type=worker_count, default=2)
     run.add_argument("--tables", default="delay,constraint,capacitance")
+    run.add_argument("--only", action="append", metavar="TABLE",
+                     help="run this table alone, named as the budget names it (for example 'CLK->Q' or "
+                          "'D:setup_rising rise_constraint'); may be given more than once")
     run.add_argument("--out")
     handover = commands.add_parser("handover", help="print the hand-over configuration and criterion of a corner")
     handover.add_argument("corner")
@@ -63,7 +66,7 @@ def main(argv=None):
         stop_on_signals()
         from .characterise import characterise
         results, out = characterise(arguments.cell, arguments.config, arguments.criterion, arguments.workers,
-                                    out=arguments.out, tables=arguments.tables.split(","))
+                                    out=arguments.out, tables=arguments.tables.split(","), only=arguments.only)
         print(f"{out}: {len(results['arcs'])} arcs, {results['trials']['simulated']} trials simulated, "
               f"{results['trials']['cached']} from the cache, {results['elapsed_s']} s on {results['workers']} workers")
     return 0

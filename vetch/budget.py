@@ -1,7 +1,5 @@
-import math
-
 from .grid import refined_size
-from .spec import SpecError
+from .spec import SpecError, is_number, positive_numbers
 
 
 class BudgetError(RuntimeError):
@@ -10,10 +8,6 @@ class BudgetError(RuntimeError):
 
 def _whole(value):
     return not isinstance(value, bool) and isinstance(value, int)
-
-
-def _number(value):
-    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
 
 
 # SPEC SETTINGS
@@ -33,21 +27,14 @@ def refinement_settings(spec, where):
     rounds, least = section.get("rounds"), section.get("least_span_ns")
     if not _whole(rounds) or rounds < 0:
         raise SpecError(f"{where}: [refinement] rounds = {rounds!r} is not a whole number of zero or more")
-    if not _number(least) or least <= 0:
+    if not is_number(least) or least <= 0:
         raise SpecError(f"{where}: [refinement] least_span_ns = {least!r} is not a positive number")
     return {"rounds": rounds, "least_span_s": least * 1e-9}
 
 
 def error_bounds(spec, where):
     """Bounds of an interpolated value against a direct one, shared by refinement and the unseen-point gate."""
-    gates = spec.get("gates", {})
-    found = {}
-    for name in ("points_constraint_ps", "points_delay_pct", "points_delay_ps"):
-        value = gates.get(name)
-        if not _number(value) or value <= 0:
-            raise SpecError(f"{where}: [gates] {name} = {value!r} is not a positive number")
-        found[name] = float(value)
-    return found
+    return positive_numbers(spec, "gates", ("points_constraint_ps", "points_delay_pct", "points_delay_ps"), where)
 
 
 def bound_of(bounds, kind):

@@ -17,7 +17,9 @@ from pathlib import Path
 from . import kit, worker
 from .budget import Budget, bound_of, error_bounds, planned_searches, refinement_settings, search_trials
 from .cache import files_digest, remove_orphans, remove_temporaries
+from .convergence import ConvergenceError, convergence_settings, failure_lines, judge, sample_points, table_verdict
 from .criteria import criterion as make_criterion
+from .drift import check_inside, comparison_grid
 from .grid import Refinement, seed
 from .liberty.reader import INDEX_TOLERANCE, KitLiberty, check_corner, counterpart
 from .spec import CONSTRAINT_TYPES, ROOT, SpecError, bench, cell_description, configuration, short_name
@@ -67,11 +69,12 @@ def source_digest():
     return digest.hexdigest()
 
 
-def inputs_of(spec_path, config, description, netlist, models, version, spec, tables):
+def inputs_of(spec_path, config, description, netlist, models, version, spec, tables, only=None, criterion=None):
     """Hashes of everything a result depends on, and the tables run: a change in any of them makes committed
     Liberty stale."""
     inputs = {
-        "tables": ",".join(tables),
+        "tables": ",".join(tables) + (f" only {';'.join(only)}" if only else ""),
+        "criterion_settings": sha256_text(json.dumps(criterion, sort_keys=True)),
         "decks": template_digest(),
         "models": files_digest([models]),
         "source": source_digest(),
@@ -376,6 +379,8 @@ def prepare(cell, config_name, criterion_name, spec_path=None, config_folder=Non
     refinement_settings(spec, str(spec_path))
     search_trials(spec, str(spec_path))
     error_bounds(spec, str(spec_path))
+    convergence_settings(spec, str(spec_path))
+    comparison_grid(spec, str(spec_path))
     config = configuration(config_name, config_folder, bench_spec=spec)
     corner = dict(spec["corners"][config["corner"]], name=config["corner"])
     criterion = make_criterion(criterion_name, spec, str(spec_path))
@@ -422,46 +427,103 @@ def constraint_key(arc, timing_type, data_rising):
     return f"{arc['pin']}:{timing_type} {'rise' if data_rising else 'fall'}_constraint"
 
 
-def start_tables(labels, outcomes, delay_grids, description, constraint_grids, bounds):
+def start_tables(labels, outcomes, delay_grids, description, constraint_grids, bounds, sample, comparison):
     """A refinement for each delay arc (its four tables together) and each constraint table, holding the rows
-    measured on the starting index."""
-    delay_rows, constraint_rows = {}, {}
+    measured on the starting index, the comparison grid measured beside them and the convergence sample."""
+    rows, compared = {}, {}
     for (kind, subject, point, _), outcome in zip(labels, outcomes):
-        if kind == "delay":
-            delay_rows.setdefault(subject, {})[point] = outcome
-        elif kind == "constraint":
-            constraint_rows.setdefault(subject, {})[point] = outcome
+        if kind in ("delay", "constraint"):
+            rows.setdefault((kind, subject) + point[:-1], {})[point[-1]] = outcome
+        elif kind in ("comparison delay", "comparison constraint"):
+            compared.setdefault((kind.split()[1], subject) + point[:-1], {})[point[-1]] = outcome
     subjects = []
-    for position, rows in delay_rows.items():
-        arc, grid = delay_grids[position]
-        measured = {}
-        for slew in grid["index_1"]:
-            table = rows[slew]["outputs"][arc["pin"]]
-            for column, load in enumerate(grid["index_2"]):
-                measured[(slew, load)] = {name: values[column] for name, values in table.items()}
-        key = delay_key(arc)
-        subjects.append({"kind": "delay", "key": key, "arc": arc, "done": False, "searches": [],
-                         "refinement": Refinement(key, grid["index_1"], grid["index_2"], measured,
-                                                  bound_of(bounds, "delay"))})
-    for position, rows in constraint_rows.items():
-        arc = description["constraint"][position]
-        for timing_type, data_rising in product(arc["types"], (True, False)):
+    for (kind, position, *table_of), found in rows.items():
+        if kind == "delay":
+            arc, grid = delay_grids[position]
+            measured = {}
+            for slew in grid["index_1"]:
+                table = found[slew]["outputs"][arc["pin"]]
+                for column, load in enumerate(grid["index_2"]):
+                    measured[(slew, load)] = {name: values[column] for name, values in table.items()}
+            key = delay_key(arc)
+            subject = {"kind": "delay", "key": key, "arc": arc, "done": False, "searches": []}
+        else:
+            arc = description["constraint"][position]
+            timing_type, data_rising = table_of
             grid = constraint_grids[(arc["pin"], timing_type)]
             name = "rise_constraint" if data_rising else "fall_constraint"
             measured, extra, searches = {}, {}, []
             for clock_slew in grid["index_1"]:
-                row = rows[(timing_type, data_rising, clock_slew)]
+                row = found[clock_slew]
                 for column, data_slew in enumerate(grid["index_2"]):
                     measured[(clock_slew, data_slew)] = {name: row["values"][column]}
                     extra[(clock_slew, data_slew)] = (row["references"][column], row["windows"][column])
                     searches.append(dict(row["searches"][column], stage="start"))
             key = constraint_key(arc, timing_type, data_rising)
-            subjects.append({"kind": "constraint", "key": key, "arc": arc, "timing_type": timing_type,
-                             "check": timing_type.split("_")[0], "data_rising": data_rising, "table": name,
-                             "extra": extra, "searches": searches, "done": False,
-                             "refinement": Refinement(key, grid["index_1"], grid["index_2"], measured,
-                                                      bound_of(bounds, "constraint"))})
+            subject = {"kind": "constraint", "key": key, "arc": arc, "timing_type": timing_type,
+                       "check": timing_type.split("_")[0], "data_rising": data_rising, "table": name,
+                       "extra": extra, "searches": searches, "done": False}
+        subject["refinement"] = Refinement(key, grid["index_1"], grid["index_2"], measured, bound_of(bounds, kind))
+        subject["sample"] = sample_points(grid["index_1"], grid["index_2"], sample, f"{key} starting index")
+        subject["comparison"] = comparison_tables(subject, compared[(kind, position, *table_of)],
+                                                  comparison[kind]["index_2"])
+        subjects.append(subject)
     return subjects
+
+
+def comparison_tables(subject, rows, index_2):
+    """The comparison grid's tables of a subject, from its rows keyed by their index_1 value."""
+    index_1 = sorted(rows)
+    if subject["kind"] == "delay":
+        pin = subject["arc"]["pin"]
+        names = sorted(rows[index_1[0]]["outputs"][pin])
+        return {name: {"index_1": index_1, "index_2": list(index_2),
+                       "values": [rows[x]["outputs"][pin][name] for x in index_1]} for name in names}
+    subject["searches"] += [dict(entry, stage="comparison") for x in index_1 for entry in rows[x]["searches"]]
+    return {subject["table"]: {"index_1": index_1, "index_2": list(index_2), "values": [rows[x]["values"] for x in index_1],
+                               "references": [rows[x]["references"] for x in index_1]}}
+
+
+def convergence_jobs(subject, point, refine, search, criterion, drive, settings, finer):
+    """Worker calls that measure a sample point for the convergence check, with their names and roles. A delay
+    point is simulated again at the finer tstep and compared with its table value. A constraint point is searched
+    again at both tsteps, seeded by its table value, to the sample's own finer resolution, so that the bisection
+    step of the table is not taken for a difference between the tsteps."""
+    x, y = point
+    arc = subject["arc"]
+    if subject["kind"] == "delay":
+        return [((worker.delay_point, (arc["data"], arc["pin"], x, y, drive, finer)),
+                 f"{subject['key']} convergence at slew {x * 1e9:.4g} ns, load {y * 1e12:.4g} pF", "finer")]
+    value = subject["refinement"].measured[point][subject["table"]]
+    sample_search = dict(search, resolution_s=settings["resolution_s"])
+    jobs = []
+    for role, tstep in (("run", None), ("finer", finer)):
+        arguments = (arc["pin"], subject["check"], subject["data_rising"], x, y, value, refine["least_span_s"],
+                     criterion, sample_search, drive, tstep)
+        jobs.append(((worker.constraint_point, arguments),
+                     f"{subject['key']} convergence ({role} tstep) at clock slew {x * 1e9:.4g} ns, "
+                     f"data slew {y * 1e9:.4g} ns", role))
+    return jobs
+
+
+def convergence_tables(subject, found, settings):
+    """Each table's sample values against those at the finer tstep, with its largest difference. `found` maps a
+    sample point to its outcomes by role."""
+    measured = subject["refinement"].measured
+    if subject["kind"] == "delay":
+        pin = subject["arc"]["pin"]
+        names = sorted(next(iter(measured.values())))
+        tests = {name: [judge("delay", point, measured[point][name], roles["finer"]["outputs"][pin][name], settings)
+                        for point, roles in found.items()] for name in names}
+    else:
+        subject["searches"] += [dict(outcome["search"], stage="convergence") for roles in found.values()
+                                for outcome in roles.values()]
+        tests = {subject["table"]: [judge("constraint", point, roles["run"]["value"], roles["finer"]["value"], settings)
+                                    for point, roles in found.items()]}
+    group = subject["key"] if subject["kind"] == "delay" else subject["key"].rsplit(" ", 1)[0]
+    return [dict({"group": group, "table": name, "kind": subject["kind"]},
+                 **table_verdict(table_tests, f"{subject['key']} {name}"))
+            for name, table_tests in tests.items()]
 
 
 def refinement_job(subject, point, round_number, refine, search, criterion, drive):
@@ -475,8 +537,7 @@ def refinement_job(subject, point, round_number, refine, search, criterion, driv
     table = subject["refinement"].table(subject["table"])
     guess, width = seed(table["index_1"], table["index_2"], table["values"], x, y, refine["least_span_s"],
                         search["seeded_span_s"])
-    arguments = (arc["pin"], subject["check"], subject["data_rising"], x, y, guess, width, criterion["percent"],
-                 search, drive)
+    arguments = (arc["pin"], subject["check"], subject["data_rising"], x, y, guess, width, criterion, search, drive)
     return ((worker.constraint_point, arguments),
             f"{subject['key']} round {round_number} at clock slew {x * 1e9:.4g} ns, data slew {y * 1e9:.4g} ns")
 
@@ -500,10 +561,10 @@ def arcs_of(subjects, description):
                      "timing_sense": arc.get("timing_sense"), "when": arc.get("when"), "group": subject["key"],
                      "tables": {name: refinement.table(name) for name in
                                 ("cell_rise", "cell_fall", "rise_transition", "fall_transition")},
-                     "refinement": refinement.record()})
+                     "refinement": refinement.record(), "comparison": subject["comparison"]})
     for arc in description.get("constraint", []):
         for timing_type in arc["types"]:
-            tables, references, windows, records = {}, {}, {}, {}
+            tables, references, windows, records, compared = {}, {}, {}, {}, {}
             for subject in subjects:
                 if subject["kind"] != "constraint" or subject["arc"] is not arc or subject["timing_type"] != timing_type:
                     continue
@@ -512,10 +573,12 @@ def arcs_of(subjects, description):
                 references[name] = [[subject["extra"][(x, y)][0] for y in refinement.index_2] for x in refinement.index_1]
                 windows[name] = [[subject["extra"][(x, y)][1] for y in refinement.index_2] for x in refinement.index_1]
                 records[name] = refinement.record()
+                compared[name] = subject["comparison"][name]
             if tables:
                 arcs.append({"pin": arc["pin"], "related_pin": arc["related_pin"], "timing_type": timing_type,
                              "when": arc.get("when"), "group": f"{arc['pin']}:{timing_type}", "tables": tables,
-                             "references": references, "windows": windows, "refinement": records})
+                             "references": references, "windows": windows, "refinement": records,
+                             "comparison": compared})
     return arcs
 
 
@@ -535,7 +598,7 @@ def search_counts(subjects):
 
 
 def characterise(cell, config_name, criterion_name, workers=2, spec_path=None, out=None, tables=None,
-                 config_folder=None, cells_folder=None):
+                 config_folder=None, cells_folder=None, only=None):
     """One run of a target. The worker count is checked before anything is read or removed, and the run holds
     the target's lock throughout, so that a second run of the target fails at once."""
     check_workers(workers)
@@ -544,15 +607,35 @@ def characterise(cell, config_name, criterion_name, workers=2, spec_path=None, o
         raise CharacterisationError(f"{out}: the result (--out) cannot take the name of its own lock file")
     with TargetLock(out.with_suffix(".lock")):
         return _characterise(cell, config_name, criterion_name, workers, spec_path, out, tables, config_folder,
-                             cells_folder)
+                             cells_folder, only)
 
 
-def _characterise(cell, config_name, criterion_name, workers, spec_path, out, tables, config_folder, cells_folder):
+def selected_tables(description, only):
+    """Table kinds of a run limited to the named tables (keys as the budget names them), checked against the
+    cell's arcs."""
+    keys = {delay_key(arc): "delay" for arc in description.get("delay", [])}
+    keys |= {constraint_key(arc, timing_type, rising): "constraint" for arc in description.get("constraint", [])
+             for timing_type in arc["types"] for rising in (True, False)}
+    unknown = [key for key in only if key not in keys]
+    if unknown or not only:
+        raise SpecError(f"{description['path']}: no table {', '.join(repr(key) for key in unknown or only)}; "
+                        f"the cell's tables are {', '.join(sorted(keys))}")
+    return sorted({keys[key] for key in only})
+
+
+def _characterise(cell, config_name, criterion_name, workers, spec_path, out, tables, config_folder, cells_folder,
+                  only=None):
     run = prepare(cell, config_name, criterion_name, spec_path, config_folder, cells_folder)
     spec, spec_path, config = run["spec"], run["spec_path"], run["config"]
     criterion, description, netlist, models, job = (run[key] for key in ("criterion", "description", "netlist", "models", "job"))
+    if only is not None:
+        only = sorted(set(only))
+        tables = selected_tables(description, only)
     wanted = requested_tables(tables or TABLES, description)
     search = search_settings(spec)
+
+    def chosen(key):
+        return only is None or key in only
 
     # GRIDS
     groups = run["library"].timing_groups(cell)
@@ -563,6 +646,20 @@ def _characterise(cell, config_name, criterion_name, workers, spec_path, out, ta
         for timing_type in arc["types"]:
             constraint_grids[(arc["pin"], timing_type)] = grid_of(groups, cell, arc["pin"], arc["related_pin"],
                                                                   timing_type, arc.get("when"))
+
+    # COMPARISON GRID, INSIDE THE KIT'S INDEX AT THE RANGE CORNER
+    spec_where = str(spec_path)
+    comparison = comparison_grid(spec, spec_where)
+    range_groups = groups
+    if comparison["range_corner"] != config["corner"]:
+        range_groups = KitLiberty(kit.liberty_path(comparison["range_corner"], spec)).timing_groups(cell)
+    for arc in description.get("delay", []):
+        grid = grid_of(range_groups, cell, arc["pin"], arc["related_pin"], arc["timing_type"], arc.get("when"))
+        check_inside(comparison["delay"], grid, "delay", f"{spec_where} ({delay_key(arc)})")
+    for arc in description.get("constraint", []):
+        for timing_type in arc["types"]:
+            grid = grid_of(range_groups, cell, arc["pin"], arc["related_pin"], timing_type, arc.get("when"))
+            check_inside(comparison["constraint"], grid, "constraint", f"{spec_where} ({arc['pin']}:{timing_type})")
 
     # DRIVE PROBES
     probes, probe_labels, probe_names = [], [], []
@@ -576,33 +673,50 @@ def _characterise(cell, config_name, criterion_name, workers, spec_path, out, ta
     if unprobed:
         raise CharacterisationError(f"{cell}: no delay arc drives {sorted(unprobed)}, so their drive cannot be probed")
 
-    # STARTING INDEX, ONE JOB A ROW
-    spec_where = str(spec_path)
+    # STARTING INDEX AND COMPARISON GRID, ONE JOB A ROW
     refine = refinement_settings(spec, spec_where)
     bounds = error_bounds(spec, spec_where)
+    converge = convergence_settings(spec, spec_where)
     budget = Budget(search_trials(spec, spec_where))
     budget.plan("drive probes", len(probes))
+
+    def plan(key, grid, kind):
+        # A constraint sample point is searched at both tsteps, a delay point simulated at the finer one
+        sample = sample_points(grid["index_1"], grid["index_2"], converge["sample"], f"{key} starting index")
+        points = len(comparison[kind]["index_1"]) * len(comparison[kind]["index_2"])
+        planned = planned_searches(len(grid["index_1"]), len(grid["index_2"]), refine["rounds"],
+                                   convergence=len(sample) * (2 if kind == "constraint" else 1), comparison=points)
+        budget.plan(key, planned["final_index"] + planned["convergence"] + planned["comparison"])
+
     calls, labels, names = [], [], []
     for position, (arc, grid) in enumerate(delay_grids):
-        if "delay" in wanted:
-            key = delay_key(arc)
-            budget.plan(key, planned_searches(len(grid["index_1"]), len(grid["index_2"]), refine["rounds"])["final_index"])
+        key = delay_key(arc)
+        if "delay" in wanted and chosen(key):
+            plan(key, grid, "delay")
             for slew in grid["index_1"]:
                 calls.append((worker.delay_row, (arc["data"], arc["pin"], slew, grid["index_2"])))
-                labels.append(("delay", position, slew, key))
+                labels.append(("delay", position, (slew,), key))
                 names.append(f"{key} row at slew {slew * 1e9:.4g} ns")
+            for slew in comparison["delay"]["index_1"]:
+                calls.append((worker.delay_row, (arc["data"], arc["pin"], slew, comparison["delay"]["index_2"])))
+                labels.append(("comparison delay", position, (slew,), key))
+                names.append(f"{key} comparison row at slew {slew * 1e9:.4g} ns")
     for position, arc in enumerate(description.get("constraint", [])):
-        if "constraint" in wanted:
-            for timing_type, data_rising in product(arc["types"], (True, False)):
-                grid = constraint_grids[(arc["pin"], timing_type)]
-                key = constraint_key(arc, timing_type, data_rising)
-                budget.plan(key, planned_searches(len(grid["index_1"]), len(grid["index_2"]), refine["rounds"])["final_index"])
-                for clock_slew in grid["index_1"]:
-                    kind = timing_type.split("_")[0]
-                    calls.append((worker.constraint_row, (arc["pin"], kind, data_rising, clock_slew, grid["index_2"],
-                                                          criterion["percent"], search)))
-                    labels.append(("constraint", position, (timing_type, data_rising, clock_slew), key))
-                    names.append(f"{key} row at clock slew {clock_slew * 1e9:.4g} ns")
+        for timing_type, data_rising in product(arc["types"], (True, False)):
+            key = constraint_key(arc, timing_type, data_rising)
+            if "constraint" not in wanted or not chosen(key):
+                continue
+            grid = constraint_grids[(arc["pin"], timing_type)]
+            kind = timing_type.split("_")[0]
+            plan(key, grid, "constraint")
+            rows = [("constraint", clock_slew, grid["index_2"], "row") for clock_slew in grid["index_1"]]
+            rows += [("comparison constraint", clock_slew, comparison["constraint"]["index_2"], "comparison row")
+                     for clock_slew in comparison["constraint"]["index_1"]]
+            for label, clock_slew, data_slews, what in rows:
+                calls.append((worker.constraint_row, (arc["pin"], kind, data_rising, clock_slew, data_slews, criterion,
+                                                      search)))
+                labels.append((label, position, (timing_type, data_rising, clock_slew), key))
+                names.append(f"{key} {what} at clock slew {clock_slew * 1e9:.4g} ns")
     if "capacitance" in wanted:
         for pin in description["inputs"]:
             others = [other for other in description["inputs"] if other != pin]
@@ -624,7 +738,7 @@ def _characterise(cell, config_name, criterion_name, workers, spec_path, out, ta
     restarts = spec["limits"]["session_restarts"]
     shutil.rmtree(job["run_folder"], ignore_errors=True)
     remove_orphans(job["cache_folder"])
-    refined = []
+    later = []
     with Runner(job, workers, restarts) as runner:
         # One count over the probes and the tables, so the last line agrees with the run's summary
         progress = Progress(f"{short_name(cell)} {config_name} {criterion_name}", probe_names + names, started)
@@ -637,7 +751,8 @@ def _characterise(cell, config_name, criterion_name, workers, spec_path, out, ta
         outcomes = runner.map(calls, counted(progress.after(len(probes)), [label[3] for label in labels]))
 
         # REFINEMENT AT MIDPOINTS
-        subjects = start_tables(labels, outcomes, delay_grids, description, constraint_grids, bounds)
+        subjects = start_tables(labels, outcomes, delay_grids, description, constraint_grids, bounds,
+                                converge["sample"], comparison)
         for round_number in range(1, refine["rounds"] + 1):
             jobs, owners, points, job_names = [], [], [], []
             for subject in subjects:
@@ -654,19 +769,46 @@ def _characterise(cell, config_name, criterion_name, workers, spec_path, out, ta
             found = runner.map(jobs, counted(progress.extend(job_names), [owner["key"] for owner in owners])) if jobs else []
             for subject, point, outcome in zip(owners, points, found):
                 take_point(subject, point, outcome)
-                refined.append(outcome)
+                later.append(outcome)
             for subject in subjects:
                 if not subject["done"]:
                     subject["done"] = not subject["refinement"].close_round()
+
+        # CONVERGENCE SAMPLE AT THE FINER TSTEP
+        finer = config["tstep_ns"] * 1e-9 * converge["tstep_factor"]
+        jobs, places, job_names = [], [], []
+        for position, subject in enumerate(subjects):
+            for point in subject["sample"]:
+                for call, name, role in convergence_jobs(subject, point, refine, search, criterion, drive, converge,
+                                                         finer):
+                    jobs.append(call)
+                    job_names.append(name)
+                    places.append((position, point, role))
+        keys = [subjects[position]["key"] for position, _, _ in places]
+        found = runner.map(jobs, counted(progress.extend(job_names), keys)) if jobs else []
+        later += found
     elapsed = time.time() - started
+    sampled = {}
+    for (position, point, role), outcome in zip(places, found):
+        sampled.setdefault(position, {}).setdefault(point, {})[role] = outcome
+    converged = []
+    for position, subject in enumerate(subjects):
+        converged += convergence_tables(subject, sampled[position], converge)
+    failures = failure_lines(converged)
+    if failures:
+        raise ConvergenceError(f"{cell} under {config_name}: convergence at tstep {finer * 1e9:g} ns fails at "
+                               f"{len(failures)} sample points ([convergence] bounds {converge['constraint_ps']:g} ps for "
+                               f"constraints, {converge['delay_pct']:g}% or {converge['delay_ps']:g} ps for delay and "
+                               f"slew):\n" + "\n".join(failures))
 
     # TABLES
-    versions = {outcome["ngspice"] for outcome in outcomes + probed + refined}
+    versions = {outcome["ngspice"] for outcome in outcomes + probed + later}
     if not versions:
         raise CharacterisationError(f"{cell}: no trial ran")
     if len(versions) != 1:
         raise CharacterisationError(f"workers ran different ngspice versions: {sorted(versions)}")
-    inputs, fingerprint = inputs_of(spec_path, config, description, netlist, models, versions.pop(), spec, wanted)
+    inputs, fingerprint = inputs_of(spec_path, config, description, netlist, models, versions.pop(), spec, wanted, only,
+                                    criterion)
     arcs, pins, details = [], {}, []
     for (kind, subject, point, _), outcome in zip(labels, outcomes):
         if kind == "capacitance":
@@ -679,17 +821,19 @@ def _characterise(cell, config_name, criterion_name, workers, spec_path, out, ta
         entry["capacitance"] = max(entry["rise_capacitance"], entry["fall_capacitance"])
     arcs = arcs_of(subjects, description)
 
-    trials = {"simulated": sum(outcome["trials"]["simulated"] for outcome in outcomes + probed + refined),
-              "cached": sum(outcome["trials"]["cached"] for outcome in outcomes + probed + refined)}
+    trials = {"simulated": sum(outcome["trials"]["simulated"] for outcome in outcomes + probed + later),
+              "cached": sum(outcome["trials"]["cached"] for outcome in outcomes + probed + later)}
     results = {
         "cell": cell, "corner": config["corner"], "kit_liberty": run["library"].name, "area": run["area"],
         "config": {key: config[key] for key in ("name", "corner", "flavour", "method", "reltol", "tstep_ns")},
         "flavour": config["flavour"],
-        "criterion": criterion, "fingerprint": fingerprint, "inputs": inputs, "tables": wanted,
+        "criterion": criterion, "fingerprint": fingerprint, "inputs": inputs, "tables": wanted, "only": only,
         "drive": {"settle": drive, "probes": [{"output": output, "load": load, "settle": outcome["settle"],
                                                "probe_s": outcome["probe_s"]}
                                               for (output, load), outcome in zip(probe_labels, probed)]},
         "pins": pins, "capacitance_states": details, "arcs": arcs, "trials": trials,
+        "comparison_grid": {kind: comparison[kind] for kind in ("constraint", "delay")},
+        "convergence": {"tstep_ns": finer * 1e9, "tables": converged},
         "budget": budget.summary(), "searches": search_counts(subjects),
         "elapsed_s": round(elapsed, 1), "workers": workers,
     }

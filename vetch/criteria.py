@@ -70,5 +70,19 @@ def criterion(name, spec, where=SPEC):
         return {"name": "pushout", "percent": pushout_setting(spec, where),
                 "settle_fraction": settle_fraction(spec, where)}
     if name == "pass_fail":
-        raise CriterionError("the pass_fail criterion is not built yet")
+        pushout_limit(spec, where)
+        return {"name": "pass_fail", "settle_fraction": settle_fraction(spec, where),
+                "window_factor": float(spec["stimulus"]["window_factor"])}
     raise CriterionError(f"unknown criterion {name}")
+
+
+def trial_passes(criterion, delays, references):
+    """Verdict of one constraint trial. `delays` is None when an output that follows the state did not settle
+    on its new rail within the window, which fails under either criterion."""
+    if delays is None:
+        return False
+    if criterion["name"] == "pass_fail":
+        return True
+    if criterion["name"] == "pushout":
+        return pushout_passes(delays, references, criterion["percent"])
+    raise CriterionError(f"unknown criterion {criterion['name']}")

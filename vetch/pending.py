@@ -143,10 +143,13 @@ def check_kit(rows, reports):
 # UNSEEN-POINT GATE ROWS
 
 def points_key(report, group="", table=""):
+    """Key of a table's row, with the criterion, since both criteria of one configuration are gated."""
     config = report.get("config", {}).get("name") if isinstance(report.get("config"), dict) else None
-    if not config:
-        raise PendingError(f"the points report of {report['cell']} at {report['corner']} names no configuration")
-    key = f"points:{config}/{report['cell']}/{report['corner']}/" + (f"{group}/{table}" if group else "")
+    criterion = report.get("criterion", {}).get("name") if isinstance(report.get("criterion"), dict) else None
+    if not config or not criterion:
+        raise PendingError(f"the points report of {report['cell']} at {report['corner']} names no configuration "
+                           f"or no criterion")
+    key = f"points:{config}/{criterion}/{report['cell']}/{report['corner']}/" + (f"{group}/{table}" if group else "")
     if len(key.split()) != 1:
         raise PendingError(f"table {group} {table} of {report['cell']} at {report['corner']} cannot form a key")
     return key

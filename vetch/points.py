@@ -127,9 +127,11 @@ def direct_delay(bench, data, output, slew, load, drive):
 
 
 @worker._counted
-def direct_constraint(bench, data, kind, data_rising, clock_slew, data_slew, guess, span, what, percent, settings,
+def direct_constraint(bench, data, kind, data_rising, clock_slew, data_slew, guess, span, what, criterion, settings,
                       drive):
-    """The constraint at one point, searched from a bracket of half width `span` about `guess`."""
+    """The constraint at one point, searched from a bracket of half width `span` about `guess`. Under pass_fail a
+    trial passes when every output ends the window on its new rail, and under pushout its delay must also stay
+    within the percentage of the reference."""
     bench.use(drive)
     layout = bench.layout
     clock_span = layout.length(clock_slew)
@@ -153,7 +155,9 @@ def direct_constraint(bench, data, kind, data_rising, clock_slew, data_slew, gue
         found = trial_timing(bench, trial, clock_span)
         if found is None:
             return False
-        return all(delay <= reference[event[0]] * (1 + percent / 100) for event, (delay, _) in found.items())
+        if criterion["name"] == "pass_fail":
+            return True
+        return all(delay <= reference[event[0]] * (1 + criterion["percent"] / 100) for event, (delay, _) in found.items())
 
     try:
         value = search(passes, guess, span, settings["resolution_s"], settings["max_widen"], settings["max_steps"],
@@ -193,8 +197,9 @@ def load_results(path):
     return results
 
 
-def gate_arcs(results, description, where):
-    """The arcs of a result with their kind, data pin and tables, checked to hold every table of their kind."""
+def gate_arcs(results, description, where, only=None):
+    """The arcs of a result with their kind, data pin and tables, checked to hold every table of their kind, or
+    in a run of named tables (`only`), each of those."""
     arcs, judged = [], set()
     for number, arc in enumerate(results["arcs"]):
         arc_where = f"{where}: arc {number}"
@@ -208,10 +213,14 @@ def gate_arcs(results, description, where):
             raise PointsGateError(f"{arc_where}: the testbench has no stimulus for {arc['timing_type']}")
         kind = timing_kind(arc["timing_type"], arc_where)
         names = TABLE_KINDS[kind]
+        if only is not None and kind == "constraint":
+            names = tuple(name for name in names if f"{arc['group']} {name}" in only)
         missing = [name for name in names if name not in arc["tables"]]
         if missing:
             raise PointsGateError(f"{arc_where}: no {', '.join(missing)} table")
         unknown = sorted(set(arc["tables"]) - set(names))
+        if not names:
+            raise PointsGateError(f"{arc_where}: holds no table that the run names")
         if unknown:
             raise PointsGateError(f"{arc_where}: {', '.join(unknown)} is no {kind} table")
         for name in names:
@@ -231,7 +240,7 @@ def gate_arcs(results, description, where):
             if len(matches) != 1:
                 raise PointsGateError(f"{arc_where}: {description['path']} describes {len(matches)} such delay arcs")
             data = matches[0]["data"]
-        arcs.append({"arc": arc, "kind": kind, "data": data, "where": arc_where})
+        arcs.append({"arc": arc, "kind": kind, "data": data, "where": arc_where, "names": names})
     return arcs
 
 
@@ -247,7 +256,7 @@ def delay_points(arc):
     return list(points)
 
 
-def plan(arcs, budget, percent, settings, least, drive):
+def plan(arcs, budget, criterion, settings, least, drive):
     """Worker calls, and for each the budget key and what it measures. Constraint searches go first, as they
     run longest."""
     constraint_calls, delay_calls = [], []
@@ -261,7 +270,7 @@ def plan(arcs, budget, percent, settings, least, drive):
                                     (arc["group"], entry, None, (slew, load))))
             continue
         kind = TESTBENCH_KINDS[arc["timing_type"]]
-        for name in TABLE_KINDS["constraint"]:
+        for name in entry["names"]:
             table = arc["tables"][name]
             key = f"{arc['group']} {name}"  # as the run names the table
             points = unseen_points(table["index_1"], table["index_2"])
@@ -272,7 +281,7 @@ def plan(arcs, budget, percent, settings, least, drive):
                 what = (f"{arc['group']} {name} unseen point at clock slew {clock_slew * 1e9:.4g} ns, "
                         f"data slew {data_slew * 1e9:.4g} ns")
                 call = (direct_constraint, (entry["data"], kind, name == "rise_constraint", clock_slew, data_slew,
-                                            guess, span, what, percent, settings, drive))
+                                            guess, span, what, criterion, settings, drive))
                 constraint_calls.append((call, (key, entry, name, (clock_slew, data_slew))))
     return constraint_calls + delay_calls
 
@@ -303,7 +312,7 @@ def table_reports(arcs, measured, bounds):
     for entry in arcs:
         arc = entry["arc"]
         bound = bound_of(bounds, entry["kind"])
-        for name in TABLE_KINDS[entry["kind"]]:
+        for name in entry["names"]:
             table = arc["tables"][name]
             direct = measured[(arc["group"], name)]
             verdict = compare_table(table, direct, lambda value: bound(name, value), f"{entry['where']} {name}")
@@ -328,8 +337,16 @@ def run_gate(results_path, workers, spec_path=None, cells=None):
     results = load_results(results_path)
     where = str(results_path)
     description = cell_description(results["cell"], cells)
-    check_complete(results, description, where)
-    arcs = gate_arcs(results, description, where)
+    only = results.get("only")
+    if only is None:
+        check_complete(results, description, where)
+    elif not isinstance(only, list) or not only or not all(isinstance(key, str) for key in only):
+        raise PointsGateError(f"{where}: 'only' = {only!r} names no tables")
+    arcs = gate_arcs(results, description, where, only)
+    absent = sorted(set(only or ()) - {f"{entry['arc']['group']} {name}" if entry["kind"] == "constraint"
+                                       else entry["arc"]["group"] for entry in arcs for name in entry["names"]})
+    if absent:
+        raise PointsGateError(f"{where}: the run names {', '.join(absent)}, which it does not hold")
 
     run = prepare(results["cell"], results["config"]["name"], results["criterion"]["name"], spec_path,
                   cells_folder=cells)
@@ -346,7 +363,7 @@ def run_gate(results_path, workers, spec_path=None, cells=None):
     bounds = error_bounds(spec, str(run["spec_path"]))
     budget = Budget(search_trials(spec, str(run["spec_path"])))
     least = refinement_settings(spec, str(run["spec_path"]))["least_span_s"]
-    calls = plan(arcs, budget, run["criterion"]["percent"], search_settings(spec), least, results["drive"]["settle"])
+    calls = plan(arcs, budget, run["criterion"], search_settings(spec), least, results["drive"]["settle"])
 
     # The gate runs in a folder beside the characterisation's, so that it leaves a run's failed decks in place
     job = dict(run["job"], run_folder=run["job"]["run_folder"] + ".points")

@@ -62,6 +62,8 @@ def check_complete(results, description, where):
     recorded = results.get("tables")
     if not isinstance(recorded, list):
         raise IncompleteResults(f"{where}: records no list of tables, so it cannot be told from a partial run")
+    if results.get("only"):
+        raise IncompleteResults(f"{where}: a partial run of the tables {', '.join(results['only'])} alone")
     missing = declared_tables(description) - set(recorded)
     if missing:
         raise IncompleteResults(f"{where}: a partial run without {', '.join(sorted(missing))} tables, which "

@@ -1,4 +1,5 @@
 import itertools
+import math
 import os
 import re
 import tomllib
@@ -57,6 +58,22 @@ def read_toml(path):
         return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SpecError(f"{path}: {error}") from None
+
+
+def is_number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def positive_numbers(spec, section, names, where):
+    """Settings of a spec section that must be positive numbers, as floats."""
+    values = spec.get(section, {})
+    found = {}
+    for name in names:
+        value = values.get(name)
+        if not is_number(value) or value <= 0:
+            raise SpecError(f"{where}: [{section}] {name} = {value!r} is not a positive number")
+        found[name] = float(value)
+    return found
 
 
 def require(table, key, where):

@@ -241,10 +241,10 @@ def drive_probe(worker, data, output, slew, load, probe):
                                 f"{length * 1e9:.4g} ns ([stimulus] probe_start_ns and probe_doublings)")
 
 
-def _delay_point(worker, data, output, slew, load):
+def _delay_point(worker, data, output, slew, load, tstep=None):
     span = worker.layout.length(slew)
     trial = worker.layout.delay(data, slew, load, output)
-    waves = worker.run(trial)
+    waves = worker.run(trial, tstep)
     worker.check_start(waves, trial, span)
     found = {}
     for event in trial.events:
@@ -268,9 +268,9 @@ def delay_row(worker, data, output, slew, loads, drive):
 
 
 @_counted
-def delay_point(worker, data, output, slew, load, drive):
+def delay_point(worker, data, output, slew, load, drive, tstep=None):
     worker.use(drive)
-    return {"outputs": {output: _delay_point(worker, data, output, slew, load)}}
+    return {"outputs": {output: _delay_point(worker, data, output, slew, load, tstep)}}
 
 
 def _event_delays(worker, trial, waves, span):
@@ -284,10 +284,11 @@ def _event_delays(worker, trial, waves, span):
     return delays
 
 
-def _constraint_search(worker, data, kind, data_rising, clock_slew, data_slew, guess, width, percent, search):
+def _constraint_search(worker, data, kind, data_rising, clock_slew, data_slew, guess, width, criterion, search,
+                       tstep=None):
     """One constraint point: the relaxed reference, then the search from a bracket of half width `width` about
     `guess` (the spec's first bracket when `guess` is None). The trials it took are counted in the result."""
-    from .criteria import pushout_passes
+    from .criteria import trial_passes
     from .search import search as run_search
 
     layout = worker.layout
@@ -297,7 +298,7 @@ def _constraint_search(worker, data, kind, data_rising, clock_slew, data_slew, g
     offset = layout.relaxed_offset(kind, clock_slew, data_slew, relaxed_window)
     trial = layout.constraint(data, kind, data_rising, clock_slew, data_slew, offset, relaxed_window)
     trial.setting = layout.window_setting(clock_slew, layout.loads(), relaxed_window)
-    reference = _event_delays(worker, trial, worker.run(trial), span)
+    reference = _event_delays(worker, trial, worker.run(trial, tstep), span)
     if reference is None:
         raise worker.failure(trial, f"{trial.what}: relaxed reference does not settle; {trial.setting}")
     window = search["window_factor"] * max(reference.values())
@@ -305,8 +306,8 @@ def _constraint_search(worker, data, kind, data_rising, clock_slew, data_slew, g
     def passes(offset):
         nonlocal trial
         trial = layout.constraint(data, kind, data_rising, clock_slew, data_slew, offset, window)
-        delays = _event_delays(worker, trial, worker.run(trial), span)
-        return delays is not None and pushout_passes(delays, reference, percent)
+        delays = _event_delays(worker, trial, worker.run(trial, tstep), span)
+        return trial_passes(criterion, delays, reference)
 
     what = (f"{data} {kind} {'rise' if data_rising else 'fall'}_constraint at clock slew {clock_slew * 1e9:.4g} ns, "
             f"data slew {data_slew * 1e9:.4g} ns")
@@ -322,7 +323,7 @@ def _constraint_search(worker, data, kind, data_rising, clock_slew, data_slew, g
 
 
 @_counted
-def constraint_row(worker, data, kind, data_rising, clock_slew, data_slews, percent, search, drive):
+def constraint_row(worker, data, kind, data_rising, clock_slew, data_slews, criterion, search, drive):
     from .search import extrapolate
 
     worker.use(drive)
@@ -332,7 +333,8 @@ def constraint_row(worker, data, kind, data_rising, clock_slew, data_slews, perc
         if values:
             guess = extrapolate(values + [None], list(data_slews[:position + 1]), position, None)
             width = search["seeded_span_s"]
-        point = _constraint_search(worker, data, kind, data_rising, clock_slew, data_slew, guess, width, percent, search)
+        point = _constraint_search(worker, data, kind, data_rising, clock_slew, data_slew, guess, width, criterion,
+                                   search)
         values.append(point["value"])
         references.append(point["reference"])
         windows.append(point["window"])
@@ -341,9 +343,11 @@ def constraint_row(worker, data, kind, data_rising, clock_slew, data_slews, perc
 
 
 @_counted
-def constraint_point(worker, data, kind, data_rising, clock_slew, data_slew, guess, width, percent, search, drive):
+def constraint_point(worker, data, kind, data_rising, clock_slew, data_slew, guess, width, criterion, search, drive,
+                     tstep=None):
     worker.use(drive)
-    return _constraint_search(worker, data, kind, data_rising, clock_slew, data_slew, guess, width, percent, search)
+    return _constraint_search(worker, data, kind, data_rising, clock_slew, data_slew, guess, width, criterion, search,
+                              tstep)
 
 
 @_counted

@@ -61,7 +61,7 @@ def main():
                 label = f"{arc['pin']} {arc['timing_type']:12s} {name:15s} CLK {clock_ns:.4f} ns, {arc['pin']} {data_ns:.4f} ns"
                 try:
                     row = worker.constraint_row(arc["pin"], kind, name == "rise_constraint", clock_ns * 1e-9,
-                                                [data_ns * 1e-9], percent, search, drive)
+                                                [data_ns * 1e-9], results["criterion"], search, drive)
                 except Exception as error:
                     failures += 1
                     print(f"{label}: search failed: {type(error).__name__}: {error}", flush=True)

@@ -31,8 +31,11 @@ def main():
 
     # SEARCHES OF THE RUN
     totals = {}
-    print("\n| Table | Final index | Searches | Trials | Unseeded | Seeded (start) | Seeded (refinement) | Limit |")
-    print("| --- | --- | --- | --- | --- | --- | --- | --- |")
+    columns = (("start", "unseeded"), ("start", "seeded"), ("refinement", "seeded"), ("comparison", "unseeded"),
+               ("comparison", "seeded"), ("convergence", "seeded"))
+    print("\n| Table | Final index | Searches | Trials | " + " | ".join(f"{seeding} ({stage})" for stage, seeding in columns)
+          + " | Limit |")
+    print("| --- " * (len(columns) + 5) + "|")
     for arc in results["arcs"]:
         for name, table in arc["tables"].items():
             key = f"{arc['group']} {name}"
@@ -41,7 +44,7 @@ def main():
                 continue
             cells = []
             searches = trials = 0
-            for stage, seeding in (("start", "unseeded"), ("start", "seeded"), ("refinement", "seeded")):
+            for stage, seeding in columns:
                 entry = stages.get(stage, {}).get(seeding, {"searches": 0, "trials": 0})
                 searches += entry["searches"]
                 trials += entry["trials"]
@@ -52,11 +55,12 @@ def main():
             budget = results["budget"][key]
             print(f"| {key} | {len(table['index_1'])}x{len(table['index_2'])} | {searches} | {trials} | "
                   f"{' | '.join(cells)} | {budget['limit']} |")
+    print()
+    for (stage, seeding), (searches, trials) in totals.items():
+        print(f"{seeding} ({stage}): {searches} searches, {average(trials, searches)} trials a search")
     seeded = [totals[key] for key in totals if key[1] == "seeded"]
     searches, trials = sum(entry[0] for entry in seeded), sum(entry[1] for entry in seeded)
-    unseeded = totals.get(("start", "unseeded"), [0, 0])
-    print(f"\nunseeded: {unseeded[0]} searches, {average(unseeded[1], unseeded[0])} trials a search")
-    print(f"seeded, start and refinement: {searches} searches, {average(trials, searches)} trials a search")
+    print(f"every seeded search: {searches} searches, {average(trials, searches)} trials a search")
     for key in ("CLK->Q", "drive probes", "capacitance"):
         if key in results["budget"]:
             entry = results["budget"][key]

@@ -75,7 +75,7 @@ bench.run = recorded
 
 # IN-PROCESS SEARCH
 started = time.perf_counter()
-point = worker._constraint_search(bench, "D", "setup", True, CLOCK_SLEW, DATA_SLEW, None, None, percent,
+point = worker._constraint_search(bench, "D", "setup", True, CLOCK_SLEW, DATA_SLEW, None, None, run["criterion"],
                                   search_settings(run["spec"]))
 search_time = time.perf_counter() - started
 if bench.cached or bench.simulated != len(trials):

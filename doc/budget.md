@@ -1,32 +1,33 @@
 # Run budget
 
-The sample is dfxtp_4 at tt under the hand-over criterion (pushout 10%), built twice: on the plain netlist (configuration `baseline`, the drift baseline) and on the C-only extraction of the kit layout (configuration `extracted_c`, the hand-over set). Each build is the whole file: four 7×7 delay tables on the kit's index, four constraint tables that start on the kit's 3×3 index and are refined at interval midpoints, and the capacitance of both inputs. After each build `vetch verify points` checks every table at its unseen points, one a cell of its final index.
+The sample is dfxtp_4 at tt under the hand-over criterion (pushout 10%), built twice: on the plain netlist (configuration `baseline`, the drift baseline) and on the C-only extraction of the kit layout (configuration `extracted_c`, the hand-over set). Each build is the whole file: four 7×7 delay tables on the kit's index, four constraint tables that start on the kit's 3×3 index and are refined at interval midpoints, the comparison grid, the convergence sample at half the time step, and the capacitance of both inputs. After each build `vetch verify points` checks every table at its unseen points, one a cell of its final index. Beside them, `make pass-fail-table` runs the C-only D setup_rising rise_constraint table alone under pass_fail, with its own refinement, comparison grid, convergence sample and unseen points.
 
 ## Trials a search and a table
 
-The figures come from `make sample` at run fingerprint 241bff57 (C-only) and 8b92760a (plain), commit 6a32efe, with an empty build/cache. They are printed by `tests/cases/issue_cases/search_counts.py CONFIG`. A constraint search counts its relaxed reference trial.
+The figures come from `make sample` at run fingerprint b625682a (C-only) and bc7b23e0 (plain), printed by `tests/cases/issue_cases/search_counts.py CONFIG`. Every trial of that run came from the cache, and the counts equal those of the run that simulated them (ec435b57 and b18a469a). A constraint search counts its relaxed reference trial.
 
 | Search | C-only | Plain |
 | --- | --- | --- |
-| Unseeded (first point of a starting row, bracket -0.4 to 0.8 ns) | 12 at 15.0 trials | 12 at 15.0 trials |
+| Unseeded (first point of a starting or comparison row, bracket -0.4 to 0.8 ns) | 20 at 15.0 trials | 20 at 15.0 trials |
 | Seeded along a starting row (40 ps bracket about the extrapolated value) | 24 at 12.9 trials | 24 at 12.9 trials |
+| Seeded along a comparison row | 8 at 12.5 trials | 8 at 12.5 trials |
 | Seeded by interpolation in refinement | 448 at 6.8 trials | 448 at 6.8 trials |
-| All seeded searches of the run | 472 at 7.09 trials | 472 at 7.10 trials |
+| Convergence sample, both time steps, to 0.05 ps (2 ps bracket about the table value) | 40 at 10.0 trials | 40 at 10.0 trials |
 | Unseen points of the gate (seeded by interpolation of the table) | 100 at 6.2 trials | 100 at 6.3 trials |
 
 | Table | C-only: final index, searches, trials | Plain: final index, searches, trials |
 | --- | --- | --- |
-| D setup_rising rise_constraint | 6×6, 121, 892 | 7×6, 143, 1032 |
-| D setup_rising fall_constraint | 6×6, 121, 881 | 7×6, 143, 1023 |
-| D hold_rising rise_constraint | 6×6, 121, 894 | 5×6, 99, 756 |
-| D hold_rising fall_constraint | 6×6, 121, 861 | 6×5, 99, 722 |
-| CLK->Q, four tables from one trial a point | 7×7, 169 trials | 7×7, 169 trials |
+| D setup_rising rise_constraint | 6×6, 135, 1044 | 7×6, 157, 1184 |
+| D setup_rising fall_constraint | 6×6, 135, 1037 | 7×6, 157, 1179 |
+| D hold_rising rise_constraint | 6×6, 135, 1048 | 5×6, 113, 910 |
+| D hold_rising fall_constraint | 6×6, 135, 1019 | 6×5, 113, 880 |
+| CLK->Q, four tables from one trial a point | 7×7, 178 trials (169 index, 4 comparison, 5 convergence) | 7×7, 178 trials |
 | Drive probes | 5 trials | 5 trials |
 | Capacitance | 4 trials | 4 trials |
-| Whole run | 3706 trials | 3711 trials |
-| Unseen-point gate | 651 trials (100 searches, 36 delay trials) | 663 trials |
+| Whole run | 4335 trials | 4340 trials |
+| Unseen-point gate | 651 trials | 663 trials |
 
-Before refinement a constraint point cost 13.6 trials on average. The seeded searches now average 7.1 trials, because a refinement bracket is sized to the difference between a biquadratic estimate and the bilinear value (at least 2 ps each side), which leaves three or four halvings to the 0.5 ps resolution.
+Each constraint table spends 4 searches (52 trials) on the comparison grid and 10 searches (100 trials) on the convergence sample, about 15% of its run. The pass_fail table of `make pass-fail-table` (run fingerprint ab499979) takes 1047 trials on a 6×6 final index, 5 drive probe trials and 159 trials in its unseen-point gate. Before refinement a constraint point cost 13.6 trials on average. A refinement bracket is sized to the difference between a biquadratic estimate and the bilinear value (at least 2 ps each side), which leaves three or four halvings to the 0.5 ps resolution, so a refinement search takes 6.8 trials.
 
 ## Wall time
 
@@ -61,4 +62,4 @@ Nearly all of a batch trial goes into reading the model library again, which the
 | Widenings of a bracket | 8 |
 | Session restarts a run | 3 |
 
-Each table of a run may use 16 trials for every search it plans. A constraint table plans the points of its final index at the round limit (33×33 from a 3×3 start after 4 rounds, so 17424 trials), a delay arc the same once for its four tables, and each drive probe and capacitance state one search. The gate plans one search an unseen point of each table (25 for a 6×6 table, 400 trials). Every count is multiplied by the arc's side states, one for every arc of dfxtp_4. The convergence sample and the comparison grid join the plan when they are built. A run whose table crosses its limit fails after that job, naming the table and its count, and writes no result.
+Each table of a run may use 16 trials for every search it plans. A constraint table plans the points of its final index at the round limit (33×33 from a 3×3 start after 4 rounds), its 4 comparison points and its 5 convergence points at both time steps, 1103 searches or 17648 trials. A delay arc plans the same once for its four tables, with one trial a convergence point, and each drive probe and capacitance state one search. The gate plans one search an unseen point of each table (25 for a 6×6 table, 400 trials). Every count is multiplied by the arc's side states, one for every arc of dfxtp_4. A run whose table crosses its limit fails after that job, naming the table and its count, and writes no result.
