@@ -10,8 +10,15 @@ bench took with exit status 0, then the three faults of the third review, and
 then the faults of a review that ran the landed bench as a new user and as a
 hostile one, and last the three serious faults of the review of the plan's
 changes at the second review (the unseen points, the trial limit and the
-comparison step's cap), and one fault found by running the convergence check
-on dfxtp_4. Each row gives the fix now in the plan or the code (or the reason for none)
+comparison step's cap), then one fault found by running the convergence check
+on dfxtp_4, and last the three faults of the review of the criterion,
+convergence and comparison grid changes. That review read the statement of
+work, the architecture note and the method note's new sections, and ran its
+own compact testbench on the plain netlists. It found no fault in the
+comparison grid's range (every point lies inside all 210 kit delay and
+constraint indexes of the six cells at tt, ss and ff) or in the pass_fail
+window, and did not examine extracted netlists, constraint convergence at
+ss or the drift thresholds. Each row gives the fix now in the plan or the code (or the reason for none)
 and the test or run that covers it, or the part it comes with.
 
 The third review covered the changes made to the plan since the second (one
@@ -485,10 +492,10 @@ sets of errors until grid refinement and the unseen-point gate take them over.
        states (``vetch.budget.comparison_searches``), not by the plan of a
        full run.
      - ``tests/test_refinement.py``,
-       ``test_comparison_only_run_is_capped_by_its_own_points``. The
-       comparison step itself is not built yet (``brief:compare`` and
-       ``brief:comparison_grid`` on the pending list), so its cap and its
-       time on 2 workers are not measured.
+       ``test_comparison_only_run_is_capped_by_its_own_points``. Every run
+       now measures the comparison grid, but the comparison step itself is
+       not built yet (``brief:compare`` on the pending list), so its cap and
+       its time on 2 workers are not measured.
    * - The convergence check first compared a constraint's table value,
        bisected to 0.5 ps, with a search at tstep/2 seeded by it. The plain
        dfxtp_4 hold rise at a clock slew of 1.5 ns and a data slew of 0.01 ns
@@ -503,3 +510,40 @@ sets of errors until grid refinement and the unseen-point gate take them over.
      - ``tests/test_convergence.py``,
        ``test_run_reports_the_largest_difference_of_every_table``; ``make
        sample`` (largest differences in the method note).
+   * - At ff the plain dfxtp_4 rise_transition at a clock slew of 0.01 ns
+       and 0.5 fF (a corner of the starting index, so always in the sample)
+       is 14.85 ps at tstep 5 ps and 13.72 ps at 2.5 ps, 1.13 ps apart
+       against the 1 ps bound. sdfxbp_1 differs by 1.22 ps (Q) and 1.21 ps
+       (Q_N) at the same point, and its Q_N at tt by 0.95 ps. A plain ff run
+       of either cell would stop and write no result.
+     - high
+     - The bound stays. An ff configuration must set its own tstep of 2.5 ps,
+       where the same points differ by 0.27 to 0.29 ps against 1.25 ps. No ff
+       configuration exists yet, so the fault stands on the pending list
+       (``brief:convergence:ff_tstep``) with the ff corner.
+     - The review's own testbench, which gives the plain dfxtp_4 tt figure of
+       the method note exactly (+0.87 ps). Not yet run by the bench.
+   * - The trial limit planned each table at its final index at the round
+       limit, 33x33 from a 3x3 start, so a constraint table of about 135
+       searches had 17648 trials, and a delay arc 150688. A search that took
+       ten times its trials at every point never tripped it, and CI would end
+       on its time-out with no table named.
+     - medium
+     - A table plans its starting index, comparison grid and convergence
+       sample when the run starts, and each refinement round adds the points
+       it asks for. The C-only setup rise table now plans 135 searches (2160
+       trials). A single search stays bounded by ``max_widen`` and
+       ``max_steps``.
+     - ``tests/test_refinement.py``,
+       ``test_limit_follows_each_round_so_a_costly_search_trips_it_in_the_first_round``
+       and ``test_limit_of_a_refined_table_counts_the_points_it_asked_for``.
+   * - Sample positions that must land on index points can never fail on the
+       kit's tables, all 3x3 or 7x7 at every corner, while a sample listed as
+       values would miss the index of most other cells and corners.
+     - low
+     - None needed. The sample is listed as positions on each table's own
+       starting index, and the result file records the values of every
+       sample point. A position that falls between points still fails
+       before the first trial, for an index of another size.
+     - ``tests/test_convergence.py``,
+       ``test_a_centre_between_index_points_is_refused``.

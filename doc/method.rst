@@ -83,8 +83,12 @@ a change that moved no measurement and the criterion's settings joined the
 fingerprint, took every trial from the cache, and its result files differ
 from those of ec435b57 only in the inputs, fingerprint, digest, wall time and
 trial counts (all cached), compared field by field. Its tables, pin
-capacitances and drive equal those of ed2f4fc0, and the committed library is
-from that run. The plain library
+capacitances and drive equal those of ed2f4fc0. ``make sample`` at bd2d0af6
+(C-only; 30385774 plain), after the trial limit came to be planned round by
+round, took every trial from the cache, and its result files differ from
+those of b625682a only in the inputs, fingerprint, digest, wall time, worker
+count, trial counts and the budget's planned searches and limits, compared
+field by field. The committed library is from that run. The plain library
 lost its cell, as the whole-cell rule of the kit gate requires.
 The setup group of the extracted flavour passes with 12.2 ps to spare. Its
 worst points lie at a clock slew of 1.5 ns, where our setup is later than the
@@ -343,7 +347,10 @@ is written. The checks are:
   must exceed 1.
 - ``[convergence]`` holds positive bounds, a tstep factor between 0 and 1, a
   sample resolution below half the constraint bound, and sample positions
-  between 0 and 1 that land on index points of every starting index.
+  between 0 and 1 that land on index points of every starting index. The
+  ``max_steps`` halvings must bring the least refinement bracket, widened
+  ``max_widen`` times, down to the sample resolution (14 halvings for the
+  committed settings, against 24).
   ``[drift]`` holds rising lists of positive slews and loads and a corner of
   the spec, and every comparison point lies inside the kit's index of each
   table at that corner. A missing section or key is named.
@@ -592,15 +599,24 @@ Trial limit
 
 Every table of a run has a limit of ``[limits] search_trials`` (16) times the
 searches the run plans for it, so a run that would overrun fails after the
-job that crossed the limit, naming the table and its count. A constraint
-table plans the points of its final index at the round limit (a 3x3 start
-with 4 rounds can reach 33x33), a delay arc the same once for its four tables,
-and a delay, capacitance or probe trial counts as one search. The
-unseen-point gate plans one search an unseen point of the final index. Each
-count is multiplied by the arc's side states, one for every arc of dfxtp_4.
-The plan also holds the convergence sample (two searches a point for a
-constraint table, one trial a point for a delay arc) and the comparison grid
-(one search a point). A comparison-only run will be capped by its own points.
+job that crossed the limit, naming the table and its count. A table plans its
+starting index, its comparison grid (one search a point) and its convergence
+sample (two searches a point for a constraint table, one trial a point for a
+delay arc) when the run starts, and each refinement round adds the points it
+asks for when it starts. A delay arc plans once for its four tables, and a
+delay, capacitance or probe trial counts as one search. The unseen-point gate
+plans one search an unseen point of the final index. Each count is multiplied
+by the arc's side states, one for every arc of dfxtp_4. A comparison-only run
+will be capped by its own points.
+
+The limit first followed the final index at the round limit, which a 3x3
+start with 4 rounds puts at 33x33, so a constraint table of about 135
+searches had 17648 trials and a search that took ten times its share would
+never have tripped it. Planned round by round, the C-only setup rise table of
+the sample plans 135 searches (2160 trials) against the 1044 trials it used,
+and such a search trips the limit within its first round
+(``test_limit_follows_each_round_so_a_costly_search_trips_it_in_the_first_round``).
+A single search is bounded by ``max_widen`` and ``max_steps`` besides.
 
 A run can be limited to named tables (``--only 'D:setup_rising
 rise_constraint'``, named as the budget names them), and then plans and runs

@@ -97,6 +97,20 @@ def test_garbled_convergence_settings_fail_before_any_trial(folders, key, value,
     refused(folders, SpecError, message)
 
 
+def test_resolution_that_max_steps_cannot_reach_fails_before_any_trial(folders):
+    # The least bracket of 2 ps, widened 8 times, is 512 ps, and 24 halvings bring it to 3.05e-8 ns
+    setting(folders, "convergence", "resolution_ns", "3.0e-8")
+    refused(folders, SpecError, r"\[search\] max_steps = 24 cannot halve the convergence bracket widened max_widen = 8 "
+                                r"times, 0.512 ns wide, down to \[convergence\] resolution_ns = 3e-08, which takes 25 "
+                                r"halvings")
+
+
+def test_resolution_that_max_steps_just_reaches_is_taken(folders):
+    from test_spec_settings import prepared
+    setting(folders, "convergence", "resolution_ns", "3.1e-8")
+    assert prepared(folders)["spec"]["convergence"]["resolution_ns"] == 3.1e-8
+
+
 def test_resolution_just_below_half_the_bound_is_taken():
     spec = bench()
     spec["convergence"]["resolution_ns"] = 0.000499

@@ -324,6 +324,35 @@ def test_run_at_its_trial_limit_passes_and_one_search_past_it_fails(synthetic, f
         synthetic()
 
 
+class CostlyRunner(FakeRunner):
+    """The synthetic tables, with every refinement search taking 160 trials, ten times its share."""
+
+    def constraint_point(self, *arguments, **options):
+        found = super().constraint_point(*arguments, **options)
+        found.update(count=160, search={"seeded": True, "trials": 160})
+        return found
+
+
+def test_limit_follows_each_round_so_a_costly_search_trips_it_in_the_first_round(synthetic, monkeypatch):
+    # 9 starting points, 4 comparison points, 10 convergence searches and the 16 points of round 1 of a 3x3
+    # table: 39 searches of 16 trials. The start and comparison rows took 13 trials, so the fourth search of
+    # round 1 crosses the limit. A plan at the round limit (33x33) would have allowed 17648 trials.
+    monkeypatch.setattr(characterise_module, "Runner", CostlyRunner)
+    with pytest.raises(BudgetError, match=r"^D:setup_rising rise_constraint: 653 trials, over its limit of 624 "):
+        synthetic()
+
+
+def test_limit_of_a_refined_table_counts_the_points_it_asked_for(synthetic):
+    results = synthetic()
+    table = next(arc for arc in results["arcs"] if arc["group"] == "D:setup_rising")["tables"]["rise_constraint"]
+    record = next(arc for arc in results["arcs"] if arc["group"] == "D:setup_rising")["refinement"]["rise_constraint"]
+    asked = len({(test["index_1"], test["index_2"]) for test in record["tests"]})
+    budget = results["budget"]["D:setup_rising rise_constraint"]
+    assert budget["searches"] == 9 + 4 + 10 + asked
+    assert budget["limit"] == 16 * budget["searches"]
+    assert len(table["index_1"]) * len(table["index_2"]) <= 9 + asked
+
+
 @pytest.mark.parametrize("section, key, value, message", [
     ("refinement", "rounds", "-1", r"\[refinement\] rounds = -1 is not a whole number"),
     ("refinement", "rounds", "1.5", r"\[refinement\] rounds = 1.5 is not a whole number"),

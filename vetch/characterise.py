@@ -356,6 +356,20 @@ def check_search(spec, where):
                         f"which takes {needed} halvings")
 
 
+def check_convergence_search(spec, where):
+    """The convergence sample's searches start from the least refinement bracket and must reach their own
+    resolution within [search] max_steps, widened or not."""
+    settings = convergence_settings(spec, where)
+    least = refinement_settings(spec, where)["least_span_s"]
+    widest = least * 2 ** spec["search"]["max_widen"]
+    needed = halvings(widest, settings["resolution_s"])
+    if needed > spec["search"]["max_steps"]:
+        raise SpecError(f"{where}: [search] max_steps = {spec['search']['max_steps']} cannot halve the convergence "
+                        f"bracket widened max_widen = {spec['search']['max_widen']} times, {widest * 1e9:g} ns wide, "
+                        f"down to [convergence] resolution_ns = {settings['resolution_s'] * 1e9:g}, which takes "
+                        f"{needed} halvings")
+
+
 def check_testbench_arcs(description):
     """The testbench clocks the cell's clock and moves one data pin against it, holding the other inputs low."""
     clock = description["clock"]
@@ -379,7 +393,7 @@ def prepare(cell, config_name, criterion_name, spec_path=None, config_folder=Non
     refinement_settings(spec, str(spec_path))
     search_trials(spec, str(spec_path))
     error_bounds(spec, str(spec_path))
-    convergence_settings(spec, str(spec_path))
+    check_convergence_search(spec, str(spec_path))
     comparison_grid(spec, str(spec_path))
     config = configuration(config_name, config_folder, bench_spec=spec)
     corner = dict(spec["corners"][config["corner"]], name=config["corner"])
@@ -681,10 +695,12 @@ def _characterise(cell, config_name, criterion_name, workers, spec_path, out, ta
     budget.plan("drive probes", len(probes))
 
     def plan(key, grid, kind):
-        # A constraint sample point is searched at both tsteps, a delay point simulated at the finer one
+        """The starting index, comparison grid and convergence sample of a table. Each refinement round plans
+        its own points when it starts, so the limit follows the index the table reaches. A constraint sample
+        point is searched at both tsteps, a delay point simulated at the finer one."""
         sample = sample_points(grid["index_1"], grid["index_2"], converge["sample"], f"{key} starting index")
         points = len(comparison[kind]["index_1"]) * len(comparison[kind]["index_2"])
-        planned = planned_searches(len(grid["index_1"]), len(grid["index_2"]), refine["rounds"],
+        planned = planned_searches(len(grid["index_1"]), len(grid["index_2"]), 0,
                                    convergence=len(sample) * (2 if kind == "constraint" else 1), comparison=points)
         budget.plan(key, planned["final_index"] + planned["convergence"] + planned["comparison"])
 
@@ -766,6 +782,10 @@ def _characterise(cell, config_name, criterion_name, workers, spec_path, out, ta
                     points.append(point)
             if all(subject["done"] for subject in subjects):
                 break
+            for subject in subjects:
+                count = sum(owner is subject for owner in owners)
+                if count:
+                    budget.plan(subject["key"], count)
             found = runner.map(jobs, counted(progress.extend(job_names), [owner["key"] for owner in owners])) if jobs else []
             for subject, point, outcome in zip(owners, points, found):
                 take_point(subject, point, outcome)

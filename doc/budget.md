@@ -33,10 +33,10 @@ Each constraint table spends 4 searches (52 trials) on the comparison grid and 1
 
 | Run | 2 workers | 8 workers |
 | --- | --- | --- |
-| `make sample` (extraction, both builds, kit and unseen-point gates, Liberty, merge), empty cache | 700 s | 233 s |
-| Whole .ci/run with an empty HOME | 979 s | not run |
+| `make sample` (extraction, both builds, kit and unseen-point gates, Liberty, merge, the pass_fail table and its gate), empty cache | 890 s | 307 s |
+| Whole .ci/run with an empty HOME | 1169 s | not run |
 
-The 8-worker figure comes from a clone of commit 6a32efe on this machine's 8 cores with nothing else running; the pool itself took 84.2 s (plain) and 101.3 s (C-only). The 2-worker figures come from `taskset -c 0,1 bash .ci/run` in a clean clone of the same commit with an empty HOME and nothing else running; its unit and flow tests took 241 s and the pools 277.3 s (plain, 9 of its 3711 trials from the cache) and 310.8 s (C-only). The 45-minute bound on 2 cores leaves about 29 minutes for the cells and steps still to come.
+The 2-worker figures come from `taskset -c 0,1 bash .ci/run` in a clean clone of commit c849610 with an empty HOME and an empty build/cache, nothing else running on those cores. Its unit and flow tests took 239 s, and the pools 318.8 s (plain, 58 of its 4340 trials from the cache, trials that one run repeats) and 368.2 s (C-only). The pass_fail table took 70.3 s. The 8-worker figure comes from `make sample WORKERS=8` in another clean clone of the same commit on this machine's 8 cores, with nothing else running. Its pools took 93.7 s (plain), 123.1 s (C-only) and 32.5 s (pass_fail table). Both runs gave result files equal to the committed run's in every field but the wall time, worker count, split of simulated and cached trials and digest (fingerprints b625682a, bc7b23e0 and ab499979). Against commit 6a32efe (700 s) the comparison grid, the convergence sample and the pass_fail table added 190 s to the sample on 2 workers. The 45-minute bound on 2 cores leaves about 25 minutes for the cells and steps still to come.
 
 ## In-process session against a batch process a trial
 
@@ -62,4 +62,4 @@ Nearly all of a batch trial goes into reading the model library again, which the
 | Widenings of a bracket | 8 |
 | Session restarts a run | 3 |
 
-Each table of a run may use 16 trials for every search it plans. A constraint table plans the points of its final index at the round limit (33×33 from a 3×3 start after 4 rounds), its 4 comparison points and its 5 convergence points at both time steps, 1103 searches or 17648 trials. A delay arc plans the same once for its four tables, with one trial a convergence point, and each drive probe and capacitance state one search. The gate plans one search an unseen point of each table (25 for a 6×6 table, 400 trials). Every count is multiplied by the arc's side states, one for every arc of dfxtp_4. A run whose table crosses its limit fails after that job, naming the table and its count, and writes no result.
+Each table of a run may use 16 trials for every search it plans. A constraint table plans its starting index, its 4 comparison points and its 5 convergence points at both time steps when the run starts, and each refinement round adds the points it asks for, so a 6×6 final index from a 3×3 start plans 135 searches, 2160 trials. A delay arc plans the same once for its four tables, with one trial a convergence point, and each drive probe and capacitance state one search. Each build of the sample plans 11584 trials against the 4340 (plain) and 4335 (C-only) it used, and the pass_fail table 2192 against 1052 (run fingerprints 30385774, bd2d0af6 and 7a7a8bab). With every table at its limit the pools would therefore run about 2.7 times as long as measured, about 35 minutes of the sample on 2 workers, and .ci/run would stay inside the 60-minute bound. The gate plans one search an unseen point of each table (25 for a 6×6 table, 400 trials). Every count is multiplied by the arc's side states, one for every arc of dfxtp_4. A run whose table crosses its limit fails after that job, naming the table and its count, and writes no result.
