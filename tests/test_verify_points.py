@@ -731,6 +731,20 @@ def test_pending_two_reports_of_one_place_fail():
         pending.check_points({}, [missed_report(), missed_report()])
 
 
+def test_pending_rows_of_the_two_criteria_of_one_configuration_stand_apart():
+    pass_fail = points_report(results(), {("D:setup_rising", "fall_constraint")},
+                              change=lambda report: report.update(criterion={"name": "pass_fail"}))
+    rows = {SETUP_FALL: f"{MISSED_TEXT}; the cell is left out of the written library"}
+    assert pending.check_points(rows, [missed_report(), pass_fail]) == [
+        f"points:baseline/pass_fail/{CELL}/tt/D:setup_rising/fall_constraint: misses ({MISSED_TEXT}) and has no row"]
+
+
+def test_pending_report_without_criterion_fails():
+    unnamed = points_report(results(), change=lambda report: report.pop("criterion"))
+    with pytest.raises(pending.PendingError, match="names no configuration or no criterion"):
+        pending.check_points({}, [unnamed])
+
+
 def pending_command(*arguments):
     return subprocess.run([sys.executable, "-m", "vetch.pending", *map(str, arguments)], cwd=ROOT,
                           capture_output=True, text=True, timeout=60)
