@@ -18,7 +18,13 @@ own compact testbench on the plain netlists. It found no fault in the
 comparison grid's range (every point lies inside all 210 kit delay and
 constraint indexes of the six cells at tt, ss and ff) or in the pass_fail
 window, and did not examine extracted netlists, constraint convergence at
-ss or the drift thresholds. Each row gives the fix now in the plan or the code (or the reason for none)
+ss or the drift thresholds. Then come the six faults of the review of the
+module split (one module a job, one testbench layout a cell kind, a run as
+stage functions). That review read the statement of work, the architecture
+note and the changed parts of the README and method note, read the kit's tt
+Liberty of the six cells, and ran ngspice on the plain edfxtp_1 with its own
+testbench. It did not simulate the other new cells and did not look at ss
+or ff. Each row gives the fix now in the plan or the code (or the reason for none)
 and the test or run that covers it, or the part it comes with.
 
 The third review covered the changes made to the plan since the second (one
@@ -547,3 +553,65 @@ sets of errors until grid refinement and the unseen-point gate take them over.
        before the first trial, for an index of another size.
      - ``tests/test_convergence.py``,
        ``test_a_centre_between_index_points_is_refused``.
+   * - The flip-flop layout holds every other input low, so dfrtp_1 (clear
+       asserted), edfxtp_1 (DE low), the SCD arcs of sdfxbp_1 and CLK->GCLK of
+       dlclkp_2 never switch, and the edfxtp_1 DE setup needs D opposite the
+       stored state, which one held level a pin cannot give.
+     - high
+     - Side states from sensitisation, with the levels of the initialising
+       and measured phases apart. The shared layout already takes a level for
+       every held pin. Not built in this change, which moved no measurement.
+     - Pending as ``brief:side_states``. Comes with the scan, enable and
+       clear flip-flops and the clock gate.
+   * - No stage owns the side states or the worst-state pick. The two
+       edfxtp_1 DE setup rise states differ by 92 ps at one point (the
+       review's own pass_fail testbench, plain netlist, 10 ps slews), so a
+       refinement, convergence or unseen point run in one state would be
+       judged against the worst of both.
+     - high
+     - One worst-state pick, used by the starting tables, refinement,
+       convergence and the unseen-point gate, with the states counted by
+       the trial limit and planned beside the tables in plan.py.
+     - Pending as ``brief:side_states``, with a test in both orders when it
+       is built.
+   * - The method note listed the rules that every arc is timed from the
+       clock and carries no ``when`` among the checks of every run, which
+       would refuse the dlxtn_1 D to Q arc, every ``when`` arc and the clock
+       gate's arcs.
+     - medium
+     - Those rules are the flip-flop layout's own check (``check_arcs``),
+       and the method note now says so. The rule that a setup or hold pin is
+       named in ``next_state`` or ``data_in`` stays in the spec reader for
+       the two state groups there are, and the clock gate's kind brings its
+       own.
+     - ``tests/test_characterise_inputs.py``,
+       ``test_kind_without_a_layout_is_refused_before_any_worker``, and the
+       existing refusals of a ``when`` and of an arc not timed from the clock.
+   * - Arcs judged by the glitch bound have no pushout reference under the
+       hand-over criterion. With GATE falling early GCLK never pulses, so the
+       dlclkp_2 GATE falling setup has no CLK->GCLK delay to push out, and
+       the same holds for the edfxtp_1 DE disable and the dlxtn_1 hold.
+     - high
+     - Each layout gives every arc its measured event, and the run's
+       criterion applies only to events that move an output. The others take
+       the 10% glitch bound under both criteria.
+     - Pending as ``brief:event_classes``. Comes with dlxtn_1 and dlclkp_2.
+   * - A latch setup reference puts D early in the transparent phase, so Q
+       has moved before GATE_N rises and a settled-start rule anchored at the
+       closing edge fails the reference and every passing trial.
+     - medium
+     - The latch layout names the edge at which the outputs must sit at their
+       old rail (the data edge for latch setup) and sizes the transparent
+       phase from the measured D to Q delay.
+     - Pending as ``brief:cell:dlxtn_1:settled_edge``. Comes with dlxtn_1.
+   * - ``kind`` is a free key, so a dlxtn_1 described as a flip-flop with
+       GATE_N as its clock passes every check and is driven with flip-flop
+       edges. One module a kind would also copy the flip-flop layout for the
+       scan, enable and clear flip-flops.
+     - low
+     - The spec reader already ties the kind to the state group (``[ff]``
+       or ``[latch]``). Whether the description matches the netlist is
+       recognition's check. The scan, enable and clear flip-flops are of
+       kind ``flip_flop`` and will share its layout, with side states and
+       clear as data (the method note, Testbench).
+     - Netlist recognition, pending as ``brief:recognize``.

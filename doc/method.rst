@@ -109,6 +109,26 @@ would begin before the previous point of the same source raises before any
 simulation, naming the trial. Unused points are held at the last level past
 the stop time.
 
+The edges of a trial are placed by the layout of the cell's kind, in
+``vetch/testbench/``. The deck writer, the measured drive and the edges that
+every kind shares (ramp lengths, held levels, loads, the lead and window that
+follow the drive, and the capacitance trial) are modules of their own, and
+each kind adds its delay and constraint edges in its own module. The layout
+is picked by the description's ``kind``, which the spec reader ties to the
+description's state group (``flip_flop`` needs ``[ff]``, ``latch`` needs
+``[latch]``). The flip-flop layout (``flip_flop.py``, rising_edge,
+setup_rising and hold_rising) is the only one, and a kind with no layout is
+refused before the first trial, naming the description and the layouts there
+are. A new kind of cell adds its layout beside it, never a branch inside
+another. The rules that hang on the kind belong to its layout, which checks
+them before the first trial. The flip-flop layout holds every input other
+than the clock and the moved pin low, so it times every arc from the clock
+and takes no ``when``. The scan, enable and clear flip-flops are of kind
+``flip_flop`` and will share that layout, which must then take their side
+states and clear as data (on the pending list as ``brief:side_states``).
+Whether a description matches its netlist is netlist recognition's check,
+which is not built yet.
+
 Trials
 ------
 
@@ -170,13 +190,24 @@ hold fall             1.5    113.9 / 88.4        -89.3 / -121.3      -370.4 / -4
 At all 144 entries of the four tables the pass_fail value lies below
 pushout's, by 1.8 to 97.3 ps, because pass_fail accepts any delay that still
 ends inside the window. Against the kit's tables the pass_fail setup median
-is 19.9 ps and the hold median 34.4 ps, against 17.8 and 11.1 ps under
-pushout. The kit's tables follow a 10% pushout (its
-``violation_delay_degrade_pct``), and under pass_fail the hold group misses
-the 30 ps bound, so a pass_fail library of dfxtp_4 would leave the cell out.
-No pass_fail library is written in CI or handed over. The pass_fail tables
-all pass the unseen-point gate (worst setup -2.7 and 3.5 ps, hold 2.3 and
--2.9 ps against 5 ps, report ``build/verify/extracted_c/pass_fail/``).
+is 19.9 ps and the hold median 34.4 ps (kit report of the full pass_fail
+file at run fingerprint cd57dd4e), against 17.8 and 11.1 ps under pushout
+(``make sample`` at run fingerprint 86072535). The kit's tables follow a 10%
+pushout (its ``violation_delay_degrade_pct``), and under pass_fail the hold
+group misses the 30 ps bound, so a pass_fail library of dfxtp_4 would leave
+the cell out. No pass_fail library is written in CI or handed over, and the
+miss stands on the pending list
+(``kit:extracted_c/pass_fail/sky130_fd_sc_hd__dfxtp_4/tt/D:hold_rising``)
+until a pass_fail library of the cell passes or the spec rules pass_fail
+libraries out of the hand-over set. The full pass_fail run is a make target
+of its own
+(``make build/verify/extracted_c/pass_fail/sky130_fd_sc_hd__dfxtp_4.kit.json``)
+outside ``make sample``, so CI holds no such report and names the row as not
+judged. .ci/run checks the row against the report whenever one is in
+build/verify/. The pass_fail
+tables all pass the unseen-point gate (worst setup -2.7 and 3.5 ps, hold 2.3
+and -2.9 ps against 5 ps, points report of the same file at run fingerprint
+cd57dd4e).
 
 One point shows the difference in its waveform (setup rise, clock and data
 slew 0.5 ns). ``tests/cases/issue_cases/criterion_waveform.py`` runs the trial
@@ -317,6 +348,39 @@ behind a merged library, and a difference stops the merge with the input and
 both files named. A write or merge that fails leaves no file at its output,
 so an earlier library of that target is never merged by mistake.
 
+Run stages
+----------
+
+A run is a sequence of stages, each one function:
+
+================  ==================  ===============================================
+Stage             Module              Work
+================  ==================  ===============================================
+prepare           settings.py         reads and checks the spec, configuration,
+                                      criterion, description, netlist, models, LEF
+                                      and the kit's Liberty, and builds the workers'
+                                      job
+plan              plan.py             kit grids, comparison grid inside the range
+                                      corner's index, drive probes, starting and
+                                      comparison rows, capacitance jobs and every
+                                      table's planned searches. Nothing is simulated
+starting tables   characterise.py     drive probes, then every planned row and
+                                      capacitance job on the pool
+refinement        characterise.py,    rounds at midpoints (jobs and points in
+                  tables.py           tables.py)
+convergence       characterise.py,    the sample at the finer tstep, judged against
+                  tables.py           each table. A failure stops the run
+result file       characterise.py     tables, capacitance, fingerprint and digest,
+                                      written under a temporary name
+================  ==================  ===============================================
+
+The worker pool, the target lock and the progress lines (``runner.py``)
+serve the run and the unseen-point gate alike. The kit gate (``kit_gate.py``)
+and the unseen-point gate (``points.py``) hold their comparisons and reports,
+and one command line (``python -m vetch.verify``) dispatches both. No module
+of the package imports one that imports it back
+(``tests/test_module_imports.py``).
+
 Checks before the first trial
 -----------------------------
 
@@ -337,7 +401,9 @@ is written. The checks are:
 - The cell description holds only known keys, non-empty pin lists, and every
   port of the netlist in exactly one of ``inputs``, ``outputs`` and
   ``supplies``. Each arc names pins of the right direction and a Liberty
-  ``timing_type``, and the testbench must have a stimulus for it.
+  ``timing_type``, and the layout of the cell's kind must have a stimulus
+  for it. The kind must have a layout, which is checked as soon as the
+  description is read.
 - ``--tables`` names only ``delay``, ``constraint`` and ``capacitance``, and
   only tables that the description declares. ``--workers`` is a positive
   whole number, checked before anything is read or removed.
@@ -364,9 +430,9 @@ is written. The checks are:
 - The model library defines the corner's section (``.lib tt`` to ``.endl``).
 - A delay arc's data pin is not the clock, a constraint pin is not its own
   related pin, and the pin that an edge delay, a setup or a hold moves is
-  named in ``next_state`` (``data_in`` for a latch). Every arc is timed from
-  the cell's clock, and no arc carries a ``when``, because the testbench
-  holds the other inputs low.
+  named in ``next_state`` (``data_in`` for a latch). The flip-flop layout
+  requires every arc to be timed from the cell's clock and no arc to carry a
+  ``when``, because it holds the other inputs low.
 
 Every trial of the cache carries a sha256 of its stored vectors, which is
 checked on each read. An entry that fails it, or does not parse, is removed,

@@ -1,7 +1,6 @@
 import pytest
 
-from vetch import characterise as characterise_module
-from vetch import kit
+from vetch import kit, settings
 from vetch.characterise import characterise
 from vetch.kit import KitError
 from vetch.liberty.reader import KitLiberty
@@ -263,9 +262,9 @@ def test_slew_threshold_order_at_its_limit(lower, upper, refused):
     header = kit_header(slew_lower_threshold_pct_fall=lower, slew_upper_threshold_pct_fall=upper)
     if refused:
         with pytest.raises(SpecError, match="slew thresholds of the fall"):
-            characterise_module.thresholds_of(header)
+            settings.thresholds_of(header)
     else:
-        assert characterise_module.thresholds_of(header)["slew_lower_fall"] == lower
+        assert settings.thresholds_of(header)["slew_lower_fall"] == lower
 
 
 @pytest.mark.parametrize("value, refused", [(0.0, True), (100.0, True), (0.001, False), (99.999, False)])
@@ -273,9 +272,9 @@ def test_delay_threshold_at_its_limit(value, refused):
     header = kit_header(output_threshold_pct_rise=value)
     if refused:
         with pytest.raises(SpecError, match="output_threshold_pct_rise"):
-            characterise_module.thresholds_of(header)
+            settings.thresholds_of(header)
     else:
-        assert characterise_module.thresholds_of(header)["output_rise"] == value
+        assert settings.thresholds_of(header)["output_rise"] == value
 
 
 @pytest.mark.parametrize("name, value, refused", [("probe_band", 0.999, False), ("probe_band", 1.0, True),
@@ -285,9 +284,9 @@ def test_stimulus_setting_at_its_limit(name, value, refused):
     spec = {"stimulus": {name: value}}
     if refused:
         with pytest.raises(SpecError, match=rf"\[stimulus\] {name}"):
-            characterise_module.check_stimulus(spec, "bench.toml")
+            settings.check_stimulus(spec, "bench.toml")
     else:
-        characterise_module.check_stimulus(spec, "bench.toml")
+        settings.check_stimulus(spec, "bench.toml")
 
 
 @pytest.mark.parametrize("kind, axis, value, refused", [
@@ -299,9 +298,9 @@ def test_grid_value_at_its_limit(kind, axis, value, refused):
     grid[axis] = [value] + grid[axis]
     if refused:
         with pytest.raises(RuntimeError, match=f"the kit's {axis} holds a"):
-            characterise_module.check_grid(grid, kind, "arc")
+            settings.check_grid(grid, kind, "arc")
     else:
-        characterise_module.check_grid(grid, kind, "arc")
+        settings.check_grid(grid, kind, "arc")
 
 
 @pytest.mark.parametrize("offset, refused", [(0.0, False), (1e-6, True), (-1e-6, True)])
@@ -314,3 +313,19 @@ def test_corner_temperature_at_its_limit(offset, refused):
             check_corner(header, corner)
     else:
         check_corner(header, corner)
+
+
+def test_kind_without_a_layout_is_refused_before_any_worker(folders):
+    description = folders / "cells" / "dfxtp_4.toml"
+    text = description.read_text().replace('kind = "flip_flop"', 'kind = "latch"')
+    text = text.replace('[ff]\nstate = ["IQ", "IQ_N"]\nclocked_on = "CLK"\nnext_state = "D"',
+                        '[latch]\nstate = ["IQ", "IQ_N"]\nenable = "CLK"\ndata_in = "D"')
+    assert "[latch]" in text
+    description.write_text(text)
+    out, call = run(folders)
+    with pytest.raises(SpecError) as refused:
+        call()
+    message = str(refused.value)
+    assert str(description) in message
+    assert "kind 'latch' has no testbench layout" in message and "the layouts are flip_flop" in message
+    assert not out.exists()

@@ -223,7 +223,7 @@ LOWER_DRIVE = """
 import json, sys
 from vetch import worker
 from vetch.spec import ROOT
-from vetch.characterise import prepare, probe_settings
+from vetch.settings import prepare, probe_settings
 
 folder, cells = sys.argv[1], sys.argv[2]
 run = prepare("sky130_fd_sc_hd__dfxtp_1", "baseline", "pushout", cells_folder=cells)

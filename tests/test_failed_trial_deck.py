@@ -211,7 +211,7 @@ def test_search_failure_names_the_last_trial_searched(fake_worker, monkeypatch):
 FAILURES = """
 import json, sys
 from vetch import worker
-from vetch.characterise import prepare
+from vetch.settings import prepare
 
 folder, slew, load = sys.argv[1], float(sys.argv[2]), float(sys.argv[3])
 job = dict(prepare("sky130_fd_sc_hd__dfxtp_4", "baseline", "pushout")["job"], run_folder=folder, cache_folder=folder + "/cache")

@@ -1,6 +1,7 @@
 import pytest
 
-from vetch.characterise import CharacterisationError, grid_of, kit_grid
+from vetch.plan import grid_of, kit_grid
+from vetch.runner import CharacterisationError
 from vetch.liberty.reader import LibertyReadError
 
 # Index points of the kit's dfrtp_1 CLK->Q tables at tt (ns, pF); no values are taken

@@ -11,7 +11,7 @@ from vetch import kit
 from vetch.liberty.reader import read_header
 from vetch.liberty.merge import MERGED, MergeError, merge
 from vetch.results import DIGEST, measured_digest
-from vetch.verify import REPORT_DIGEST
+from vetch.kit_gate import REPORT_DIGEST
 
 
 @pytest.fixture(scope="module")

@@ -51,7 +51,7 @@ def test_window_check_needs_the_run_to_reach_the_window_end():
 TRIALS = """
 import json, sys
 from vetch import worker
-from vetch.characterise import prepare, search_settings
+from vetch.settings import prepare, search_settings
 from vetch.criteria import trial_passes
 
 run = prepare("sky130_fd_sc_hd__dfxtp_4", "baseline", "pass_fail")

@@ -6,12 +6,12 @@ import pytest
 
 from vetch import pending
 from vetch.results import measured_digest
-from vetch.verify import REPORT_DIGEST
+from vetch.kit_gate import REPORT_DIGEST
 from vetch.spec import ROOT
 
 CELL = "sky130_fd_sc_hd__dfxtp_4"
-DELAY_KEY = f"kit:baseline/{CELL}/tt/CLK->Q"
-SETUP_KEY = f"kit:baseline/{CELL}/tt/D:setup_rising"
+DELAY_KEY = f"kit:baseline/pushout/{CELL}/tt/CLK->Q"
+SETUP_KEY = f"kit:baseline/pushout/{CELL}/tt/D:setup_rising"
 
 
 def group(name, kind, value, passes):
@@ -23,7 +23,7 @@ def group(name, kind, value, passes):
 
 def report(*groups):
     return {"cell": CELL, "corner": "tt", "kit_liberty": "sky130_fd_sc_hd__tt_025C_1v80", "config": {"name": "baseline"},
-            "groups": list(groups)}
+            "criterion": {"name": "pushout"}, "groups": list(groups)}
 
 
 MISSED = report(group("CLK->Q", "delay", 30.66, False), group("D:setup_rising", "constraint", 12.0, True))
@@ -89,13 +89,13 @@ def test_row_for_a_passing_group():
 
 
 def test_row_for_a_group_the_report_lacks():
-    rows = {DELAY_KEY: "median 30.7%", f"kit:baseline/{CELL}/tt/D:hold_rising": "median 40.0 ps"}
-    assert pending.check_kit(rows, [MISSED]) == [f"kit:baseline/{CELL}/tt/D:hold_rising: the report has no such group"]
+    rows = {DELAY_KEY: "median 30.7%", f"kit:baseline/pushout/{CELL}/tt/D:hold_rising": "median 40.0 ps"}
+    assert pending.check_kit(rows, [MISSED]) == [f"kit:baseline/pushout/{CELL}/tt/D:hold_rising: the report has no such group"]
 
 
 def test_constraint_miss_just_over_the_bound():
     missed = report(group("D:hold_rising", "constraint", 30.01, False))
-    key = f"kit:baseline/{CELL}/tt/D:hold_rising"
+    key = f"kit:baseline/pushout/{CELL}/tt/D:hold_rising"
     assert pending.check_kit({}, [missed]) == [f"{key}: misses (median 30.0 ps, bound 30 ps) and has no row"]
     assert pending.check_kit({key: "median 30.0 ps against the kit's tables"}, [missed]) == []
 
@@ -163,7 +163,7 @@ def test_command_check_kit_on_a_report_without_groups(tmp_path):
 
 def test_command_check_kit_names_rows_it_did_not_judge(tmp_path):
     report_path = write(tmp_path / f"{CELL}.kit.json", saved(report(group("CLK->Q", "delay", 20.0, True))))
-    other = "kit:baseline/sky130_fd_sc_hd__dlxtn_1/tt/D->Q"
+    other = "kit:baseline/pushout/sky130_fd_sc_hd__dlxtn_1/tt/D->Q"
     listed = write(tmp_path / "listed", f"{other}  median 33.0% against the kit's tables\n")
     passed = run("check-kit", "--pending", listed, report_path)
     assert passed.returncode == 0
@@ -191,12 +191,29 @@ def test_two_configurations_of_one_cell_are_judged_apart():
                      config={"name": "extracted_c"})
     rows = {DELAY_KEY: "median 30.7% against the kit's tables"}
     assert pending.check_kit(rows, [MISSED, extracted]) == []
-    rows[f"kit:extracted_c/{CELL}/tt/CLK->Q"] = "median 2.3%"
+    rows[f"kit:extracted_c/pushout/{CELL}/tt/CLK->Q"] = "median 2.3%"
     assert pending.check_kit(rows, [MISSED, extracted]) == [
-        f"kit:extracted_c/{CELL}/tt/CLK->Q: passes (median 2.3%, bound 25%) and must leave the list"]
+        f"kit:extracted_c/pushout/{CELL}/tt/CLK->Q: passes (median 2.3%, bound 25%) and must leave the list"]
 
 
 def test_report_without_configuration_fails():
     unnamed = {key: value for key, value in MISSED.items() if key != "config"}
     with pytest.raises(pending.PendingError, match="names no configuration"):
+        pending.check_kit({}, [unnamed])
+
+
+def test_two_criteria_of_one_configuration_are_judged_apart():
+    hold = "D:hold_rising"
+    pass_fail = dict(report(group(hold, "constraint", 34.4, False)), criterion={"name": "pass_fail"})
+    pushout = report(group(hold, "constraint", 20.0, True))
+    rows = {f"kit:baseline/pass_fail/{CELL}/tt/{hold}": "median 34.4 ps against the kit's tables"}
+    assert pending.check_kit(rows, [pushout, pass_fail]) == []
+    assert pending.check_kit(rows, [pass_fail, pushout]) == []
+    assert pending.check_kit({}, [pushout, pass_fail]) == [
+        f"kit:baseline/pass_fail/{CELL}/tt/{hold}: misses (median 34.4 ps, bound 30 ps) and has no row"]
+
+
+def test_report_without_criterion_fails():
+    unnamed = {key: value for key, value in MISSED.items() if key != "criterion"}
+    with pytest.raises(pending.PendingError, match="names no configuration or no criterion"):
         pending.check_kit({}, [unnamed])

@@ -9,7 +9,7 @@ import sys
 import pytest
 
 from liberty_cases import case, stamped
-from vetch import verify
+from vetch import kit_gate
 from vetch.characterise import characterise
 from vetch.results import DIGEST, AlteredResults, check_measured, measured_digest
 from vetch.spec import ROOT
@@ -91,8 +91,8 @@ def test_kit_gate_refuses_an_altered_result(tmp_path, alter):
     results = copy.deepcopy(stamped(case()))
     alter(results)
     path = saved(results, tmp_path / f"{CELL}.json")
-    with pytest.raises(verify.KitGateError, match=f"^{path}: {DIGEST} .* is not the digest of the file's values"):
-        verify.kit_load_results(path)
+    with pytest.raises(kit_gate.KitGateError, match=f"^{path}: {DIGEST} .* is not the digest of the file's values"):
+        kit_gate.kit_load_results(path)
 
     out = tmp_path / f"{CELL}.kit.json"
     out.write_text("{}")
@@ -104,8 +104,8 @@ def test_kit_gate_refuses_an_altered_result(tmp_path, alter):
 
 def test_kit_gate_refuses_a_result_without_digest(tmp_path):
     path = saved(case(), tmp_path / f"{CELL}.json")
-    with pytest.raises(verify.KitGateError, match=f"^{path}: records no {DIGEST}"):
-        verify.kit_load_results(path)
+    with pytest.raises(kit_gate.KitGateError, match=f"^{path}: records no {DIGEST}"):
+        kit_gate.kit_load_results(path)
     gate = run("vetch.verify", "kit", "--results", path, "--out", tmp_path / f"{CELL}.kit.json")
     assert gate.returncode == 1
     assert f"{path}: records no {DIGEST}" in gate.stderr
@@ -113,7 +113,7 @@ def test_kit_gate_refuses_a_result_without_digest(tmp_path):
 
 def kit_tables_result():
     """A stamped result of dfxtp_4 whose tables are the kit's own, so the gate passes it."""
-    groups = verify.kit_groups(CELL, "tt")
+    groups = kit_gate.kit_groups(CELL, "tt")
     arcs = []
     for pin, timing_type, group in (("Q", "rising_edge", "CLK->Q"), ("D", "setup_rising", "D:setup_rising"),
                                     ("D", "hold_rising", "D:hold_rising")):
@@ -125,7 +125,7 @@ def kit_tables_result():
 
 def test_kit_gate_passes_an_untouched_result(tmp_path):
     path = saved(kit_tables_result(), tmp_path / f"{CELL}.json")
-    assert verify.kit_load_results(path)["cell"] == CELL
+    assert kit_gate.kit_load_results(path)["cell"] == CELL
     out = tmp_path / f"{CELL}.kit.json"
     gate = run("vetch.verify", "kit", "--results", path, "--out", out)
     assert gate.returncode == 0, gate.stderr

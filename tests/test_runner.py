@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from vetch.characterise import CharacterisationError, Progress, Runner
+from vetch.runner import CharacterisationError, Progress, Runner
 
 
 def start(job, slots):

@@ -9,7 +9,7 @@ from test_ngspice import run_python
 MEASURE = """
 import json, sys
 from vetch import worker
-from vetch.characterise import prepare, search_settings
+from vetch.settings import prepare, search_settings
 
 folder = sys.argv[1]
 run = prepare("sky130_fd_sc_hd__dfxtp_4", "baseline", "pushout")

@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from vetch.characterise import thresholds_of
+from vetch.settings import thresholds_of
 from vetch.kit import liberty_path
 from vetch.liberty.reader import read_header
 from vetch.worker import Worker

@@ -16,7 +16,8 @@ RAMP = SLEW / 0.6  # rail to rail, from the 20-80% slew
 BENCH = """
 import json, sys
 from vetch import worker
-from vetch.characterise import prepare, probe_settings, kit_grid
+from vetch.plan import kit_grid
+from vetch.settings import prepare, probe_settings
 
 folder, cell = sys.argv[1], sys.argv[2]
 run = prepare(cell, "baseline", "pushout")

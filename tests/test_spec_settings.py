@@ -3,7 +3,8 @@ import re
 import pytest
 
 from vetch import kit
-from vetch.characterise import characterise, check_search, halvings, prepare, search_settings
+from vetch.characterise import characterise
+from vetch.settings import check_search, halvings, prepare, search_settings
 from vetch.criteria import CriterionError
 from vetch.kit import KitError
 from vetch.search import SearchError, bisect, bracket

@@ -11,7 +11,7 @@ import pytest
 from target_runs import TargetRun, alive, project_copy, temporaries
 from vetch import cache
 from vetch.cache import Store, remove_orphans, remove_temporaries, temporary_ending
-from vetch.characterise import Runner
+from vetch.runner import Runner
 
 
 # STOPPED RUN OF THE COMMAND

@@ -9,7 +9,8 @@ import pytest
 
 from target_runs import CELL, TargetRun, project_copy
 from vetch.__main__ import worker_count
-from vetch.characterise import CharacterisationError, TargetLock, characterise, check_workers
+from vetch.characterise import characterise
+from vetch.runner import CharacterisationError, TargetLock, check_workers
 
 
 # WORKER COUNT

@@ -1,6 +1,6 @@
 import pytest
 
-from vetch import spec, verify
+from vetch import kit_gate, spec
 from vetch.liberty import writer
 
 KNOWN = sorted(spec.DELAY_TYPES | spec.CONSTRAINT_TYPES)
@@ -22,20 +22,20 @@ def written_kind(timing_type):
 
 @pytest.mark.parametrize("timing_type", KNOWN)
 def test_writer_and_gate_share_one_list(timing_type):
-    assert verify.kit_kind(timing_type) == written_kind(timing_type) == spec.timing_kind(timing_type)
+    assert kit_gate.kit_kind(timing_type) == written_kind(timing_type) == spec.timing_kind(timing_type)
 
 
 @pytest.mark.parametrize("timing_type", UNKNOWN)
 def test_writer_and_gate_refuse_the_same_types(timing_type):
-    with pytest.raises(verify.KitGateError, match=timing_type):
-        verify.kit_kind(timing_type)
+    with pytest.raises(kit_gate.KitGateError, match=timing_type):
+        kit_gate.kit_kind(timing_type)
     with pytest.raises(writer.WriterError, match=f"unknown timing_type {timing_type}"):
         written_kind(timing_type)
 
 
 def test_table_names_of_each_kind_are_shared():
-    assert set(verify.KIT_TABLES["delay"]) | set(verify.TRANSITION_TABLES) == set(spec.TABLE_KINDS["delay"])
-    assert set(verify.KIT_TABLES["constraint"]) == set(spec.TABLE_KINDS["constraint"])
+    assert set(kit_gate.KIT_TABLES["delay"]) | set(kit_gate.TRANSITION_TABLES) == set(spec.TABLE_KINDS["delay"])
+    assert set(kit_gate.KIT_TABLES["constraint"]) == set(spec.TABLE_KINDS["constraint"])
     for kind, names in spec.TABLE_KINDS.items():
         for name in names:
             assert writer._variables(name, "case") == spec.TABLE_VARIABLES[kind]

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from liberty_cases import stamped
-from vetch import kit, verify
+from vetch import kit, kit_gate
 from vetch.liberty.reader import KitLiberty, LibertyReadError
 from vetch.results import DIGEST, measured_digest
 from vetch.spec import ROOT
@@ -96,7 +96,7 @@ def results(*arcs, flavour="plain"):
 
 
 def only_group(arc, kit_groups):
-    report = verify.kit_report(results(arc), kit_groups, BOUNDS)
+    report = kit_gate.kit_report(results(arc), kit_groups, BOUNDS)
     assert len(report["groups"]) == 1
     return report["groups"][0]
 
@@ -214,7 +214,7 @@ def test_refined_grid_compares_common_points_only():
     # refined grid that drops a kit load
     for name, our_table in arc["tables"].items():
         arc["tables"][name] = cut(our_table, range(4), [0, 2, 3])
-    with pytest.raises(verify.KitGateError, match="cell_rise: compares 6 of the kit's 9 points"):
+    with pytest.raises(kit_gate.KitGateError, match="cell_rise: compares 6 of the kit's 9 points"):
         only_group(arc, kit_groups)
 
 
@@ -229,7 +229,7 @@ def test_result_with_fewer_points_than_the_kit(pair, key, first, rows, columns):
     arc, kit_groups = pair(flat(10), flat(10))
     arc["tables"] = {name: cut(our_table, rows, columns) for name, our_table in arc["tables"].items()}
     compared = len(rows) * len(columns)
-    with pytest.raises(verify.KitGateError, match=f"when None {first}: compares {compared} of the kit's 9 points"):
+    with pytest.raises(kit_gate.KitGateError, match=f"when None {first}: compares {compared} of the kit's 9 points"):
         only_group(arc, kit_groups)
 
     # kit table of the same points
@@ -242,7 +242,7 @@ def test_result_with_fewer_points_than_the_kit(pair, key, first, rows, columns):
 def test_transition_table_with_fewer_points_than_the_kit():
     arc, kit_groups = delay_pair(flat(10), flat(10))
     arc["tables"]["fall_transition"] = cut(arc["tables"]["fall_transition"], [0, 1, 2], [0, 1])
-    with pytest.raises(verify.KitGateError, match="fall_transition: compares 6 of the kit's 9 points"):
+    with pytest.raises(kit_gate.KitGateError, match="fall_transition: compares 6 of the kit's 9 points"):
         only_group(arc, kit_groups)
 
 
@@ -252,7 +252,7 @@ def test_two_result_index_values_on_one_kit_value():
     for name, our_table in arc["tables"].items():
         values = our_table["values"]
         arc["tables"][name] = table(doubled, SLEWS, values[:1] + values)
-    with pytest.raises(verify.KitGateError, match="rise_constraint: two index_1 values of the result match one kit"):
+    with pytest.raises(kit_gate.KitGateError, match="rise_constraint: two index_1 values of the result match one kit"):
         only_group(arc, kit_groups)
 
 
@@ -265,27 +265,27 @@ def test_index_tolerance():
     assert only_group(arc, kit_groups)["points"] == 18
     for name in arc["tables"]:
         arc["tables"][name]["index_1"] = far
-    with pytest.raises(verify.KitGateError, match="no index point in common"):
+    with pytest.raises(kit_gate.KitGateError, match="no index point in common"):
         only_group(arc, kit_groups)
 
 
 # MISSING OR GARBLED INPUT
 
 def test_result_file_that_does_not_parse():
-    with pytest.raises(verify.KitGateError, match="not a result file"):
-        verify.kit_load_results(CASES / "garbled.json")
+    with pytest.raises(kit_gate.KitGateError, match="not a result file"):
+        kit_gate.kit_load_results(CASES / "garbled.json")
 
 
 def test_result_file_missing(tmp_path):
-    with pytest.raises(verify.KitGateError, match="no such result file"):
-        verify.kit_load_results(tmp_path / "absent.json")
+    with pytest.raises(kit_gate.KitGateError, match="no such result file"):
+        kit_gate.kit_load_results(tmp_path / "absent.json")
 
 
 def test_result_file_without_arcs(tmp_path):
     path = tmp_path / "cell.json"
     path.write_text(result_text({"cell": CELL, "corner": "tt", "kit_liberty": "x"}))
-    with pytest.raises(verify.KitGateError, match="missing 'arcs'"):
-        verify.kit_load_results(path)
+    with pytest.raises(kit_gate.KitGateError, match="missing 'arcs'"):
+        kit_gate.kit_load_results(path)
 
 
 def test_result_table_that_does_not_fit(tmp_path):
@@ -293,8 +293,8 @@ def test_result_table_that_does_not_fit(tmp_path):
     arc["tables"]["cell_rise"]["values"][2].pop()
     path = tmp_path / "cell.json"
     path.write_text(result_text(results(arc)))
-    with pytest.raises(verify.KitGateError, match="cell_rise: values are not a full grid"):
-        verify.kit_load_results(path)
+    with pytest.raises(kit_gate.KitGateError, match="cell_rise: values are not a full grid"):
+        kit_gate.kit_load_results(path)
 
 
 def test_result_index_that_does_not_fit(tmp_path):
@@ -302,8 +302,8 @@ def test_result_index_that_does_not_fit(tmp_path):
     arc["tables"]["cell_fall"]["index_2"].append(100e-15)
     path = tmp_path / "cell.json"
     path.write_text(result_text(results(arc)))
-    with pytest.raises(verify.KitGateError, match="cell_fall: values do not fit index_1 and index_2"):
-        verify.kit_load_results(path)
+    with pytest.raises(kit_gate.KitGateError, match="cell_fall: values do not fit index_1 and index_2"):
+        kit_gate.kit_load_results(path)
 
 
 def test_result_value_that_is_null(tmp_path):
@@ -311,28 +311,28 @@ def test_result_value_that_is_null(tmp_path):
     arc["tables"]["cell_fall"]["values"][1][1] = None
     path = tmp_path / "cell.json"
     path.write_text(result_text(results(arc)))
-    with pytest.raises(verify.KitGateError, match="not finite"):
-        verify.kit_load_results(path)
+    with pytest.raises(kit_gate.KitGateError, match="not finite"):
+        kit_gate.kit_load_results(path)
 
 
 def test_group_without_kit_counterpart():
     arc, kit_groups = delay_pair(flat(10), flat(10))
     arc["related_pin"] = "GATE"
-    with pytest.raises(verify.KitGateError, match="CLK->Q: no kit timing group"):
+    with pytest.raises(kit_gate.KitGateError, match="CLK->Q: no kit timing group"):
         only_group(arc, kit_groups)
 
 
 def test_table_missing_on_our_side():
     arc, kit_groups = delay_pair(flat(10), flat(10))
     del arc["tables"]["cell_fall"]
-    with pytest.raises(verify.KitGateError, match="cell_fall is in the kit but not in the result"):
+    with pytest.raises(kit_gate.KitGateError, match="cell_fall is in the kit but not in the result"):
         only_group(arc, kit_groups)
 
 
 def test_table_missing_on_kit_side():
     arc, kit_groups = setup_pair(flat(5), flat(5))
     del kit_groups[SETUP_KEY]["fall_constraint"]
-    with pytest.raises(verify.KitGateError, match="fall_constraint is in the result but not in the kit"):
+    with pytest.raises(kit_gate.KitGateError, match="fall_constraint is in the result but not in the kit"):
         only_group(arc, kit_groups)
 
 
@@ -341,14 +341,14 @@ def test_group_without_gated_tables():
     for name in ("cell_rise", "cell_fall"):
         del arc["tables"][name]
         del kit_groups[DELAY_KEY][name]
-    with pytest.raises(verify.KitGateError, match="no cell_rise or cell_fall table"):
+    with pytest.raises(kit_gate.KitGateError, match="no cell_rise or cell_fall table"):
         only_group(arc, kit_groups)
 
 
 def test_kit_delay_that_is_zero():
     arc, kit_groups = delay_pair(flat(10), flat(10))
     kit_groups[DELAY_KEY]["cell_rise"]["values"][0][0] = 0.0
-    with pytest.raises(verify.KitGateError, match="not positive"):
+    with pytest.raises(kit_gate.KitGateError, match="not positive"):
         only_group(arc, kit_groups)
 
 
@@ -356,14 +356,14 @@ def test_group_mixing_kinds():
     delay_arc, delay_groups = delay_pair(flat(10), flat(10))
     setup_arc, setup_groups = setup_pair(flat(5), flat(5))
     setup_arc["group"] = "CLK->Q"
-    with pytest.raises(verify.KitGateError, match="mixes delay and constraint"):
-        verify.kit_report(results(delay_arc, setup_arc), delay_groups | setup_groups, BOUNDS)
+    with pytest.raises(kit_gate.KitGateError, match="mixes delay and constraint"):
+        kit_gate.kit_report(results(delay_arc, setup_arc), delay_groups | setup_groups, BOUNDS)
 
 
 def test_timing_type_without_gate():
     arc, kit_groups = setup_pair(flat(5), flat(5))
     arc["timing_type"] = "min_pulse_width"
-    with pytest.raises(verify.KitGateError, match="min_pulse_width has no kit gate"):
+    with pytest.raises(kit_gate.KitGateError, match="min_pulse_width has no kit gate"):
         only_group(arc, kit_groups)
 
 
@@ -380,7 +380,7 @@ def test_when_needs_its_own_kit_group_when_the_kit_has_whens():
     arc, kit_groups = setup_pair(flat(5), flat(5))
     kit_groups[("D", "CLK", "setup_rising", "SCE")] = kit_groups[SETUP_KEY]
     arc["when"] = "!SCE"
-    with pytest.raises(verify.KitGateError, match="no kit timing group"):
+    with pytest.raises(kit_gate.KitGateError, match="no kit timing group"):
         only_group(arc, kit_groups)
 
 
@@ -390,7 +390,7 @@ def test_group_of_several_arcs():
     hold_arc["timing_type"] = "hold_rising"
     hold_arc["group"] = rise_arc["group"]
     kit_groups[("D", "CLK", "hold_rising", None)] = hold_groups[SETUP_KEY]
-    report = verify.kit_report(results(rise_arc, hold_arc), kit_groups, BOUNDS)
+    report = kit_gate.kit_report(results(rise_arc, hold_arc), kit_groups, BOUNDS)
     assert [group["group"] for group in report["groups"]] == ["D:setup_rising"]
     assert report["groups"][0]["points"] == 36
     assert report["groups"][0]["kit_points"] == 36
@@ -435,7 +435,7 @@ def test_unreadable_kit_table_fails_when_compared():
             for name in ("cell_rise", "cell_fall")
         },
     }
-    with pytest.raises(verify.KitGateError, match="template slew_load is not in the kit header"):
+    with pytest.raises(kit_gate.KitGateError, match="template slew_load is not in the kit header"):
         only_group(arc, groups)
 
 
@@ -454,14 +454,14 @@ def test_kit_cell_that_does_not_parse(tmp_path):
 
 
 def test_figure_text():
-    assert verify.kit_figure_text("delay", 30.66) == "median 30.7%"
-    assert verify.kit_figure_text("constraint", 31.04) == "median 31.0 ps"
+    assert kit_gate.kit_figure_text("delay", 30.66) == "median 30.7%"
+    assert kit_gate.kit_figure_text("constraint", 31.04) == "median 31.0 ps"
 
 
 # REAL KIT
 
 def test_real_kit_groups_of_dfxtp_4():
-    groups = verify.kit_groups(CELL, "tt")
+    groups = kit_gate.kit_groups(CELL, "tt")
     grid = {"delay_slew": [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5],
             "delay_load": [0.0005, 0.00160479, 0.00515068, 0.0165315, 0.053059, 0.170297, 0.54658],
             "constraint_related_slew": [0.01, 0.5, 1.5], "constraint_constrained_slew": [0.01, 0.5, 1.5]}
@@ -479,23 +479,23 @@ def test_real_kit_groups_of_dfxtp_4():
             assert len(constraint[name]["values"]) == 3
             assert all(len(row) == 3 for row in constraint[name]["values"])
 
-    assert verify.kit_library("tt").name == "sky130_fd_sc_hd__tt_025C_1v80"
+    assert kit_gate.kit_library("tt").name == "sky130_fd_sc_hd__tt_025C_1v80"
 
 
 def test_real_kit_without_the_cell():
     with pytest.raises(kit.KitError, match="no cell sky130_fd_sc_hd__nokit"):
-        verify.kit_groups("sky130_fd_sc_hd__nokit", "tt")
+        kit_gate.kit_groups("sky130_fd_sc_hd__nokit", "tt")
 
 
 def test_corner_not_in_spec():
-    with pytest.raises(verify.KitGateError, match="corner nokit is not in the spec"):
-        verify.kit_groups(CELL, "nokit")
+    with pytest.raises(kit_gate.KitGateError, match="corner nokit is not in the spec"):
+        kit_gate.kit_groups(CELL, "nokit")
 
 
 def test_bounds_from_spec():
-    assert verify.kit_bounds() == {"kit_delay_median_pct": 25, "kit_constraint_median_ps": 30}
-    with pytest.raises(verify.SpecError, match="kit_constraint_median_ps"):
-        verify.kit_bounds({"gates": {"kit_delay_median_pct": 25}})
+    assert kit_gate.kit_bounds() == {"kit_delay_median_pct": 25, "kit_constraint_median_ps": 30}
+    with pytest.raises(kit_gate.SpecError, match="kit_constraint_median_ps"):
+        kit_gate.kit_bounds({"gates": {"kit_delay_median_pct": 25}})
 
 
 # GROUPS LEFT OUT OF THE WRITTEN LIBRARY
@@ -507,7 +507,7 @@ def kit_report(results, verdicts):
 
 
 def restamped(report):
-    return dict(report, **{verify.REPORT_DIGEST: measured_digest(report, verify.REPORT_DIGEST)})
+    return dict(report, **{kit_gate.REPORT_DIGEST: measured_digest(report, kit_gate.REPORT_DIGEST)})
 
 
 def written_case():
@@ -517,9 +517,9 @@ def written_case():
 def test_failed_groups_of_a_kit_report():
     results = written_case()
     verdicts = {"CLK->Q": False, "D:setup_rising": True, "D:hold_rising": True}
-    assert verify.kit_failures(kit_report(results, verdicts), results) == {"CLK->Q"}
+    assert kit_gate.kit_failures(kit_report(results, verdicts), results) == {"CLK->Q"}
     verdicts = {"CLK->Q": True, "D:setup_rising": False, "D:hold_rising": False}
-    assert verify.kit_failures(kit_report(results, verdicts), results) == {"D:setup_rising", "D:hold_rising"}
+    assert kit_gate.kit_failures(kit_report(results, verdicts), results) == {"D:setup_rising", "D:hold_rising"}
 
 
 @pytest.mark.parametrize("change, message", [
@@ -535,22 +535,22 @@ def test_unusable_kit_report_raises(change, message):
     results = written_case()
     report = kit_report(results, {"CLK->Q": False, "D:setup_rising": True, "D:hold_rising": True})
     change(report)
-    altered = f"kit report: {verify.REPORT_DIGEST} .* changed after the kit gate wrote it"
-    with pytest.raises(verify.KitGateError, match=altered):
-        verify.kit_failures(report, results)
-    with pytest.raises(verify.KitGateError, match=message):
-        verify.kit_failures(restamped(report), results)
+    altered = f"kit report: {kit_gate.REPORT_DIGEST} .* changed after the kit gate wrote it"
+    with pytest.raises(kit_gate.KitGateError, match=altered):
+        kit_gate.kit_failures(report, results)
+    with pytest.raises(kit_gate.KitGateError, match=message):
+        kit_gate.kit_failures(restamped(report), results)
 
 
 def test_kit_report_of_a_verdict_changed_after_the_gate_is_refused():
     results = written_case()
     report = kit_report(results, {"CLK->Q": False, "D:setup_rising": True, "D:hold_rising": True})
     report["groups"][0]["pass"] = True
-    with pytest.raises(verify.KitGateError, match=f"{verify.REPORT_DIGEST} .* changed after the kit gate wrote it"):
-        verify.kit_failures(report, results)
-    report.pop(verify.REPORT_DIGEST)
-    with pytest.raises(verify.KitGateError, match=f"records no {verify.REPORT_DIGEST}"):
-        verify.kit_failures(report, results)
+    with pytest.raises(kit_gate.KitGateError, match=f"{kit_gate.REPORT_DIGEST} .* changed after the kit gate wrote it"):
+        kit_gate.kit_failures(report, results)
+    report.pop(kit_gate.REPORT_DIGEST)
+    with pytest.raises(kit_gate.KitGateError, match=f"records no {kit_gate.REPORT_DIGEST}"):
+        kit_gate.kit_failures(report, results)
 
 
 def test_kit_report_of_other_results_is_refused():
@@ -559,21 +559,21 @@ def test_kit_report_of_other_results_is_refused():
     delay = next(arc for arc in results["arcs"] if arc["timing_type"] == "rising_edge")
     delay["tables"]["cell_rise"]["values"][0][0] *= 1.5
     results = stamped(results)
-    with pytest.raises(verify.KitGateError, match="kit report: judged results with measured_sha256 .*, not these"):
-        verify.kit_failures(report, results)
+    with pytest.raises(kit_gate.KitGateError, match="kit report: judged results with measured_sha256 .*, not these"):
+        kit_gate.kit_failures(report, results)
 
 
 def test_kit_report_of_the_gate_carries_both_digests():
     results = stamped(real_results())
-    report = verify.kit_report(results, verify.kit_groups(CELL, "tt"), BOUNDS)
+    report = kit_gate.kit_report(results, kit_gate.kit_groups(CELL, "tt"), BOUNDS)
     assert report["results_sha256"] == results[DIGEST]
-    assert verify.kit_failures(report, results) == {"D:hold_rising"}  # 45 ps later than the kit, bound 30 ps
+    assert kit_gate.kit_failures(report, results) == {"D:hold_rising"}  # 45 ps later than the kit, bound 30 ps
 
 
 # COMMAND LINE
 
 def real_results(flavour="plain", delay_growth=1.1):
-    groups = verify.kit_groups(CELL, "tt")
+    groups = kit_gate.kit_groups(CELL, "tt")
     arcs = []
     for key, group, change in (
         (DELAY_KEY, "CLK->Q", lambda value: value * delay_growth),

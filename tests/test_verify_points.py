@@ -9,13 +9,13 @@ import pytest
 from batch import run as batch_run
 from liberty_cases import case, command, stamped
 from test_ngspice import run_python
-from vetch import pending, points
+from vetch import pending, points, verify
 from vetch.budget import BudgetError, bound_of, error_bounds
 from vetch.grid import bilinear, unseen_points
 from vetch.results import DIGEST, measured_digest
 from vetch.spec import ROOT, bench
 from vetch.testbench import Trial
-from vetch.verify import REPORT_DIGEST
+from vetch.kit_gate import REPORT_DIGEST
 from vetch.worker import TrialError
 
 CELL = "sky130_fd_sc_hd__dfxtp_4"
@@ -487,8 +487,7 @@ class FailingRunner(FakeRunner):
     (FailingRunner, 1, "no passing end; rerun deck failed-1.sp"),
 ])
 def test_gate_that_fails_mid_run_leaves_no_report(fake_pool, monkeypatch, capsys, runner, trials, message):
-    import vetch.__main__ as entry
-    monkeypatch.setattr(entry, "stop_on_signals", lambda: None)
+    monkeypatch.setattr(verify, "stop_on_signals", lambda: None)
     monkeypatch.setattr(points, "Runner", runner)
     monkeypatch.setattr(FakeRunner, "trials", trials)
     out = fake_pool / "verify" / f"{CELL}.points.json"
@@ -496,19 +495,18 @@ def test_gate_that_fails_mid_run_leaves_no_report(fake_pool, monkeypatch, capsys
     out.write_text("{}\n")
     arguments = argparse.Namespace(results=str(write_results(fake_pool, results())), out=str(out), workers=2,
                                    spec=None, cells=None)
-    assert points.points_main(arguments) == 1
+    assert verify.points_main(arguments) == 1
     assert message in capsys.readouterr().err
     assert not out.exists() and not out.with_suffix(".md").exists()
 
 
 def test_gate_writes_its_report_and_a_line_a_table(fake_pool, monkeypatch, capsys):
-    import vetch.__main__ as entry
-    monkeypatch.setattr(entry, "stop_on_signals", lambda: None)
+    monkeypatch.setattr(verify, "stop_on_signals", lambda: None)
     FakeRunner.shift = {("D:hold_rising", "fall_constraint"): -6 * PS}
     out = fake_pool / "verify" / f"{CELL}.points.json"
     arguments = argparse.Namespace(results=str(write_results(fake_pool, results())), out=str(out), workers=2,
                                    spec=None, cells=None)
-    assert points.points_main(arguments) == 0
+    assert verify.points_main(arguments) == 0
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == 8
     assert lines[-1] == (f"{CELL} tt D:hold_rising fall_constraint: worst -6.0 ps at clock slew 0.173 ns, "
@@ -786,7 +784,7 @@ def test_pending_command_on_an_edited_report(tmp_path):
 MEASURE = """
 import json, sys
 from vetch import points, worker
-from vetch.characterise import prepare, search_settings
+from vetch.settings import prepare, search_settings
 
 folder, slew, load, clock_slew, data_slew = sys.argv[1], *map(float, sys.argv[2:])
 run = prepare("sky130_fd_sc_hd__dfxtp_4", "baseline", "pushout")

@@ -1,29 +1,8 @@
 import argparse
-import signal
 import sys
 
+from .runner import Stopped, stop_on_signals
 from .spec import SpecError
-
-
-class Stopped(BaseException):
-    """A run stopped by a signal. Like KeyboardInterrupt it is no Exception, so that no handler of a failed
-    trial or file can take it for one."""
-
-    def __init__(self, number):
-        self.signal = signal.Signals(number)
-        super().__init__(self.signal.name)
-
-
-def stop_on_signals(numbers=(signal.SIGINT, signal.SIGTERM)):
-    """Raises Stopped in the main thread on the first of the signals and ignores the rest, so that a second
-    Ctrl-C cannot break off the killing of the workers and the removal of their files."""
-    def stop(number, frame):
-        for other in numbers:
-            signal.signal(other, signal.SIG_IGN)
-        raise Stopped(number)
-
-    for number in numbers:
-        signal.signal(number, stop)
 
 
 def worker_count(text):

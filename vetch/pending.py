@@ -3,10 +3,10 @@ import json
 import sys
 from pathlib import Path
 
+from .kit_gate import REPORT_DIGEST, kit_bound_text, kit_figure_text
 from .points import GATE as POINTS_GATE, worst_text
-from .spec import ROOT
 from .results import AlteredResults, check_measured
-from .verify import REPORT_DIGEST, kit_bound_text, kit_figure_text
+from .spec import ROOT
 
 DEFAULT_LIST = ROOT / "signoff" / "pending"
 
@@ -42,14 +42,22 @@ def format_rows(rows):
 
 # KIT GATE ROWS
 
-def kit_key(report, group):
+def report_key(gate, report, item=""):
+    """Key of a gate report's row, or with no item the prefix of all its rows. Both criteria of one
+    configuration are gated, so the key names the configuration and the criterion."""
     config = report.get("config", {}).get("name") if isinstance(report.get("config"), dict) else None
-    if not config:
-        raise PendingError(f"the kit report of {report['cell']} at {report['corner']} names no configuration")
-    key = f"kit:{config}/{report['cell']}/{report['corner']}/{group}"
+    criterion = report.get("criterion", {}).get("name") if isinstance(report.get("criterion"), dict) else None
+    if not config or not criterion:
+        raise PendingError(f"the {gate} report of {report['cell']} at {report['corner']} names no configuration "
+                           f"or no criterion")
+    key = f"{gate}:{config}/{criterion}/{report['cell']}/{report['corner']}/{item}"
     if len(key.split()) != 1:
-        raise PendingError(f"group {group} of {report['cell']} at {report['corner']} cannot form a key")
+        raise PendingError(f"{item} of {report['cell']} at {report['corner']} cannot form a key")
     return key
+
+
+def kit_key(report, group):
+    return report_key("kit", report, group)
 
 
 def kit_reason(group):
@@ -143,16 +151,7 @@ def check_kit(rows, reports):
 # UNSEEN-POINT GATE ROWS
 
 def points_key(report, group="", table=""):
-    """Key of a table's row, with the criterion, since both criteria of one configuration are gated."""
-    config = report.get("config", {}).get("name") if isinstance(report.get("config"), dict) else None
-    criterion = report.get("criterion", {}).get("name") if isinstance(report.get("criterion"), dict) else None
-    if not config or not criterion:
-        raise PendingError(f"the points report of {report['cell']} at {report['corner']} names no configuration "
-                           f"or no criterion")
-    key = f"points:{config}/{criterion}/{report['cell']}/{report['corner']}/" + (f"{group}/{table}" if group else "")
-    if len(key.split()) != 1:
-        raise PendingError(f"table {group} {table} of {report['cell']} at {report['corner']} cannot form a key")
-    return key
+    return report_key("points", report, f"{group}/{table}" if group else "")
 
 
 def points_reason(entry):

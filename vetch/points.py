@@ -1,6 +1,5 @@
 import json
 import shutil
-import sys
 from pathlib import Path
 
 import numpy
@@ -8,14 +7,15 @@ import numpy
 from . import worker
 from .budget import Budget, bound_of, error_bounds, refinement_settings, search_trials
 from .cache import remove_orphans
-from .characterise import Runner, prepare, search_settings
 from .grid import bilinear, seed, unseen_points
+from .kit_gate import REPORT_DIGEST, KitGateError, kit_check_table
 from .results import DIGEST, AlteredResults, check_complete, check_measured, measured_digest
+from .runner import Runner
 from .search import SearchError, search
+from .settings import prepare, search_settings
 from .spec import TABLE_KINDS, cell_description, timing_kind
 from .stimulus import StimulusError
 from .testbench import Drive
-from .verify import REPORT_DIGEST, KitGateError, kit_check_table
 
 GATE = "points"
 TESTBENCH_KINDS = {"rising_edge": "delay", "setup_rising": "setup", "hold_rising": "hold"}
@@ -478,32 +478,3 @@ def points_markdown(report):
             f"| {worst['bound'] * 1e12:.3g} ps | {'pass' if entry['pass'] else 'miss'} |"
         )
     return "\n".join(lines) + "\n"
-
-
-# COMMAND LINE
-
-def points_main(arguments):
-    from .__main__ import Stopped, stop_on_signals
-    from .characterise import TargetLock, check_workers
-
-    out = Path(arguments.out)
-    markdown = out.with_suffix(".md")
-    try:
-        stop_on_signals()
-        with TargetLock(out.with_suffix(".lock")):
-            for stale in (out, markdown):
-                stale.unlink(missing_ok=True)
-            check_workers(arguments.workers)
-            report = run_gate(arguments.results, arguments.workers, arguments.spec, arguments.cells)
-            out.parent.mkdir(parents=True, exist_ok=True)
-            out.write_text(json.dumps(report, indent=1) + "\n")
-            markdown.write_text(points_markdown(report))
-    except Stopped as stop:
-        print(f"vetch verify points: stopped by {stop}; workers ended", file=sys.stderr)
-        return 128 + stop.signal
-    except (ValueError, RuntimeError, OSError) as error:
-        print(f"vetch verify points: {error}", file=sys.stderr)
-        return 1
-    for entry in report["tables"]:
-        print(points_line(report, entry))
-    return 0

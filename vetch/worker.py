@@ -12,7 +12,7 @@ from .cache import Store, files_digest, trial_key
 from .measure import MeasureError, crossing, final_edge, last_crossing, settles
 from .ngspice import Session, SessionDead, SimulationError
 from .search import SearchError
-from .testbench import DeckError, Drive, FlipFlopLayout, deck_text, trial_deck, vector_list
+from .testbench import DeckError, Drive, deck_text, layout_class, trial_deck, vector_list
 
 SESSION_SETTINGS = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
 PR_SET_PDEATHSIG = 1  # linux/prctl.h
@@ -41,7 +41,7 @@ class Worker:
         self.vectors = vector_list(self.description)
         self.inputs = files_digest([self.folder / "cell.sp", job["models"]])
         self.store = Store(job["cache_folder"])
-        self.layout = FlipFlopLayout(self.description, self.corner, job["spec"], job["thresholds"])
+        self.layout = layout_class(self.description)(self.description, self.corner, job["spec"], job["thresholds"])
         self.thresholds = job["thresholds"]
         self.start_band = job["spec"]["stimulus"]["start_band"]
         self.settle_band = job["spec"]["criteria"]["settle_fraction"]

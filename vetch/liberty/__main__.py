@@ -7,7 +7,7 @@ from pathlib import Path
 from .. import kit, spec
 from ..points import points_failures
 from ..results import check_measured
-from ..verify import kit_failures
+from ..kit_gate import kit_failures
 from .merge import merge
 from .reader import KitLiberty, LibertyReadError, check_corner, parse
 from .writer import WriterError, require, write_cell

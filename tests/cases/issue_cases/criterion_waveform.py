@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy
 
 from vetch import worker
-from vetch.characterise import prepare
+from vetch.settings import prepare
 from vetch.spec import ROOT
 
 FOLDER = ROOT / "build" / "run" / "criterion_waveform"

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from vetch import worker
-from vetch.characterise import prepare, search_settings
+from vetch.settings import prepare, search_settings
 from vetch.grid import bilinear
 from vetch.spec import ROOT
 

@@ -10,7 +10,7 @@ import time
 import numpy
 
 from vetch import worker
-from vetch.characterise import prepare, search_settings
+from vetch.settings import prepare, search_settings
 from vetch.spec import ROOT
 from vetch.testbench import trial_deck
 

@@ -1,0 +1,101 @@
+from ..spec import SpecError
+from ..stimulus import StimulusError, Waveform, ramp_length
+from .deck import POINTS, Trial, load_name, parameter_name
+
+
+class Layout:
+    """Edge placement shared by every cell kind: ramps, held levels, output loads, the lead and window that
+    follow the measured drive, and the capacitance trial. A kind's layout places its own delay and constraint
+    edges."""
+
+    kind = None
+    timing_types = frozenset()
+
+    def __init__(self, description, corner, spec, thresholds, drive=None):
+        self.description = description
+        self.vdd = float(corner["vdd"])
+        self.clock = description["clock"]
+        self.outputs = list(description["outputs"])
+        stimulus = spec["stimulus"]
+        self.fast = self.length(stimulus["init_slew_ns"] * 1e-9, thresholds)
+        self.settle = stimulus["settle_ns"] * 1e-9
+        self.relaxed = stimulus["relaxed_ns"] * 1e-9
+        self.margin = 0.05e-9
+        self.thresholds = thresholds
+        self.constraint_load = stimulus["constraint_load_pf"] * 1e-12
+        self.lead_factor = stimulus["lead_factor"]
+        self.window_factor = stimulus["delay_window_factor"]
+        self.capacitance_slew = stimulus["capacitance_slew_ns"] * 1e-9
+        self.drive = drive
+
+    @classmethod
+    def check_arcs(cls, description):
+        """Every timing_type of the description must have a stimulus in this layout."""
+        used = {arc["timing_type"] for arc in description.get("delay", [])}
+        used |= {name for arc in description.get("constraint", []) for name in arc["types"]}
+        unsupported = used - cls.timing_types
+        if unsupported:
+            raise SpecError(f"{description['path']}: the {cls.kind} testbench has no stimulus for "
+                            f"{sorted(unsupported)}; it runs {sorted(cls.timing_types)}")
+
+    def length(self, slew, thresholds=None):
+        thresholds = thresholds or self.thresholds
+        return ramp_length(slew, thresholds["slew_lower_rise"], thresholds["slew_upper_rise"], thresholds["slew_derate"])
+
+    def waveforms(self, levels):
+        return {pin: Waveform(pin, self.vdd if levels.get(pin) else 0.0, self.vdd) for pin in self.description["inputs"]}
+
+    def parameters(self, waves, stop, loads):
+        values = {}
+        for pin, wave in waves.items():
+            points = wave.padded(POINTS, stop)
+            values[parameter_name(pin, "v", 0)] = points[0][1]
+            for index, (time, level) in enumerate(points[1:], start=1):
+                values[parameter_name(pin, "t", index)] = time
+                values[parameter_name(pin, "v", index)] = level
+        for pin in self.outputs:
+            values[load_name(pin)] = loads.get(pin, self.constraint_load)
+        return values
+
+    # TIMES FROM THE MEASURED DRIVE
+    def loads(self, output=None, load=None):
+        """Every output at the constraint load, and `output` at `load`."""
+        loads = {pin: self.constraint_load for pin in self.outputs}
+        if output is not None:
+            loads[output] = load
+        return loads
+
+    def settling(self, loads):
+        if self.drive is None:
+            raise StimulusError("no drive measured: the trial's lead and window cannot be placed")
+        return self.drive.settle(loads)
+
+    def lead(self, loads):
+        """Time from an edge that moves an output to the start of the next measured clock ramp."""
+        return self.lead_factor * self.settling(loads)
+
+    def window(self, slew, loads):
+        return self.length(slew) + self.window_factor * self.settling(loads)
+
+    def window_setting(self, slew, loads, window):
+        heaviest = max(loads, key=loads.get)
+        return (f"delay window {window * 1e9:.4f} ns at {heaviest} {loads[heaviest] * 1e12:.5g} pF is the clock ramp "
+                f"{self.length(slew) * 1e9:.4f} ns plus [stimulus] delay_window_factor = {self.window_factor:g} "
+                f"times the settling time {self.settling(loads) * 1e9:.4f} ns")
+
+    def relaxed_window(self, clock_slew):
+        return self.window(clock_slew, self.loads())
+
+    # CAPACITANCE TRIAL
+    def capacitance(self, pin, side):
+        what = f"capacitance of {pin} with " + ", ".join(f"{name}={int(level)}" for name, level in side.items())
+        waves = self.waveforms(side)
+        span = self.length(self.capacitance_slew)
+        rise = 0.1e-9 + span / 2
+        end_rise = waves[pin].edge(rise, span, what)
+        fall = end_rise + self.settle + span / 2
+        end_fall = waves[pin].edge(fall, span, what)
+        stop = end_fall + self.settle
+        windows = {"rise": (rise - span / 2, end_rise + self.settle * 0.75),
+                   "fall": (fall - span / 2, end_fall + self.settle * 0.75)}
+        return Trial(self.parameters(waves, stop, {}), stop, windows, what)
