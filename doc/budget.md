@@ -38,6 +38,8 @@ Each constraint table spends 4 searches (52 trials) on the comparison grid and 1
 
 The 2-worker figures come from `taskset -c 0,1 bash .ci/run` in a clean clone of commit c849610 with an empty HOME and an empty build/cache, nothing else running on those cores. Its unit and flow tests took 239 s, and the pools 318.8 s (plain, 58 of its 4340 trials from the cache, trials that one run repeats) and 368.2 s (C-only). The pass_fail table took 70.3 s. The 8-worker figure comes from `make sample WORKERS=8` in another clean clone of the same commit on this machine's 8 cores, with nothing else running. Its pools took 93.7 s (plain), 123.1 s (C-only) and 32.5 s (pass_fail table). Both runs gave result files equal to the committed run's in every field but the wall time, worker count, split of simulated and cached trials and digest (fingerprints b625682a, bc7b23e0 and ab499979). Against commit 6a32efe (700 s) the comparison grid, the convergence sample and the pass_fail table added 190 s to the sample on 2 workers. The 45-minute bound on 2 cores leaves about 25 minutes for the cells and steps still to come.
 
+The same .ci/run in a clean clone of commit 68064cc, which split the package into one module a job and changed no trial, took 1341 s, with make sample at 1055 s and pools of 338.5 s (plain), 472.2 s (C-only) and 89.9 s (pass_fail table). Its result files equal those of the runs above in every field but the fingerprint, inputs, wall time, worker count, trial split and digest. To tell the code from the machine, `make pass-fail-table WORKERS=2` ran from an empty cache in clean clones of 68064cc and of cae3ff9 (the commit before the split) at the same time, on cores 2 and 3 and on cores 4 and 5. The pools took 125.6 s and 132.1 s for the same 1039 simulated trials, so the split did not slow the run. The 172 s over c849610 was not traced further.
+
 ## In-process session against a batch process a trial
 
 `tests/cases/issue_cases/side_by_side.py` runs one unseeded setup search of the plain dfxtp_4 (D rising, clock and data slew 0.5 ns, 15 trials, nothing from the cache) through the worker's in-process session, and then the same 15 trials again, each through its own `ngspice -b` process with the worker's deck, netlist copy and session settings. Q's last crossing of VDD/2 agrees to 0.0004 ps in every trial. Pinned to core 7 (commit 6a32efe, ngspice-45), while a CI run held cores 0 and 1:
