@@ -191,8 +191,8 @@ At all 144 entries of the four tables the pass_fail value lies below
 pushout's, by 1.8 to 97.3 ps, because pass_fail accepts any delay that still
 ends inside the window. Against the kit's tables the pass_fail setup median
 is 19.9 ps and the hold median 34.4 ps (kit report of the full pass_fail
-file at run fingerprint cd57dd4e), against 17.8 and 11.1 ps under pushout
-(``make sample`` at run fingerprint 86072535). The kit's tables follow a 10%
+file at run fingerprint 34669e06), against 17.8 and 11.1 ps under pushout
+(``make sample`` at run fingerprint 9f590ef2). The kit's tables follow a 10%
 pushout (its ``violation_delay_degrade_pct``), and under pass_fail the hold
 group misses the 30 ps bound, so a pass_fail library of dfxtp_4 would leave
 the cell out. No pass_fail library is written in CI or handed over, and the
@@ -207,7 +207,7 @@ judged. .ci/run checks the row against the report whenever one is in
 build/verify/. The pass_fail
 tables all pass the unseen-point gate (worst setup -2.7 and 3.5 ps, hold 2.3
 and -2.9 ps against 5 ps, points report of the same file at run fingerprint
-cd57dd4e).
+34669e06).
 
 One point shows the difference in its waveform (setup rise, clock and data
 slew 0.5 ns). ``tests/cases/issue_cases/criterion_waveform.py`` runs the trial

@@ -136,3 +136,11 @@ def test_comparison_points_are_measured_directly_before_refinement(two_corners):
     assert not any(name == "constraint_point" for name, _ in first)
     counts = results["searches"]["D:setup_rising rise_constraint"]
     assert counts["comparison"]["unseeded"]["searches"] + counts["comparison"]["seeded"]["searches"] == 4
+
+
+def test_a_run_at_another_corner_is_held_to_the_range_corner_index(two_corners, folders):
+    # ss indexes data slews up to 5 ns and tt up to 1.5 ns, so 2 ns passes at ss alone
+    setting(folders, "drift", "data_slews_ns", "[0.05, 2.0]")
+    with pytest.raises(SpecError, match=r"\[drift\] data_slews_ns holds 2, outside the kit's index_2 of "):
+        two_corners("slow")
+    assert RecordingRunner.calls == []

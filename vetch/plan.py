@@ -105,7 +105,7 @@ def plan_cell(run, tables, only=None):
         tables = selected_tables(description, only)
     delay_grids, constraint_grids = cell_grids(run["library"].timing_groups(description["name"]), description)
     comparison = comparison_grid(spec, where)
-    check_comparison(run, comparison)
+    check_comparison(run, comparison, (delay_grids, constraint_grids))
     plan = Plan(wanted=requested_tables(tables or TABLES, description), only=only, delay_grids=delay_grids,
                 constraint_grids=constraint_grids, comparison=comparison, search=search_settings(spec),
                 refine=refinement_settings(spec, where), bounds=error_bounds(spec, where),
@@ -134,20 +134,18 @@ def cell_grids(groups, description):
     return delay_grids, constraint_grids
 
 
-def check_comparison(run, comparison):
-    """The comparison grid must lie inside the kit's index of every table at the range corner."""
+def check_comparison(run, comparison, grids):
+    """The comparison grid must lie inside the kit's index of every table at the range corner. `grids` are the
+    run's own, which serve when the range corner is the run's corner."""
     spec, description, where = run["spec"], run["description"], str(run["spec_path"])
-    cell = description["name"]
-    groups = run["library"].timing_groups(cell)
     if comparison["range_corner"] != run["config"]["corner"]:
-        groups = KitLiberty(kit.liberty_path(comparison["range_corner"], spec)).timing_groups(cell)
-    for arc in description.get("delay", []):
-        grid = grid_of(groups, cell, arc["pin"], arc["related_pin"], arc["timing_type"], arc.get("when"))
+        library = KitLiberty(kit.liberty_path(comparison["range_corner"], spec))
+        grids = cell_grids(library.timing_groups(description["name"]), description)
+    delay_grids, constraint_grids = grids
+    for arc, grid in delay_grids:
         check_inside(comparison["delay"], grid, "delay", f"{where} ({delay_key(arc)})")
-    for arc in description.get("constraint", []):
-        for timing_type in arc["types"]:
-            grid = grid_of(groups, cell, arc["pin"], arc["related_pin"], timing_type, arc.get("when"))
-            check_inside(comparison["constraint"], grid, "constraint", f"{where} ({arc['pin']}:{timing_type})")
+    for (pin, timing_type), grid in constraint_grids.items():
+        check_inside(comparison["constraint"], grid, "constraint", f"{where} ({pin}:{timing_type})")
 
 
 def drive_probes(plan, description, settings):
