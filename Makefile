@@ -20,7 +20,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup sample pass-fail-table cells rewrite merge handover test clean
+.PHONY: all setup sample pass-fail-table cells rewrite merge handover netlists test clean
 .SECONDARY:
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
@@ -78,7 +78,7 @@ sample:
 # ONE CONSTRAINT TABLE UNDER PASS_FAIL, BESIDE THE SAMPLE
 # A run of named tables writes no Liberty. Its result sits under table/, apart from a full run of the cell.
 PASS_FAIL_CONFIG ?= extracted_c
-PASS_FAIL_CELL ?= sky130_fd_sc_hd__dfxtp_4
+PASS_FAIL_CELL ?= sky130_fd_sc_hd__dlxtn_1
 PASS_FAIL_TABLE ?= D:setup_rising rise_constraint
 PASS_FAIL_RESULT := build/results/$(PASS_FAIL_CONFIG)/pass_fail/table/$(PASS_FAIL_CELL).json
 
@@ -100,6 +100,11 @@ rewrite:
 merge:
 	@test -n "$(HANDOVER)" || { echo "merge: spec/bench.toml names no hand-over pair for $(CORNER)"; exit 1; }
 	$(PYTHON) -m vetch.liberty merge -o build/liberty/vetch_$(CORNER).lib $(foreach cell,$(CELLS),$(HANDOVER_LIBERTY)/$(cell).lib)
+
+# NETLISTS THAT SIGNOFF SIMULATES FOR THE COMMITTED HAND-OVER SET
+HANDOVER_CELLS := $(basename $(notdir $(wildcard liberty/*/*.lib)))
+
+netlists: $(foreach cell,$(sort $(HANDOVER_CELLS)),build/extracted/$(cell).spice)
 
 # COMMITTED HAND-OVER SET, REFRESHED FROM A FLOW RUN
 handover: $(foreach cell,$(CELLS),$(HANDOVER_LIBERTY)/$(cell).lib)

@@ -24,7 +24,17 @@ stage functions). That review read the statement of work, the architecture
 note and the changed parts of the README and method note, read the kit's tt
 Liberty of the six cells, and ran ngspice on the plain edfxtp_1 with its own
 testbench. It did not simulate the other new cells and did not look at ss
-or ff. Each row gives the fix now in the plan or the code (or the reason for none)
+or ff. Then come four faults found by the tests of the latch and clock gate
+layouts, and last the three faults of the review of those layouts. That
+review read the statement of work, the architecture note and the method
+note's Testbench, Trials and Criteria sections, read the kit's tt Liberty of
+both cells and ran seven ngspice decks of its own on their plain netlists at
+tt (offset sweeps 4 ps apart at clock slews of 0.01 and 1.5 ns, a DC point and
+two capacitance transients). It found no fault in the arcs and timing types
+against the kit, the events, windows and references (setup plus hold within
+18 ps of the kit's at those slews), the DC start of an open latch or the
+enable held low, and did not look at data slews of 1.5 ns, delay trials,
+convergence, the extracted netlists or ss and ff. Each row gives the fix now in the plan or the code (or the reason for none)
 and the test or run that covers it, or the part it comes with.
 
 The third review covered the changes made to the plan since the second (one
@@ -66,8 +76,9 @@ sets of errors until grid refinement and the unseen-point gate take them over.
      - high
      - An event for each arc class (latch setup by D to Q pushout, a glitch
        bound where the output rests) and only sensitised side states.
-     - Comes with dlxtn_1 and dlclkp_2 (all their constraint tables under both
-       criteria). Not built yet.
+     - ``tests/test_event_forms.py`` (each event form on the described
+       dlxtn_1 and dlclkp_2), and the runs of both cells at tt (the method
+       note, The latch and the clock gate at tt).
    * - Recognition by transmission gates finds no memory loop in the kit's
        clocked-inverter cells (0 loops instead of 2 in dfxtp_4).
      - high
@@ -145,8 +156,9 @@ sets of errors until grid refinement and the unseen-point gate take them over.
        (GCLK held within 10% of VDD until CLK falls) stays in the plan for
        dlclkp_2, because it costs one more check of a trial.
      - The two decks in ``tests/cases/issue_cases/``, run once with
-       ``gate_hold_sweep.py`` outside CI. The searches come with dlclkp_2.
-       Not built yet.
+       ``gate_hold_sweep.py`` outside CI. The clock gate layout drops CLK
+       when the window ends and requires GCLK to hold until then
+       (``tests/test_event_forms.py``).
    * - Committed libraries stay current after the Python, the spec or the
        ngspice version changes, because only decks and models were hashed.
      - high
@@ -595,7 +607,9 @@ sets of errors until grid refinement and the unseen-point gate take them over.
      - Each layout gives every arc its measured event, and the run's
        criterion applies only to events that move an output. The others take
        the 10% glitch bound under both criteria.
-     - Pending as ``brief:event_classes``. Comes with dlxtn_1 and dlclkp_2.
+     - ``tests/test_event_forms.py`` (a 9% glitch passes and 11% fails under
+       both criteria, through the worker and through the unseen-point gate).
+       The edfxtp_1 DE disable stays pending as ``brief:event_classes``.
    * - A latch setup reference puts D early in the transparent phase, so Q
        has moved before GATE_N rises and a settled-start rule anchored at the
        closing edge fails the reference and every passing trial.
@@ -603,7 +617,9 @@ sets of errors until grid refinement and the unseen-point gate take them over.
      - The latch layout names the edge at which the outputs must sit at their
        old rail (the data edge for latch setup) and sizes the transparent
        phase from the measured D to Q delay.
-     - Pending as ``brief:cell:dlxtn_1:settled_edge``. Comes with dlxtn_1.
+     - Every event carries the time at which its output must sit at its old
+       rail (``tests/test_event_forms.py``, placement at extreme slews and
+       offsets), and the dlxtn_1 run at tt.
    * - ``kind`` is a free key, so a dlxtn_1 described as a flip-flop with
        GATE_N as its clock passes every check and is driven with flip-flop
        edges. One module a kind would also copy the flip-flop layout for the
@@ -615,3 +631,60 @@ sets of errors until grid refinement and the unseen-point gate take them over.
        kind ``flip_flop`` and will share its layout, with side states and
        clear as data (the method note, Testbench).
      - Netlist recognition, pending as ``brief:recognize``.
+   * - The expression reader bound ``&`` tighter than ``^``, where OpenSTA
+       reads ``A&B^C`` as ``A*(B^C)``, so a side state taken from a function
+       with ``^`` would differ from the one OpenSTA times.
+     - low
+     - ``^`` now binds tighter than ``&``, in the order OpenSTA reads.
+     - ``tests/test_logic.py``, ``test_exclusive_or_binds_tighter_than_and``.
+   * - A clock gate description whose internal node is named after an output
+       or a supply pin (``GCLK``, ``VPWR``) was accepted.
+     - low
+     - The state must be a name that no port of the cell has.
+     - ``tests/test_clock_gate_spec.py``,
+       ``test_state_named_after_another_pin_is_refused``.
+   * - A statetable row was checked for its shape only, so ``L ? : - : H``
+       reached the written Liberty.
+     - low
+     - Every value must be a statetable value of its column.
+     - ``tests/test_clock_gate_spec.py``,
+       ``test_statetable_row_with_a_garbled_value_is_refused``.
+   * - With a short window a latch or clock gate check ended while its 1.5 ns
+       data ramp was still running (window three times a 0.16 ns D to Q
+       delay), so the data change was judged before it had ended.
+     - medium
+     - The latch window runs from the later end of the two measured ramps,
+       and the clock gate's CLK falls only after both have ended.
+     - ``tests/test_event_forms.py``,
+       ``test_window_ends_after_both_measured_ramps``, and the runs of both
+       cells at tt after the fix.
+   * - A capacitance state with the latch held closed takes whatever stored
+       value the DC solution picks, so only one of the two is visited. On
+       the plain dlclkp_2 with CLK high the GATE rise charge is 2.094 fC
+       with the solver's stored 1 against 2.174 fC with a stored 0 set by
+       opening the latch first.
+     - low
+     - Not changed here. The written capacitance is the largest over the
+       states, and the CLK-low state is larger (2.312 fC), so no written
+       value moves at tt. The method note says which states take the
+       solver's value.
+     - Pending as ``brief:capacitance:stored_state``.
+   * - The method note said that dlxtn_1 closes on a rising enable. Its
+       ``enable`` expression (``!GATE_N``) falls when the latch closes, so
+       the sentence only holds for the pin.
+     - low
+     - The note names the pin edge (the rise of GATE_N). The layout takes
+       the open level from the expression and the closing edge from the
+       pin, as before.
+     - ``tests/test_event_forms.py`` and the writer's latch cases
+       (``dlxtp_1`` closes on a falling GATE).
+   * - The note stated as a rule that latch setup data arriving after the
+       closing edge fails. The kit's dlxtn_1 setup rise at a 1.5 ns GATE_N
+       slew is -25.9 ps, so data after the edge's 50% point can still pass.
+     - low
+     - The note gives the test's own point (data 0.3 ns after the closing
+       edge at 0.1 ns slews) and says that negative latch setup is normal. The
+       search confirms both ends of every bracket by simulation and takes
+       no end as failing by rule.
+     - ``tests/test_event_forms.py``,
+       ``test_latch_setup_with_data_after_the_closing_edge_fails``.

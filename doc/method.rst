@@ -88,8 +88,13 @@ capacitances and drive equal those of ed2f4fc0. ``make sample`` at bd2d0af6
 round, took every trial from the cache, and its result files differ from
 those of b625682a only in the inputs, fingerprint, digest, wall time, worker
 count, trial counts and the budget's planned searches and limits, compared
-field by field. The committed library is from that run. The plain library
-lost its cell, as the whole-cell rule of the kit gate requires.
+field by field. ``make sample`` at 02b491b1 (C-only; 87f72e32 plain), with
+the latch and clock gate layouts and the criterion's glitch fraction, took
+every trial from the cache, and its result files differ from those of
+9f590ef2 (C-only; 1ba0cd9c plain) only in the inputs, fingerprint, digest,
+wall time, worker count and the criterion's new ``glitch_fraction``,
+compared field by field. The committed library is from that run. The plain
+library lost its cell, as the whole-cell rule of the kit gate requires.
 The setup group of the extracted flavour passes with 12.2 ps to spare. Its
 worst points lie at a clock slew of 1.5 ns, where our setup is later than the
 kit's by up to 68 ps.
@@ -116,18 +121,43 @@ follow the drive, and the capacitance trial) are modules of their own, and
 each kind adds its delay and constraint edges in its own module. The layout
 is picked by the description's ``kind``, which the spec reader ties to the
 description's state group (``flip_flop`` needs ``[ff]``, ``latch`` needs
-``[latch]``). The flip-flop layout (``flip_flop.py``, rising_edge,
-setup_rising and hold_rising) is the only one, and a kind with no layout is
-refused before the first trial, naming the description and the layouts there
-are. A new kind of cell adds its layout beside it, never a branch inside
-another. The rules that hang on the kind belong to its layout, which checks
-them before the first trial. The flip-flop layout holds every input other
-than the clock and the moved pin low, so it times every arc from the clock
-and takes no ``when``. The scan, enable and clear flip-flops are of kind
-``flip_flop`` and will share that layout, which must then take their side
-states and clear as data (on the pending list as ``brief:side_states``).
-Whether a description matches its netlist is netlist recognition's check,
-which is not built yet.
+``[latch]`` and ``clock_gate`` needs ``[clock_gate]``). A kind with no layout
+is refused before the first trial, naming the description and the layouts
+there are. A new kind of cell adds its layout beside the others, never a
+branch inside another. The rules that hang on the kind belong to its layout,
+which checks them before the first trial.
+
+==============  ==========================  ====================================================
+Layout          Cells                       Arcs it times
+==============  ==========================  ====================================================
+``flip_flop``   dfxtp_4                     CLK->Q rising_edge, setup_rising and hold_rising to
+                                            the clock, every other input held low, no ``when``
+``latch``       dlxtn_1                     D->Q combinational with the latch open, the enable's
+                                            opening edge to Q, setup and hold to its closing edge
+``clock_gate``  dlclkp_2 (latch_posedge)    CLK->GCLK combinational, GATE setup_rising and
+                                            hold_rising to CLK
+==============  ==========================  ====================================================
+
+The latch layout reads the level at which the latch is open from the
+``enable`` expression, so the same code serves a latch that closes on the
+rise of its enable pin (dlxtn_1, whose ``enable`` is ``!GATE_N``) and one
+that closes on its fall. Every delay and constraint trial of a latch starts
+with the latch open, so the DC solution sets the stored value from the data
+and no initialising pulse is needed. A capacitance trial with the latch held
+closed takes whatever stored value the DC solution picks, so only one of the
+two stored values is visited there (``brief:capacitance:stored_state``).
+
+The clock gate's CLK->GCLK arc is sensitised only with GATE high. Its side
+state comes from the output's function with the internal node replaced by
+the enable (``CLK*M0`` becomes ``CLK*(GATE)``): the levels of the other
+inputs at which the Boolean difference with respect to CLK is true
+(``vetch/logic.py``). GATE low, where GCLK never switches, is never
+simulated. The layout refuses an arc with more than one sensitised state,
+because the worst-state pick over several states is not built
+(``brief:side_states``). The flip-flop layout still holds every other input
+low, so the scan, enable and clear flip-flops, which share it, wait for that
+pick as well. Whether a description matches its netlist is netlist
+recognition's check, which is not built yet.
 
 Trials
 ------
@@ -135,15 +165,26 @@ Trials
 =====================  ==================================================================
 Trial                  Stimulus
 =====================  ==================================================================
-Delay                  the old state is clocked in with fast edges, the data pin changes
+Delay (flip-flop)      the old state is clocked in with fast edges, the data pin changes
                        well ahead, and the measured clock edge (the table's slew) makes
                        the arc's output rise. The same is repeated for a fall in the same
                        run. The arc's output carries the table's load, any other output
                        the constraint load (5 fF).
-Setup                  the data edge (the table's slew) leads the measured clock edge by the
+Delay (latch D->Q)     the latch is open throughout and D rises, then falls, at the
+                       table's slew.
+Delay (latch enable)   the latch is closed with a fast edge, D takes the new value, and
+                       the measured opening edge carries it to Q, once for each value.
+Delay (clock gate)     GATE is held high and CLK rises, then falls, at the table's slew.
+Setup (flip-flop)      the data edge (the table's slew) leads the measured clock edge by the
                        trial offset. Q must take the new value.
-Hold                   the data arrives early with a fast edge and returns (the table's
+Hold (flip-flop)       the data arrives early with a fast edge and returns (the table's
                        slew) the trial offset after the measured clock edge.
+Setup (latch)          D leaves its old value, with the latch open, the trial offset
+                       before the closing edge. Q must take the new value.
+Hold (latch)           D leaves the captured value the trial offset after the closing
+                       edge. Q must stay at rest.
+Setup, hold (gate)     GATE changes the trial offset before (setup) or after (hold) the
+                       rising CLK, which falls again when the window ends.
 Capacitance            the pin rises and falls at 0.12247 ns with every other input held,
                        in every combination of their levels.
 =====================  ==================================================================
@@ -163,6 +204,40 @@ Liberty paths carry it, so both sets stand side by side. Only the hand-over
 pair of spec/bench.toml (``extracted_c`` under pushout at tt) is merged,
 committed and judged by signoff. A cached trial serves both criteria, since
 the trial reads the same vectors under either.
+
+Each output of a constraint trial has its event, given by the layout. An
+edge event moves the output to its new rail and is timed from an input edge.
+A rest event holds the output at its rail, and the output must stay within
+10% of VDD of it (``[criteria] glitch_fraction``) from the start of the
+measured edges to the end of the window, under either criterion. The
+criterion's pushout applies to edge events alone, so a trial with only rest
+events is judged by the glitch bound under both criteria.
+
+======================================  ======  ==============================  =========================
+Arc and data edge                       Event   Timed from                      Reference and window
+======================================  ======  ==============================  =========================
+flip-flop D setup and hold              edge    the clock edge                  the same trial relaxed
+latch D setup                           edge    the data edge                   D->Q with D early in the
+                                                                                open phase
+latch D hold                            rest    none                            as for setup
+clock gate GATE rising setup,           edge    the clock edge                  CLK->GCLK with GATE high
+GATE falling hold                                                               and relaxed
+clock gate GATE falling setup,          rest    none                            as above
+GATE rising hold
+======================================  ======  ==============================  =========================
+
+The window is the spec's factor times the reference delay. A flip-flop's and
+the clock gate's window runs from the clock edge. The latch window runs from
+the later of the end of the data ramp and the end of the closing ramp, so
+that Q is judged after the latch has closed. Every output must sit at its old
+rail when the first measured ramp begins, which for a latch setup is the
+data edge, because with the data early Q has moved before the closing edge.
+The clock gate's CLK falls when the window ends, or when both measured ramps
+have ended if that is later, so a GCLK pulse must last until CLK falls. A
+negative latch setup (data after the closing edge's 50% point) is normal at
+slow closing edges, and the search takes no end of its bracket as failing by
+rule. At 0.1 ns slews data 0.3 ns after the closing edge leaves Q at its old
+rail and fails (``tests/test_event_forms.py``, on the plain dlxtn_1).
 
 The table gives the C-only dfxtp_4 at tt on the kit's index points, pushout
 against pass_fail (``make sample`` at run fingerprint b625682a for pushout,
@@ -688,8 +763,9 @@ A run can be limited to named tables (``--only 'D:setup_rising
 rise_constraint'``, named as the budget names them), and then plans and runs
 those alone, convergence and comparison grid included. Its result records
 them under ``only``, and the writer and the kit gate refuse it, since a
-library needs every table. CI runs that table of the C-only dfxtp_4 under
-pass_fail beside the sample (``make pass-fail-table``), and the unseen-point
+library needs every table. CI runs the setup rise table of the C-only latch
+dlxtn_1 under pass_fail beside the sample (``make pass-fail-table``), so that
+the latch layout is simulated on every landing, and the unseen-point
 gate judges it like any other table.
 
 Kit gate groups
@@ -702,6 +778,70 @@ each missed group stands on the pending list with its figure. A flip-flop
 written without its hold check or its launch arc would be timed by OpenSTA
 as if that path were unconstrained, with no violation reported. The plain
 dfxtp_4 misses all three groups at tt, so its library holds the header alone.
+
+The latch and the clock gate at tt
+----------------------------------
+
+dlxtn_1 and dlclkp_2 were run in the hand-over flavour (``extracted_c``,
+pushout 10%, tstep 5 ps, gear) with refinement, the convergence sample, the
+kit gate and the unseen-point gate, as dfxtp_4 is. The figures come from run
+fingerprint cb67d6c7 (dlxtn_1) and 95bcd4f7 (dlclkp_2), on 3 workers each,
+and their kit and points reports in ``build/verify/extracted_c/pushout/``.
+After changes that moved no trial, the runs at 4ea8630d (dlxtn_1) and
+4e038201 (dlclkp_2) took every trial from the cache, and their result files
+and points reports equal those in every field but the inputs, fingerprint,
+digest, wall time, worker count and trial split. The committed dlxtn_1
+library is from 4ea8630d. ``signoff run signoff/vetch.toml`` judges it at tt
+(logic and arcs pass). A library of dlclkp_2 from its first run, before the
+window change of the design review, written without the kit gate's leave-out
+and judged by signoff in a configuration that was not committed, passed logic
+and its 14 arc items. That does not put it in the hand-over set.
+
+Under pass_fail the latch setup rise table (``make pass-fail-table``, run
+fingerprint 28ad9499) lies 10.0 to 14.9 ps below pushout's at all 36 points
+the two indexes share, and passes the unseen-point gate (worst -2.3 ps).
+
+=====================  =======  ================  ==========================  ============
+Group                  Bound    Kit median        Kit worst                   Result
+=====================  =======  ================  ==========================  ============
+dlxtn_1 D->Q           10%      6.3%              13.5% (cell_rise)           pass
+dlxtn_1 GATE_N->Q      10%      9.3%              14.9% (cell_fall)           pass
+dlxtn_1 D setup        30 ps    25.0 ps           89.5 ps (fall, 1.5/1.5)     pass
+dlxtn_1 D hold         30 ps    25.5 ps           93.9 ps (fall, 1.5/1.5)     pass
+dlclkp_2 CLK->GCLK     10%      0.8%              4.9% (cell_rise)            pass
+dlclkp_2 GATE setup    30 ps    36.7 ps           99.9 ps (fall, 1.5/1.5)     miss
+dlclkp_2 GATE hold     30 ps    28.7 ps           92.7 ps (fall, 1.5/1.5)     pass
+=====================  =======  ================  ==========================  ============
+
+The constraint errors grow with the clock and data slews, as for dfxtp_4
+(Kit agreement and netlist flavour in the plan), and are about 10 to 20 ps at
+the fastest slews. The GATE setup group of dlclkp_2 misses the 30 ps bound,
+so the clock gate is left out of the hand-over set and stands on the pending
+list with its median. Its worst point is the falling GATE, which is judged by
+the glitch bound: our setup at 1.5 ns clock and data slews is 407.1 ps against
+the kit's 307.2 ps. No bound, window or glitch fraction was changed for it.
+
+Every table of both cells passes the unseen-point gate. The worst errors are
+-7.0 ps (D->Q cell_fall, bound 25.6 ps), -9.6 ps (GATE_N->Q cell_fall, bound
+30.4 ps) and -12.7 ps (CLK->GCLK cell_fall, bound 26.4 ps) for delays, 1.5 ps
+for slews, and 3.2 ps (dlxtn_1) and 3.4 ps (dlclkp_2) for constraints against
+5 ps. The convergence sample's largest differences are 0.75 ps (dlxtn_1, hold
+rise) and 0.87 ps (dlclkp_2, hold fall) for constraints against 1 ps, and
+0.72 ps for slews. The refined constraint indexes are 6x5 to 7x5, and the
+delay tables keep the kit's 7x7 index.
+
+Pin capacitances are the largest over the side states: D 2.02 fF and GATE_N
+1.98 fF on dlxtn_1, CLK 4.65 fF and GATE 1.91 fF on dlclkp_2 (the kit's tt
+Liberty gives 1.80, 1.75, 4.13 and 1.81 fF).
+
+The plain flavour of both cells fails its convergence sample at tstep 5 ps,
+so no plain result is written. dlxtn_1's D->Q rise_transition at 0.01 ns and
+0.5 fF is 16.212 ps against 15.157 ps at 2.5 ps, 1.05 ps over the 1 ps bound.
+dlclkp_2's GATE hold fall at 0.01 ns clock and 1.5 ns data slew is -442.83 ps
+against -441.51 ps, 1.31 ps over.
+The plain flavour is the drift baseline, and it stands on the pending list
+(``brief:convergence:baseline_tstep``) until its configuration sets a finer
+tstep for these cells.
 
 Static timing
 -------------

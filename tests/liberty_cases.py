@@ -23,9 +23,10 @@ def case(cell="dfxtp_4", **inputs):
 
 
 def described(cell, **inputs):
-    """The stamped results of a case cell and its description; the kit describes dfxtp_4, CASES the others."""
+    """The stamped results of a case cell and its description, from CASES when a description stands there and
+    from spec/cells otherwise (dfxtp_4, dlclkp_2)."""
     results = stamped(case(cell, **inputs))
-    return results, spec.cell_description(results["cell"], None if cell == "dfxtp_4" else CASES)
+    return results, spec.cell_description(results["cell"], CASES if (CASES / f"{cell}.toml").is_file() else None)
 
 
 def written(cell, header, folder, name=None, **inputs):

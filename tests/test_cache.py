@@ -234,7 +234,7 @@ def test_failed_trial_is_not_stored(fake_worker):
     assert len(stored_entries(fake_worker)) == 1
 
 
-PUSHOUT = {"name": "pushout", "percent": 10.0, "settle_fraction": 0.1}
+PUSHOUT = {"name": "pushout", "percent": 10.0, "settle_fraction": 0.1, "glitch_fraction": 0.1}
 
 
 def _fingerprint_inputs(tmp_path, monkeypatch):
@@ -262,7 +262,7 @@ def test_fingerprint_of_a_partial_run_differs(tmp_path, monkeypatch):
 
 def test_fingerprint_of_each_criterion_differs(tmp_path, monkeypatch):
     fingerprint = _fingerprint_inputs(tmp_path, monkeypatch)
-    pass_fail = {"name": "pass_fail", "settle_fraction": 0.1, "window_factor": 3.0}
+    pass_fail = {"name": "pass_fail", "settle_fraction": 0.1, "glitch_fraction": 0.1, "window_factor": 3.0}
     assert fingerprint(criterion=pass_fail) != fingerprint()
     assert fingerprint(criterion=dict(PUSHOUT, percent=20.0)) != fingerprint()
 

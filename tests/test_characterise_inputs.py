@@ -315,7 +315,9 @@ def test_corner_temperature_at_its_limit(offset, refused):
         check_corner(header, corner)
 
 
-def test_kind_without_a_layout_is_refused_before_any_worker(folders):
+def test_kind_without_a_layout_is_refused_before_any_worker(folders, monkeypatch):
+    from vetch import testbench
+    monkeypatch.delitem(testbench.LAYOUTS, "latch")
     description = folders / "cells" / "dfxtp_4.toml"
     text = description.read_text().replace('kind = "flip_flop"', 'kind = "latch"')
     text = text.replace('[ff]\nstate = ["IQ", "IQ_N"]\nclocked_on = "CLK"\nnext_state = "D"',
@@ -327,5 +329,5 @@ def test_kind_without_a_layout_is_refused_before_any_worker(folders):
         call()
     message = str(refused.value)
     assert str(description) in message
-    assert "kind 'latch' has no testbench layout" in message and "the layouts are flip_flop" in message
+    assert "kind 'latch' has no testbench layout" in message and "the layouts are clock_gate, flip_flop" in message
     assert not out.exists()

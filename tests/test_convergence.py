@@ -135,7 +135,7 @@ class ShiftedRunner(FakeRunner):
             found["value"] += self.constraint_shift
         return found
 
-    def delay_point(self, data, output, slew, load, drive, tstep=None):
+    def delay_point(self, data, output, slew, load, drive, tstep=None, related=None):
         found = super().delay_point(data, output, slew, load, drive, tstep)
         if tstep is not None:
             found["outputs"][output] = {name: value * self.delay_scale for name, value in found["outputs"][output].items()}

@@ -63,7 +63,8 @@ def test_reference_not_positive_raises(reference):
 # CRITERIA OF THE SPEC
 
 def test_pushout_criterion_from_the_spec():
-    assert criterion("pushout", bench()) == {"name": "pushout", "percent": 10.0, "settle_fraction": 0.1}
+    assert criterion("pushout", bench()) == {"name": "pushout", "percent": 10.0, "settle_fraction": 0.1,
+                                         "glitch_fraction": 0.1}
 
 
 @pytest.mark.parametrize("value, refused", [(0.0, True), (1e-9, False), (0.999999, False), (1.0, True), (-0.1, True),
@@ -81,7 +82,7 @@ def test_settle_fraction_limits(value, refused):
 
 
 def test_pass_fail_criterion_from_the_spec():
-    assert criterion("pass_fail", bench()) == {"name": "pass_fail", "settle_fraction": 0.1, "window_factor": 3.0}
+    assert criterion("pass_fail", bench()) == {"name": "pass_fail", "settle_fraction": 0.1, "glitch_fraction": 0.1, "window_factor": 3.0}
 
 
 def test_pass_fail_refuses_a_window_no_longer_than_the_relaxed_delay():

@@ -131,8 +131,8 @@ def test_output_away_from_its_old_rail_at_the_measured_edge(fake_worker, rising,
     trial = Trial({}, 4e-9, [("Q", rising, 1.05e-9, 4e-9)], "delay trial", "window setting")
     waves = event_waves(old, level)
     if fails:
-        with pytest.raises(TrialError, match=rf"^delay trial: Q is at {level:.4f} V when the measured clock edge "
-                                             rf"begins, {100 * fraction:.1f}% of VDD from its old rail \(bound 10%\)"):
+        with pytest.raises(TrialError, match=rf"^delay trial: Q is at {level:.4f} V when the measured edges "
+                                             rf"begin, {100 * fraction:.1f}% of VDD from its old rail \(bound 10%\)"):
             fake_worker.check_start(waves, trial, 0.1e-9)
     else:
         fake_worker.check_start(waves, trial, 0.1e-9)

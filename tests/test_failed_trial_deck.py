@@ -15,7 +15,7 @@ from vetch.worker import SESSION_SETTINGS, TrialError
 from conftest import DRIVE
 from test_ngspice import run_python
 
-PUSHOUT = {"name": "pushout", "percent": 10.0, "settle_fraction": 0.1}
+PUSHOUT = {"name": "pushout", "percent": 10.0, "settle_fraction": 0.1, "glitch_fraction": 0.1}
 
 SLEW, LOAD = 0.05e-9, 0.005e-12
 MEASURES = ["meas tran qend find v(q) at=1e-9"]

@@ -8,7 +8,7 @@ from vetch import kit, spec
 from vetch.liberty.reader import read_header
 from vetch.liberty.writer import library_name, write_cell
 
-CELLS = ["dfxtp_4", "dfrtp_1", "dlxtp_1"]
+CELLS = ["dfxtp_4", "dfrtp_1", "dlxtp_1", "dlclkp_2", "dfxtn_1"]
 
 
 @pytest.fixture(scope="module")
@@ -41,6 +41,25 @@ def test_opensta_reads_written_cell(cell, header, tmp_path):
     assert complaints(output) == []
     assert f"Cell {name}" in output
     assert "setup" in output and "hold" in output
+
+
+def test_opensta_takes_the_clock_gate_for_one(header, tmp_path):
+    # report_lib_cell does not show a clock gate, so an instance's is_clock_gate property is read instead
+    gate, flop = written("dlclkp_2", header, tmp_path), written("dfxtn_1", header, tmp_path)
+    netlist = tmp_path / "gated.v"
+    netlist.write_text("module gated (CLK, EN, D, Q);\n  input CLK, EN, D;\n  output Q;\n  wire GCLK;\n"
+                       "  sky130_fd_sc_hd__dlclkp_2 gate (.CLK(CLK), .GATE(EN), .GCLK(GCLK));\n"
+                       "  sky130_fd_sc_hd__dfxtn_1 flop (.CLK(GCLK), .D(D), .Q(Q));\nendmodule\n")
+    script = tmp_path / "gated.tcl"
+    script.write_text(f"read_liberty {gate}\nread_liberty {flop}\nread_verilog {netlist}\nlink_design gated\n"
+                      "puts \"gates [get_full_name [get_cells -filter is_clock_gate==1 *]]\"\n"
+                      "puts \"flop [get_property [get_cells flop] is_clock_gate]\"\n")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                         timeout=60)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert complaints(output) == []
+    assert "gates gate\n" in output and "flop 0\n" in output
 
 
 def test_opensta_check_is_not_blind(header, tmp_path):
@@ -77,3 +96,28 @@ def test_opensta_reads_falling_forms(header, tmp_path):
     assert status == 0, output
     assert complaints(output) == []
     assert "v -> ^" in output
+
+
+# COMMITTED HAND-OVER SET
+HANDED_OVER = sorted((spec.ROOT / "liberty").glob("*/*.lib")) + sorted((spec.ROOT / "liberty").glob("vetch_*.lib"))
+
+
+def test_hand_over_set_holds_the_latch():
+    assert "sky130_fd_sc_hd__dlxtn_1.lib" in {path.name for path in HANDED_OVER}
+
+
+@pytest.mark.parametrize("path", HANDED_OVER, ids=lambda path: str(path.relative_to(spec.ROOT)))
+def test_committed_library_read_by_opensta_and_yosys(path, tmp_path):
+    cells = [line.split('"')[1] for line in path.read_text().splitlines() if line.strip().startswith("cell (")]
+    assert cells, f"{path} holds no cell"
+    script = tmp_path / "read.tcl"
+    library = path.read_text().split('library ("')[1].split('"')[0]
+    script.write_text(f"read_liberty {path}\n" + "".join(f"report_lib_cell {library}/{cell}\n" for cell in cells))
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                         timeout=60)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0 and complaints(output) == [], output
+    assert all(f"Cell {cell}" in output for cell in cells), output
+
+    run = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0 and complaints(run.stdout + run.stderr) == [], run.stdout + run.stderr

@@ -5,9 +5,10 @@ import liberty.parser
 import pytest
 
 from liberty_cases import described, stamped
-from vetch import kit
+from vetch import kit, spec
 from vetch.liberty.reader import read_header
 from vetch.liberty.writer import GENERATED, WriterError, choose_template, number, write_cell
+from vetch.spec import SpecError
 
 
 @pytest.fixture(scope="module")
@@ -188,9 +189,77 @@ def test_latch_with_falling_checks(header):
 
 def test_unsupported_kind_raises(header):
     results, description = described("dfxtp_4")
-    description = dict(description, kind="clock_gate")
-    with pytest.raises(WriterError, match="kind clock_gate"):
+    description = dict(description, kind="shift_register")
+    with pytest.raises(WriterError, match="kind shift_register"):
         write_cell(results, description, header)
+
+
+def test_described_falling_flip_flop(header):
+    results, description = described("dfxtn_1")
+    library, cell = parsed(write_cell(results, description, header))
+    [ff] = cell.get_groups("ff")
+    assert (plain(ff["clocked_on"]), plain(ff["next_state"])) == ("!CLK", "D")
+    assert set(timings(pin_group(cell, "D"))) == {"setup_falling", "hold_falling"}
+    assert plain(timings(pin_group(cell, "D"))["setup_falling"]["related_pin"]) == "CLK"
+    assert set(timings(pin_group(cell, "Q"))) == {"falling_edge"}
+    assert plain(timings(pin_group(cell, "Q"))["falling_edge"]["timing_sense"]) == "non_unate"
+
+
+# CLOCK GATE
+
+def test_clock_gate_groups(header):
+    results, description = described("dlclkp_2")
+    library, cell = parsed(write_cell(results, description, header))
+    assert plain(cell["clock_gating_integrated_cell"]) == "latch_posedge"
+    assert not cell.get_groups("ff") and not cell.get_groups("latch")
+
+    clock, enable, output = (pin_group(cell, name) for name in ("CLK", "GATE", "GCLK"))
+    assert plain(clock["clock"]) == "true"
+    assert plain(clock["clock_gate_clock_pin"]) == "true"
+    assert plain(enable["clock_gate_enable_pin"]) == "true"
+    assert enable.get("clock_gate_clock_pin") is None
+    assert plain(output["clock_gate_out_pin"]) == "true"
+    assert plain(output["state_function"]) == "(CLK*M0)"
+    assert output.get("function") is None
+
+    node = pin_group(cell, "M0")
+    assert (plain(node["direction"]), plain(node["internal_node"])) == ("internal", "M0")
+    assert (plain(node["related_power_pin"]), plain(node["related_ground_pin"])) == ("VPWR", "VGND")
+    [statetable] = cell.get_groups("statetable")
+    assert [plain(arg) for arg in statetable.args] == ["CLK GATE", "M0"]
+    assert plain(statetable["table"]) == "L L : - : L, L H : - : H, H - : - : N"
+
+    assert set(timings(enable)) == {"setup_rising", "hold_rising"}
+    assert plain(timings(enable)["hold_rising"]["related_pin"]) == "CLK"
+    delay = timings(output)["combinational"]
+    assert (plain(delay["related_pin"]), plain(delay["timing_sense"])) == ("CLK", "positive_unate")
+    tables = [group.group_name for group in delay.groups]
+    assert tables == ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda description: description["clock_gate"].pop("state"), r"\[clock_gate\]: missing 'state'"),
+    (lambda description: description["functions"].pop("GCLK"), r"\[functions\]: missing 'GCLK'"),
+    (lambda description: description["clock_gate"].__setitem__("enable", "CLK"), "enable 'CLK'"),
+    (lambda description: description["functions"].__setitem__("GCLK", "CLK"), "no output reads the state M0"),
+])
+def test_clock_gate_without_its_state_or_function_raises(header, change, message):
+    results, description = described("dlclkp_2")
+    change(description)
+    with pytest.raises(WriterError, match=message):
+        write_cell(results, description, header)
+
+
+@pytest.mark.parametrize("dropped, message", [
+    ('state = "M0"', "missing 'state'"),
+    ('GCLK = "(CLK*M0)"', "missing 'GCLK'"),
+])
+def test_clock_gate_description_without_its_state_or_function_is_refused(tmp_path, dropped, message):
+    text = (spec.ROOT / "spec" / "cells" / "dlclkp_2.toml").read_text()
+    assert dropped in text
+    (tmp_path / "dlclkp_2.toml").write_text(text.replace(dropped, ""))
+    with pytest.raises(SpecError, match=message):
+        spec.cell_description("sky130_fd_sc_hd__dlclkp_2", tmp_path)
 
 
 def test_description_of_another_cell_raises(header):

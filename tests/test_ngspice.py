@@ -148,7 +148,7 @@ bench_worker = worker.Worker(job)
 bench_worker.use({"Q": [[0.5e-15, 0.28e-9], [0.54658e-12, 4.8e-9]]})
 trial = bench_worker.layout.delay("D", slew, load)
 waves = bench_worker.run(trial)
-output, rising, reference, end = trial.events[0]
+output, rising, reference, end = trial.events[0][:4]
 span = bench_worker.layout.length(slew)
 cell_rise, _ = bench_worker.output_event(waves, output, rising, reference, end, span, trial.what)
 print(json.dumps({"cell_rise": cell_rise, "simulated": bench_worker.simulated, "folder": str(bench_worker.folder),

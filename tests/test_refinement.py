@@ -247,18 +247,18 @@ class FakeRunner:
             results.append(outcome)
         return results
 
-    def drive_probe(self, data, output, slew, load, settings):
+    def drive_probe(self, data, output, slew, load, settings, related=None):
         return {"settle": 1e-9 + load * 1e3, "probe_s": 1e-9}
 
     def delay_values(self, slew, load):
         return {"cell_rise": 0.3 * NS + 0.2 * slew + 2e3 * load, "cell_fall": 0.32 * NS + 0.1 * slew + 2e3 * load,
                 "rise_transition": 0.05 * NS + 3e3 * load, "fall_transition": 0.04 * NS + 3e3 * load}
 
-    def delay_row(self, data, output, slew, loads, drive):
+    def delay_row(self, data, output, slew, loads, drive, related=None):
         rows = [self.delay_values(slew, load) for load in loads]
         return {"outputs": {output: {name: [row[name] for row in rows] for name in rows[0]}}, "count": len(loads)}
 
-    def delay_point(self, data, output, slew, load, drive, tstep=None):
+    def delay_point(self, data, output, slew, load, drive, tstep=None, related=None):
         return {"outputs": {output: self.delay_values(slew, load)}}
 
     def search(self, clock_slew, data_slew):

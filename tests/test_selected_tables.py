@@ -14,7 +14,7 @@ from vetch.points import PointsGateError
 from vetch.results import IncompleteResults, check_complete
 from vetch.spec import SpecError, cell_description
 
-PASS_FAIL = {"name": "pass_fail", "settle_fraction": 0.1, "window_factor": 3.0}
+PASS_FAIL = {"name": "pass_fail", "settle_fraction": 0.1, "glitch_fraction": 0.1, "window_factor": 3.0}
 SETUP_RISE = "D:setup_rising rise_constraint"
 
 

@@ -15,6 +15,7 @@ from vetch.grid import bilinear, unseen_points
 from vetch.results import DIGEST, measured_digest
 from vetch.spec import ROOT, bench
 from vetch.testbench import Trial
+from vetch.testbench.layout import Layout
 from vetch.kit_gate import REPORT_DIGEST
 from vetch.worker import TrialError
 
@@ -77,7 +78,7 @@ def results():
     loads = {"capacitance": 1.9e-15, "rise_capacitance": 1.8e-15, "fall_capacitance": 1.9e-15}
     found = {"cell": CELL, "corner": "tt", "kit_liberty": "sky130_fd_sc_hd__tt_025C_1v80",
              "config": {"name": "baseline", "corner": "tt"}, "flavour": "plain",
-             "criterion": {"name": "pushout", "percent": 10.0, "settle_fraction": 0.1},
+             "criterion": {"name": "pushout", "percent": 10.0, "settle_fraction": 0.1, "glitch_fraction": 0.1},
              "tables": ["capacitance", "constraint", "delay"], "drive": {"settle": DRIVE},
              "pins": {"CLK": dict(loads), "D": dict(loads)}, "arcs": arcs}
     return stamped(found)
@@ -264,7 +265,7 @@ def test_event_that_does_not_settle():
 
 def test_event_without_its_clock_edge():
     waves = events_waves()
-    with pytest.raises(points.EventError, match="the clock does not rise"):
+    with pytest.raises(points.EventError, match="the input does not rise"):
         points.event_timing(waves, "CLK", ("Q", True, 2.0e-9, 3.0e-9), 0.2e-9, VDD, THRESHOLDS, 0.1)
 
 
@@ -299,6 +300,8 @@ class StubLayout:
     def constraint(self, data, kind, data_rising, clock_slew, data_slew, offset, window):
         return Trial({"offset": offset}, 1e-9 + window, [("Q", True, 1e-9, 1e-9 + window)], f"stub at {offset:.4e}")
 
+    reference = Layout.reference
+
 
 class StubBench:
     """Q rises 0.3 ns after the clock for a data lead of 0.1 ns or more, later for a shorter lead, and not at
@@ -331,7 +334,7 @@ class StubBench:
 
 
 SEARCH = {"resolution_s": 0.5e-12, "max_widen": 8, "max_steps": 24, "window_factor": 3.0}
-PUSHOUT = {"name": "pushout", "percent": 10.0, "settle_fraction": 0.1}
+PUSHOUT = {"name": "pushout", "percent": 10.0, "settle_fraction": 0.1, "glitch_fraction": 0.1}
 
 
 def stub_search(bench, guess=0.07e-9, span=0.02e-9):
@@ -382,7 +385,7 @@ class FakeRunner:
         outcomes = []
         for index, (function, arguments) in enumerate(calls):
             if function is points.direct_delay:
-                _, _, slew, load, _ = arguments
+                _, _, slew, load, _, _ = arguments
                 outcome = {"values": {name: plane_value(plane, slew, load) for name, plane in DELAY_PLANES.items()}}
             else:
                 assert function is points.direct_constraint
@@ -825,7 +828,7 @@ def measured(tmp_path_factory):
 def test_direct_delay_matches_a_batch_measurement(measured, tmp_path):
     found, vdd, thresholds = measured["delay"], measured["vdd"], measured["thresholds"]
     assert found["trials"]["simulated"] + found["trials"]["cached"] == 1
-    (_, _, rise_edge, _), (_, _, fall_edge, _) = found["events"]
+    (_, _, rise_edge, *_), (_, _, fall_edge, *_) = found["events"]
     clock, middle = vdd * thresholds["input_rise"] / 100, vdd * thresholds["output_rise"] / 100
     lower, upper = vdd * thresholds["slew_lower_rise"] / 100, vdd * thresholds["slew_upper_rise"] / 100
     measures = []

@@ -8,7 +8,7 @@ from pathlib import Path
 from . import kit, worker
 from .cache import files_digest, remove_orphans
 from .convergence import ConvergenceError, failure_lines
-from .plan import plan_cell
+from .plan import DRIVE, plan_cell
 from .results import DIGEST, check_measured, measured_digest
 from .runner import CharacterisationError, Progress, Runner, TargetLock, check_workers
 from .settings import prepare
@@ -109,7 +109,7 @@ def starting_tables(runner, plan, run, progress):
     drive = {}
     for (output, load), outcome in zip(plan.probe_labels, probed):
         drive.setdefault(output, []).append([load, outcome["settle"]])
-    calls = [(function, arguments + (drive,)) if function is not worker.capacitance else (function, arguments)
+    calls = [(function, tuple(drive if argument is DRIVE else argument for argument in arguments))
              for function, arguments in plan.calls]
     outcomes = runner.map(calls, counted(progress.after(len(plan.probes)), plan.budget,
                                          [label[3] for label in plan.labels]))

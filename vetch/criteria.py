@@ -37,6 +37,14 @@ def settle_fraction(spec, where=SPEC):
     return float(value)
 
 
+def glitch_fraction(spec, where=SPEC):
+    value = spec.get("criteria", {}).get("glitch_fraction")
+    if not _number(value) or not 0 < value < 0.5:
+        raise CriterionError(f"{where}: [criteria] glitch_fraction = {value!r} is not a fraction of VDD between 0 and "
+                             f"0.5")
+    return float(value)
+
+
 def pushout_limit(spec, where=SPEC):
     """Largest pushout in percent, exclusive, that a trial window can show.
 
@@ -68,21 +76,29 @@ def pushout_setting(spec, where=SPEC):
 def criterion(name, spec, where=SPEC):
     if name == "pushout":
         return {"name": "pushout", "percent": pushout_setting(spec, where),
-                "settle_fraction": settle_fraction(spec, where)}
+                "settle_fraction": settle_fraction(spec, where), "glitch_fraction": glitch_fraction(spec, where)}
     if name == "pass_fail":
         pushout_limit(spec, where)
         return {"name": "pass_fail", "settle_fraction": settle_fraction(spec, where),
+                "glitch_fraction": glitch_fraction(spec, where),
                 "window_factor": float(spec["stimulus"]["window_factor"])}
     raise CriterionError(f"unknown criterion {name}")
 
 
 def trial_passes(criterion, delays, references):
-    """Verdict of one constraint trial. `delays` is None when an output that follows the state did not settle
-    on its new rail within the window, which fails under either criterion."""
+    """Verdict of one constraint trial. `delays` holds the delay of every output that the trial moves, and is
+    None when one of them did not settle on its new rail within the window or an output held at rest broke the
+    glitch bound, which fails under either criterion. The pushout applies to the moved outputs alone, so a trial
+    that moves none is judged by the glitch bound alone."""
     if delays is None:
         return False
     if criterion["name"] == "pass_fail":
         return True
     if criterion["name"] == "pushout":
-        return pushout_passes(delays, references, criterion["percent"])
+        if not delays:
+            return True
+        unreferenced = set(delays) - set(references)
+        if unreferenced:
+            raise CriterionError(f"outputs {sorted(unreferenced)} have no reference delay")
+        return pushout_passes(delays, {output: references[output] for output in delays}, criterion["percent"])
     raise CriterionError(f"unknown criterion {criterion['name']}")

@@ -91,3 +91,14 @@ def charge(time, current, start, end):
     times = numpy.concatenate(([start], time[inner], [end]))
     values = numpy.interp(times, time, current)
     return float(numpy.trapezoid(values, times))
+
+
+def excursion(time, wave, rail, start, end):
+    """Largest distance of the wave from `rail` over [start, end], the ends interpolated."""
+    time = numpy.asarray(time)
+    wave = numpy.asarray(wave)
+    if time[-1] < end * (1 - 1e-9) or end <= start:
+        raise MeasureError(f"span {start * 1e9:.4f} to {end * 1e9:.4f} ns is not inside the run")
+    inner = (time > start) & (time < end)
+    values = numpy.concatenate((numpy.interp([start, end], time, wave), wave[inner]))
+    return float(numpy.max(numpy.abs(values - rail)))

@@ -13,6 +13,9 @@ from .settings import check_grid, probe_settings, search_settings
 from .spec import CONSTRAINT_TYPES, SpecError
 
 
+DRIVE = "measured drive"  # stands for the drive in a job's arguments until the probes have measured it
+
+
 # TABLE KEYS, AS THE BUDGET NAMES THEM
 
 def delay_key(arc):
@@ -152,7 +155,8 @@ def drive_probes(plan, description, settings):
     """Settling probes of every output at the least and greatest load of its delay grid."""
     for arc, grid in plan.delay_grids:
         for load in sorted({grid["index_2"][0], grid["index_2"][-1]}):
-            plan.probes.append((worker.drive_probe, (arc["data"], arc["pin"], grid["index_1"][0], load, settings)))
+            plan.probes.append((worker.drive_probe, (arc["data"], arc["pin"], grid["index_1"][0], load, settings,
+                                                     arc["related_pin"])))
             plan.probe_labels.append((arc["pin"], load))
             plan.probe_names.append(f"drive probe of {arc['pin']} at {load * 1e12:.4g} pF")
     unprobed = set(description["outputs"]) - {output for output, _ in plan.probe_labels}
@@ -190,10 +194,11 @@ def delay_jobs(plan):
             continue
         plan_table(plan, key, grid, "delay")
         for slew in grid["index_1"]:
-            add_job(plan, (worker.delay_row, (arc["data"], arc["pin"], slew, grid["index_2"])),
+            add_job(plan, (worker.delay_row, (arc["data"], arc["pin"], slew, grid["index_2"], DRIVE, arc["related_pin"])),
                     ("delay", position, (slew,), key), f"{key} row at slew {slew * 1e9:.4g} ns")
         for slew in comparison["index_1"]:
-            add_job(plan, (worker.delay_row, (arc["data"], arc["pin"], slew, comparison["index_2"])),
+            add_job(plan, (worker.delay_row, (arc["data"], arc["pin"], slew, comparison["index_2"], DRIVE,
+                                              arc["related_pin"])),
                     ("comparison delay", position, (slew,), key), f"{key} comparison row at slew {slew * 1e9:.4g} ns")
 
 
@@ -215,7 +220,7 @@ def constraint_jobs(plan, description, criterion):
                      for clock_slew in comparison["index_1"]]
             for label, clock_slew, data_slews, what in rows:
                 add_job(plan, (worker.constraint_row, (arc["pin"], kind, data_rising, clock_slew, data_slews, criterion,
-                                                       plan.search)),
+                                                       plan.search, DRIVE)),
                         (label, position, (timing_type, data_rising, clock_slew), key),
                         f"{key} {what} at clock slew {clock_slew * 1e9:.4g} ns")
 

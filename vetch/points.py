@@ -15,10 +15,9 @@ from .search import SearchError, search
 from .settings import prepare, search_settings
 from .spec import TABLE_KINDS, cell_description, timing_kind
 from .stimulus import StimulusError
-from .testbench import Drive
+from .testbench import Drive, Event, layout_class
 
 GATE = "points"
-TESTBENCH_KINDS = {"rising_edge": "delay", "setup_rising": "setup", "hold_rising": "hold"}
 
 
 class PointsGateError(ValueError):
@@ -44,13 +43,24 @@ def crossings(time, wave, level, rising, after, before):
     return moments[(moments > after) & (moments <= before)]
 
 
-def clock_crossing(time, clock, reference, span, vdd, thresholds):
-    """Input threshold crossing of the rising clock ramp centred on `reference` and lasting `span`."""
-    level = vdd * thresholds["input_rise"] / 100
-    found = crossings(time, clock, level, True, reference - span / 2, reference + span / 2)
+def clock_crossing(time, clock, reference, span, vdd, thresholds, rising=True):
+    """Input threshold crossing of the ramp centred on `reference` and lasting `span` (the clock's, or that of the
+    input an event is timed from)."""
+    level = vdd * thresholds["input_rise" if rising else "input_fall"] / 100
+    found = crossings(time, clock, level, rising, reference - span / 2, reference + span / 2)
     if len(found) == 0:
-        raise EventError(f"the clock does not rise through {level:.4g} V in its ramp at {reference * 1e9:.4f} ns")
+        raise EventError(f"the input does not {'rise' if rising else 'fall'} through {level:.4g} V in its ramp at "
+                         f"{reference * 1e9:.4f} ns")
     return float(found[0])
+
+
+def at_rest(time, wave, high, start, end, vdd, band):
+    """True when the wave stays within `band` of VDD of its rail (VDD when `high`) from `start` to `end`."""
+    time = numpy.asarray(time, dtype=float)
+    wave = numpy.asarray(wave, dtype=float)
+    inside = (time > start) & (time < end)
+    values = numpy.concatenate((numpy.interp([start, end], time, wave), wave[inside]))
+    return bool(numpy.all(numpy.abs(values - (vdd if high else 0.0)) <= band * vdd))
 
 
 def settled(time, wave, rising, end, vdd, band):
@@ -79,15 +89,18 @@ def output_timing(time, wave, rising, clock, start, end, vdd, thresholds):
 
 
 def event_timing(waves, clock_pin, event, span, vdd, thresholds, band):
-    """Delay and slew of one event of a trial, or None when its output does not end on its new rail or has no
-    final swing. A clock that does not cross raises EventError."""
-    output, rising, reference, end = event
-    time, wave = waves["time"], waves[f"v({output.lower()})"]
-    clock = clock_crossing(time, waves[f"v({clock_pin.lower()})"], reference, span, vdd, thresholds)
-    if not settled(time, wave, rising, end, vdd, band):
+    """Delay and slew of one edge event of a trial, or None when its output does not end on its new rail or has
+    no final swing. The event is timed from its own pin, or from the rising clock when it names none. An input
+    that does not cross raises EventError."""
+    event = Event(*event)
+    pin = event.pin or clock_pin
+    span = span if event.span is None else event.span
+    time, wave = waves["time"], waves[f"v({event.output.lower()})"]
+    start = clock_crossing(time, waves[f"v({pin.lower()})"], event.reference, span, vdd, thresholds, event.pin_rising)
+    if not settled(time, wave, event.rising, event.end, vdd, band):
         return None
     try:
-        return output_timing(time, wave, rising, clock, reference - span / 2, end, vdd, thresholds)
+        return output_timing(time, wave, event.rising, start, event.reference - span / 2, event.end, vdd, thresholds)
     except EventError:
         return None
 
@@ -95,10 +108,17 @@ def event_timing(waves, clock_pin, event, span, vdd, thresholds, band):
 # JOBS RUN IN A WORKER
 
 def trial_timing(bench, trial, span):
-    """Delay and slew of every event of a trial, or None when one of them does not complete."""
+    """Delay and slew of every edge event of a trial, or None when one of them does not complete or an output
+    held at rest leaves its rail by more than the glitch bound."""
     waves = bench.run(trial)
     found = {}
     for event in trial.events:
+        event = Event(*event)
+        if event.rest:
+            if not at_rest(waves["time"], waves[f"v({event.output.lower()})"], event.rising, event.settled, event.end,
+                           bench.vdd, bench.glitch_band):
+                return None
+            continue
         try:
             timing = event_timing(waves, bench.description["clock"], event, span, bench.vdd, bench.thresholds,
                                   bench.settle_band)
@@ -111,18 +131,18 @@ def trial_timing(bench, trial, span):
 
 
 @worker._counted
-def direct_delay(bench, data, output, slew, load, drive):
+def direct_delay(bench, data, output, slew, load, drive, related=None):
     bench.use(drive)
-    trial = bench.layout.delay(data, slew, load, output)
+    trial = bench.layout.delay(data, slew, load, output, related=related)
     found = trial_timing(bench, trial, bench.layout.length(slew))
     if found is None:
         raise bench.failure(trial, f"{trial.what}: an output does not end within {100 * bench.settle_band:g}% of VDD "
                                    f"of its new rail, or has no final swing; {trial.setting}")
     values = {}
-    for (name, rising, _, _), (delay, transition) in found.items():
-        if name == output:
-            values["cell_rise" if rising else "cell_fall"] = delay
-            values["rise_transition" if rising else "fall_transition"] = transition
+    for event, (delay, transition) in found.items():
+        if event.output == output:
+            values["cell_rise" if event.rising else "cell_fall"] = delay
+            values["rise_transition" if event.rising else "fall_transition"] = transition
     return {"values": values}
 
 
@@ -130,19 +150,17 @@ def direct_delay(bench, data, output, slew, load, drive):
 def direct_constraint(bench, data, kind, data_rising, clock_slew, data_slew, guess, span, what, criterion, settings,
                       drive):
     """The constraint at one point, searched from a bracket of half width `span` about `guess`. Under pass_fail a
-    trial passes when every output ends the window on its new rail, and under pushout its delay must also stay
-    within the percentage of the reference."""
+    trial passes when every moved output ends the window on its new rail and every output held at rest keeps
+    within the glitch bound, and under pushout the delay of each moved output must also stay within the
+    percentage of the reference."""
     bench.use(drive)
     layout = bench.layout
     clock_span = layout.length(clock_slew)
 
     # Relaxed reference
-    relaxed = layout.relaxed_window(clock_slew)
-    offset = layout.relaxed_offset(kind, clock_slew, data_slew, relaxed)
-    trial = layout.constraint(data, kind, data_rising, clock_slew, data_slew, offset, relaxed)
-    trial.setting = layout.window_setting(clock_slew, layout.loads(), relaxed)
+    trial = layout.reference(data, kind, data_rising, clock_slew, data_slew)
     found = trial_timing(bench, trial, clock_span)
-    if found is None:
+    if not found:
         raise bench.failure(trial, f"{trial.what}: relaxed reference does not complete; {trial.setting}")
     reference = {event[0]: delay for event, (delay, _) in found.items()}
     if min(reference.values()) <= 0:
@@ -209,7 +227,7 @@ def gate_arcs(results, description, where, only=None):
             if key not in arc:
                 raise PointsGateError(f"{arc_where}: missing '{key}'")
         arc_where = f"{where}: {arc['group']}"
-        if arc["timing_type"] not in TESTBENCH_KINDS:
+        if arc["timing_type"] not in layout_class(description).timing_types:
             raise PointsGateError(f"{arc_where}: the testbench has no stimulus for {arc['timing_type']}")
         kind = timing_kind(arc["timing_type"], arc_where)
         names = TABLE_KINDS[kind]
@@ -266,10 +284,10 @@ def plan(arcs, budget, criterion, settings, least, drive):
             points = delay_points(arc)
             budget.plan(arc["group"], len(points))
             for slew, load in points:
-                delay_calls.append(((direct_delay, (entry["data"], arc["pin"], slew, load, drive)),
+                delay_calls.append(((direct_delay, (entry["data"], arc["pin"], slew, load, drive, arc["related_pin"])),
                                     (arc["group"], entry, None, (slew, load))))
             continue
-        kind = TESTBENCH_KINDS[arc["timing_type"]]
+        kind = arc["timing_type"].split("_")[0]
         for name in entry["names"]:
             table = arc["tables"][name]
             key = f"{arc['group']} {name}"  # as the run names the table

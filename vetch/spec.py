@@ -16,7 +16,10 @@ DELAY_TYPES = {"rising_edge", "falling_edge", "combinational", "combinational_ri
 TIMING_SENSES = {"positive_unate", "negative_unate", "non_unate"}
 PG_TYPES = {"primary_power", "primary_ground", "nwell", "pwell"}
 STATE_OPTIONS = ("clear", "preset", "clear_preset_var1", "clear_preset_var2")
-STATE_GROUPS = {"flip_flop": ("ff", ("clocked_on", "next_state")), "latch": ("latch", ("enable", "data_in"))}
+STATE_GROUPS = {"flip_flop": ("ff", ("clocked_on", "next_state")), "latch": ("latch", ("enable", "data_in")),
+                "clock_gate": ("clock_gate", ("integrated_cell", "enable", "statetable"))}
+CLOCK_GATE_TYPES = {"latch_posedge", "latch_negedge"}
+STATETABLE_VALUES = ({"L", "H", "-", "R", "F", "~R", "~F"}, {"L", "H", "-"}, {"L", "H", "-", "N", "X"})  # inputs, state, next
 TABLE_KINDS = {
     "delay": ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
     "constraint": ("rise_constraint", "fall_constraint"),
@@ -27,7 +30,7 @@ TABLE_VARIABLES = {
 }
 
 # KEYS OF A CELL DESCRIPTION
-CELL_KEYS = {"name", "kind", "clock", "inputs", "outputs", "supplies", "ports", "ff", "latch", "functions",
+CELL_KEYS = {"name", "kind", "clock", "inputs", "outputs", "supplies", "ports", "ff", "latch", "clock_gate", "functions",
              "delay", "constraint"}
 ARC_PINS = (
     ("delay", {"pin", "related_pin", "timing_type", "timing_sense", "data", "when"},
@@ -155,6 +158,8 @@ def check_description(description, where):
     _unknown(state, {"state", *required, *STATE_OPTIONS}, f"{where} [{group}]")
     for key in ("state", *required):
         require(state, key, f"{where} [{group}]")
+    if kind == "clock_gate":
+        check_clock_gate(state, description["clock"], inputs, ports, f"{where} [{group}]")
     functions = description.get("functions", {})
     _unknown(functions, set(outputs), f"{where} [functions]")
     for output in outputs:
@@ -171,6 +176,28 @@ def check_description(description, where):
             _when(arc, inputs, arc_where)
             _timing_types(section, arc, arc_where)
             _moved_pins(section, arc, description["clock"], (group, required[1], state[required[1]]), arc_where)
+
+
+def check_clock_gate(body, clock, inputs, pins, where):
+    """An integrated clock gate: its type, an enable input other than the clock, one internal node as its state and
+    a statetable over the clock and the enable."""
+    if body["integrated_cell"] not in CLOCK_GATE_TYPES:
+        raise SpecError(f"{where}: integrated_cell {body['integrated_cell']!r} is not one of {sorted(CLOCK_GATE_TYPES)}")
+    if body["enable"] not in inputs or body["enable"] == clock:
+        raise SpecError(f"{where}: enable {body['enable']!r} is not an input other than the clock {clock}")
+    if not isinstance(body["state"], str) or not re.fullmatch(r"[A-Za-z_]\w*", body["state"]) or body["state"] in pins:
+        raise SpecError(f"{where}: state {body['state']!r} must name one internal node")
+    rows = body["statetable"]
+    if not isinstance(rows, list) or not rows:
+        raise SpecError(f"{where}: statetable must list its rows")
+    for row in rows:
+        fields = [field.split() for field in str(row).split(":")]
+        if len(fields) != 3 or len(fields[0]) != 2 or len(fields[1]) != 1 or len(fields[2]) != 1:
+            raise SpecError(f"{where}: statetable row {row!r} is not '{clock} {body['enable']} : {body['state']} : "
+                            f"{body['state']}'")
+        strange = [value for field, allowed in zip(fields, STATETABLE_VALUES) for value in field if value not in allowed]
+        if strange:
+            raise SpecError(f"{where}: statetable row {row!r} holds {strange}, which are not statetable values")
 
 
 def _moved_pins(section, arc, clock, captured, where):

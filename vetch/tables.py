@@ -70,7 +70,7 @@ def refinement_job(subject, point, round_number, refine, search, criterion, driv
     x, y = point
     arc = subject["arc"]
     if subject["kind"] == "delay":
-        return ((worker.delay_point, (arc["data"], arc["pin"], x, y, drive)),
+        return ((worker.delay_point, (arc["data"], arc["pin"], x, y, drive, None, arc["related_pin"])),
                 f"{subject['key']} round {round_number} at slew {x * 1e9:.4g} ns, load {y * 1e12:.4g} pF")
     table = subject["refinement"].table(subject["table"])
     guess, width = seed(table["index_1"], table["index_2"], table["values"], x, y, refine["least_span_s"],
@@ -99,7 +99,7 @@ def convergence_jobs(subject, point, refine, search, criterion, drive, settings,
     x, y = point
     arc = subject["arc"]
     if subject["kind"] == "delay":
-        return [((worker.delay_point, (arc["data"], arc["pin"], x, y, drive, finer)),
+        return [((worker.delay_point, (arc["data"], arc["pin"], x, y, drive, finer, arc["related_pin"])),
                  f"{subject['key']} convergence at slew {x * 1e9:.4g} ns, load {y * 1e12:.4g} pF", "finer")]
     value = subject["refinement"].measured[point][subject["table"]]
     sample_search = dict(search, resolution_s=settings["resolution_s"])

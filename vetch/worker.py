@@ -9,10 +9,10 @@ from pathlib import Path
 import numpy
 
 from .cache import Store, files_digest, trial_key
-from .measure import MeasureError, crossing, final_edge, last_crossing, settles
+from .measure import MeasureError, crossing, excursion, final_edge, last_crossing, settles
 from .ngspice import Session, SessionDead, SimulationError
 from .search import SearchError
-from .testbench import DeckError, Drive, deck_text, layout_class, trial_deck, vector_list
+from .testbench import DeckError, Drive, Event, deck_text, layout_class, trial_deck, vector_list
 
 SESSION_SETTINGS = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
 PR_SET_PDEATHSIG = 1  # linux/prctl.h
@@ -45,6 +45,7 @@ class Worker:
         self.thresholds = job["thresholds"]
         self.start_band = job["spec"]["stimulus"]["start_band"]
         self.settle_band = job["spec"]["criteria"]["settle_fraction"]
+        self.glitch_band = job["spec"]["criteria"]["glitch_fraction"]
         self.session = None
         self.simulated = 0
         self.cached = 0
@@ -109,65 +110,90 @@ class Worker:
         self.layout.drive = Drive(drive)
 
     # MEASUREMENTS
-    def clock_time(self, waves, after):
-        level = self.vdd * self.thresholds["input_rise"] / 100
-        return crossing(waves["time"], waves[f"v({self.description['clock'].lower()})"], level, True, after, "clock edge")
+    def event_of(self, event, span):
+        """The event with its pin, ramp and settled time in place. A bare (output, rising, reference, end) is timed
+        from the rising clock, whose ramp lasts `span`."""
+        event = Event(*event)
+        span = span if event.span is None else event.span
+        settled = event.reference - span / 2 if event.settled is None else event.settled
+        return event._replace(pin=event.pin or self.description["clock"], span=span, settled=settled)
+
+    def pin_time(self, waves, event):
+        """Input threshold crossing of the ramp an event is timed from."""
+        level = self.vdd * self.thresholds["input_rise" if event.pin_rising else "input_fall"] / 100
+        return crossing(waves["time"], waves[f"v({event.pin.lower()})"], level, event.pin_rising,
+                        event.reference - event.span / 2 - 1e-12, f"{event.pin} edge")
 
     def level_at(self, waves, output, moment):
         return float(numpy.interp(moment, waves["time"], waves[f"v({output.lower()})"]))
 
     def start_offset(self, waves, event, span):
-        """How far an event's output sits from its old rail when the measured clock ramp begins."""
-        output, rising, reference, _ = event
-        level = self.level_at(waves, output, reference - span / 2)
-        return level, level if rising else self.vdd - level
+        """How far an event's output sits from its old rail at the event's settled time."""
+        event = self.event_of(event, span)
+        level = self.level_at(waves, event.output, event.settled)
+        old_high = event.rising if event.rest else not event.rising
+        return level, self.vdd - level if old_high else level
 
     def check_start(self, waves, trial, span):
-        """Every output must sit near its old rail when the measured clock ramp begins."""
+        """Every output must sit near its old rail when the measured edges begin."""
         for event in trial.events:
             level, away = self.start_offset(waves, event, span)
             if away > self.start_band * self.vdd:
-                raise self.failure(trial, f"{trial.what}: {event[0]} is at {level:.4f} V when the measured clock edge "
-                                          f"begins, {100 * away / self.vdd:.1f}% of VDD from its old rail (bound "
+                raise self.failure(trial, f"{trial.what}: {event[0]} is at {level:.4f} V when the measured edges "
+                                          f"begin, {100 * away / self.vdd:.1f}% of VDD from its old rail (bound "
                                           f"{100 * self.start_band:g}%); {trial.setting}")
 
-    def output_event(self, waves, output, rising, reference, end, span, what):
-        """Delay and slew of an output's final swing after a clock edge, or None when it does not settle."""
-        time, wave = waves["time"], waves[f"v({output.lower()})"]
-        target = self.vdd if rising else 0.0
-        clock = self.clock_time(waves, reference - span / 2 - 1e-12)
-        if not settles(time, wave, target, self.settle_band * self.vdd, clock, end):
+    def edge_timing(self, waves, event, what):
+        """Delay and slew of an edge event's final swing, or None when the output does not settle."""
+        time, wave = waves["time"], waves[f"v({event.output.lower()})"]
+        target = self.vdd if event.rising else 0.0
+        start = self.pin_time(waves, event)
+        if not settles(time, wave, target, self.settle_band * self.vdd, start, event.end):
             return None
         try:
-            middle, slew = final_edge(time, wave, self.vdd, rising, clock - span / 2, end, self.thresholds, what)
+            middle, slew = final_edge(time, wave, self.vdd, event.rising, start - event.span / 2, event.end,
+                                      self.thresholds, what)
         except MeasureError:
             return None
-        return middle - clock, slew
+        return middle - start, slew
+
+    def output_event(self, waves, output, rising, reference, end, span, what, pin=None, pin_rising=True):
+        """Delay and slew of an output's final swing after an edge of `pin` (the clock by default), or None when
+        it does not settle."""
+        return self.edge_timing(waves, self.event_of(Event(output, rising, reference, end, pin, pin_rising), span),
+                                what)
+
+    def rests(self, waves, event):
+        """True when a rest event's output stays within the glitch bound of its rail through its window."""
+        rail = self.vdd if event.rising else 0.0
+        peak = excursion(waves["time"], waves[f"v({event.output.lower()})"], rail, event.settled, event.end)
+        return peak <= self.glitch_band * self.vdd
 
     def delay_event(self, waves, trial, event, span):
-        output, rising, reference, end = event
-        found = self.output_event(waves, output, rising, reference, end, span, trial.what)
+        event = self.event_of(event, span)
+        found = self.edge_timing(waves, event, trial.what)
         if found is None:
-            raise self.failure(trial, f"{trial.what}: {output} does not {'rise' if rising else 'fall'} and settle "
-                                      f"within the window; {trial.setting}")
+            raise self.failure(trial, f"{trial.what}: {event.output} does not {'rise' if event.rising else 'fall'} "
+                                      f"and settle within the window; {trial.setting}")
         return found
 
     def settling_time(self, waves, event, span, band):
-        """Time from the clock edge until the output stays within `band` of its new rail, or None when the
-        output did not start within `band` of its old rail or is still outside at the window's end."""
-        output, rising, reference, end = event
+        """Time from the event's input edge until the output stays within `band` of its new rail, or None when
+        the output did not start within `band` of its old rail or is still outside at the window's end."""
+        event = self.event_of(event, span)
         if abs(self.start_offset(waves, event, span)[1]) > band * self.vdd:
             return None
-        clock = self.clock_time(waves, reference - span / 2 - 1e-12)
-        time, wave = waves["time"], waves[f"v({output.lower()})"]
-        new = self.vdd if rising else 0.0
-        if not settles(time, wave, new, band * self.vdd, clock, end):
+        start = self.pin_time(waves, event)
+        time, wave = waves["time"], waves[f"v({event.output.lower()})"]
+        new = self.vdd if event.rising else 0.0
+        if not settles(time, wave, new, band * self.vdd, start, event.end):
             return None
         try:
-            entered = last_crossing(time, wave, new - band * self.vdd if rising else band * self.vdd, rising, clock, end)
+            entered = last_crossing(time, wave, new - band * self.vdd if event.rising else band * self.vdd,
+                                    event.rising, start, event.end)
         except MeasureError:
             return None
-        return entered - clock
+        return entered - start
 
 
 # JOBS RUN IN A WORKER PROCESS
@@ -225,13 +251,13 @@ def _counted(function):
 
 
 @_counted
-def drive_probe(worker, data, output, slew, load, probe):
+def drive_probe(worker, data, output, slew, load, probe, related=None):
     """Settling time of `output` at `load`, doubling the lead and window until it settles at both edges."""
     layout = worker.layout
     span = layout.length(slew)
     for doubling in range(probe["doublings"] + 1):
         length = probe["start_s"] * 2 ** doubling
-        trial = layout.delay(data, slew, load, output, lead=length, window=length + span)
+        trial = layout.delay(data, slew, load, output, lead=length, window=length + span, related=related)
         waves = worker.run(trial)
         times = [worker.settling_time(waves, event, span, probe["band"]) for event in trial.events if event[0] == output]
         if all(time is not None for time in times):
@@ -241,9 +267,9 @@ def drive_probe(worker, data, output, slew, load, probe):
                                 f"{length * 1e9:.4g} ns ([stimulus] probe_start_ns and probe_doublings)")
 
 
-def _delay_point(worker, data, output, slew, load, tstep=None):
+def _delay_point(worker, data, output, slew, load, tstep=None, related=None):
     span = worker.layout.length(slew)
-    trial = worker.layout.delay(data, slew, load, output)
+    trial = worker.layout.delay(data, slew, load, output, related=related)
     waves = worker.run(trial, tstep)
     worker.check_start(waves, trial, span)
     found = {}
@@ -258,29 +284,36 @@ def _delay_point(worker, data, output, slew, load, tstep=None):
 
 
 @_counted
-def delay_row(worker, data, output, slew, loads, drive):
+def delay_row(worker, data, output, slew, loads, drive, related=None):
     worker.use(drive)
     table = {}
     for load in loads:
-        for name, value in _delay_point(worker, data, output, slew, load).items():
+        for name, value in _delay_point(worker, data, output, slew, load, related=related).items():
             table.setdefault(name, []).append(value)
     return {"outputs": {output: table}}
 
 
 @_counted
-def delay_point(worker, data, output, slew, load, drive, tstep=None):
+def delay_point(worker, data, output, slew, load, drive, tstep=None, related=None):
     worker.use(drive)
-    return {"outputs": {output: _delay_point(worker, data, output, slew, load, tstep)}}
+    return {"outputs": {output: _delay_point(worker, data, output, slew, load, tstep, related)}}
 
 
 def _event_delays(worker, trial, waves, span):
+    """Delay of every edge event of a trial, or None when an edge event does not settle or a rest event breaks
+    the glitch bound."""
     worker.check_start(waves, trial, span)
     delays = {}
-    for output, rising, reference, end in trial.events:
-        found = worker.output_event(waves, output, rising, reference, end, span, trial.what)
+    for event in trial.events:
+        event = worker.event_of(event, span)
+        if event.rest:
+            if not worker.rests(waves, event):
+                return None
+            continue
+        found = worker.edge_timing(waves, event, trial.what)
         if found is None:
             return None
-        delays[output] = found[0]
+        delays[event.output] = found[0]
     return delays
 
 
@@ -294,12 +327,9 @@ def _constraint_search(worker, data, kind, data_rising, clock_slew, data_slew, g
     layout = worker.layout
     before = worker.simulated + worker.cached
     span = layout.length(clock_slew)
-    relaxed_window = layout.relaxed_window(clock_slew)
-    offset = layout.relaxed_offset(kind, clock_slew, data_slew, relaxed_window)
-    trial = layout.constraint(data, kind, data_rising, clock_slew, data_slew, offset, relaxed_window)
-    trial.setting = layout.window_setting(clock_slew, layout.loads(), relaxed_window)
+    trial = layout.reference(data, kind, data_rising, clock_slew, data_slew)
     reference = _event_delays(worker, trial, worker.run(trial, tstep), span)
-    if reference is None:
+    if not reference:
         raise worker.failure(trial, f"{trial.what}: relaxed reference does not settle; {trial.setting}")
     window = search["window_factor"] * max(reference.values())
 

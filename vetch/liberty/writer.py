@@ -5,8 +5,8 @@ import re
 import numpy
 
 from ..results import DIGEST, IncompleteResults, check_complete
-from ..spec import (PG_TYPES, STATE_GROUPS, STATE_OPTIONS, TABLE_KINDS, TABLE_VARIABLES, TIMING_SENSES, SpecError,
-                    short_name, timing_kind)
+from ..spec import (PG_TYPES, STATE_GROUPS, STATE_OPTIONS, TABLE_KINDS, TABLE_VARIABLES,
+                    TIMING_SENSES, SpecError, check_clock_gate, short_name, timing_kind)
 from .reader import HEADER_NUMBERS, HEADER_STRINGS
 from .units import to_load, to_time
 
@@ -265,6 +265,8 @@ def _state_lines(description, where):
     kind = require(description, "kind", where)
     if kind not in STATE_GROUPS:
         raise WriterError(f"{where}: the writer has no state group for kind {kind}")
+    if kind == "clock_gate":
+        return []
     group, required = STATE_GROUPS[kind]
     body = require(description, group, where)
     state = require(body, "state", f"{where} [{group}]")
@@ -282,6 +284,49 @@ def _state_lines(description, where):
     lines.append(f"{INDENT * 2}}}")
     return lines
 
+
+# CLOCK GATE
+
+def names_in(expression):
+    return set(re.findall(r"[A-Za-z_]\w*", str(expression)))
+
+
+def _clock_gate(description, clock, inputs, where):
+    """The [clock_gate] group of a description, checked for what the writer reads from it."""
+    group, required = STATE_GROUPS["clock_gate"]
+    body = require(description, group, where)
+    where = f"{where} [{group}]"
+    unknown = set(body) - {"state", *required}
+    if unknown:
+        raise WriterError(f"{where}: unknown keys {sorted(unknown)}")
+    for key in ("state", *required):
+        require(body, key, where)
+    try:
+        check_clock_gate(body, clock, inputs, require(description, "ports", where), where)
+    except SpecError as error:
+        raise WriterError(str(error)) from None
+    return body
+
+
+def _internal_pin_lines(node, pins):
+    return [f"{INDENT * 2}pin ({quoted(node)}) {{",
+            attribute(3, "direction", quoted("internal")),
+            attribute(3, "internal_node", quoted(node)),
+            attribute(3, "related_power_pin", quoted(pins["power"])),
+            attribute(3, "related_ground_pin", quoted(pins["ground"])),
+            f"{INDENT * 2}}}"]
+
+
+def _statetable_lines(gate, clock, where):
+    # Rows are read in the order clock, enable, so the table's inputs are named in that order
+    inputs = f"{clock} {gate['enable']}"
+    rows = ", ".join(" ".join(str(row).split()) for row in gate["statetable"])
+    return [f"{INDENT * 2}statetable ({quoted(inputs)},{quoted(gate['state'])}) {{",
+            attribute(3, "table", quoted(rows, f"{where} statetable")),
+            f"{INDENT * 2}}}"]
+
+
+# TIMING
 
 def _arc_lines(arc, header, templates, where):
     timing_type = arc["timing_type"]
@@ -352,10 +397,15 @@ def _arcs_by_pin(results, pins):
 def _pin_lines(pin, pins, results, header, arcs, templates):
     cell, where = results["cell"], pins["where"]
     lines = [f"{INDENT * 2}pin ({quoted(pin)}) {{"]
+    gate = pins["gate"]
     if pin in pins["inputs"]:
         lines.append(attribute(3, "direction", quoted("input")))
         if pin == pins["clock"]:
             lines.append(attribute(3, "clock", quoted("true")))
+            if gate:
+                lines.append(attribute(3, "clock_gate_clock_pin", "true"))
+        if gate and pin == gate["enable"]:
+            lines.append(attribute(3, "clock_gate_enable_pin", "true"))
         loads = require(results["pins"], pin, f"results of {cell} pins")
         for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
             farads = require(loads, name, f"results of {cell} pin {pin}")
@@ -363,7 +413,12 @@ def _pin_lines(pin, pins, results, header, arcs, templates):
             lines.append(attribute(3, name, number(value)))
     else:
         lines.append(attribute(3, "direction", quoted("output")))
-        lines.append(attribute(3, "function", quoted(require(pins["functions"], pin, f"{where} [functions]"))))
+        function = require(pins["functions"], pin, f"{where} [functions]")
+        if gate and gate["state"] in names_in(function):
+            lines.append(attribute(3, "clock_gate_out_pin", "true"))
+            lines.append(attribute(3, "state_function", quoted(function, f"{where} [functions] {pin}")))
+        else:
+            lines.append(attribute(3, "function", quoted(function, f"{where} [functions] {pin}")))
     lines.append(attribute(3, "related_power_pin", quoted(pins["power"])))
     lines.append(attribute(3, "related_ground_pin", quoted(pins["ground"])))
     for arc, arc_where in arcs:
@@ -382,9 +437,14 @@ def _cell_lines(results, description, header, templates):
     if clock not in inputs:
         raise WriterError(f"{where}: clock {clock} is not an input")
     supplies, by_type = _supplies(description, header, where)
+    gate = _clock_gate(description, clock, inputs, where) if description.get("kind") == "clock_gate" else None
     pins = {"where": where, "inputs": inputs, "outputs": list(require(description, "outputs", where)),
-            "clock": clock, "functions": description.get("functions", {}),
+            "clock": clock, "functions": description.get("functions", {}), "gate": gate,
             "power": by_type["primary_power"][0], "ground": by_type["primary_ground"][0]}
+    if gate and not any(gate["state"] in names_in(require(pins["functions"], pin, f"{where} [functions]"))
+                        for pin in pins["outputs"]):
+        raise WriterError(f"{where} [functions]: no output reads the state {gate['state']}, so the clock gate "
+                          f"has no gated clock")
     by_pin = _arcs_by_pin(results, pins)
     capacitances = require(results, "pins", f"results of {cell}")
     extra = set(capacitances) - set(inputs)
@@ -395,10 +455,15 @@ def _cell_lines(results, description, header, templates):
     if area <= 0:
         raise WriterError(f"results of {cell}: area {area:g} is not positive")
     lines = [f"{INDENT}cell ({quoted(cell)}) {{", attribute(2, "area", number(area))]
+    if gate:
+        lines.append(attribute(2, "clock_gating_integrated_cell", quoted(gate["integrated_cell"])))
     lines += _state_lines(description, where)
     lines += _pg_pin_lines(supplies, by_type)
     for pin in pins["inputs"] + pins["outputs"]:
         lines += _pin_lines(pin, pins, results, header, by_pin[pin], templates)
+    if gate:
+        lines += _internal_pin_lines(gate["state"], pins)
+        lines += _statetable_lines(gate, clock, where)
     lines.append(f"{INDENT}}}")
     return lines
 

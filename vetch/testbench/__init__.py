@@ -1,10 +1,12 @@
 from ..spec import SpecError
-from .deck import (POINTS, DeckError, Trial, declared_parameters, deck_text, load_name, parameter_name, source_name,
+from .deck import (POINTS, DeckError, Event, Trial, declared_parameters, deck_text, load_name, parameter_name, source_name,
                    template_digest, trial_deck, vector_list)
 from .drive import Drive
+from .clock_gate import ClockGateLayout
 from .flip_flop import FlipFlopLayout
+from .latch import LatchLayout
 
-LAYOUTS = {layout.kind: layout for layout in (FlipFlopLayout,)}
+LAYOUTS = {layout.kind: layout for layout in (FlipFlopLayout, LatchLayout, ClockGateLayout)}
 
 
 def layout_class(description):

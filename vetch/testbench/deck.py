@@ -4,6 +4,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
+from typing import NamedTuple
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 POINTS = 13  # PWL points a source: the start level and six edges
@@ -13,11 +14,27 @@ class DeckError(ValueError):
     pass
 
 
+class Event(NamedTuple):
+    """What one output must do in a trial. An edge event swings the output to its new rail (high when `rising`)
+    and is timed from the crossing of `pin`. A rest event (`rest`) holds the output at its rail (high when `rising`)
+    through the window, within the glitch bound. Either way the output must sit at its old rail at `settled`."""
+
+    output: str
+    rising: bool
+    reference: float          # centre of the ramp of `pin`
+    end: float                # end of the window
+    pin: str = None           # the clock when None
+    pin_rising: bool = True
+    span: float = None        # ramp length of `pin`
+    settled: float = None     # start of that ramp when None
+    rest: bool = False
+
+
 @dataclass
 class Trial:
     parameters: dict
     stop: float
-    events: list  # (output, rising, reference time, window end)
+    events: list  # Event a judged output
     what: str
     setting: str = ""  # how the window was placed, for error messages
 

@@ -1,5 +1,5 @@
 from ..spec import SpecError
-from .deck import Trial
+from .deck import Event, Trial
 from .layout import Layout
 
 
@@ -41,20 +41,15 @@ class FlipFlopLayout(Layout):
         return fall + self.fast / 2, rise + lead
 
     # DELAY TRIAL: THE OUTPUT RISES THEN FALLS
-    def delay(self, data, slew, load, output=None, side=None, lead=None, window=None):
-        """`output` carries the load (the first output by default), the others the constraint load.
+    def delay(self, data, slew, load, output=None, side=None, lead=None, window=None, related=None):
+        """`output` carries the load (the first output by default), the others the constraint load. Every delay arc
+        is timed from the clock, so `related` is not read.
 
         A drive probe gives `lead` and `window` itself. Otherwise both follow the measured drive.
         """
         output = output or self.outputs[0]
         what = f"delay {self.clock}->{output} at slew {slew * 1e9:.4g} ns, load {load * 1e12:.4g} pF"
-        loads = self.loads(output, load)
-        if lead is None or window is None:
-            lead = self.lead(loads)
-            window = self.window(slew, loads)
-            setting = self.window_setting(slew, loads, window)
-        else:
-            setting = f"probe lead {lead * 1e9:.4f} ns and window {window * 1e9:.4f} ns"
+        loads, lead, window, setting = self.delay_setting(slew, load, output, lead, window)
         waves = self.waveforms(side or {})
         clock, pin = waves[self.clock], waves[data]
         span = self.length(slew)
@@ -68,7 +63,7 @@ class FlipFlopLayout(Layout):
             clock.edge(edge, span, what)
             for name in self.outputs:
                 sense = rising if name != "Q_N" else not rising
-                events.append((name, sense, edge, edge + window))
+                events.append(Event(name, sense, edge, edge + window, self.clock, True, span, edge - span / 2))
             fall = edge + max(window, span / 2 + self.fast / 2 + self.margin)
             clock.edge(fall, self.fast, what)
             low_from = fall + self.fast / 2
@@ -102,7 +97,7 @@ class FlipFlopLayout(Layout):
         events = []
         for output in self.outputs:
             sense = captured_high if output != "Q_N" else not captured_high
-            events.append((output, sense, edge, stop))
+            events.append(Event(output, sense, edge, stop, self.clock, True, clock_span, edge - clock_span / 2))
         setting = f"constraint window {window * 1e9:.4f} ns"
         return Trial(self.parameters(waves, stop, {}), stop, events, what, setting)
 

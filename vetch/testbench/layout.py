@@ -77,6 +77,16 @@ class Layout:
     def window(self, slew, loads):
         return self.length(slew) + self.window_factor * self.settling(loads)
 
+    def delay_setting(self, slew, load, output, lead, window):
+        """The loads of a delay trial, with its lead and window: those a drive probe gives, or else those of the
+        measured drive."""
+        loads = self.loads(output, load)
+        if lead is None or window is None:
+            lead = self.lead(loads)
+            window = self.window(slew, loads)
+            return loads, lead, window, self.window_setting(slew, loads, window)
+        return loads, lead, window, f"probe lead {lead * 1e9:.4f} ns and window {window * 1e9:.4f} ns"
+
     def window_setting(self, slew, loads, window):
         heaviest = max(loads, key=loads.get)
         return (f"delay window {window * 1e9:.4f} ns at {heaviest} {loads[heaviest] * 1e12:.5g} pF is the clock ramp "
@@ -85,6 +95,27 @@ class Layout:
 
     def relaxed_window(self, clock_slew):
         return self.window(clock_slew, self.loads())
+
+    # CHECK AGAINST ONE EDGE
+    def check_edges(self, waves, data, kind, offset, clock_slew, data_slew, what):
+        """The data edge `offset` before (setup) or after (hold) the edge of the clock pin, both as early as their
+        ramps allow from a settled start. Returns the two ramp centres and lengths."""
+        clock_span, data_span = self.length(clock_slew), self.length(data_slew)
+        lag = -offset if kind == "setup" else offset
+        edge = max(self.margin + clock_span / 2, self.margin + data_span / 2 - lag)
+        moved = edge + lag
+        waves[data].edge(moved, data_span, what)
+        waves[self.clock].edge(edge, clock_span, what)
+        return edge, moved, clock_span, data_span
+
+    # RELAXED REFERENCE
+    def reference(self, data, kind, data_rising, clock_slew, data_slew):
+        """The trial with the data relaxed whose delays are the pushout reference and set the constraint window."""
+        window = self.relaxed_window(clock_slew)
+        offset = self.relaxed_offset(kind, clock_slew, data_slew, window)
+        trial = self.constraint(data, kind, data_rising, clock_slew, data_slew, offset, window)
+        trial.setting = self.window_setting(clock_slew, self.loads(), window)
+        return trial
 
     # CAPACITANCE TRIAL
     def capacitance(self, pin, side):

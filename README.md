@@ -11,13 +11,14 @@ make          # installs the Python packages, then extracts and characterises th
 make test     # unit and flow tests
 ```
 
-`make` leaves the result files in build/results/CONFIG/pushout/, the kit comparisons and the unseen-point reports in build/verify/CONFIG/pushout/ (CELL.kit.md and CELL.points.md) and the Liberty in build/liberty/CONFIG/pushout/, with the hand-over pair's files merged into build/liberty/vetch_tt.lib. One cell under one configuration and criterion is one make target, named by its path alone, for example `make build/liberty/extracted_c/pushout/sky130_fd_sc_hd__dfxtp_4.lib WORKERS=8` or the same under `baseline`. A target depends on the package, spec/bench.toml, its own configuration and its own cell description, so editing one description reruns only that cell. A run measures every table on the kit's index points, then refines it at interval midpoints where bilinear interpolation misses its bound, and `python -m vetch.verify points` checks the written tables against direct runs at points that no search visited. A cell with a table that misses either gate is left out of its library. Every run also checks its time step on a sample of each table at half the step, and measures the spec's comparison grid (`[drift]`) directly. A target under `pass_fail` instead of `pushout` (for example `make build/verify/extracted_c/pass_fail/sky130_fd_sc_hd__dfxtp_4.points.json`) runs the same cell under the pass-fail criterion beside the pushout results. Only the hand-over pair named in spec/bench.toml is merged and committed. `make sample` ends with `make pass-fail-table`, one constraint table of the C-only dfxtp_4 under pass_fail, whose result goes to build/results/extracted_c/pass_fail/table/. A run prints a line for every probe, table row and refinement point it finishes, with the jobs and trials done and the time since it began.
+`make` leaves the result files in build/results/CONFIG/pushout/, the kit comparisons and the unseen-point reports in build/verify/CONFIG/pushout/ (CELL.kit.md and CELL.points.md) and the Liberty in build/liberty/CONFIG/pushout/, with the hand-over pair's files merged into build/liberty/vetch_tt.lib. One cell under one configuration and criterion is one make target, named by its path alone, for example `make build/liberty/extracted_c/pushout/sky130_fd_sc_hd__dfxtp_4.lib WORKERS=8` or the same under `baseline`. A target depends on the package, spec/bench.toml, its own configuration and its own cell description, so editing one description reruns only that cell. A run measures every table on the kit's index points, then refines it at interval midpoints where bilinear interpolation misses its bound, and `python -m vetch.verify points` checks the written tables against direct runs at points that no search visited. A cell with a table that misses either gate is left out of its library. Every run also checks its time step on a sample of each table at half the step, and measures the spec's comparison grid (`[drift]`) directly. A target under `pass_fail` instead of `pushout` (for example `make build/verify/extracted_c/pass_fail/sky130_fd_sc_hd__dfxtp_4.points.json`) runs the same cell under the pass-fail criterion beside the pushout results. Only the hand-over pair named in spec/bench.toml is merged and committed. `make sample` ends with `make pass-fail-table`, one constraint table of the C-only latch dlxtn_1 under pass_fail, whose result goes to build/results/extracted_c/pass_fail/table/. A run prints a line for every probe, table row and refinement point it finishes, with the jobs and trials done and the time since it began.
 
 | Command | Effect |
 | --- | --- |
 | `make merge CELLS="..."` | merges the hand-over pair's per-cell libraries of the corner (CONFIG picks the corner, tt by default) into build/liberty/vetch_CORNER.lib |
 | `make handover CELLS="..."` | builds and merges the cells, copies their per-cell libraries into liberty/CORNER/ and merges everything there into liberty/vetch_CORNER.lib |
 | `make rewrite` | writes the hand-over pair's Liberty again from the result files already built, with no simulation |
+| `make netlists` | extracts the C-only netlist of every cell committed in liberty/, which signoff/vetch.toml simulates |
 | `make pass-fail-table` | runs `PASS_FAIL_TABLE` (D:setup_rising rise_constraint) of `PASS_FAIL_CELL` alone under pass_fail, with its unseen-point gate |
 
 A merged library comes from one model library, ngspice version, kit Liberty and LEF, deck template, spec, configuration and package source, and merge refuses per-cell libraries that record different ones. After any change to the package, the spec or the kit, every committed cell of the corner must therefore be refreshed together, for example `make handover CELLS="$(ls liberty/tt/*.lib | xargs -n1 basename | sed 's/\.lib$//')" WORKERS=8`. Trials whose decks did not change come from build/cache, so the refresh simulates only what the change touched.
@@ -72,7 +73,8 @@ The package:
 | characterise.py | one run of a target, as its stages: prepare, plan, starting tables, refinement, convergence sample, result file |
 | runner.py | the worker pool, the target lock, progress lines and stops by signal, shared by the run and the unseen-point gate |
 | worker.py | one ngspice session a worker, its trials and measurements |
-| testbench/ | the deck writer (deck.py), the measured drive (drive.py), edges shared by every kind (layout.py) and one layout a cell kind (flip_flop.py), chosen by the description's `kind` |
+| testbench/ | the deck writer (deck.py), the measured drive (drive.py), edges shared by every kind (layout.py) and one layout a cell kind (flip_flop.py, latch.py, clock_gate.py), chosen by the description's `kind` |
+| logic.py | Liberty Boolean expressions and the side states in which an arc is sensitised |
 | ngspice.py, cache.py, stimulus.py, measure.py, search.py, criteria.py, grid.py, budget.py, convergence.py, drift.py | the libngspice binding, trial cache, PWL edges, waveform measurement, bisection, criteria, interpolation and refinement, trial limit, convergence bounds and comparison grid |
 | kit_gate.py, points.py | the kit gate and the unseen-point gate |
 | verify.py | the command line of both gates (`python -m vetch.verify kit` and `points`) |

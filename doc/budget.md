@@ -1,6 +1,6 @@
 # Run budget
 
-The sample is dfxtp_4 at tt under the hand-over criterion (pushout 10%), built twice: on the plain netlist (configuration `baseline`, the drift baseline) and on the C-only extraction of the kit layout (configuration `extracted_c`, the hand-over set). Each build is the whole file: four 7×7 delay tables on the kit's index, four constraint tables that start on the kit's 3×3 index and are refined at interval midpoints, the comparison grid, the convergence sample at half the time step, and the capacitance of both inputs. After each build `vetch verify points` checks every table at its unseen points, one a cell of its final index. Beside them, `make pass-fail-table` runs the C-only D setup_rising rise_constraint table alone under pass_fail, with its own refinement, comparison grid, convergence sample and unseen points.
+The sample is dfxtp_4 at tt under the hand-over criterion (pushout 10%), built twice: on the plain netlist (configuration `baseline`, the drift baseline) and on the C-only extraction of the kit layout (configuration `extracted_c`, the hand-over set). Each build is the whole file: four 7×7 delay tables on the kit's index, four constraint tables that start on the kit's 3×3 index and are refined at interval midpoints, the comparison grid, the convergence sample at half the time step, and the capacitance of both inputs. After each build `vetch verify points` checks every table at its unseen points, one a cell of its final index. Beside them, `make pass-fail-table` runs one constraint table alone under pass_fail, with its own refinement, comparison grid, convergence sample and unseen points. Up to commit 04ff095 that was the C-only dfxtp_4 D setup_rising rise_constraint table, and since then it is the same table of the C-only latch dlxtn_1.
 
 ## Trials a search and a table
 
