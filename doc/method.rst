@@ -88,7 +88,7 @@ capacitances and drive equal those of ed2f4fc0. ``make sample`` at bd2d0af6
 round, took every trial from the cache, and its result files differ from
 those of b625682a only in the inputs, fingerprint, digest, wall time, worker
 count, trial counts and the budget's planned searches and limits, compared
-field by field. ``make sample`` at 02b491b1 (C-only; 87f72e32 plain), with
+field by field. ``make sample`` at 44592a47 (C-only; eacc6473 plain), with
 the latch and clock gate layouts and the criterion's glitch fraction, took
 every trial from the cache, and its result files differ from those of
 9f590ef2 (C-only; 1ba0cd9c plain) only in the inputs, fingerprint, digest,
@@ -787,18 +787,18 @@ pushout 10%, tstep 5 ps, gear) with refinement, the convergence sample, the
 kit gate and the unseen-point gate, as dfxtp_4 is. The figures come from run
 fingerprint cb67d6c7 (dlxtn_1) and 95bcd4f7 (dlclkp_2), on 3 workers each,
 and their kit and points reports in ``build/verify/extracted_c/pushout/``.
-After changes that moved no trial, the runs at 4ea8630d (dlxtn_1) and
-4e038201 (dlclkp_2) took every trial from the cache, and their result files
+After changes that moved no trial, the runs at f28567ff (dlxtn_1) and
+45bcf750 (dlclkp_2) took every trial from the cache, and their result files
 and points reports equal those in every field but the inputs, fingerprint,
 digest, wall time, worker count and trial split. The committed dlxtn_1
-library is from 4ea8630d. ``signoff run signoff/vetch.toml`` judges it at tt
+library is from f28567ff. ``signoff run signoff/vetch.toml`` judges it at tt
 (logic and arcs pass). A library of dlclkp_2 from its first run, before the
 window change of the design review, written without the kit gate's leave-out
 and judged by signoff in a configuration that was not committed, passed logic
 and its 14 arc items. That does not put it in the hand-over set.
 
 Under pass_fail the latch setup rise table (``make pass-fail-table``, run
-fingerprint 28ad9499) lies 10.0 to 14.9 ps below pushout's at all 36 points
+fingerprint 18bdfe54) lies 10.0 to 14.9 ps below pushout's at all 36 points
 the two indexes share, and passes the unseen-point gate (worst -2.3 ps).
 
 =====================  =======  ================  ==========================  ============

@@ -109,3 +109,37 @@ def test_pass_fail_takes_any_settled_delay_and_pushout_only_up_to_its_percentage
     delays = {output: grown(reference, percent) for output, reference in REFERENCES.items()}
     assert trial_passes(criterion("pass_fail", bench()), delays, REFERENCES)
     assert trial_passes(criterion("pushout", bench()), delays, REFERENCES) is (percent <= PERCENT)
+
+
+# GLITCH BOUND AND OUTPUTS AT REST
+
+@pytest.mark.parametrize("value, refused", [(0.0, True), (1e-9, False), (0.4999, False), (0.5, True), (-0.1, True),
+                                            ("0.1", True), (True, True), (None, True)])
+def test_glitch_fraction_limits(value, refused):
+    spec = bench()
+    spec["criteria"]["glitch_fraction"] = value
+    if value is None:
+        del spec["criteria"]["glitch_fraction"]
+    for name in ("pushout", "pass_fail"):
+        if refused:
+            with pytest.raises(CriterionError, match="glitch_fraction"):
+                criterion(name, spec)
+        else:
+            assert criterion(name, spec)["glitch_fraction"] == value
+
+
+def test_a_trial_that_moves_no_output_passes_on_the_glitch_bound_alone():
+    pushout = criterion("pushout", bench())
+    assert trial_passes(pushout, {}, {"GCLK": 0.13e-9}) is True
+    assert trial_passes(pushout, None, {"GCLK": 0.13e-9}) is False
+
+
+@pytest.mark.parametrize("delays, passes", [({"Q": 0.32e-9}, True), ({"Q": 0.34e-9}, False)])
+def test_pushout_judges_the_moved_outputs_against_their_own_references(delays, passes):
+    references = {"Q": 0.3e-9, "Q_N": 0.1e-9}
+    assert trial_passes(criterion("pushout", bench()), delays, references) is passes
+
+
+def test_a_moved_output_without_a_reference_raises():
+    with pytest.raises(CriterionError, match=r"\['Q_N'\] have no reference delay"):
+        trial_passes(criterion("pushout", bench()), {"Q": 0.3e-9, "Q_N": 0.3e-9}, {"Q": 0.3e-9})

@@ -72,6 +72,13 @@ def test_settling_time_takes_the_slowest_output_in_either_order(order):
     assert drive.settle(loads) == pytest.approx(2.3e-9, rel=1e-12)
 
 
+@pytest.mark.parametrize("first, second", [(0.4e-9, 0.6e-9), (0.6e-9, 0.4e-9)])
+def test_two_arcs_probed_at_one_load_keep_the_slower(first, second):
+    drive = Drive({"Q": [[1e-15, first], [101e-15, 2.0e-9], [1e-15, second], [101e-15, 2.2e-9]]})
+    assert drive.settle({"Q": 1e-15}) == pytest.approx(0.6e-9, rel=1e-12)
+    assert drive.settle({"Q": 101e-15}) == pytest.approx(2.2e-9, rel=1e-12)
+
+
 def test_settling_time_of_an_unprobed_output_fails():
     with pytest.raises(StimulusError, match="Q_N: no drive probed"):
         Drive(DRIVE).settle({"Q": 1e-15, "Q_N": 1e-15})

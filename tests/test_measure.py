@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from vetch.measure import MeasureError, charge, crossing, final_edge, last_crossing, settles
+from vetch.measure import MeasureError, charge, crossing, excursion, final_edge, last_crossing, settles
 
 VDD = 1.8
 NS = 1e-9
@@ -185,3 +185,21 @@ def test_charge_window_outside_the_run(start, end):
     time = numpy.array([0.0, 1.0, 4.0]) * NS
     with pytest.raises(MeasureError, match="is outside the run"):
         charge(time, numpy.ones_like(time), start, end)
+
+
+# EXCURSION FROM A RAIL
+
+def test_excursion_takes_the_largest_distance_in_the_span_with_its_ends_interpolated():
+    time = numpy.array([0.0, 1.0, 2.0, 3.0, 4.0]) * 1e-9
+    wave = numpy.array([0.0, 0.0, 0.3, 0.0, 0.0])
+    assert excursion(time, wave, 0.0, 0.0, 4e-9) == pytest.approx(0.3)
+    assert excursion(time, wave, 0.0, 0.0, 1.5e-9) == pytest.approx(0.15)
+    assert excursion(time, wave, 0.0, 2.5e-9, 4e-9) == pytest.approx(0.15)
+    assert excursion(time, 1.8 - wave, 1.8, 0.0, 4e-9) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("start, end", [(0.0, 5e-9), (2e-9, 2e-9), (3e-9, 1e-9)])
+def test_excursion_outside_the_run_or_of_no_span_fails(start, end):
+    time = numpy.array([0.0, 1.0, 2.0, 3.0, 4.0]) * 1e-9
+    with pytest.raises(MeasureError, match="is not inside the run"):
+        excursion(time, numpy.zeros(5), 0.0, start, end)

@@ -150,7 +150,7 @@ trial = bench_worker.layout.delay("D", slew, load)
 waves = bench_worker.run(trial)
 output, rising, reference, end = trial.events[0][:4]
 span = bench_worker.layout.length(slew)
-cell_rise, _ = bench_worker.output_event(waves, output, rising, reference, end, span, trial.what)
+cell_rise, _ = bench_worker.edge_timing(waves, bench_worker.event_of(trial.events[0], span), trial.what)
 print(json.dumps({"cell_rise": cell_rise, "simulated": bench_worker.simulated, "folder": str(bench_worker.folder),
                   "parameters": trial.parameters, "tran": bench_worker.tran(trial.stop), "output": output,
                   "rising": rising, "after": reference - span / 2 - 1e-12, "vdd": bench_worker.vdd,

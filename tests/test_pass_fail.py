@@ -4,7 +4,7 @@ import numpy
 import pytest
 
 from test_ngspice import run_python
-from test_settle_band import VDD, bench_worker
+from test_settle_band import VDD, bench_worker, clock_event
 from vetch import points
 from vetch.criteria import criterion, trial_passes
 from vetch.spec import bench
@@ -28,7 +28,7 @@ def late_waves(settled_at):
 @pytest.mark.parametrize("margin, passes", [(-2e-12, True), (2e-12, False)])
 def test_window_check_around_the_window_end(margin, passes):
     waves = late_waves(WINDOW_END + margin)
-    found = bench_worker(0.1).output_event(waves, "Q", True, CLOCK, WINDOW_END, 0.1e-9, "case")
+    found = clock_event(bench_worker(0.1), waves, ("Q", True, CLOCK, WINDOW_END), 0.1e-9)
     delays = None if found is None else {"Q": found[0]}
     assert trial_passes(PASS_FAIL, delays, REFERENCE) is passes
 
@@ -43,7 +43,7 @@ def test_window_check_needs_the_run_to_reach_the_window_end():
     cut = waves["time"] <= 1.4e-9
     waves = {name: values[cut] for name, values in waves.items()}
     with pytest.raises(Exception, match="before 1.5000 ns"):
-        bench_worker(0.1).output_event(waves, "Q", True, CLOCK, WINDOW_END, 0.1e-9, "case")
+        clock_event(bench_worker(0.1), waves, ("Q", True, CLOCK, WINDOW_END), 0.1e-9)
 
 
 # TRIALS IN NGSPICE

@@ -18,6 +18,11 @@ def bench_worker(band):
     return worker
 
 
+def clock_event(worker, waves, event, span):
+    """Delay and slew of a bare (output, rising, reference, end) event timed from the rising clock."""
+    return worker.edge_timing(waves, worker.event_of(event, span), "case")
+
+
 def waves(final_fraction):
     """Clock ramps at 0.5 ns, Q ramps from 0 at 0.6 ns to its final level at 0.8 ns and stays."""
     time = numpy.linspace(0, 2e-9, 2001)
@@ -31,7 +36,7 @@ def waves(final_fraction):
     (0.2, 0.799, False), (0.2, 0.85, True),
 ])
 def test_output_settles_within_the_spec_band(band, final_fraction, settles):
-    found = bench_worker(band).output_event(waves(final_fraction), "Q", True, 0.55e-9, 2e-9, 0.1e-9, "case")
+    found = clock_event(bench_worker(band), waves(final_fraction), ("Q", True, 0.55e-9, 2e-9), 0.1e-9)
     assert (found is not None) == settles
     if settles:
         delay, _ = found

@@ -157,12 +157,6 @@ class Worker:
             return None
         return middle - start, slew
 
-    def output_event(self, waves, output, rising, reference, end, span, what, pin=None, pin_rising=True):
-        """Delay and slew of an output's final swing after an edge of `pin` (the clock by default), or None when
-        it does not settle."""
-        return self.edge_timing(waves, self.event_of(Event(output, rising, reference, end, pin, pin_rising), span),
-                                what)
-
     def rests(self, waves, event):
         """True when a rest event's output stays within the glitch bound of its rail through its window."""
         rail = self.vdd if event.rising else 0.0

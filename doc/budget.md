@@ -40,7 +40,7 @@ The 2-worker figures come from `taskset -c 0,1 bash .ci/run` in a clean clone of
 
 The same .ci/run in a clean clone of commit 68064cc, which split the package into one module a job and changed no trial, took 1341 s, with make sample at 1055 s and pools of 338.5 s (plain), 472.2 s (C-only) and 89.9 s (pass_fail table). Its result files equal those of the runs above in every field but the fingerprint, inputs, wall time, worker count, trial split and digest. To tell the code from the machine, `make pass-fail-table WORKERS=2` ran from an empty cache in clean clones of 68064cc and of cae3ff9 (the commit before the split) at the same time, on cores 2 and 3 and on cores 4 and 5. The pools took 125.6 s and 132.1 s for the same 1039 simulated trials, so the split did not slow the run. The 172 s over c849610 was not traced further.
 
-The same .ci/run in a clean clone of commit ac535eb, which added the latch and clock gate layouts and made the pass_fail table the C-only dlxtn_1 D setup_rising rise_constraint table, took 1104 s, with 1097 unit and flow tests in 232 s and make sample at 836 s. The pools took 304.1 s (plain dfxtp_4), 353.3 s (C-only dfxtp_4) and 53.7 s (the latch's pass_fail table, 1044 trials simulated on a 6x6 final index). The dfxtp_4 result files equal the local run's (fingerprints 02b491b1 and 87f72e32) in every field but the wall time, worker count, trial split and digest, and so does the pass_fail table's (28ad9499). The two new cells are not in the sample. The first full C-only runs of the two on 3 workers of this machine, before the window change of their design review, took 145.2 s (dlxtn_1, 4084 trials simulated and 285 from the cache) and 112.7 s (dlclkp_2, 3387 simulated and 343 from the cache).
+The same .ci/run in a clean clone of commit ac535eb, which added the latch and clock gate layouts and made the pass_fail table the C-only dlxtn_1 D setup_rising rise_constraint table, took 1104 s, with 1097 unit and flow tests in 232 s and make sample at 836 s. The pools took 304.1 s (plain dfxtp_4), 353.3 s (C-only dfxtp_4) and 53.7 s (the latch's pass_fail table, 1044 trials simulated on a 6x6 final index). The dfxtp_4 result files equal the local run's (fingerprints 02b491b1 and 87f72e32) in every field but the wall time, worker count, trial split and digest, and so does the pass_fail table's (28ad9499). A later change that only removed a worker method that tests alone called gave the same results from the cache at 44592a47, eacc6473 and 18bdfe54. The two new cells are not in the sample. The first full C-only runs of the two on 3 workers of this machine, before the window change of their design review, took 145.2 s (dlxtn_1, 4084 trials simulated and 285 from the cache) and 112.7 s (dlclkp_2, 3387 simulated and 343 from the cache).
 
 ## In-process session against a batch process a trial
 
