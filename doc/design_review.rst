@@ -46,9 +46,12 @@ survives, over 16 searches) or in simulating every clear state (CLK high is
 up to 12.0 ps, 1.0%, slower). It did not look at the extracted netlists, ss
 and ff, the hold checks of D, SCD and SCE, the latch and clock gate or
 capacitance. One more fault, found by running the bench after the review's
-fixes, follows them. Each row gives the fix now in the plan or the code (or the
-reason for none) and the test or run that covers it, or the part it comes
-with.
+fixes, follows them. Last come fifteen faults that a review of the landed
+bench found with bad-input probes on the new cell kinds and with cells of the
+kit that no description here covered, written from the kit's files as a new
+user would, and one fault that the fix of the high-enable latch showed. Each
+row gives the fix now in the plan or the code (or the reason for none) and
+the test or run that covers it, or the part it comes with.
 
 The third review covered the changes made to the plan since the second (one
 testbench template, the recorded inputs, the kit gate unit, the netlist
@@ -753,3 +756,120 @@ sets of errors until grid refinement and the unseen-point gate take them over.
      - ``tests/test_side_states.py``,
        ``test_only_the_data_pin_moves_where_it_alone_sets_the_old_state``,
        and the sdfxbp_1 run after the fix.
+   * - ``python -m vetch.liberty write`` took the statetable, test cell,
+       nextstate_type and functions from spec/cells as they stood when it ran.
+       A run of dlclkp_2 whose row ``L L : - : L`` was then edited to
+       ``L L : - : H`` gave a library with the edited row, while its comment
+       still recorded the run's description hash.
+     - medium
+     - The run records the text of its description in the result file, and
+       the writer, the kit gate and the unseen-point gate read that copy,
+       checked against the recorded hash. The unseen-point gate, which
+       simulates again, refuses a result whose description differs from
+       spec/cells.
+     - ``tests/test_writer_inputs.py`` and
+       ``test_gate_refuses_a_description_changed_since_the_run``.
+   * - The writer run without ``--leave-out-report`` and ``--points-report``
+       wrote a library with exit 0, so both gates were skipped.
+     - medium
+     - The writer refuses without both reports, naming the missing option.
+     - ``test_writer_without_a_gate_report_writes_nothing`` and
+       ``test_write_command_refuses_bad_input``.
+   * - A clock gate statetable row that contradicts its type
+       (``L L : - : H`` on a ``latch_posedge`` gate) was simulated and written.
+     - medium
+     - The spec reader checks every level of clock, enable and stored state
+       against the type, and refuses a row that contradicts, a level no row
+       covers and an edge value.
+     - ``tests/test_description_checks.py`` (statetable cases).
+   * - A scan flip-flop's test cell ``next_state = "!SCD"`` and a swapped
+       nextstate_type (D ``scan_in``, SCD ``data``) were accepted.
+     - medium
+     - Both are checked against the ff next state with the scan enable
+       inactive and active, at every level, before the first trial.
+     - ``tests/test_description_checks.py`` (scan cases).
+   * - A ``[[constraint]]`` block written twice doubled the arc's jobs in
+       silence.
+     - medium
+     - A repeated arc is refused, naming both entries.
+     - ``tests/test_description_checks.py`` (repeated arcs).
+   * - A clock gate whose output function names no internal node
+       (``GCLK = "(CLK*GATE)"``) was refused only by the writer, after the
+       whole simulation.
+     - low
+     - The spec reader refuses it.
+     - ``tests/test_description_checks.py``.
+   * - A reset flip-flop with its clear in the wrong sense (``clear =
+       "RESET_B"``) failed after 15 trials in a drive probe, whose message
+       blamed the stimulus.
+     - low
+     - One trial before the drive probes asserts the described clear and
+       releases it, and a miss names the clear and its level.
+     - ``tests/test_clear_check.py``, with a flow test on the plain dfrtp_1
+       in both senses, and the dfrtp_1 run (one trial more).
+   * - A garbled function (``Q = "(IQ"``) gave an error with neither the file
+       nor the key.
+     - low
+     - Every expression is parsed by the spec reader, and an error names the
+       file and the key.
+     - ``tests/test_description_checks.py`` (garbled expressions).
+   * - A latch whose enable is active high stopped in its capacitance step
+       with charge of the wrong sign, because the enable starts at its open
+       level (1.8 V) and its first swing falls, while the first window was
+       read as the rise.
+     - medium
+     - Each charge window is named by the way the pin moves. The trials of the
+       six cells did not change.
+     - ``tests/test_high_enable_latch.py``, with a flow test that runs
+       ``tests/cases/cells/dlxtp_1.toml`` to its result.
+   * - A falling-edge flip-flop (``clocked_on = "!CLK_N"``, falling_edge,
+       setup_falling, hold_falling) was refused before the first trial,
+       because the flip-flop layout had no stimulus for those types.
+     - medium
+     - The layout reads the active edge from ``clocked_on``, idles the clock
+       at the level the edge leaves and times the falling forms. A timing
+       type that does not fit the edge is refused. The rising flip-flops'
+       trials did not change.
+     - ``tests/test_falling_edge_flop.py``, with the recorded rising trials
+       and a flow test that runs ``tests/cases/cells/dfrtn_1.toml`` to its
+       result.
+   * - The method note said that the flip-flop layout allows no ``when`` and
+       only arcs from the clock, which dfrtp_1 contradicts.
+     - low
+     - The note's checks before the first trial now describe the layout as
+       built.
+     - The method note.
+   * - A cell left out whole still got a per-cell library holding the header
+       alone, and its make target exited 0 with no plain word.
+     - low
+     - The file says on its second line that it holds no cell and why, and
+       the writer's last line names the file and the groups that missed. The
+       README says so.
+     - ``test_write_command_with_kit_report``.
+   * - The README said that a run leaves no lock behind, but the empty lock
+       file stays.
+     - low
+     - The README says that the lock is released and its empty file stays.
+     - The README.
+   * - ``vetch/liberty/writer.py`` and ``vetch/points.py`` were over 500 lines.
+     - low
+     - The writer is split into formatting and tables, the library header and
+       the cell, and the gate's own direct measurement moved to
+       ``vetch/direct.py``.
+     - The existing writer and gate tests, which import the new modules.
+   * - The arc keys ``data`` and ``output``, and what ``clock`` means for a
+       latch and a clock gate, were documented nowhere.
+     - low
+     - The method note gives a table of a description's keys.
+     - The method note, Cell descriptions.
+   * - Found by the fix of the high-enable latch: the latch layout forced the
+       enable open in every trial, so the D capacitance of dlxtn_1 recorded
+       for GATE_N high was simulated with the latch open.
+     - low
+     - The capacitance trial of a pin other than the enable takes the enable
+       level of its side state. D of dlxtn_1 with the latch closed gives
+       2.0250 fF rise against 2.0237 fF open, so its written capacitance rose
+       by 0.06%. Which stored value a closed latch holds stays open
+       (``brief:capacitance:stored_state``).
+     - ``test_data_capacitance_with_the_latch_closed_is_simulated_closed``
+       and the dlxtn_1 run (one trial simulated).

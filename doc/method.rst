@@ -99,6 +99,60 @@ The setup group of the extracted flavour passes with 12.2 ps to spare. Its
 worst points lie at a clock slew of 1.5 ns, where our setup is later than the
 kit's by up to 68 ps.
 
+Cell descriptions
+-----------------
+
+Each cell is described by us in ``spec/cells/CELL.toml``, written from the
+kit's netlist ports and the cell's logic, never from the kit's Liberty. The
+run records the text of the description it read in its result file, and the
+writer and both gates read that copy. The keys are:
+
+========================  ===================================================================
+Key                       Meaning
+========================  ===================================================================
+``name``                  the kit's cell name
+``kind``                  ``flip_flop``, ``latch`` or ``clock_gate``, which picks the
+                          testbench layout and the state group below
+``clock``                 the input whose edges the layout times (below)
+``inputs``, ``outputs``   signal pins, each listed once
+``supplies``              each supply pin and its ``pg_type``
+``ports``                 every port in the order of the kit's ``.subckt`` line, checked
+                          against the netlist before the first trial
+``[ff]``                  flip-flop: ``state`` (two variables), ``clocked_on``,
+                          ``next_state``, and ``clear`` or ``preset`` where the cell has one
+``[latch]``               latch: ``state``, ``enable`` (an expression of the clock pin
+                          alone) and ``data_in``
+``[clock_gate]``          clock gate: ``integrated_cell`` (``latch_posedge`` or
+                          ``latch_negedge``), ``enable``, ``state`` (the internal node)
+                          and ``statetable`` rows over the clock and the enable
+``[functions]``           the function of every output, in the state variables (or the
+                          internal node of a clock gate, written as ``state_function``)
+``[nextstate_type]``      scan flip-flop: the ``nextstate_type`` of each data input
+``[test_cell]``           scan flip-flop: ``next_state`` with the scan held off, and the
+                          ``signal_type`` of the scan pins
+``[[delay]]``             a delay arc: ``pin`` (output), ``related_pin``, ``timing_type``,
+                          ``timing_sense``, ``data`` and an optional ``when``
+``[[constraint]]``        a check: ``pin`` (the constrained input), ``related_pin``,
+                          ``types`` (its timing types), ``output`` and an optional ``when``
+========================  ===================================================================
+
+The ``clock`` of each kind is:
+
+- flip-flop: the pin that ``clocked_on`` names, whose active edge captures the
+  next state (CLK, or CLK_N on a falling-edge flip-flop);
+- latch: the pin of the ``enable`` expression (GATE_N of dlxtn_1). Its
+  opening edge times the enable arc and its closing edge the checks;
+- clock gate: the clock that the gate passes to its output (CLK of dlclkp_2),
+  while ``enable`` names the gating input.
+
+A delay arc's ``data`` is the input that is moved to make the output switch.
+For an edge arc it is the pin whose value the edge carries to the output (D),
+for a latch's combinational arc it is ``data_in`` itself, for a clear arc the
+pin that asserts the clear, and for a clock gate's CLK->GCLK the enable. A
+constraint's ``output`` names the output the check is stated for. The trial
+judges the event of every output that follows the state (Q and Q_N of
+sdfxbp_1), so ``output`` is checked to be an output and is not read otherwise.
+
 Testbench
 ---------
 
@@ -131,22 +185,49 @@ which checks them before the first trial.
 Layout          Cells                       Arcs it times
 ==============  ==========================  ====================================================
 ``flip_flop``   dfxtp_4, sdfxbp_1,          CLK->Q and CLK->Q_N rising_edge, setup_rising and
-                edfxtp_1, dfrtp_1           hold_rising to the clock, each in its side states, and
-                                            the clear from RESET_B
-``latch``       dlxtn_1                     D->Q combinational with the latch open, the enable's
-                                            opening edge to Q, setup and hold to its closing edge
+                edfxtp_1, dfrtp_1,          hold_rising to the clock (falling_edge, setup_falling
+                dfrtn_1 (test case)         and hold_falling where ``clocked_on`` is the negated
+                                            clock), each in its side states, and the clear from
+                                            RESET_B
+``latch``       dlxtn_1, dlxtp_1            D->Q combinational with the latch open, the enable's
+                (test case)                 opening edge to Q, setup and hold to its closing edge
 ``clock_gate``  dlclkp_2 (latch_posedge)    CLK->GCLK combinational, GATE setup_rising and
                                             hold_rising to CLK
 ==============  ==========================  ====================================================
 
+The flip-flop layout reads the active edge from ``clocked_on``: the clock pin
+itself captures on its rise, and its negation (``!CLK_N``) on its fall. The
+clock idles at the level that its active edge leaves, low for a rising
+flip-flop and high for a falling one, so the falling form is the mirror of
+the rising one and needs no extra pulse. A timing type that does not fit the
+edge (``setup_falling`` on a rising flip-flop) is refused before the first
+trial, naming the arc. A cell with a clear runs one more trial before its
+drive probes. The described clear is asserted at levels where, without it,
+the clock edge would store a 1, the clock is pulsed, and every output must
+sit at its cleared level over the second half of the relaxed time (1 ns).
+The clear's own pins are then released, and after a second pulse every
+output must sit at its clocked level. A clear written in the wrong sense
+fails here, naming the clear and its level, instead of failing later in a
+drive probe. The falling form and the clear check run on
+``tests/cases/cells/dfrtn_1.toml``, a description we wrote of the kit's
+falling-edge flip-flop with a clear, in a flow test.
+
 The latch layout reads the level at which the latch is open from the
 ``enable`` expression, so the same code serves a latch that closes on the
 rise of its enable pin (dlxtn_1, whose ``enable`` is ``!GATE_N``) and one
-that closes on its fall. Every delay and constraint trial of a latch starts
-with the latch open, so the DC solution sets the stored value from the data
-and no initialising pulse is needed. A capacitance trial with the latch held
-closed takes whatever stored value the DC solution picks, so only one of the
-two stored values is visited there (``brief:capacitance:stored_state``).
+that closes on its fall (dlxtp_1, whose ``enable`` is ``GATE``; described in
+``tests/cases/cells/dlxtp_1.toml`` and run to its result in a flow test).
+Every delay and constraint trial of a latch starts with the latch open, so
+the DC solution sets the stored value from the data and no initialising
+pulse is needed. The capacitance trial of the enable starts at its open
+level, so on dlxtp_1 its first swing falls, and each charge window is named
+by the way the pin moves. The capacitance trial of another pin takes the
+enable level of its side state, so a state with the latch closed is
+simulated closed. Up to run fingerprint b0fc9e62 that state was simulated
+open, so the D capacitance of dlxtn_1 recorded for GATE_N high came from
+the open latch. A closed latch takes whatever stored value the DC solution
+picks, so only one of the two stored values is visited there
+(``brief:capacitance:stored_state``).
 
 Side states come from the cell's function (``vetch/logic.py``). For a
 clocked flip-flop arc they are the levels of the inputs other than the clock
@@ -556,8 +637,34 @@ is written. The checks are:
 - A delay arc's data pin is not the clock, a constraint pin is not its own
   related pin, and the pin that an edge delay, a setup or a hold moves is
   named in ``next_state`` (``data_in`` for a latch). The flip-flop layout
-  requires every arc to be timed from the cell's clock and no arc to carry a
-  ``when``, because it holds the other inputs low.
+  times every clocked arc from the cell's clock and a clear arc from the pin
+  that asserts the clear. Its side states come from the next-state function
+  and a ``when`` keeps those where it holds, so an arc whose ``when`` leaves
+  no switching state is refused. Its timing types must fit the edge of
+  ``clocked_on``. The latch layout holds every input other than its enable
+  and data low, so it refuses a ``when``.
+- Every expression of the description (functions, ``clocked_on``,
+  ``next_state``, ``clear``, ``preset``, ``enable``, ``data_in``, each
+  ``when`` and the test cell's ``next_state``) must parse, and an error names
+  the file and the key (``dfxtp_4.toml [functions] Q: '(IQ': unclosed
+  parenthesis``).
+- An arc written twice (the same pin, related pin, timing type and ``when``,
+  blanks aside) is refused, naming both entries.
+- A clock gate's statetable is checked against its type at every level of
+  clock, enable and stored state. For ``latch_posedge`` the next state
+  follows the enable while the clock is low and holds while it is high, and
+  ``latch_negedge`` the other way round. Every level must be covered by a row,
+  and a row that contradicts, or holds an edge value, is refused. Some output
+  function must name the internal node.
+- On a scan flip-flop the test cell's ``next_state`` must equal the cell's
+  next state with the scan enable inactive (low, or high where its
+  ``signal_type`` is ``test_scan_enable_inverted``), at every level of the
+  other inputs and the state. The pin typed ``scan_in`` must be the one the
+  next state follows with the scan enabled, and a pin typed ``data`` the one
+  it follows with the scan disabled. A level at which the next state holds
+  the stored value instead is allowed, so that a data pin of an enable
+  flip-flop passes.
+- A cell with a clear runs the clear check above as its first trial.
 
 Every trial of the cache carries a sha256 of its stored vectors, which is
 checked on each read. An entry that fails it, or does not parse, is removed,
@@ -984,6 +1091,34 @@ setup at 0.01 ns clock and 0.5 ns data slews in both side states and reruns
 the trials through ``ngspice -b``. Both states pass at the table's value and
 the state that gave it fails 1.5 ps short, for the rising DE (Q moves) and the
 falling DE (Q held by the glitch bound).
+
+The runs after the description checks
+-------------------------------------
+
+After the result file came to record its description, the checks of
+descriptions were added, the clear check joined the flip-flop layout and the
+latch's capacitance trial took the side state's enable level, every target of
+the six cells and of ``make sample`` was run again with the build cache of a
+run of the commit before the change (0e3f4a4) made from an empty cache. That
+run's libraries of dfxtp_4, dlxtn_1 and dfrtp_1 equal the committed ones in
+every line but the ``comment``. The runs after the change are at run
+fingerprints 39453546 (dfxtp_4), bc0042c8 (dlxtn_1), 09f48ede (dlclkp_2),
+8f2cdfc9 (sdfxbp_1), da52853f (edfxtp_1) and 1ab80d57 (dfrtp_1), C-only, with
+360bcc4d for the plain dfxtp_4 and 8c4902ba for the pass_fail table. Compared
+field by field with the runs of 0e3f4a4, their result files and both gate
+reports differ only in the inputs, fingerprint, digests, wall time, worker
+count and trial split, in the new ``description`` and ``clear_check`` fields,
+and in these:
+
+- dfrtp_1 runs its clear check, one trial, planned under ``clear check``.
+- dlxtn_1 simulated its D capacitance with GATE_N high, now with the latch
+  closed. The rise charge gives 2.0250 fF against 2.0237 fF with the latch
+  open, and the fall 2.02356 fF against 2.02351 fF, so the written D
+  capacitance rose by 0.06%.
+
+No other trial moved, no table value moved and no verdict of either gate
+changed. The committed libraries of dfxtp_4, dlxtn_1 and dfrtp_1 are from
+these runs.
 
 Static timing
 -------------

@@ -36,6 +36,19 @@ Key                     Content
                         run, comma-separated, followed by ``only`` and the named tables
                         of a run limited to them; ``criterion_settings`` is the sha256
                         of the canonical JSON of ``criterion``
+``description``         the cell description the run read, ``{"path": "spec/cells/dlclkp_2.toml",
+                        "text": ...}``, its text exactly as the file held it; its sha256
+                        is ``inputs.cell``. The writer, the kit gate and the unseen-point
+                        gate read the description from here and refuse a result without
+                        it, so an edit of spec/cells after a run never reaches its
+                        library. The unseen-point gate, which simulates again, also
+                        refuses a result whose description differs from the file that
+                        stands in spec/cells.
+``clear_check``         null for a cell without a clear; otherwise ``{"clear": "!RESET_B",
+                        "asserted": {...}, "released": {...}}``, the clear that the check
+                        trial applied before the drive probes and the input levels at
+                        which it asserted and released it (its trial stands under
+                        ``clear check`` in ``budget``)
 ``tables``              the tables the run made, out of ``capacitance``, ``constraint``
                         and ``delay``. The writer and the kit gate refuse a result that
                         lacks a table that the cell description declares.

@@ -245,9 +245,10 @@ def _fingerprint_inputs(tmp_path, monkeypatch):
     monkeypatch.setattr(kit, "liberty_path", lambda corner, spec=None: tmp_path / "kit.lib")
     monkeypatch.setattr(kit, "kit_path", lambda key, spec=None, **fields: tmp_path / f"kit.{key}")
     config = {"path": tmp_path / "config.toml", "corner": "tt"}
-    description = {"path": tmp_path / "cell.toml"}
 
+    # The description is read when a run starts, and its text is what the fingerprint follows
     def fingerprint(tables=TABLES, only=None, criterion=PUSHOUT):
+        description = {"path": tmp_path / "cell.toml", "text": (tmp_path / "cell.toml").read_text()}
         return characterise.inputs_of(tmp_path / "bench.toml", config, description, ".subckt x a\n.ends\n",
                                       str(tmp_path / "models.spice"), "ngspice-45", {}, tables, only, criterion)[1]
     return fingerprint

@@ -212,7 +212,7 @@ def described(folders, old, new):
     ('data = "D"', 'data = "Q"', "data 'Q' is not an input"),
     ('types = ["setup_rising", "hold_rising"]', "types = []", "'types' must list one or more timing_types"),
     ('types = ["setup_rising", "hold_rising"]', 'types = ["setup_risng"]', r"\['setup_risng'\] are not constraint"),
-    ('types = ["setup_rising", "hold_rising"]', 'types = ["setup_falling"]', r"no stimulus for \['setup_falling'\]"),
+    ('types = ["setup_rising", "hold_rising"]', 'types = ["setup_falling"]', r"\[\[constraint\]\] 1 \(D from CLK\): setup_falling does not fit \[ff\] clocked_on 'CLK'"),
     ('timing_sense = "non_unate"', 'timing_sense = "binate"', "timing_sense 'binate'"),
     ('Q = "IQ"', 'QN = "IQ"', r"\[functions\]: unknown keys \['QN'\]"),
     ('next_state = "D"', 'nxt_state = "D"', r"\[ff\]: unknown keys \['nxt_state'\]"),

@@ -7,7 +7,7 @@ from typing import NamedTuple
 import numpy
 import pytest
 
-from vetch import points, worker
+from vetch import direct, worker
 from vetch.criteria import criterion, trial_passes
 from vetch.settings import prepare
 from vetch.spec import SpecError, bench
@@ -87,7 +87,7 @@ def bench_worker(tmp_path, monkeypatch):
 
 
 def gate_bench(judge, waves):
-    """What points.trial_timing reads of the gate's bench, taken from the worker `judge`, with every trial
+    """What direct.trial_timing reads of the gate's bench, taken from the worker `judge`, with every trial
     running to `waves`."""
     return SimpleNamespace(run=lambda trial: waves, vdd=judge.vdd, glitch_band=judge.glitch_band,
                            settle_band=judge.settle_band, thresholds=judge.thresholds,
@@ -146,7 +146,7 @@ def test_glitch_inside_the_bound_passes_and_past_it_fails(bench_worker, form, fr
     assert worker_verdicts(judge, trial, waves) == [passes, passes]
 
     # The gate's search passes a trial with no moved output under either criterion unless trial_timing returns None
-    assert points.trial_timing(gate_bench(judge, waves), trial, judge.layout.length(SLEW)) == ({} if passes else None)
+    assert direct.trial_timing(gate_bench(judge, waves), trial, judge.layout.length(SLEW)) == ({} if passes else None)
 
 
 @pytest.mark.parametrize("placement", ["before the start", "after the end"])
@@ -159,7 +159,7 @@ def test_glitch_outside_the_window_is_not_caught(bench_worker, form, placement):
     waves = glitch_waves(trial, judge.description, judge.vdd, moment, GLITCH + 0.002)
     assert judge.rests(waves, event)
     assert worker_verdicts(judge, trial, waves) == [True, True]
-    assert points.trial_timing(gate_bench(judge, waves), trial, judge.layout.length(SLEW)) == {}
+    assert direct.trial_timing(gate_bench(judge, waves), trial, judge.layout.length(SLEW)) == {}
 
 
 @pytest.mark.parametrize("form", REST_FORMS, ids=[form.name for form in REST_FORMS])
@@ -170,7 +170,7 @@ def test_glitch_at_the_window_end_is_caught(bench_worker, form):
     waves = glitch_waves(trial, judge.description, judge.vdd, event.end, GLITCH + 0.002)
     assert not judge.rests(waves, event)
     assert worker_verdicts(judge, trial, waves) == [False, False]
-    assert points.trial_timing(gate_bench(judge, waves), trial, judge.layout.length(SLEW)) is None
+    assert direct.trial_timing(gate_bench(judge, waves), trial, judge.layout.length(SLEW)) is None
 
 
 @pytest.mark.parametrize("form", REST_FORMS, ids=[form.name for form in REST_FORMS])
@@ -180,7 +180,7 @@ def test_glitch_at_the_window_start_is_caught(bench_worker, form):
     event = trial.events[0]
     waves = glitch_waves(trial, judge.description, judge.vdd, event.settled, GLITCH + 0.002)
     assert not judge.rests(waves, event)
-    assert points.trial_timing(gate_bench(judge, waves), trial, judge.layout.length(SLEW)) is None
+    assert direct.trial_timing(gate_bench(judge, waves), trial, judge.layout.length(SLEW)) is None
 
     # Off the old rail when the measured edges begin, the worker refuses the trial itself
     with pytest.raises(TrialError, match="when the measured edges begin"):

@@ -6,11 +6,10 @@ import subprocess
 import liberty.parser
 import pytest
 
-from liberty_cases import CASES, case, command, stamped, written
+from liberty_cases import case, command, gate_options, kit_report, stamped, written
 from vetch import kit
 from vetch.liberty.reader import read_header
 from vetch.liberty.merge import MERGED, MergeError, merge
-from vetch.results import DIGEST, measured_digest
 from vetch.kit_gate import REPORT_DIGEST
 
 
@@ -196,16 +195,6 @@ def test_missing_input_writes_nothing(header, tmp_path):
 
 # WRITE COMMAND
 
-def kit_report(results, failing, change=None):
-    """A kit report on the stamped results, carrying both digests as the gate writes them."""
-    groups = sorted({arc["group"] for arc in results["arcs"]})
-    report = {"cell": results["cell"], "corner": results["corner"], "results_sha256": stamped(results)[DIGEST],
-              "groups": [{"group": group, "pass": group not in failing, "median_pct": 30.7} for group in groups]}
-    if change:
-        change(report)
-    return dict(report, **{REPORT_DIGEST: measured_digest(report, REPORT_DIGEST)})
-
-
 def stamped_case(cell, folder):
     path = folder / f"{cell}.json"
     path.write_text(json.dumps(stamped(case(cell))))
@@ -217,17 +206,21 @@ def test_write_command_with_kit_report(tmp_path):
     report = tmp_path / "kit.json"
     report.write_text(json.dumps(kit_report(results, {"CLK->Q"})))
     out = tmp_path / "lib" / "dfxtp_4.lib"
+    points = gate_options(results, tmp_path)[2:]
     run = command("write", "--results", stamped_case("dfxtp_4", tmp_path), "--corner", "tt", "--out", out,
-                  "--leave-out-report", report)
+                  "--leave-out-report", report, *points)
     assert run.returncode == 0, run.stderr
-    assert "sky130_fd_sc_hd__dfxtp_4: left out, since CLK->Q miss the kit gate" in run.stdout
+    assert (f"{out}: holds the library header and no cell, because sky130_fd_sc_hd__dfxtp_4 is left out: CLK->Q "
+            f"miss the kit gate") in run.stdout
     text = out.read_text()
     assert "cell (" not in text and "timing_type" not in text
     assert "nom_voltage" in text
+    assert "/* No cell: sky130_fd_sc_hd__dfxtp_4 is left out, because CLK->Q miss a gate." in text
 
     run = command("write", "--results", stamped_case("dfrtp_1", tmp_path), "--corner", "tt",
-                  "--out", tmp_path / "dfrtp_1.lib", "--cells", CASES)
+                  "--out", tmp_path / "dfrtp_1.lib", *gate_options(case("dfrtp_1"), tmp_path))
     assert run.returncode == 0, run.stderr
+    assert f"{tmp_path / 'dfrtp_1.lib'}: sky130_fd_sc_hd__dfrtp_1 written" in run.stdout
     assert 'when : "RESET_B"' in (tmp_path / "dfrtp_1.lib").read_text()
 
 
@@ -239,21 +232,33 @@ def test_write_command_refuses_a_kit_report_changed_after_the_gate(tmp_path):
     out = tmp_path / "dfxtp_4.lib"
     out.write_text("library (earlier) {\n}\n")
     run = command("write", "--results", stamped_case("dfxtp_4", tmp_path), "--corner", "tt", "--out", out,
-                  "--leave-out-report", path)
+                  "--leave-out-report", path, *gate_options(case("dfxtp_4"), tmp_path)[2:])
     assert run.returncode != 0
     assert f"{path}: {REPORT_DIGEST} " in run.stderr and "changed after the kit gate wrote it" in run.stderr
     assert not out.exists()
 
 
+REPORTS = ["--leave-out-report", "{kit}", "--points-report", "{points}"]
+
+
 @pytest.mark.parametrize("arguments, message", [
-    (["--results", "{cases}/nocell.json", "--corner", "tt"], "no such file"),
-    (["--results", "{garbled}", "--corner", "tt"], "not JSON"),
-    (["--results", "{stamped}", "--corner", "ss"], "corner tt, not ss"),
-    (["--results", "{stamped}", "--corner", "tt", "--leave-out-report", "{garbled}"], "not JSON"),
-    (["--results", "{stamped}", "--corner", "tt", "--leave-out-report", "{partial}"], "no verdict"),
-    (["--results", "{broken}", "--corner", "tt"], "not a finite number"),
-    (["--results", "{delay_only}", "--corner", "tt"], "a partial run without capacitance, constraint tables"),
-    (["--results", "{untold}", "--corner", "tt"], "records no list of tables"),
+    (["--results", "{missing}", "--corner", "tt", *REPORTS], "no such file"),
+    (["--results", "{garbled}", "--corner", "tt", *REPORTS], "not JSON"),
+    (["--results", "{stamped}", "--corner", "ss", *REPORTS], "corner tt, not ss"),
+    (["--results", "{stamped}", "--corner", "tt", "--leave-out-report", "{garbled}", "--points-report", "{points}"],
+     "not JSON"),
+    (["--results", "{stamped}", "--corner", "tt", "--leave-out-report", "{partial}", "--points-report", "{points}"],
+     "no verdict"),
+    (["--results", "{stamped}", "--corner", "tt", "--leave-out-report", "{kit}", "--points-report", "{missing}"],
+     "no such file"),
+    (["--results", "{broken}", "--corner", "tt", *REPORTS], "not a finite number"),
+    (["--results", "{delay_only}", "--corner", "tt", *REPORTS], "a partial run without capacitance, constraint tables"),
+    (["--results", "{untold}", "--corner", "tt", *REPORTS], "records no list of tables"),
+    (["--results", "{stamped}", "--corner", "tt"], "no --leave-out-report and no --points-report; a library is "
+                                                   "written only from the kit gate and unseen-point gate reports"),
+    (["--results", "{stamped}", "--corner", "tt", "--leave-out-report", "{kit}"], "no --points-report; a library"),
+    (["--results", "{stamped}", "--corner", "tt", "--points-report", "{points}"], "no --leave-out-report; a library"),
+    (["--results", "{undescribed}", "--corner", "tt", *REPORTS], "records no cell description"),
 ])
 def test_write_command_refuses_bad_input(tmp_path, arguments, message):
     garbled = tmp_path / "garbled.json"
@@ -272,8 +277,19 @@ def test_write_command_refuses_bad_input(tmp_path, arguments, message):
     untold = tmp_path / "untold.json"
     del results["tables"]
     untold.write_text(json.dumps(stamped(results)))
-    names = {"cases": CASES, "garbled": garbled, "partial": partial, "broken": broken, "delay_only": delay_only,
-             "untold": untold, "stamped": stamped_case("dfxtp_4", tmp_path)}
+    undescribed = tmp_path / "undescribed.json"
+    results = case("dfxtp_4")
+    del results["description"]
+    undescribed.write_text(json.dumps(stamped(results)))
+    names = {"missing": tmp_path / "nocell.json", "garbled": garbled, "partial": partial, "broken": broken,
+             "delay_only": delay_only, "untold": untold, "undescribed": undescribed,
+             "stamped": stamped_case("dfxtp_4", tmp_path)}
+
+    # Reports judge the results the command is given, so that each refusal comes from the input under test
+    chosen = names[arguments[1].strip("{}")] if arguments[1].strip("{}") in names else names["stamped"]
+    judged = json.loads(chosen.read_text()) if chosen.is_file() and chosen != garbled else case("dfxtp_4")
+    kit, points = gate_options(judged, tmp_path)[1::2]
+    names.update(kit=kit, points=points)
     out = tmp_path / "out.lib"
     run = command("write", *[argument.format(**names) for argument in arguments], "--out", out)
     assert run.returncode != 0

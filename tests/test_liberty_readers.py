@@ -6,7 +6,8 @@ import pytest
 from liberty_cases import case, stamped, written
 from vetch import kit, spec
 from vetch.liberty.reader import read_header
-from vetch.liberty.writer import library_name, write_cell
+from vetch.liberty.header import library_name
+from vetch.liberty.writer import write_cell
 
 CELLS = ["dfxtp_4", "dfrtp_1", "dlxtp_1", "dlclkp_2", "dfxtn_1"]
 

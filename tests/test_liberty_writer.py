@@ -7,7 +7,9 @@ import pytest
 from liberty_cases import described, stamped
 from vetch import kit, spec
 from vetch.liberty.reader import read_header
-from vetch.liberty.writer import GENERATED, WriterError, choose_template, number, write_cell
+from vetch.liberty.formatting import WriterError, choose_template, number
+from vetch.liberty.header import GENERATED
+from vetch.liberty.writer import write_cell
 from vetch.spec import SpecError
 
 

@@ -9,7 +9,7 @@ from liberty_cases import case, command, stamped, written
 from vetch import kit
 from vetch.liberty.merge import SHARED, MergeError, merge
 from vetch.liberty.reader import read_header
-from vetch.liberty.writer import cell_group_digest
+from vetch.liberty.header import cell_group_digest
 from vetch.results import DIGEST
 
 KIT = "sky130_fd_sc_hd__tt_025C_1v80"

@@ -5,7 +5,7 @@ import pytest
 
 from test_ngspice import run_python
 from test_settle_band import VDD, bench_worker, clock_event
-from vetch import points
+from vetch import direct
 from vetch.criteria import criterion, trial_passes
 from vetch.spec import bench
 
@@ -34,7 +34,7 @@ def test_window_check_around_the_window_end(margin, passes):
 
     # The unseen-point gate's own measurement reads the same waveform the same way
     thresholds = bench_worker(0.1).thresholds
-    own = points.event_timing(waves, "CLK", ("Q", True, CLOCK, WINDOW_END), 0.1e-9, VDD, thresholds, 0.1)
+    own = direct.event_timing(waves, "CLK", ("Q", True, CLOCK, WINDOW_END), 0.1e-9, VDD, thresholds, 0.1)
     assert (own is not None) is passes
 
 

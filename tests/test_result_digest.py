@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from liberty_cases import case, stamped
+from liberty_cases import case, gate_options, stamped
 from vetch import kit_gate
 from vetch.characterise import characterise
 from vetch.results import DIGEST, AlteredResults, check_measured, measured_digest
@@ -138,7 +138,8 @@ def test_kit_gate_passes_an_untouched_result(tmp_path):
 def test_writer_refuses_an_altered_result_and_leaves_no_library(tmp_path):
     out = tmp_path / "dfxtp_4.lib"
     good = saved(stamped(case()), tmp_path / "good.json")
-    write = run("vetch.liberty", "write", "--results", good, "--corner", "tt", "--out", out)
+    reports = gate_options(case(), tmp_path)
+    write = run("vetch.liberty", "write", "--results", good, "--corner", "tt", "--out", out, *reports)
     assert write.returncode == 0, write.stderr
     assert out.is_file()
 
@@ -146,7 +147,7 @@ def test_writer_refuses_an_altered_result_and_leaves_no_library(tmp_path):
         results = copy.deepcopy(stamped(case()))
         alter.values[0](results)
         path = saved(results, tmp_path / "altered.json")
-        write = run("vetch.liberty", "write", "--results", path, "--corner", "tt", "--out", out)
+        write = run("vetch.liberty", "write", "--results", path, "--corner", "tt", "--out", out, *reports)
         assert write.returncode == 1
         assert f"{path}: {DIGEST} {results[DIGEST]} is not the digest of the file's values" in write.stderr
         assert not out.exists()
@@ -158,7 +159,8 @@ def test_writer_refuses_a_result_without_digest(tmp_path):
     path = saved(case(), tmp_path / "unstamped.json")
     out = tmp_path / "dfxtp_4.lib"
     out.write_text("library (earlier) {\n}\n")
-    write = run("vetch.liberty", "write", "--results", path, "--corner", "tt", "--out", out)
+    write = run("vetch.liberty", "write", "--results", path, "--corner", "tt", "--out", out,
+                *gate_options(case(), tmp_path))
     assert write.returncode == 1
     assert f"{path}: records no {DIGEST}" in write.stderr
     assert not out.exists()
@@ -168,7 +170,7 @@ def test_writer_records_the_digests(tmp_path):
     results = stamped(case())
     out = tmp_path / "dfxtp_4.lib"
     write = run("vetch.liberty", "write", "--results", saved(results, tmp_path / "cell.json"), "--corner", "tt",
-                "--out", out)
+                "--out", out, *gate_options(results, tmp_path))
     assert write.returncode == 0, write.stderr
     assert f", {DIGEST} {results[DIGEST]}, cell_group_sha256 " in out.read_text()
 

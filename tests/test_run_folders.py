@@ -5,7 +5,8 @@ import pytest
 
 from vetch.characterise import characterise
 from vetch.liberty.reader import read_header
-from vetch.liberty.writer import WriterError, write_cell
+from vetch.liberty.formatting import WriterError
+from vetch.liberty.writer import write_cell
 from vetch import kit
 from vetch.spec import ROOT, cell_description
 

@@ -1,4 +1,5 @@
 import copy
+import hashlib
 import importlib.util
 import json
 import shutil
@@ -6,14 +7,16 @@ import subprocess
 
 import pytest
 
-from liberty_cases import CASES, case, command, described, stamped, written
+from liberty_cases import CASES, case, command, described, gate_options, stamped, written
 from test_liberty_readers import CELLS, complaints, header  # noqa: F401 (header is a fixture)
 from test_liberty_readers import test_opensta_reads_written_cell as opensta_reads
 from test_liberty_readers import test_yosys_reads_written_cell as yosys_reads
 from test_liberty_writer import parsed, pin_group, plain
 from vetch import spec
 from vetch.liberty.reader import group_end
-from vetch.liberty.writer import WriterError, library_name, write_cell
+from vetch.liberty.formatting import WriterError
+from vetch.liberty.header import library_name
+from vetch.liberty.writer import write_cell
 
 KIT = "sky130_fd_sc_hd__tt_025C_1v80"
 NEW_CELLS = ["sdfxbp_1", "edfxtp_1"]
@@ -268,16 +271,16 @@ def test_clear_arc_with_a_rising_table_is_refused(header):
         write_cell(stamped(results), description, header)
 
 
-def test_write_command_refuses_a_garbled_test_cell(tmp_path):
-    cells = tmp_path / "cells"
-    cells.mkdir()
-    text = (spec.ROOT / "spec" / "cells" / "sdfxbp_1.toml").read_text()
+def test_write_command_refuses_a_garbled_recorded_test_cell(tmp_path):
+    found = case("sdfxbp_1")
+    text = found["description"]["text"]
     assert 'SCD = "test_scan_in"' in text
-    (cells / "sdfxbp_1.toml").write_text(text.replace('SCD = "test_scan_in"', 'SCAN_IN = "test_scan_in"'))
+    found["description"]["text"] = text.replace('SCD = "test_scan_in"', 'SCAN_IN = "test_scan_in"')
+    found["inputs"]["cell"] = hashlib.sha256(found["description"]["text"].encode()).hexdigest()
     results = tmp_path / "sdfxbp_1.json"
-    results.write_text(json.dumps(stamped(case("sdfxbp_1"))))
+    results.write_text(json.dumps(stamped(found)))
     out = tmp_path / "sdfxbp_1.lib"
-    run = command("write", "--results", results, "--corner", "tt", "--out", out, "--cells", cells)
+    run = command("write", "--results", results, "--corner", "tt", "--out", out, *gate_options(found, tmp_path))
     assert run.returncode == 1
-    assert f"{cells / 'sdfxbp_1.toml'} [test_cell] signal_type: unknown keys ['SCAN_IN']" in run.stderr
+    assert "spec/cells/sdfxbp_1.toml as the run read it [test_cell] signal_type: unknown keys ['SCAN_IN']" in run.stderr
     assert not out.exists()

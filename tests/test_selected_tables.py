@@ -8,7 +8,7 @@ from test_refinement import FakeRunner as SyntheticRunner
 from test_verify_points import (CELL, PUSHOUT, SEARCH, FakeRunner, StubBench, fake_pool, results,  # noqa: F401
                                 write_results)
 from vetch import characterise as characterise_module
-from vetch import points
+from vetch import direct, points
 from vetch.characterise import characterise
 from vetch.points import PointsGateError
 from vetch.results import IncompleteResults, check_complete
@@ -89,9 +89,9 @@ def test_gate_refuses_a_run_that_names_no_table(fake_pool):
 def test_gate_search_under_pass_fail_stops_where_q_no_longer_rises():
     # The stub's Q rises for any lead of zero or more and settles well inside the 0.9 ns window, so pass_fail
     # finds the lead of zero where pushout finds 0.085 ns
-    found = points.direct_constraint.__wrapped__(StubBench(), "D", "setup", True, 0.1e-9, 0.1e-9, 0.05e-9, 0.02e-9,
+    found = direct.direct_constraint.__wrapped__(StubBench(), "D", "setup", True, 0.1e-9, 0.1e-9, 0.05e-9, 0.02e-9,
                                                  "stub point", PASS_FAIL, SEARCH, DRIVE)
     assert 0.0 <= found["value"] <= 0.5e-12
-    pushout = points.direct_constraint.__wrapped__(StubBench(), "D", "setup", True, 0.1e-9, 0.1e-9, 0.05e-9, 0.02e-9,
+    pushout = direct.direct_constraint.__wrapped__(StubBench(), "D", "setup", True, 0.1e-9, 0.1e-9, 0.05e-9, 0.02e-9,
                                                    "stub point", PUSHOUT, SEARCH, DRIVE)
     assert pushout["value"] > 80e-12

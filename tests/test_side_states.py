@@ -19,6 +19,7 @@ from vetch.testbench.flip_flop import FlipFlopLayout
 from vetch.testbench.sides import SideStateError, state_label, worst_of
 
 from conftest import THRESHOLDS
+from trial_waves import pwl, ramps
 from test_refinement import CELL, FakeRunner
 
 NS = 1e-9
@@ -249,17 +250,6 @@ def layout_of(cell):
                           Drive({output: DRIVE[output] for output in description["outputs"]}))
 
 
-def pwl(parameters, pin):
-    return [(0.0, parameters[parameter_name(pin, "v", 0)])] + [
-        (parameters[parameter_name(pin, "t", index)], parameters[parameter_name(pin, "v", index)])
-        for index in range(1, POINTS)]
-
-
-def ramps(parameters, pin):
-    """Each ramp of the pin as (begin, end, rising)."""
-    points = pwl(parameters, pin)
-    return [(begin, end, after > before) for (begin, before), (end, after) in zip(points, points[1:])
-            if after != before]
 
 
 def levels_at(parameters, description, moment):

@@ -1,7 +1,7 @@
 import pytest
 
 from vetch import kit_gate, spec
-from vetch.liberty import writer
+from vetch.liberty import formatting, writer
 
 KNOWN = sorted(spec.DELAY_TYPES | spec.CONSTRAINT_TYPES)
 UNKNOWN = ["min_pulse_width", "non_seq_setup_rising", "nochange_high_high", "skew_rising", "setup", "rising"]
@@ -38,4 +38,4 @@ def test_table_names_of_each_kind_are_shared():
     assert set(kit_gate.KIT_TABLES["constraint"]) == set(spec.TABLE_KINDS["constraint"])
     for kind, names in spec.TABLE_KINDS.items():
         for name in names:
-            assert writer._variables(name, "case") == spec.TABLE_VARIABLES[kind]
+            assert formatting.variables_of(name, "case") == spec.TABLE_VARIABLES[kind]

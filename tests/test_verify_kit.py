@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from liberty_cases import stamped
+from liberty_cases import record_description, stamped
 from vetch import kit, kit_gate
 from vetch.liberty.reader import KitLiberty, LibertyReadError
 from vetch.results import DIGEST, measured_digest
@@ -90,9 +90,10 @@ def setup_pair(rise_shifts, fall_shifts):
 
 def results(*arcs, flavour="plain"):
     loads = {"capacitance": 1.9e-15, "rise_capacitance": 1.8e-15, "fall_capacitance": 1.9e-15}
-    return {"cell": CELL, "corner": "tt", "kit_liberty": "sky130_fd_sc_hd__tt_025C_1v80", "flavour": flavour,
-            "config": {"name": "baseline"}, "tables": ["capacitance", "constraint", "delay"],
-            "pins": {"CLK": dict(loads), "D": dict(loads)}, "arcs": list(arcs)}
+    return record_description({"cell": CELL, "corner": "tt", "kit_liberty": "sky130_fd_sc_hd__tt_025C_1v80",
+                               "flavour": flavour, "config": {"name": "baseline"},
+                               "tables": ["capacitance", "constraint", "delay"],
+                               "pins": {"CLK": dict(loads), "D": dict(loads)}, "arcs": list(arcs)})
 
 
 def only_group(arc, kit_groups):
@@ -683,7 +684,7 @@ def test_command_refuses_a_partial_run(tmp_path, table, arcs):
     out_path = tmp_path / "cell.kit.json"
     run = run_kit(result_path, out_path)
     assert run.returncode == 1
-    assert f"a partial run without {table} tables, which {ROOT}/spec/cells/dfxtp_4.toml declares" in run.stderr
+    assert f"a partial run without {table} tables, which spec/cells/dfxtp_4.toml as the run read it declares" in run.stderr
     assert not out_path.exists() and not out_path.with_suffix(".md").exists()
 
 

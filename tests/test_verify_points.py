@@ -7,9 +7,9 @@ import numpy
 import pytest
 
 from batch import run as batch_run
-from liberty_cases import case, command, stamped
+from liberty_cases import case, command, kit_report, points_report, record_description, stamped
 from test_ngspice import run_python
-from vetch import pending, points, verify
+from vetch import direct, pending, points, verify
 from vetch.budget import BudgetError, bound_of, error_bounds
 from vetch.grid import bilinear, unseen_points
 from vetch.results import DIGEST, measured_digest
@@ -81,7 +81,7 @@ def results():
              "criterion": {"name": "pushout", "percent": 10.0, "settle_fraction": 0.1, "glitch_fraction": 0.1},
              "tables": ["capacitance", "constraint", "delay"], "drive": {"settle": DRIVE},
              "pins": {"CLK": dict(loads), "D": dict(loads)}, "arcs": arcs}
-    return stamped(found)
+    return stamped(record_description(found))
 
 
 def write_results(folder, found):
@@ -203,10 +203,10 @@ def ramps(*corners):
 
 def test_crossings_of_a_linear_ramp():
     wave = ramps((1e-9, 0.0), (2e-9, VDD))
-    assert points.crossings(TIME, wave, 0.5 * VDD, True, 0.0, 8e-9) == pytest.approx([1.5e-9], abs=1e-15)
-    assert points.crossings(TIME, wave, 0.2 * VDD, True, 0.0, 8e-9) == pytest.approx([1.2e-9], abs=1e-15)
-    assert len(points.crossings(TIME, wave, 0.5 * VDD, False, 0.0, 8e-9)) == 0
-    assert len(points.crossings(TIME, wave, 0.5 * VDD, True, 1.5e-9, 8e-9)) == 0
+    assert direct.crossings(TIME, wave, 0.5 * VDD, True, 0.0, 8e-9) == pytest.approx([1.5e-9], abs=1e-15)
+    assert direct.crossings(TIME, wave, 0.2 * VDD, True, 0.0, 8e-9) == pytest.approx([1.2e-9], abs=1e-15)
+    assert len(direct.crossings(TIME, wave, 0.5 * VDD, False, 0.0, 8e-9)) == 0
+    assert len(direct.crossings(TIME, wave, 0.5 * VDD, True, 1.5e-9, 8e-9)) == 0
 
 
 def test_output_timing_of_a_rising_and_a_falling_ramp():
@@ -214,26 +214,26 @@ def test_output_timing_of_a_rising_and_a_falling_ramp():
     falling = ramps((1.3e-9, VDD), (2.1e-9, 0.0))
 
     # 50% at 1.55 ns and 20% to 80% over 0.3 ns; 50% at 1.7 ns and 80% to 20% over 0.48 ns
-    delay, slew = points.output_timing(TIME, rising, True, 1.1e-9, 1.0e-9, 4e-9, VDD, THRESHOLDS)
+    delay, slew = direct.output_timing(TIME, rising, True, 1.1e-9, 1.0e-9, 4e-9, VDD, THRESHOLDS)
     assert delay == pytest.approx(0.45e-9, abs=1e-15)
     assert slew == pytest.approx(0.3e-9, abs=1e-15)
-    delay, slew = points.output_timing(TIME, falling, False, 1.1e-9, 1.0e-9, 4e-9, VDD, THRESHOLDS)
+    delay, slew = direct.output_timing(TIME, falling, False, 1.1e-9, 1.0e-9, 4e-9, VDD, THRESHOLDS)
     assert delay == pytest.approx(0.6e-9, abs=1e-15)
     assert slew == pytest.approx(0.48e-9, abs=1e-15)
 
     # Slew thresholds of 10% and 90% derated by 0.8 to a 20% to 80% slew
     derated = dict(THRESHOLDS, slew_lower_rise=10.0, slew_upper_rise=90.0, slew_derate=0.8)
-    _, slew = points.output_timing(TIME, rising, True, 1.1e-9, 1.0e-9, 4e-9, VDD, derated)
+    _, slew = direct.output_timing(TIME, rising, True, 1.1e-9, 1.0e-9, 4e-9, VDD, derated)
     assert slew == pytest.approx(0.4e-9 / 0.8, abs=1e-15)
 
-    with pytest.raises(points.EventError, match="no falling crossing"):
-        points.output_timing(TIME, rising, False, 1.1e-9, 1.0e-9, 4e-9, VDD, THRESHOLDS)
+    with pytest.raises(direct.EventError, match="no falling crossing"):
+        direct.output_timing(TIME, rising, False, 1.1e-9, 1.0e-9, 4e-9, VDD, THRESHOLDS)
 
 
 def test_output_timing_takes_the_final_swing():
     # A glitch to 70% of VDD and back before the output rises for good from 2.0 ns to 2.5 ns
     wave = ramps((1.3e-9, 0.0), (1.5e-9, 0.7 * VDD), (1.7e-9, 0.0), (2.0e-9, 0.0), (2.5e-9, VDD))
-    delay, slew = points.output_timing(TIME, wave, True, 1.1e-9, 1.0e-9, 4e-9, VDD, THRESHOLDS)
+    delay, slew = direct.output_timing(TIME, wave, True, 1.1e-9, 1.0e-9, 4e-9, VDD, THRESHOLDS)
     assert delay == pytest.approx(2.25e-9 - 1.1e-9, abs=1e-15)
     assert slew == pytest.approx(0.3e-9, abs=1e-15)
 
@@ -247,34 +247,34 @@ def events_waves():
 
 def test_event_timing_of_both_edges():
     waves = events_waves()
-    rise = points.event_timing(waves, "CLK", ("Q", True, 1.1e-9, 3.0e-9), 0.2e-9, VDD, THRESHOLDS, 0.1)
-    fall = points.event_timing(waves, "CLK", ("Q", False, 5.1e-9, 7.9e-9), 0.2e-9, VDD, THRESHOLDS, 0.1)
+    rise = direct.event_timing(waves, "CLK", ("Q", True, 1.1e-9, 3.0e-9), 0.2e-9, VDD, THRESHOLDS, 0.1)
+    fall = direct.event_timing(waves, "CLK", ("Q", False, 5.1e-9, 7.9e-9), 0.2e-9, VDD, THRESHOLDS, 0.1)
     assert rise == (pytest.approx(0.45e-9, abs=1e-15), pytest.approx(0.3e-9, abs=1e-15))
     assert fall == (pytest.approx(0.55e-9, abs=1e-15), pytest.approx(0.3e-9, abs=1e-15))
 
     # An event of the wrong sense ends on the wrong rail
-    assert points.event_timing(waves, "CLK", ("Q", False, 1.1e-9, 3.0e-9), 0.2e-9, VDD, THRESHOLDS, 0.1) is None
+    assert direct.event_timing(waves, "CLK", ("Q", False, 1.1e-9, 3.0e-9), 0.2e-9, VDD, THRESHOLDS, 0.1) is None
 
 
 def test_event_that_does_not_settle():
     waves = events_waves()
     waves["v(q)"] = ramps((1.3e-9, 0.0), (1.8e-9, 0.85 * VDD))
-    assert points.event_timing(waves, "CLK", ("Q", True, 1.1e-9, 3.0e-9), 0.2e-9, VDD, THRESHOLDS, 0.1) is None
-    assert points.event_timing(waves, "CLK", ("Q", True, 1.1e-9, 3.0e-9), 0.2e-9, VDD, THRESHOLDS, 0.2) is not None
+    assert direct.event_timing(waves, "CLK", ("Q", True, 1.1e-9, 3.0e-9), 0.2e-9, VDD, THRESHOLDS, 0.1) is None
+    assert direct.event_timing(waves, "CLK", ("Q", True, 1.1e-9, 3.0e-9), 0.2e-9, VDD, THRESHOLDS, 0.2) is not None
 
 
 def test_event_without_its_clock_edge():
     waves = events_waves()
-    with pytest.raises(points.EventError, match="the input does not rise"):
-        points.event_timing(waves, "CLK", ("Q", True, 2.0e-9, 3.0e-9), 0.2e-9, VDD, THRESHOLDS, 0.1)
+    with pytest.raises(direct.EventError, match="the input does not rise"):
+        direct.event_timing(waves, "CLK", ("Q", True, 2.0e-9, 3.0e-9), 0.2e-9, VDD, THRESHOLDS, 0.1)
 
 
 def test_settled_at_the_window_end():
     wave = ramps((1.0e-9, 0.0), (2.0e-9, VDD))
-    assert points.settled(TIME, wave, True, 3e-9, VDD, 0.1)
-    assert not points.settled(TIME, wave, True, 1.8e-9, VDD, 0.1)
-    assert points.settled(TIME, wave, True, 1.91e-9, VDD, 0.1)
-    assert not points.settled(TIME, wave, False, 3e-9, VDD, 0.1)
+    assert direct.settled(TIME, wave, True, 3e-9, VDD, 0.1)
+    assert not direct.settled(TIME, wave, True, 1.8e-9, VDD, 0.1)
+    assert direct.settled(TIME, wave, True, 1.91e-9, VDD, 0.1)
+    assert not direct.settled(TIME, wave, False, 3e-9, VDD, 0.1)
 
 
 # CONSTRAINT JOB ON SYNTHETIC TRIALS
@@ -341,7 +341,7 @@ PUSHOUT = {"name": "pushout", "percent": 10.0, "settle_fraction": 0.1, "glitch_f
 
 
 def stub_search(bench, guess=0.07e-9, span=0.02e-9):
-    return points.direct_constraint.__wrapped__(bench, "D", "setup", True, 0.1e-9, 0.1e-9, guess, span,
+    return direct.direct_constraint.__wrapped__(bench, "D", "setup", True, 0.1e-9, 0.1e-9, guess, span,
                                                 "D:setup_rising rise_constraint stub point", PUSHOUT, SEARCH, DRIVE)
 
 
@@ -387,11 +387,11 @@ class FakeRunner:
         FakeRunner.calls = calls
         outcomes = []
         for index, (function, arguments) in enumerate(calls):
-            if function is points.direct_delay:
+            if function is direct.direct_delay:
                 _, _, slew, load, _, _, _ = arguments
                 outcome = {"values": {name: plane_value(plane, slew, load) for name, plane in DELAY_PLANES.items()}}
             else:
-                assert function is points.direct_constraint
+                assert function is direct.direct_constraint
                 (kind, data_rising, clock_slew, data_slew), what = arguments[1:5], arguments[7]
                 key = (f"D:{kind}_rising", "rise_constraint" if data_rising else "fall_constraint")
                 assert what.startswith(f"{key[0]} {key[1]} unseen point at clock slew")
@@ -434,7 +434,7 @@ def test_gate_on_planes_passes_every_table(fake_pool):
     assert entries[("CLK->Q", "cell_fall")]["points"] == 2 * 2
     assert entries[("D:setup_rising", "rise_constraint")]["points"] == 3 * 2
     assert entries[("D:hold_rising", "fall_constraint")]["points"] == 2 * 2
-    delay_calls = [function for function, _ in FakeRunner.calls if function is points.direct_delay]
+    delay_calls = [function for function, _ in FakeRunner.calls if function is direct.direct_delay]
     assert len(delay_calls) == 3 * 2 + 2
     assert report["budget"]["CLK->Q"] == {"trials": 8, "limit": 16 * 8, "searches": 8}
     assert report["budget"]["D:setup_rising rise_constraint"] == {"trials": 6, "limit": 16 * 6, "searches": 6}
@@ -445,7 +445,7 @@ def test_gate_on_planes_passes_every_table(fake_pool):
 def test_gate_seeds_each_search_from_its_table(fake_pool):
     points.run_gate(write_results(fake_pool, results()), workers=2)
     for function, arguments in FakeRunner.calls:
-        if function is points.direct_constraint:
+        if function is direct.direct_constraint:
             kind, data_rising, clock_slew, data_slew, guess, span = arguments[1:7]
             key = (f"D:{kind}_rising", "rise_constraint" if data_rising else "fall_constraint")
             assert guess == pytest.approx(plane_value(CONSTRAINT_PLANES[key], clock_slew, data_slew), abs=1e-18)
@@ -479,6 +479,25 @@ def test_gate_refuses_results_of_other_settings(fake_pool, key, change, message)
     found = results()
     found[key] = dict(found[key], **change)
     with pytest.raises(points.PointsGateError, match=message):
+        points.run_gate(write_results(fake_pool, stamped(found)), workers=2)
+    assert FakeRunner.calls == []
+
+
+def test_gate_refuses_a_description_changed_since_the_run(fake_pool):
+    cells = fake_pool / "cells"
+    cells.mkdir()
+    text = (ROOT / "spec" / "cells" / "dfxtp_4.toml").read_text()
+    (cells / "dfxtp_4.toml").write_text(text.replace('Q = "IQ"', 'Q = "(IQ)"'))
+    with pytest.raises(points.PointsGateError, match=r"cells/dfxtp_4.toml has changed since the run, which read "
+                                                     r"spec/cells/dfxtp_4.toml; run the target again"):
+        points.run_gate(write_results(fake_pool, results()), workers=2, cells=cells)
+    assert FakeRunner.calls == []
+
+
+def test_gate_refuses_results_without_their_description(fake_pool):
+    found = results()
+    del found["description"]
+    with pytest.raises(points.PointsGateError, match="records no cell description"):
         points.run_gate(write_results(fake_pool, stamped(found)), workers=2)
     assert FakeRunner.calls == []
 
@@ -583,22 +602,10 @@ def test_command_refuses_a_worker_count(tmp_path):
 
 # WRITER
 
-def points_report(found, failing=(), change=None):
-    """A points report on the results as the gate writes it, a miss in each table named in `failing`."""
-    entries = []
-    for arc in found["arcs"]:
-        kind = "delay" if arc["timing_type"] == "rising_edge" else "constraint"
-        for name in arc["tables"]:
-            missed = (arc["group"], name) in failing
-            worst = {"index_1": 0.17e-9, "index_2": 0.17e-9, "direct": 50 * PS, "interpolated": 56 * PS,
-                     "error": (6.2 if missed else 1.0) * PS, "bound": 5 * PS, "pass": not missed}
-            entries.append({"group": arc["group"], "table": name, "kind": kind, "points": 4, "misses": int(missed),
-                            "pass": not missed, "worst": worst, "tests": [worst]})
-    report = {"gate": "points", "cell": found["cell"], "corner": found["corner"], "config": found["config"],
-              "criterion": found["criterion"], "tables": entries, "results_sha256": found[DIGEST]}
-    if change:
-        change(report)
-    return dict(report, **{REPORT_DIGEST: measured_digest(report, REPORT_DIGEST)})
+def passing_kit(found, folder):
+    path = folder / "kit.json"
+    path.write_text(json.dumps(kit_report(found)))
+    return path
 
 
 def liberty_case(folder):
@@ -613,15 +620,18 @@ def test_writer_leaves_out_a_cell_with_a_missed_table(tmp_path):
     report = tmp_path / "points.json"
     report.write_text(json.dumps(points_report(found, {("D:setup_rising", "fall_constraint")})))
     out = tmp_path / "dfxtp_4.lib"
-    run = command("write", "--results", results_path, "--corner", "tt", "--out", out, "--points-report", report)
+    run = command("write", "--results", results_path, "--corner", "tt", "--out", out, "--points-report", report,
+                  "--leave-out-report", passing_kit(found, tmp_path))
     assert run.returncode == 0, run.stderr
-    assert "sky130_fd_sc_hd__dfxtp_4: left out, since D:setup_rising miss the unseen-point gate" in run.stdout
+    assert (f"{out}: holds the library header and no cell, because sky130_fd_sc_hd__dfxtp_4 is left out: "
+            f"D:setup_rising miss the unseen-point gate") in run.stdout
     text = out.read_text()
     assert "cell (" not in text and "nom_voltage" in text
 
     # A report with every table passing leaves the cell in
     report.write_text(json.dumps(points_report(found)))
-    run = command("write", "--results", results_path, "--corner", "tt", "--out", out, "--points-report", report)
+    run = command("write", "--results", results_path, "--corner", "tt", "--out", out, "--points-report", report,
+                  "--leave-out-report", passing_kit(found, tmp_path))
     assert run.returncode == 0, run.stderr
     assert "left out" not in run.stdout
     assert "cell (" in out.read_text()
@@ -629,17 +639,14 @@ def test_writer_leaves_out_a_cell_with_a_missed_table(tmp_path):
 
 def test_writer_names_both_gates(tmp_path):
     found, results_path = liberty_case(tmp_path)
-    groups = sorted({arc["group"] for arc in found["arcs"]})
-    kit = {"cell": found["cell"], "corner": found["corner"], "results_sha256": found[DIGEST],
-           "groups": [{"group": group, "pass": group != "CLK->Q"} for group in groups]}
     kit_path = tmp_path / "kit.json"
-    kit_path.write_text(json.dumps(dict(kit, **{REPORT_DIGEST: measured_digest(kit, REPORT_DIGEST)})))
+    kit_path.write_text(json.dumps(kit_report(found, {"CLK->Q"})))
     points_path = tmp_path / "points.json"
     points_path.write_text(json.dumps(points_report(found, {("D:hold_rising", "rise_constraint")})))
     run = command("write", "--results", results_path, "--corner", "tt", "--out", tmp_path / "out.lib",
                   "--leave-out-report", kit_path, "--points-report", points_path)
     assert run.returncode == 0, run.stderr
-    assert ("left out, since CLK->Q miss the kit gate and D:hold_rising miss the unseen-point gate") in run.stdout
+    assert "left out: CLK->Q miss the kit gate and D:hold_rising miss the unseen-point gate" in run.stdout
 
 
 def other_results(report):
@@ -670,7 +677,8 @@ def test_writer_refuses_a_report(tmp_path, change, message):
     report.write_text(json.dumps(points_report(found, change=change)))
     out = tmp_path / "dfxtp_4.lib"
     out.write_text("library (earlier) {\n}\n")
-    run = command("write", "--results", results_path, "--corner", "tt", "--out", out, "--points-report", report)
+    run = command("write", "--results", results_path, "--corner", "tt", "--out", out, "--points-report", report,
+                  "--leave-out-report", passing_kit(found, tmp_path))
     assert run.returncode == 1
     assert message in run.stderr
     assert not out.exists()
@@ -684,7 +692,8 @@ def test_writer_refuses_an_edited_report(tmp_path):
     report = tmp_path / "points.json"
     report.write_text(json.dumps(edited))
     out = tmp_path / "dfxtp_4.lib"
-    run = command("write", "--results", results_path, "--corner", "tt", "--out", out, "--points-report", report)
+    run = command("write", "--results", results_path, "--corner", "tt", "--out", out, "--points-report", report,
+                  "--leave-out-report", passing_kit(found, tmp_path))
     assert run.returncode == 1
     assert f"{report}: {REPORT_DIGEST} " in run.stderr and "changed after the points gate wrote it" in run.stderr
     assert not out.exists()
@@ -789,7 +798,7 @@ def test_pending_command_on_an_edited_report(tmp_path):
 # One worker built as the gate's pool builds it; it measures in-process and prints the delay trial for a batch rerun
 MEASURE = """
 import json, sys
-from vetch import points, worker
+from vetch import direct, worker
 from vetch.settings import prepare, search_settings
 
 folder, slew, load, clock_slew, data_slew = sys.argv[1], *map(float, sys.argv[2:])
@@ -801,7 +810,7 @@ bench.use(drive)
 layout = bench.layout
 found = {"folder": str(bench.folder), "vdd": bench.vdd, "thresholds": bench.thresholds}
 
-delay = points.direct_delay("D", "Q", slew, load, drive)
+delay = direct.direct_delay("D", "Q", slew, load, drive)
 trial = layout.delay("D", slew, load, "Q")
 found["delay"] = {"values": delay["values"], "trials": delay["trials"], "parameters": trial.parameters,
                   "tran": bench.tran(trial.stop), "events": trial.events, "span": layout.length(slew)}
@@ -809,7 +818,7 @@ found["delay"] = {"values": delay["values"], "trials": delay["trials"], "paramet
 settings = search_settings(run["spec"])
 row = worker.constraint_row("D", "setup", True, clock_slew, [data_slew], run["criterion"], settings, drive)
 setup = row["values"][0]
-gate = points.direct_constraint("D", "setup", True, clock_slew, data_slew, setup + 10e-12, 20e-12,
+gate = direct.direct_constraint("D", "setup", True, clock_slew, data_slew, setup + 10e-12, 20e-12,
                                 "D:setup_rising rise_constraint flow test point", run["criterion"], settings, drive)
 found["setup"] = {"bench": setup, "bench_reference": row["references"][0]["Q"], "gate": gate["value"],
                   "reference": gate["reference"]["Q"], "trials": gate["trials"], "resolution": settings["resolution_s"]}

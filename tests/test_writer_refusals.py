@@ -3,10 +3,11 @@ import json
 
 import pytest
 
-from liberty_cases import case, command, stamped
+from liberty_cases import case, command, gate_options, stamped
 from vetch import kit, spec
 from vetch.liberty.reader import read_header
-from vetch.liberty.writer import WriterError, write_cell
+from vetch.liberty.formatting import WriterError
+from vetch.liberty.writer import write_cell
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 ARC = "results of sky130_fd_sc_hd__dfxtp_4 arc 2 (CLK->Q)"
@@ -85,13 +86,13 @@ def test_failed_write_removes_the_earlier_library(tmp_path, results, corner, mes
     good = tmp_path / "good.json"
     good.write_text(json.dumps(stamped(case())))
     out = tmp_path / "liberty" / "dfxtp_4.lib"
-    run = command("write", "--results", good, "--corner", "tt", "--out", out)
+    run = command("write", "--results", good, "--corner", "tt", "--out", out, *gate_options(case(), tmp_path))
     assert run.returncode == 0, run.stderr
     assert out.is_file()
 
     bad = tmp_path / "bad.json"
     bad.write_text(json.dumps(results()))
-    run = command("write", "--results", bad, "--corner", corner, "--out", out)
+    run = command("write", "--results", bad, "--corner", corner, "--out", out, *gate_options(results(), tmp_path))
     assert run.returncode == 1
     assert message in run.stderr
     assert list(out.parent.iterdir()) == []

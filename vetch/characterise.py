@@ -12,7 +12,7 @@ from .plan import DRIVE, plan_cell
 from .results import DIGEST, check_measured, measured_digest
 from .runner import CharacterisationError, Progress, Runner, TargetLock, check_workers
 from .settings import prepare
-from .spec import ROOT, short_name
+from .spec import ROOT, description_digest, short_name
 from .tables import (arcs_of, convergence_jobs, convergence_tables, refinement_job, search_counts, start_tables,
                      take_point)
 from .testbench import template_digest
@@ -43,13 +43,19 @@ def inputs_of(spec_path, config, description, netlist, models, version, spec, ta
         "models": files_digest([models]),
         "source": source_digest(),
         "spec": hashlib.sha256(Path(spec_path).read_bytes() + Path(config["path"]).read_bytes()).hexdigest(),
-        "cell": hashlib.sha256(Path(description["path"]).read_bytes()).hexdigest(),
+        "cell": description_digest(description),
         "netlist": sha256_text(netlist),
         "ngspice": version,
         "kit_liberty": hashlib.sha256(kit.liberty_path(config["corner"], spec).read_bytes()).hexdigest(),
         "lef": hashlib.sha256(kit.kit_path("lef", spec).read_bytes()).hexdigest(),
     }
     return inputs, sha256_text(json.dumps(inputs, sort_keys=True))
+
+
+def project_path(path):
+    """A path inside the project as it stands in the tree, so that result files of two clones compare equal."""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 def result_path(cell, config_name, criterion_name, out=None):
@@ -80,9 +86,9 @@ def _characterise(cell, config_name, criterion_name, workers, spec_path, out, ta
     shutil.rmtree(job["run_folder"], ignore_errors=True)
     remove_orphans(job["cache_folder"])
     with Runner(job, workers, run["spec"]["limits"]["session_restarts"]) as runner:
-        # One count over the probes and the tables, so the last line agrees with the run's summary
-        progress = Progress(f"{short_name(cell)} {config_name} {criterion_name}", plan.probe_names + plan.names,
-                            started)
+        # One count over the clear check, the probes and the tables, so the last line agrees with the run's summary
+        progress = Progress(f"{short_name(cell)} {config_name} {criterion_name}",
+                            plan.check_names + plan.probe_names + plan.names, started)
         measured = starting_tables(runner, plan, run, progress)
         refine_tables(runner, plan, run, measured, progress)
         sample_tables(runner, plan, run, measured, progress)
@@ -103,19 +109,24 @@ def counted(progress, budget, keys):
 
 
 def starting_tables(runner, plan, run, progress):
-    """Drive probes, then every starting row, comparison row and capacitance job, with the drive they measured.
-    Returns what later stages add to."""
-    probed = runner.map(plan.probes, counted(progress, plan.budget, ["drive probes"] * len(plan.probes)))
+    """The clear check, drive probes, then every starting row, comparison row and capacitance job, with the drive
+    they measured. Returns what later stages add to."""
+    checked = []
+    if plan.checks:
+        checked = runner.map(plan.checks, counted(progress, plan.budget, ["clear check"] * len(plan.checks)))
+    probed = runner.map(plan.probes, counted(progress.after(len(plan.checks)), plan.budget,
+                                             ["drive probes"] * len(plan.probes)))
     drive = {}
     for (output, load), outcome in zip(plan.probe_labels, probed):
         drive.setdefault(output, []).append([load, outcome["settle"]])
     calls = [(function, tuple(drive if argument is DRIVE else argument for argument in arguments))
              for function, arguments in plan.calls]
-    outcomes = runner.map(calls, counted(progress.after(len(plan.probes)), plan.budget,
+    outcomes = runner.map(calls, counted(progress.after(len(plan.checks) + len(plan.probes)), plan.budget,
                                          [label[3] for label in plan.labels]))
     subjects = start_tables(plan.labels, outcomes, plan.delay_grids, run["description"], plan.constraint_grids,
                             plan.bounds, plan.converge["sample"], plan.comparison, plan.states)
-    return {"drive": drive, "probed": probed, "outcomes": outcomes, "subjects": subjects, "later": []}
+    return {"drive": drive, "checked": checked, "probed": probed, "outcomes": outcomes, "subjects": subjects,
+            "later": []}
 
 
 def refine_tables(runner, plan, run, measured, progress):
@@ -203,7 +214,7 @@ def capacitance_entries(labels, outcomes, description):
 
 def result_of(run, plan, measured, elapsed, workers):
     cell, config, description = run["description"]["name"], run["config"], run["description"]
-    every = measured["outcomes"] + measured["probed"] + measured["later"]
+    every = measured["outcomes"] + measured["checked"] + measured["probed"] + measured["later"]
     versions = {outcome["ngspice"] for outcome in every}
     if not versions:
         raise CharacterisationError(f"{cell}: no trial ran")
@@ -222,6 +233,9 @@ def result_of(run, plan, measured, elapsed, workers):
         "flavour": config["flavour"],
         "criterion": run["criterion"], "fingerprint": fingerprint, "inputs": inputs, "tables": plan.wanted,
         "only": plan.only, "drive": {"settle": measured["drive"], "probes": probes},
+        "clear_check": next(({key: outcome[key] for key in ("clear", "asserted", "released")}
+                             for outcome in measured["checked"]), None),
+        "description": {"path": project_path(description["path"]), "text": description["text"]},
         "pins": pins, "capacitance_states": details, "arcs": arcs_of(measured["subjects"], description),
         "trials": trials,
         "comparison_grid": {kind: plan.comparison[kind] for kind in ("constraint", "delay")},

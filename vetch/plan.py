@@ -86,7 +86,8 @@ def kit_grid(cell, corner, pin, related_pin, timing_type, when=None, spec=None):
 @dataclass
 class Plan:
     """The jobs of a run and what they are measured on. `labels[i]` says what `calls[i]` measures, `names[i]`
-    names it in progress lines, and the budget holds every table's planned searches."""
+    names it in progress lines, and the budget holds every table's planned searches. The checks run before the
+    drive probes, and the probes before the calls."""
 
     wanted: list
     only: list
@@ -99,6 +100,8 @@ class Plan:
     converge: dict
     budget: Budget
     states: dict = field(default_factory=dict)
+    checks: list = field(default_factory=list)
+    check_names: list = field(default_factory=list)
     probes: list = field(default_factory=list)
     probe_labels: list = field(default_factory=list)
     probe_names: list = field(default_factory=list)
@@ -108,8 +111,8 @@ class Plan:
 
 
 def plan_cell(run, tables, only=None):
-    """The run's kit grids, comparison grid, drive probes, starting rows and capacitance jobs, with the trial
-    plan of each table. Nothing is simulated."""
+    """The run's kit grids, comparison grid, clear check, drive probes, starting rows and capacitance jobs, with
+    the trial plan of each table. Nothing is simulated."""
     spec, description, where = run["spec"], run["description"], str(run["spec_path"])
     if only is not None:
         only = sorted(set(only))
@@ -124,6 +127,7 @@ def plan_cell(run, tables, only=None):
     layout = layout_class(description)
     plan.states = {section: [layout.arc_states(description, section, arc) for arc in description.get(section, [])]
                    for section in ("delay", "constraint")}
+    clear_checks(plan, description)
     drive_probes(plan, description, probe_settings(spec))
     delay_jobs(plan)
     constraint_jobs(plan, description, run["criterion"])
@@ -160,6 +164,17 @@ def check_comparison(run, comparison, grids):
         check_inside(comparison["delay"], grid, "delay", f"{where} ({delay_key(arc)})")
     for (pin, timing_type), grid in constraint_grids.items():
         check_inside(comparison["constraint"], grid, "constraint", f"{where} ({pin}:{timing_type})")
+
+
+def clear_checks(plan, description):
+    """One trial of the described clear of a flip-flop that has one, so that a clear of the wrong sense is named
+    before any probe or table is blamed for it."""
+    clear = description.get("ff", {}).get("clear")
+    if description.get("kind") != "flip_flop" or clear is None:
+        return
+    plan.checks.append((worker.clear_check, ()))
+    plan.check_names.append(f"clear check of {clear!r}")
+    plan.budget.plan("clear check", 1)
 
 
 def drive_probes(plan, description, settings):

@@ -1,7 +1,7 @@
 import hashlib
 import json
 
-from .spec import SpecError
+from .spec import SpecError, description_digest, description_from_text
 
 TABLES = ("delay", "constraint", "capacitance")
 DIGEST = "measured_sha256"
@@ -82,3 +82,21 @@ def check_complete(results, description, where):
     pins = set(description["inputs"]) - set(results.get("pins") or {})
     if pins:
         raise IncompleteResults(f"{where}: no capacitance for pins {sorted(pins)}")
+
+
+# DESCRIPTION THE RUN USED
+
+def recorded_description(results, where):
+    """The cell description that a run recorded, checked against the hash in its inputs. Every step after the run
+    reads this one, never the file that stands in spec/cells by then."""
+    recorded = results.get("description") if isinstance(results, dict) else None
+    if not isinstance(recorded, dict) or not all(isinstance(recorded.get(key), str) for key in ("path", "text")):
+        raise IncompleteResults(f"{where}: records no cell description, so nothing can be written or judged from the "
+                                f"description that the run used; run the target again")
+    source = f"{recorded['path']} as the run read it"
+    description = description_from_text(results.get("cell"), recorded["text"], source)
+    inputs = results.get("inputs") if isinstance(results.get("inputs"), dict) else {}
+    if inputs.get("cell") != description_digest(description):
+        raise AlteredResults(f"{where}: the recorded description of {recorded['path']} has sha256 "
+                             f"{description_digest(description)}, not the run's {inputs.get('cell')}")
+    return description

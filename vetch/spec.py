@@ -1,9 +1,12 @@
+import hashlib
 import itertools
 import math
 import os
 import re
 import tomllib
 from pathlib import Path
+
+from .logic import LogicError, evaluate, names as expression_names
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -20,6 +23,9 @@ STATE_GROUPS = {"flip_flop": ("ff", ("clocked_on", "next_state")), "latch": ("la
                 "clock_gate": ("clock_gate", ("integrated_cell", "enable", "statetable"))}
 CLOCK_GATE_TYPES = {"latch_posedge", "latch_negedge"}
 STATETABLE_VALUES = ({"L", "H", "-", "R", "F", "~R", "~F"}, {"L", "H", "-"}, {"L", "H", "-", "N", "X"})  # inputs, state, next
+OPEN_CLOCK_LEVELS = {"latch_posedge": "L", "latch_negedge": "H"}
+STATE_EXPRESSIONS = {"flip_flop": ("clocked_on", "next_state", "clear", "preset"),
+                     "latch": ("enable", "data_in", "clear", "preset"), "clock_gate": ()}
 TABLE_KINDS = {
     "delay": ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
     "constraint": ("rise_constraint", "fall_constraint"),
@@ -34,6 +40,7 @@ TABLE_VARIABLES = {
 CELL_KEYS = {"name", "kind", "clock", "inputs", "outputs", "supplies", "ports", "ff", "latch", "clock_gate", "functions",
              "nextstate_type", "test_cell", "delay", "constraint"}
 NEXTSTATE_TYPES = {"data", "preset", "clear", "load", "scan_in", "scan_enable"}
+SCAN_ENABLE_SIGNALS = {"test_scan_enable": False, "test_scan_enable_inverted": True}  # signal_type: inactive level
 SIGNAL_TYPES = {"test_scan_in", "test_scan_in_inverted", "test_scan_out", "test_scan_out_inverted", "test_scan_enable",
                 "test_scan_enable_inverted", "test_scan_clock", "test_scan_clock_a", "test_scan_clock_b", "test_clock"}
 ARC_PINS = (
@@ -124,10 +131,20 @@ def _pin_of(table, key, pins, what, where):
     return value
 
 
+def _parsed(value, where, key):
+    """The names of a Liberty expression of the description, which must parse."""
+    if not isinstance(value, str):
+        raise SpecError(f"{where}: {key} {value!r} is not an expression")
+    try:
+        return expression_names(value)
+    except LogicError as error:
+        raise SpecError(f"{where} {key}: {error}") from None
+
+
 def _when(arc, inputs, where):
     if arc.get("when") is None:
         return
-    strangers = set(re.findall(r"[A-Za-z_]\w*", str(arc["when"]))) - set(inputs)
+    strangers = _parsed(arc["when"], where, "when") - set(inputs)
     if strangers:
         raise SpecError(f"{where}: when {arc['when']!r} names {sorted(strangers)}, which are not inputs")
 
@@ -167,12 +184,18 @@ def check_description(description, where):
     _unknown(state, {"state", *required, *STATE_OPTIONS}, f"{where} [{group}]")
     for key in ("state", *required):
         require(state, key, f"{where} [{group}]")
-    if kind == "clock_gate":
-        check_clock_gate(state, description["clock"], inputs, ports, f"{where} [{group}]")
+    for key in STATE_EXPRESSIONS[kind]:
+        if state.get(key) is not None:
+            _parsed(state[key], f"{where} [{group}]", key)
     functions = description.get("functions", {})
     _unknown(functions, set(outputs), f"{where} [functions]")
-    for output in outputs:
-        require(functions, output, f"{where} [functions]")
+    read = {output: _parsed(require(functions, output, f"{where} [functions]"), f"{where} [functions]", output)
+            for output in outputs}
+    if kind == "clock_gate":
+        check_clock_gate(state, description["clock"], inputs, ports, f"{where} [{group}]")
+        if not any(state["state"] in found for found in read.values()):
+            raise SpecError(f"{where} [functions]: no output function names the clock gate's state {state['state']}, "
+                            f"so no output is gated by the latched enable")
     check_test_cell(description, kind, inputs, outputs, where)
 
     # ARCS
@@ -186,11 +209,28 @@ def check_description(description, where):
             _when(arc, inputs, arc_where)
             _timing_types(section, arc, arc_where)
             _moved_pins(section, arc, description["clock"], (group, required[1], state[required[1]]), arc_where)
+    _repeated_arcs(description, where)
+
+
+def _repeated_arcs(description, where):
+    """Two blocks of one section that describe the same arc would run its jobs twice."""
+    for section in ("delay", "constraint"):
+        seen = {}
+        for number, arc in enumerate(description.get(section, []), start=1):
+            when = None if arc.get("when") is None else re.sub(r"\s", "", arc["when"])
+            types = arc["types"] if section == "constraint" else [arc["timing_type"]]
+            for timing_type in types:
+                key = (arc["pin"], arc["related_pin"], timing_type, when)
+                if key in seen:
+                    condition = "" if when is None else f" when {arc['when']!r}"
+                    raise SpecError(f"{where}: [[{section}]] {seen[key]} and [[{section}]] {number} both describe the "
+                                    f"{timing_type} arc of {arc['pin']} to {arc['related_pin']}{condition}")
+                seen[key] = number
 
 
 def check_test_cell(description, kind, inputs, outputs, where):
     """nextstate_type on inputs of a flip-flop, and a test_cell whose next_state names inputs and whose
-    signal_type marks pins of the cell."""
+    signal_type marks pins of the cell, both checked against the [ff] next_state."""
     types = description.get("nextstate_type")
     if types is not None:
         if kind != "flip_flop" or not isinstance(types, dict) or not types:
@@ -200,27 +240,114 @@ def check_test_cell(description, kind, inputs, outputs, where):
         if strange:
             raise SpecError(f"{where} [nextstate_type]: {strange} are not nextstate_type values")
     test = description.get("test_cell")
-    if test is None:
-        return
-    test_where = f"{where} [test_cell]"
-    if kind != "flip_flop" or not isinstance(test, dict):
-        raise SpecError(f"{test_where}: a test_cell describes a flip-flop with its scan held off")
-    _unknown(test, {"next_state", "signal_type"}, test_where)
-    strangers = set(re.findall(r"[A-Za-z_]\w*", str(require(test, "next_state", test_where)))) - set(inputs)
-    if strangers:
-        raise SpecError(f"{test_where}: next_state names {sorted(strangers)}, which are not inputs")
-    signals = require(test, "signal_type", test_where)
-    if not isinstance(signals, dict) or not signals:
-        raise SpecError(f"{test_where}: signal_type maps pins to their test signal types")
-    _unknown(signals, set(inputs) | set(outputs), f"{test_where} signal_type")
-    strange = sorted(value for value in signals.values() if value not in SIGNAL_TYPES)
-    if strange:
-        raise SpecError(f"{test_where}: {strange} are not signal_type values")
+    if test is not None:
+        test_where = f"{where} [test_cell]"
+        if kind != "flip_flop" or not isinstance(test, dict):
+            raise SpecError(f"{test_where}: a test_cell describes a flip-flop with its scan held off")
+        _unknown(test, {"next_state", "signal_type"}, test_where)
+        strangers = _parsed(require(test, "next_state", test_where), test_where, "next_state") - set(inputs)
+        if strangers:
+            raise SpecError(f"{test_where}: next_state names {sorted(strangers)}, which are not inputs")
+        signals = require(test, "signal_type", test_where)
+        if not isinstance(signals, dict) or not signals:
+            raise SpecError(f"{test_where}: signal_type maps pins to their test signal types")
+        _unknown(signals, set(inputs) | set(outputs), f"{test_where} signal_type")
+        strange = sorted(value for value in signals.values() if value not in SIGNAL_TYPES)
+        if strange:
+            raise SpecError(f"{test_where}: {strange} are not signal_type values")
+    if types is not None or test is not None:
+        _scan_function(description, types or {}, test, inputs, where)
+
+
+def _scan_function(description, types, test, inputs, where):
+    """With the scan enable at its inactive level the [ff] next_state must equal the test_cell next_state. The
+    next state must follow the scan_in pin with scan enabled and each data pin with scan disabled."""
+    ff = require(description, "ff", where)
+    function = require(ff, "next_state", f"{where} [ff]")
+    named = _parsed(function, f"{where} [ff]", "next_state")
+    state = ff.get("state")
+    if not (isinstance(state, list) and len(state) == 2 and all(isinstance(name, str) for name in state)):
+        state = []
+    order = [*inputs, *state]
+
+    # SCAN ENABLE AND ITS INACTIVE LEVEL
+    signals = test["signal_type"] if test is not None else {}
+    enables = sorted({pin for pin, value in types.items() if value == "scan_enable"}
+                     | {pin for pin, value in signals.items() if value in SCAN_ENABLE_SIGNALS and pin in inputs})
+    if len(enables) > 1:
+        raise SpecError(f"{where}: {enables} are each marked as the scan enable (nextstate_type scan_enable or "
+                        f"signal_type test_scan_enable), and a scan flip-flop has one")
+    disabled = {enable: SCAN_ENABLE_SIGNALS.get(signals.get(enable), False) for enable in enables}
+    enabled = {enable: not level for enable, level in disabled.items()}
+    mode = {True: " with scan enabled", False: " with scan disabled"} if enables else {True: "", False: ""}
+
+    # TEST CELL
+    if test is not None:
+        held = test["next_state"]
+        differ = [values for values in _levels(named | expression_names(held), order, state, disabled)
+                  if evaluate(function, values) != evaluate(held, values)]
+        if differ:
+            raise SpecError(f"{where} [test_cell]: next_state {held!r} is not [ff] next_state {function!r}"
+                            f"{mode[False]}; they differ at {_level_list(differ, order, state)}")
+
+    # NEXTSTATE TYPES
+    for pin, role in types.items():
+        if role not in ("data", "scan_in"):
+            continue
+        if role == "scan_in" and not enables:
+            raise SpecError(f"{where} [nextstate_type] {pin}: a scan_in pin needs a scan enable (nextstate_type "
+                            f"scan_enable or signal_type test_scan_enable)")
+        if pin in enables:
+            raise SpecError(f"{where} [nextstate_type] {pin}: {role} on the scan enable")
+        fixed = enabled if role == "scan_in" else disabled
+        differ = _unfollowed(function, pin, named, order, state, fixed)
+        if differ:
+            raise SpecError(f"{where} [nextstate_type] {pin}: a {role} pin must be followed by the next state"
+                            f"{mode[role == 'scan_in']}, but [ff] next_state {function!r} differs from {pin} at "
+                            f"{_level_list(differ, order, state)}")
+
+
+def _levels(named, order, state, fixed):
+    """Every level of the named pins and state variables with `fixed` held. The second state variable is the
+    complement of the first."""
+    tied = state[1] if state else None
+    if tied in named:
+        named = named | {state[0]}
+    free = [name for name in order if name in named and name not in fixed and name != tied]
+    free += sorted(named - set(free) - set(fixed) - {tied})
+    for levels in itertools.product((False, True), repeat=len(free)):
+        values = dict(fixed, **dict(zip(free, levels)))
+        if state and state[0] in values:
+            values[tied] = not values[state[0]]
+        yield values
+
+
+def _unfollowed(function, pin, named, order, state, fixed):
+    """Levels at which the next state neither follows `pin` nor holds the stored state (a load enable low). Where
+    it follows `pin` at no level, every level at which it differs from `pin`."""
+    wrong, differ, follows = [], [], False
+    for values in _levels(named - {pin}, order, state, fixed):
+        low, high = (evaluate(function, dict(values, **{pin: level})) for level in (False, True))
+        holds = bool(state) and state[0] in values and low == high == values[state[0]]
+        follows = follows or (not low and high)
+        differ += [dict(values, **{pin: level}) for level, value in ((False, low), (True, high)) if value != level]
+        if (low or not high) and not holds:
+            wrong += [dict(values, **{pin: level}) for level, value in ((False, low), (True, high)) if value != level]
+    return wrong or ([] if follows else differ)
+
+
+def _level_list(found, order, state):
+    tied = state[1] if state else None
+    rank = {name: position for position, name in enumerate(order)}
+    texts = [" ".join(f"{name}={'H' if values[name] else 'L'}"
+                      for name in sorted(values, key=lambda name: (rank.get(name, len(rank)), name)) if name != tied)
+             for values in found]
+    return "; ".join(texts)
 
 
 def check_clock_gate(body, clock, inputs, pins, where):
     """An integrated clock gate: its type, an enable input other than the clock, one internal node as its state and
-    a statetable over the clock and the enable."""
+    a statetable over the clock and the enable that its type allows."""
     if body["integrated_cell"] not in CLOCK_GATE_TYPES:
         raise SpecError(f"{where}: integrated_cell {body['integrated_cell']!r} is not one of {sorted(CLOCK_GATE_TYPES)}")
     if body["enable"] not in inputs or body["enable"] == clock:
@@ -230,6 +357,7 @@ def check_clock_gate(body, clock, inputs, pins, where):
     rows = body["statetable"]
     if not isinstance(rows, list) or not rows:
         raise SpecError(f"{where}: statetable must list its rows")
+    table = []
     for row in rows:
         fields = [field.split() for field in str(row).split(":")]
         if len(fields) != 3 or len(fields[0]) != 2 or len(fields[1]) != 1 or len(fields[2]) != 1:
@@ -238,6 +366,34 @@ def check_clock_gate(body, clock, inputs, pins, where):
         strange = [value for field, allowed in zip(fields, STATETABLE_VALUES) for value in field if value not in allowed]
         if strange:
             raise SpecError(f"{where}: statetable row {row!r} holds {strange}, which are not statetable values")
+        table.append((*fields[0], *fields[1], *fields[2], row))
+    _statetable_rows(table, body, clock, where)
+
+
+def _statetable_rows(table, body, clock, where):
+    """Every level of the clock, the enable and the stored state is covered, and every row that covers it gives
+    the next state of the gate's latch. The latch is level-sensitive, so a row that holds an edge is refused."""
+    kind, enable, node = body["integrated_cell"], body["enable"], body["state"]
+    for *inputs, _, _, row in table:
+        edges = [value for value in inputs if value not in ("L", "H", "-")]
+        if edges:
+            raise SpecError(f"{where}: statetable row {row!r} holds the edge {edges[0]}, but a {kind} clock gate "
+                            f"latches its enable by level, so its rows hold levels only")
+    open_level = OPEN_CLOCK_LEVELS[kind]
+    for levels in itertools.product("LH", repeat=3):
+        clock_level, enable_level, stored = levels
+        expected = enable_level if clock_level == open_level else stored
+        level = f"{clock}={clock_level} {enable}={enable_level} {node}={stored}"
+        covering = [entry for entry in table if all(value in ("-", actual) for value, actual in zip(entry[:3], levels))]
+        if not covering:
+            raise SpecError(f"{where}: no statetable row covers {level}")
+        for *_, next_value, row in covering:
+            if (stored if next_value == "N" else next_value) != expected:
+                reason = (f"follows {enable} while {clock} is {'low' if open_level == 'L' else 'high'}"
+                          if clock_level == open_level else
+                          f"holds while {clock} is {'high' if open_level == 'L' else 'low'}")
+                raise SpecError(f"{where}: statetable row {row!r} gives {next_value} at {level}, but the {kind} "
+                                f"latch {reason}, so the next {node} is {expected}")
 
 
 def _moved_pins(section, arc, clock, captured, where):
@@ -279,13 +435,33 @@ def _timing_types(section, arc, where):
 
 def cell_description(cell, folder=None):
     path = Path(folder or ROOT / "spec" / "cells") / f"{short_name(cell)}.toml"
-    description = read_toml(path)
-    require(description, "name", str(path))
+    if not path.is_file():
+        raise SpecError(f"{path}: no such file")
+    try:
+        text = path.read_bytes().decode()
+    except UnicodeDecodeError as error:
+        raise SpecError(f"{path}: not UTF-8 text ({error})") from None
+    return description_from_text(cell, text, str(path))
+
+
+def description_from_text(cell, text, path):
+    """A cell description from the text of its file, checked. The text is kept with it, so that a run records
+    exactly the description it used."""
+    try:
+        description = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{path}: {error}") from None
+    require(description, "name", path)
     if description["name"] != cell and short_name(description["name"]) != short_name(cell):
         raise SpecError(f"{path}: describes {description['name']}, not {cell}")
-    check_description(description, str(path))
-    description["path"] = str(path)
+    check_description(description, path)
+    description["path"] = path
+    description["text"] = text
     return description
+
+
+def description_digest(description):
+    return hashlib.sha256(description["text"].encode()).hexdigest()
 
 
 def configuration(name, folder=None, bench_spec=None):

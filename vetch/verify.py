@@ -5,9 +5,9 @@ from pathlib import Path
 
 from .kit_gate import KitGateError, kit_bounds, kit_library, kit_line, kit_load_results, kit_markdown, kit_report
 from .points import points_line, points_markdown, run_gate
-from .results import check_complete
+from .results import check_complete, recorded_description
 from .runner import Stopped, TargetLock, check_workers, stop_on_signals
-from .spec import SpecError, bench, cell_description
+from .spec import SpecError, bench
 
 
 # KIT GATE
@@ -26,7 +26,7 @@ def kit_main(arguments):
             raise KitGateError(f"{arguments.results}: kit_liberty {results['kit_liberty']} is not the kit's {library.name}")
         groups = library.timing_groups(results["cell"])
         report = kit_report(results, groups, kit_bounds(spec, results.get("flavour")))
-        check_complete(results, cell_description(results["cell"], arguments.cells), arguments.results)
+        check_complete(results, recorded_description(results, arguments.results), arguments.results)
     except (KitGateError, SpecError) as error:
         print(f"vetch verify kit: {error}", file=sys.stderr)
         return 1
@@ -75,7 +75,6 @@ def main(argv=None):
     kit_command.add_argument("--results", required=True)
     kit_command.add_argument("--out", required=True)
     kit_command.add_argument("--spec")
-    kit_command.add_argument("--cells", help="folder of cell descriptions (default spec/cells)")
     kit_command.set_defaults(run=kit_main)
 
     points_command = commands.add_parser("points", help="compare each table with direct runs at its unseen points")
@@ -83,7 +82,8 @@ def main(argv=None):
     points_command.add_argument("--out", required=True)
     points_command.add_argument("--workers", type=int, default=2)
     points_command.add_argument("--spec")
-    points_command.add_argument("--cells", help="folder of cell descriptions (default spec/cells)")
+    points_command.add_argument("--cells", help="folder of the cell descriptions that the gate simulates with "
+                                                "(default spec/cells)")
     points_command.set_defaults(run=points_main)
 
     arguments = parser.parse_args(argv)

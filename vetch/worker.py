@@ -191,6 +191,30 @@ class Worker:
         return entered - start
 
 
+def held_misses(waves, holds, vdd, band):
+    """The holds whose output strays more than `band` of VDD from its rail within the hold's span, each with the
+    level furthest from the rail. A missing vector, or a span outside the run, fails."""
+    misses = []
+    for hold in holds:
+        name = f"v({hold.output.lower()})"
+        absent = [vector for vector in ("time", name) if vector not in waves]
+        if absent:
+            raise MeasureError(f"no vector {', '.join(absent)} to judge {hold.output}")
+        time, wave = numpy.asarray(waves["time"], dtype=float), numpy.asarray(waves[name], dtype=float)
+        if len(time) < 2 or len(wave) != len(time):
+            raise MeasureError(f"{name} holds {len(wave)} samples against {len(time)} of time")
+        if not time[0] <= hold.begin < hold.end <= time[-1] * (1 + 1e-9):
+            raise MeasureError(f"span {hold.begin * 1e9:.4f} to {hold.end * 1e9:.4f} ns of {hold.output} is not "
+                               f"inside the run, {time[0] * 1e9:.4f} to {time[-1] * 1e9:.4f} ns")
+        inner = (time > hold.begin) & (time < hold.end)
+        levels = numpy.concatenate((numpy.interp([hold.begin, hold.end], time, wave), wave[inner]))
+        rail = vdd if hold.high else 0.0
+        worst = float(levels[numpy.argmax(numpy.abs(levels - rail))])
+        if abs(worst - rail) > band * vdd:
+            misses.append((hold, worst))
+    return misses
+
+
 # JOBS RUN IN A WORKER PROCESS
 WORKER = None
 FAILURE = None
@@ -243,6 +267,29 @@ def _counted(function):
         result["ngspice"] = WORKER.version
         return result
     return wrapped
+
+
+@_counted
+def clear_check(worker):
+    """The described clear against the netlist, in one trial before the drive probes: every output at its cleared
+    level while the clear is asserted, and at the clocked level once it is released."""
+    from .testbench.flip_flop import clear_levels
+
+    layout = worker.layout
+    trial = layout.clear_check()
+    waves = worker.run(trial)
+    try:
+        misses = held_misses(waves, trial.events, worker.vdd, worker.settle_band)
+    except MeasureError as error:
+        raise worker.failure(trial, f"{trial.what}: {error}") from None
+    if misses:
+        hold, level = misses[0]
+        raise worker.failure(trial, f"{trial.what}: {hold.reason} ({hold.output} reaches {level:.4f} V between "
+                                    f"{hold.begin * 1e9:.4f} and {hold.end * 1e9:.4f} ns, more than "
+                                    f"{100 * worker.settle_band:g}% of VDD from its rail, [criteria] "
+                                    f"settle_fraction); {trial.setting}")
+    asserted, released = clear_levels(layout.description, trial.what)
+    return {"clear": layout.clear, "asserted": asserted, "released": released}
 
 
 @_counted
@@ -427,5 +474,9 @@ def capacitance(worker, pin, side):
     start, end = trial.events["fall"]
     fall = charge(waves["time"], current, start, end) / worker.vdd
     if not (rise > 0 and fall > 0):
-        raise worker.failure(trial, f"{trial.what}: charge has the wrong sign (rise {rise:.3g} F, fall {fall:.3g} F)")
+        level = functools.partial(worker.level_at, waves, pin)
+        moves = ", ".join(f"{pin} {level(start):.3g} V to {level(end):.3g} V in the {name} window"
+                          for name, (start, end) in trial.events.items())
+        raise worker.failure(trial, f"{trial.what}: charge has the wrong sign (rise {rise:.3g} F, fall {fall:.3g} F); "
+                                    f"{moves}")
     return {"rise": rise, "fall": fall}

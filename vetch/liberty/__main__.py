@@ -6,11 +6,12 @@ from pathlib import Path
 
 from .. import kit, spec
 from ..points import points_failures
-from ..results import check_measured
+from ..results import check_measured, recorded_description
 from ..kit_gate import kit_failures
 from .merge import merge
 from .reader import KitLiberty, LibertyReadError, check_corner, parse
-from .writer import WriterError, require, write_cell
+from .formatting import WriterError, require
+from .writer import write_cell
 
 
 def _json(path):
@@ -57,12 +58,15 @@ def write(arguments):
     check_corner(header, dict(bench_spec["corners"][arguments.corner], name=arguments.corner))
     if results.get("kit_liberty") != header["library"]:
         raise WriterError(f"{arguments.results}: kit library {results.get('kit_liberty')}, not {header['library']}")
-    description = spec.cell_description(require(results, "cell", arguments.results), arguments.cells)
-    gates = {}
-    if arguments.leave_out_report:
-        gates["kit gate"] = kit_failures(_json(arguments.leave_out_report), results, arguments.leave_out_report)
-    if arguments.points_report:
-        gates["unseen-point gate"] = points_failures(_json(arguments.points_report), results, arguments.points_report)
+    require(results, "cell", arguments.results)
+    description = recorded_description(results, arguments.results)
+    missing = [option for option, path in (("--leave-out-report", arguments.leave_out_report),
+                                           ("--points-report", arguments.points_report)) if not path]
+    if missing:
+        raise WriterError(f"{arguments.results}: no {' and no '.join(missing)}; a library is written only from the "
+                          f"kit gate and unseen-point gate reports of its own run")
+    gates = {"kit gate": kit_failures(_json(arguments.leave_out_report), results, arguments.leave_out_report),
+             "unseen-point gate": points_failures(_json(arguments.points_report), results, arguments.points_report)}
     leave_out = set().union(*gates.values())
     text = write_cell(results, description, header, leave_out)
 
@@ -73,8 +77,14 @@ def write(arguments):
         raise WriterError(str(error)) from None
     _publish(text, arguments.out)
     if leave_out:
-        reasons = [f"{', '.join(sorted(groups))} miss the {gate}" for gate, groups in gates.items() if groups]
-        print(f"{results['cell']}: left out, since {' and '.join(reasons)}")
+        print(f"{arguments.out}: holds the library header and no cell, because {results['cell']} is left out: "
+              f"{left_out_reason(gates)}")
+    else:
+        print(f"{arguments.out}: {results['cell']} written")
+
+
+def left_out_reason(gates):
+    return " and ".join(f"{', '.join(sorted(groups))} miss the {gate}" for gate, groups in gates.items() if groups)
 
 
 def merge_files(arguments):
@@ -94,9 +104,8 @@ def main(argv=None):
     command.add_argument("--results", required=True)
     command.add_argument("--corner", required=True)
     command.add_argument("--out", required=True)
-    command.add_argument("--leave-out-report", help="kit gate report")
-    command.add_argument("--points-report", help="unseen-point gate report")
-    command.add_argument("--cells", help="folder of cell descriptions (default spec/cells)")
+    command.add_argument("--leave-out-report", help="kit gate report of the run (required)")
+    command.add_argument("--points-report", help="unseen-point gate report of the run (required)")
     command.set_defaults(run=write)
     command = commands.add_parser("merge", help="merge libraries of single cells into one")
     command.add_argument("-o", dest="output", required=True)

@@ -58,6 +58,13 @@ class LatchLayout(Layout):
     def waveforms(self, levels):
         return super().waveforms(dict(levels, **{self.clock: self.open_high}))
 
+    def capacitance_waveforms(self, pin, side):
+        """The enable's own trial starts open. Another pin takes the enable level of its side state, so a state with
+        the latch closed is simulated closed, holding the value that the DC solution stores."""
+        if pin == self.clock:
+            return self.waveforms(side)
+        return Layout.waveforms(self, side)
+
     # DELAY TRIAL: THE OUTPUT RISES THEN FALLS
     def delay(self, data, slew, load, output=None, side=None, lead=None, window=None, related=None):
         """From the data with the latch open when `related` is the data pin, otherwise from the opening edge of

@@ -137,15 +137,22 @@ class Layout:
         return trial
 
     # CAPACITANCE TRIAL
+    def capacitance_waveforms(self, pin, side):
+        return self.waveforms(side)
+
     def capacitance(self, pin, side):
+        """Two swings of `pin` from its starting level, each with a charge window named by the way the pin moves.
+        A pin that starts high (the enable of a latch that is open while it is high) falls first."""
         what = f"capacitance of {pin} with " + ", ".join(f"{name}={int(level)}" for name, level in side.items())
-        waves = self.waveforms(side)
+        waves = self.capacitance_waveforms(pin, side)
+        starts_high = waves[pin].level > 0
         span = self.length(self.capacitance_slew)
-        rise = 0.1e-9 + span / 2
-        end_rise = waves[pin].edge(rise, span, what)
-        fall = end_rise + self.settle + span / 2
-        end_fall = waves[pin].edge(fall, span, what)
-        stop = end_fall + self.settle
-        windows = {"rise": (rise - span / 2, end_rise + self.settle * 0.75),
-                   "fall": (fall - span / 2, end_fall + self.settle * 0.75)}
-        return Trial(self.parameters(waves, stop, {}), stop, windows, what)
+        first = 0.1e-9 + span / 2
+        end_first = waves[pin].edge(first, span, what)
+        second = end_first + self.settle + span / 2
+        end_second = waves[pin].edge(second, span, what)
+        stop = end_second + self.settle
+        swings = [(first - span / 2, end_first + self.settle * 0.75),
+                  (second - span / 2, end_second + self.settle * 0.75)]
+        rise, fall = reversed(swings) if starts_high else swings
+        return Trial(self.parameters(waves, stop, {}), stop, {"rise": rise, "fall": fall}, what)

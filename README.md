@@ -11,7 +11,7 @@ make          # installs the Python packages, then extracts and characterises th
 make test     # unit and flow tests
 ```
 
-`make` leaves the result files in build/results/CONFIG/pushout/, the kit comparisons and the unseen-point reports in build/verify/CONFIG/pushout/ (CELL.kit.md and CELL.points.md) and the Liberty in build/liberty/CONFIG/pushout/, with the hand-over pair's files merged into build/liberty/vetch_tt.lib. One cell under one configuration and criterion is one make target, named by its path alone, for example `make build/liberty/extracted_c/pushout/sky130_fd_sc_hd__dfxtp_4.lib WORKERS=8` or the same under `baseline`. A target depends on the package, spec/bench.toml, its own configuration and its own cell description, so editing one description reruns only that cell. A run measures every table on the kit's index points, then refines it at interval midpoints where bilinear interpolation misses its bound, and `python -m vetch.verify points` checks the written tables against direct runs at points that no search visited. A cell with a table that misses either gate is left out of its library. Every run also checks its time step on a sample of each table at half the step, and measures the spec's comparison grid (`[drift]`) directly. A target under `pass_fail` instead of `pushout` (for example `make build/verify/extracted_c/pass_fail/sky130_fd_sc_hd__dfxtp_4.points.json`) runs the same cell under the pass-fail criterion beside the pushout results. Only the hand-over pair named in spec/bench.toml is merged and committed. `make sample` ends with `make pass-fail-table`, one constraint table of the C-only latch dlxtn_1 under pass_fail, whose result goes to build/results/extracted_c/pass_fail/table/. A run prints a line for every probe, table row and refinement point it finishes, with the jobs and trials done and the time since it began.
+`make` leaves the result files in build/results/CONFIG/pushout/, the kit comparisons and the unseen-point reports in build/verify/CONFIG/pushout/ (CELL.kit.md and CELL.points.md) and the Liberty in build/liberty/CONFIG/pushout/, with the hand-over pair's files merged into build/liberty/vetch_tt.lib. One cell under one configuration and criterion is one make target, named by its path alone, for example `make build/liberty/extracted_c/pushout/sky130_fd_sc_hd__dfxtp_4.lib WORKERS=8` or the same under `baseline`. A target depends on the package, spec/bench.toml, its own configuration and its own cell description, so editing one description reruns only that cell. A run measures every table on the kit's index points, then refines it at interval midpoints where bilinear interpolation misses its bound, and `python -m vetch.verify points` checks the written tables against direct runs at points that no search visited. A cell with a table that misses either gate is left out of its library. Its per-cell .lib is still written and its make target exits 0, but the file holds the library header and no cell, says so in a comment on its second line, and the writer's last line names the groups that missed. The writer reads the cell description recorded in the result file, never the one in spec/cells, and it writes nothing without both gate reports of the run. Every run also checks its time step on a sample of each table at half the step, and measures the spec's comparison grid (`[drift]`) directly. A target under `pass_fail` instead of `pushout` (for example `make build/verify/extracted_c/pass_fail/sky130_fd_sc_hd__dfxtp_4.points.json`) runs the same cell under the pass-fail criterion beside the pushout results. Only the hand-over pair named in spec/bench.toml is merged and committed. `make sample` ends with `make pass-fail-table`, one constraint table of the C-only latch dlxtn_1 under pass_fail, whose result goes to build/results/extracted_c/pass_fail/table/. A run prints a line for every probe, table row and refinement point it finishes, with the jobs and trials done and the time since it began.
 
 | Command | Effect |
 | --- | --- |
@@ -23,7 +23,7 @@ make test     # unit and flow tests
 
 A merged library comes from one model library, ngspice version, kit Liberty and LEF, deck template, spec, configuration and package source, and merge refuses per-cell libraries that record different ones. After any change to the package, the spec or the kit, every committed cell of the corner must therefore be refreshed together, for example `make handover CELLS="$(ls liberty/tt/*.lib | xargs -n1 basename | sed 's/\.lib$//')" WORKERS=8`. Trials whose decks did not change come from build/cache, so the refresh simulates only what the change touched.
 
-A run holds a lock on build/results/CONFIG/CRITERION/CELL.lock, so a second run of the same target fails at once and names the first. The lock goes with the process, so a run that dies or is killed leaves none behind. Targets can be handed to a batch scheduler through the recipe prefix `RUN`, for example `make -j 64 RUN="srun -c 8 --" WORKERS=8 ...` under Slurm, with build/ on shared storage.
+A run holds a lock on build/results/CONFIG/CRITERION/CELL.lock, so a second run of the same target fails at once and names the first. The lock is held by the process, so the kernel releases it when a run ends, dies or is killed, and the next run takes it. The empty lock file itself stays in build/results, and it is harmless. Targets can be handed to a batch scheduler through the recipe prefix `RUN`, for example `make -j 64 RUN="srun -c 8 --" WORKERS=8 ...` under Slurm, with build/ on shared storage.
 
 Two folders are kept between runs:
 
@@ -57,7 +57,7 @@ Two folders are kept between runs:
 | liberty/ | the committed hand-over set, generated by `make handover` |
 | signoff/ | sign-off configurations, locked limits and the open list |
 | sta/ | Tcl for OpenSTA (constraint_at.tcl reports the setup and hold looked up for one register input) |
-| tests/ | tests, with cases/ (inputs we wrote) and faults/ (planted bugs). Files taken from elsewhere go in tests/fixtures/, which holds none yet |
+| tests/ | tests, with cases/ (inputs we wrote, among them cells/dlxtp_1.toml and cells/dfrtn_1.toml, a high-enable latch and a falling-edge flip-flop of the kit described by us and run to a result in flow tests) and faults/ (planted bugs). Files taken from elsewhere go in tests/fixtures/, which holds none yet |
 | doc/ | method, result format, design review and budget notes |
 
 The package:
@@ -77,8 +77,9 @@ The package:
 | logic.py | Liberty Boolean expressions and the side states in which an arc is sensitised |
 | ngspice.py, cache.py, stimulus.py, measure.py, search.py, criteria.py, grid.py, budget.py, convergence.py, drift.py | the libngspice binding, trial cache, PWL edges, waveform measurement, bisection, criteria, interpolation and refinement, trial limit, convergence bounds and comparison grid |
 | kit_gate.py, points.py | the kit gate and the unseen-point gate |
+| direct.py | the unseen-point gate's own measurement of delays and constraints in the workers, apart from the run's criterion code |
 | verify.py | the command line of both gates (`python -m vetch.verify kit` and `points`) |
 | results.py | the result file's tables, digest and completeness checks |
 | pending.py | the open list and its checks against the gate reports |
-| liberty/ | the kit Liberty reader, the writer and the merge |
+| liberty/ | the kit Liberty reader (reader.py), the writer (formatting.py for numbers and tables, header.py for the library group, writer.py for the cell) and the merge |
 | extract_c.tcl | Magic script of the C-only extraction |

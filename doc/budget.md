@@ -44,6 +44,10 @@ The same .ci/run in a clean clone of commit ac535eb, which added the latch and c
 
 The scan, enable and clear flip-flops are not in the sample either. Their first full C-only runs, each arc in its side states, simulated 25978 trials in 1937 s on 3 workers (sdfxbp_1), 25338 in 2717 s on 2 workers (edfxtp_1) and 5004 in 466 s on 2 workers (dfrtp_1), while the three ran side by side on this machine's 8 cores. After the fixes of their design review, the runs at fingerprints 135eae3a, 9da5767c and b0fc9e62 used 26232 of 63808, 27492 of 50176 and 5050 of 23136 trials against their limits, and their unseen-point gates 4405, 5729 and 795 trials against 12816, 11296 and 4480.
 
+## Flow tests of the new edge forms
+
+Three flow tests of the unit test command simulate cells outside the set, each on 2 workers and from an empty cache in CI. The high-enable latch (`tests/cases/cells/dlxtp_1.toml`, C-only, no refinement round) takes 1242 trials, 1106 of them simulated, in 72.4 s. The falling-edge flip-flop with a clear (`tests/cases/cells/dfrtn_1.toml`, C-only, no refinement round) takes 1428 trials, 1381 simulated, in 189.0 s. The clear check on the plain dfrtp_1, in both senses, takes one trial a sense, 12 s for both with their session loads. These times were measured while other runs shared the machine's 8 cores.
+
 ## In-process session against a batch process a trial
 
 `tests/cases/issue_cases/side_by_side.py` runs one unseeded setup search of the plain dfxtp_4 (D rising, clock and data slew 0.5 ns, 15 trials, nothing from the cache) through the worker's in-process session, and then the same 15 trials again, each through its own `ngspice -b` process with the worker's deck, netlist copy and session settings. Q's last crossing of VDD/2 agrees to 0.0004 ps in every trial. Pinned to core 7 (commit 6a32efe, ngspice-45), while a CI run held cores 0 and 1:
