@@ -48,6 +48,8 @@ The scan, enable and clear flip-flops are not in the sample either. Their first 
 
 Three flow tests of the unit test command simulate cells outside the set, each on 2 workers and from an empty cache in CI. The high-enable latch (`tests/cases/cells/dlxtp_1.toml`, C-only, no refinement round) takes 1242 trials, 1106 of them simulated, in 72.4 s. The falling-edge flip-flop with a clear (`tests/cases/cells/dfrtn_1.toml`, C-only, no refinement round) takes 1428 trials, 1381 simulated, in 189.0 s. The clear check on the plain dfrtp_1, in both senses, takes one trial a sense, 12 s for both with their session loads. These times were measured while other runs shared the machine's 8 cores.
 
+The whole .ci/run in a clean clone of commit b9d6a4d, which added these flow tests, the description checks and the clear check, took 1656 s with an empty HOME, pinned to cores 0 and 1 while nothing else ran. Its 1486 unit and flow tests took 557.6 s (232 s at ac535eb, so the new flow tests cost about 5 minutes) and make sample 1047 s, with pools of 382.4 s (plain dfxtp_4), 442.5 s (C-only dfxtp_4) and 73.8 s (the pass_fail table). Its result files equal the local runs' (fingerprints 360bcc4d, 39453546 and 8c4902ba) in every field but the wall time, worker count, trial split and digest. The 45-minute bound on 2 cores leaves about 17 minutes.
+
 ## In-process session against a batch process a trial
 
 `tests/cases/issue_cases/side_by_side.py` runs one unseeded setup search of the plain dfxtp_4 (D rising, clock and data slew 0.5 ns, 15 trials, nothing from the cache) through the worker's in-process session, and then the same 15 trials again, each through its own `ngspice -b` process with the worker's deck, netlist copy and session settings. Q's last crossing of VDD/2 agrees to 0.0004 ps in every trial. Pinned to core 7 (commit 6a32efe, ngspice-45), while a CI run held cores 0 and 1:
