@@ -4,8 +4,17 @@ CONFIG ?= baseline
 CRITERION ?= pushout
 SAMPLE_CELLS ?= sky130_fd_sc_hd__dfxtp_4
 SAMPLE_CONFIGS ?= baseline extracted_c
-CORNER_OF = $(shell sed -n 's/^corner *= *"\(.*\)"/\1/p' spec/configs/$(1).toml)
-FLAVOUR_OF = $(shell sed -n 's/^flavour *= *"\(.*\)"/\1/p' spec/configs/$(1).toml)
+# A key of a configuration, or of the configurations it is based on; and the files of that chain
+CONFIG_KEY = $(shell f=spec/configs/$(1).toml; while test -f $$f; do \
+    v=$$(sed -n 's/^$(2) *= *"\(.*\)".*/\1/p' $$f); test -n "$$v" && { echo $$v; break; }; \
+    b=$$(sed -n 's/^based_on *= *"\(.*\)".*/\1/p' $$f); test -n "$$b" || break; f=spec/configs/$$b.toml; done)
+CONFIG_FILES = $(shell f=spec/configs/$(1).toml; while test -f $$f; do echo $$f; \
+    b=$$(sed -n 's/^based_on *= *"\(.*\)".*/\1/p' $$f); test -n "$$b" || break; f=spec/configs/$$b.toml; done)
+CORNER_OF = $(call CONFIG_KEY,$(1),corner)
+FLAVOUR_OF = $(call CONFIG_KEY,$(1),flavour)
+DRIFT_CELLS ?= $(addprefix sky130_fd_sc_hd__,$(basename $(notdir $(wildcard spec/cells/*.toml))))
+A ?= baseline
+B ?= long_master
 
 CORNER := $(call CORNER_OF,$(CONFIG))
 HANDOVER := $(shell $(PYTHON) -m vetch handover $(CORNER) 2>/dev/null)
@@ -20,7 +29,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup sample pass-fail-table cells rewrite merge handover netlists test clean
+.PHONY: all setup sample pass-fail-table cells rewrite merge handover netlists drift compare test clean FORCE
 .SECONDARY:
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
@@ -52,9 +61,14 @@ CONFIGS := $(basename $(notdir $(wildcard spec/configs/*.toml)))
 CRITERIA := pushout pass_fail
 
 define CELL_RULES
-build/results/$(1)/$(2)/%.json: $$(SOURCES) spec/configs/$(1).toml $$$$(call DESCRIPTION_OF,$$$$*) $(if $(filter extracted_c,$(call FLAVOUR_OF,$(1))),build/extracted/%.spice) | build/.setup
+build/results/$(1)/$(2)/%.json: $$(SOURCES) $(call CONFIG_FILES,$(1)) $$$$(call DESCRIPTION_OF,$$$$*) $(if $(filter extracted_c,$(call FLAVOUR_OF,$(1))),build/extracted/%.spice) | build/.setup
 	@echo "characterise $$* under $(1) ($(call FLAVOUR_OF,$(1)) netlist, $(call CORNER_OF,$(1))), criterion $(2), $$(WORKERS) workers"
 	$$(RUN) $$(PYTHON) -m vetch run --cell $$* --config $(1) --criterion $(2) --workers $$(WORKERS) --out $$@
+
+# Comparison-only: run every time, and the run keeps a result whose fingerprint is the present one
+build/results/$(1)/$(2)/drift/%.json: FORCE $(if $(filter extracted_c,$(call FLAVOUR_OF,$(1))),build/extracted/%.spice) | build/.setup
+	$$(RUN) $$(PYTHON) -m vetch run --cell $$* --config $(1) --criterion $(2) --comparison-only --reuse \
+	    --workers $$(WORKERS) --out $$@
 
 build/verify/$(1)/$(2)/%.kit.json: build/results/$(1)/$(2)/%.json
 	$$(PYTHON) -m vetch.verify kit --results $$< --out $$@
@@ -95,6 +109,16 @@ rewrite:
 	    --leave-out-report $(HANDOVER_VERIFY)/$(cell).kit.json --points-report $(HANDOVER_VERIFY)/$(cell).points.json \
 	    --out $(HANDOVER_LIBERTY)/$(cell).lib &&) true
 	$(MAKE) merge CELLS="$(SAMPLE_CELLS)"
+
+# COMPARISON MODE: EVERY CELL ON THE COMPARISON GRID, THEN THE DRIFT REPORT OF TWO CONFIGURATIONS
+# make drift goes on past a cell whose run fails, whose failure record the comparison reports, and fails at the end
+drift:
+	$(MAKE) -k $(foreach cell,$(DRIFT_CELLS),build/results/$(CONFIG)/$(CRITERION)/drift/$(cell).json)
+
+compare: | build/.setup
+	$(PYTHON) -m vetch compare $(A) $(B) --criterion $(CRITERION) $(if $(COMPARE_CELLS),--cells $(COMPARE_CELLS))
+
+FORCE:
 
 # MERGE, HAND-OVER PAIR ONLY
 merge:

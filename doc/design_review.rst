@@ -49,9 +49,22 @@ capacitance. One more fault, found by running the bench after the review's
 fixes, follows them. Last come fifteen faults that a review of the landed
 bench found with bad-input probes on the new cell kinds and with cells of the
 kit that no description here covered, written from the kit's files as a new
-user would, and one fault that the fix of the high-enable latch showed. Each
-row gives the fix now in the plan or the code (or the reason for none) and
-the test or run that covers it, or the part it comes with.
+user would, and one fault that the fix of the high-enable latch showed. Last
+come the eight faults of the review of comparison mode. That review read the
+statement of work, the architecture note's Comparison grid, Corners and
+configurations and Comparison sections and the method note's Comparison mode
+section, ran the landed code in a copy of its own with an empty trial cache
+(about 8 minutes of single-worker simulation: comparison-only runs of dfxtp_4,
+dlxtn_1 and dlclkp_2 under configurations of its own, and single trials), and
+built synthetic result files for ``vetch compare`` and ``check-drift``. It
+found no fault in the equality of comparison-only and full-run comparison
+values (all 32 of the C-only dfxtp_4 at tt), the model files that the
+fingerprint follows (194 files of the combined library), the refusal of other
+criteria, grids and partial runs, or the digest checks, and did not examine
+ss and ff, the noise command end to end, the ``when`` groups of sdfxbp_1 and
+edfxtp_1, the histograms or ``make drift``. Each row gives the fix now in the
+plan or the code (or the reason for none) and the test or run that covers
+it, or the part it comes with.
 
 The third review covered the changes made to the plan since the second (one
 testbench template, the recorded inputs, the kit gate unit, the netlist
@@ -85,8 +98,9 @@ sets of errors until grid refinement and the unseen-point gate take them over.
      - high
      - One comparison grid for every configuration, computed apart from
        refinement. Only differing comparison grids or criteria are refused.
-     - Comes with the comparison mode (two sets with different refined
-       grids, and tt against ss in CI). Not built yet.
+     - ``tests/test_compare.py`` (two sets with different grids refused,
+       nothing written) and the committed tt against ss report of the six
+       cells (doc/drift/); CI compares dfxtp_4 at tt and ss.
    * - Latch D setup and the arcs that leave the output at rest have no output
        edge to time, so no bracket can be confirmed.
      - high
@@ -160,8 +174,12 @@ sets of errors until grid refinement and the unseen-point gate take them over.
      - high
      - A configuration can name its own model library. A result set is reused
        only when its recorded fingerprint equals its configuration's present
-       one, and the report lists the inputs in which the two sides differ.
-     - Comes with the comparison mode. Not built yet.
+       one, and the report lists each side's settings cell by cell.
+     - ``test_the_named_model_library_is_the_one_the_run_loads``,
+       ``test_a_change_in_a_file_that_the_model_library_reads_changes_the_fingerprint``,
+       ``test_a_stale_result_is_not_reused`` and the stale-record tests of
+       ``tests/test_compare.py``. No second model release has been compared
+       yet.
    * - Under dlclkp_2 GATE falling hold, GCLK might rise on time and then be
        chopped while CLK is high, and pass both criteria.
      - none shown
@@ -192,7 +210,9 @@ sets of errors until grid refinement and the unseen-point gate take them over.
      - The noise floor is measured within one configuration (tstep halved,
        repeated searches from shifted brackets). Trap against gear is a
        reported comparison, never a floor.
-     - Comes with the comparison mode and its drift thresholds. Not built yet.
+     - ``python -m vetch.noise`` and its tests; the noise and thresholds in
+       the method note (Noise and thresholds), and ``vetch.noise check`` in
+       CI on the committed noise reports and the one CI measures.
    * - No trial checks the outputs at the measured edge. In the dfxtp_4 tt
        library, cell_rise at 0.54658 pF starts with Q at 0.070 V and reads
        1297.9 ps at the fastest clock slew, where a settled start gives
@@ -360,9 +380,10 @@ sets of errors until grid refinement and the unseen-point gate take them over.
      - The hand-over configuration of each corner becomes its drift
        baseline, and the acceptance cases run on it. The plain flavour stays
        as a second comparison.
-     - Comes with the comparison mode (extracted_c against extracted_c with
-       the 20% junction change must report dfxtp_4 CLK->Q). Not built yet,
-       on the pending list.
+     - The tt against ss case runs on the hand-over flavour (extracted_c
+       against extracted_c_ss). The junction case and a plain second
+       comparison across corners are not run; pending row
+       ``brief:compare:baseline_flavour``.
    * - A copy of the dfxtp_4 library whose comment records other ``models``,
        ngspice version and ``kit_liberty`` hashes merged with the original,
        exit 0, two cells in one file.
@@ -873,3 +894,122 @@ sets of errors until grid refinement and the unseen-point gate take them over.
        (``brief:capacitance:stored_state``).
      - ``test_data_capacitance_with_the_latch_closed_is_simulated_closed``
        and the dlxtn_1 run (one trial simulated).
+   * - Comparison review: a cell whose full run fails its convergence sample
+       at a kit-index corner (plain dlclkp_2 at tstep 5 ps, GATE hold fall at
+       0.01 and 1.5 ns: +1.282 ps against 1 ps) was compared from its
+       comparison-only result, whose sample lies on the 2x2 grid and passes,
+       so ``compare`` read "0 of 32 arcs drifted" beside a fresh failure
+       record of the full run.
+     - high
+     - Compare reads like with like: of the kinds of run that both sides
+       hold, one where either side failed comes first. (A first fix, a
+       failure outranking every result of its side, reported the plain
+       sdfxbp_1 as drifted in case b, since only the baseline held a full
+       run of it, which fails its sample.) The comparison-only run keeps its
+       sample on the comparison grid, so a comparison-only run alone still
+       cannot see a miss at the kit's corners; that stays open
+       (``brief:compare:sample_kit_corners``).
+     - ``test_a_fresh_failure_of_the_full_run_outranks_a_passing_comparison_only_run``,
+       ``test_a_failed_full_run_on_one_side_alone_is_not_compared_with_nothing``
+       and ``test_comparison_only_record_comes_first``.
+   * - Comparison review: ``coarse.toml`` (``based_on = "baseline"``,
+       ``tstep_ns = 0.01``) kept the base's 2.5 ps for dlxtn_1 and dlclkp_2,
+       and the report called every arc of both cells unchanged without
+       saying what either side ran.
+     - high
+     - A configuration that sets its own tstep over a base with
+       ``cell_tstep_ns`` must set ``cell_tstep_ns`` too, or it is refused.
+       drift.md gives, cell by cell, each side's corner, flavour, method,
+       reltol, tstep and model library.
+     - ``test_a_new_tstep_over_a_base_with_cell_tsteps_is_refused`` and
+       ``test_report_files``.
+   * - Comparison review: the four comparison points understate how far a
+       table moved. Plain against C-only dfxtp_4 at tt: setup fall +46.0 ps
+       on the grid against +111.2 ps on the kit's index (0.01, 1.5 ns),
+       cell_fall +171.9 against +236.6 ps (0.547 pF).
+     - medium
+     - None in this change. The comparison grid is the plan's, and two full
+       runs on the same corner's kit index could be compared at every index
+       point; that is not built.
+     - Pending row ``brief:compare:kit_index_edges``.
+   * - Comparison review: ``check-drift`` took a missing arc (a failed run)
+       as drifted, so tt against ss passed with every ss run failed, and a
+       report of some cells passed for the six.
+     - high
+     - A case is met by measured deltas alone: under ``--every-arc`` a
+       missing arc breaks the case, and a cell named by ``--only-cell`` needs
+       one arc whose measured delta is over its threshold. The report must
+       hold exactly the cells named by ``--cell``, or every cell of
+       spec/cells. A worker that died past its restarts (``SessionDead``) or
+       an error of the machine (``OSError``) writes no failure record, so it
+       is never reported as drift.
+     - ``test_arcs_reported_missing_by_a_failed_run_do_not_meet_every_arc``,
+       ``test_a_named_cell_whose_run_failed_does_not_meet_its_case`` and
+       ``test_command_check_drift_refuses_a_report_of_other_cells``.
+   * - Comparison review: a run that measured every comparison point and then
+       failed its convergence check was reported as 16 missing arcs with no
+       delta.
+     - medium
+     - Such a failure record keeps the run's comparison tables and
+       capacitance states, and compare reports their deltas with every arc
+       drifted and the run's error beside it.
+     - ``test_a_run_that_failed_its_convergence_check_keeps_its_deltas_and_drifts``.
+   * - Comparison review: the baseline, whose latch and clock gate run at 2.5
+       ps, was refused against any configuration ("its results disagree on
+       config").
+     - high
+     - The results of one side must agree on every setting but the tstep,
+       which a configuration may set cell by cell.
+     - The committed baseline against long_master report (doc/drift/).
+   * - Comparison review: a table of netlists under ``based_on =
+       "extracted_c"`` replaced the base's ``{cell}`` pattern, so every other
+       cell ran the plain netlist under the C-only flavour's name.
+     - high
+     - A configuration keeps its base's pattern and adds its own table of
+       cells to the base's; a cell of the table takes its entry, every other
+       cell the pattern.
+     - ``test_a_table_of_netlists_over_a_pattern_keeps_the_pattern_for_the_other_cells``.
+   * - Comparison review: one comment line in ``vetch/liberty/writer.py``
+       made every result stale, because ``vetch/liberty/__init__.py``
+       imported the writer and merge.
+     - low
+     - The package file of ``vetch/liberty`` imports nothing, so a run
+       imports the reader and units alone.
+     - ``test_the_source_digest_covers_the_modules_a_run_imports_and_no_reader_of_results``.
+   * - Fourth review, a cell missing on one side: a failed run wrote no
+       result, so one failing cell refused the whole comparison.
+     - high
+     - A run that fails after its inputs are read writes a failure record
+       (its error and fingerprint), and compare reports every arc of that
+       cell as missing and drifted with the error; only a cell never run, or
+       run under other inputs, is refused.
+     - ``test_cell_that_failed_on_one_side`` (exit 1, the other cell
+       compared), ``test_a_run_that_fails_writes_its_error_and_fingerprint_beside_its_result``;
+       run: edfxtp_1 at ss failed its drive probe under the 0.4 ns
+       initialising pulse and wrote its record, before the ss corner got its
+       own ``settle_ns``.
+   * - Fourth review, the CI cost of case a: tt against ss on six cells
+       (about 10,700 trials at ss) does not fit CI.
+     - serious
+     - CI compares dfxtp_4 alone at tt and ss (the tt side from the sample's
+       full C-only run) and case b on dfxtp_4 and dfrtp_1; the six-cell
+       reports are committed.
+     - .ci/run and the run budget note (Comparison mode).
+   * - Fourth review, the comparison-only convergence points: the spec's
+       sample centre (0.5, 0.5) falls between the two comparison points and
+       was refused before the first trial.
+     - serious
+     - A comparison-only run takes its sample at ``[drift] sample``, the
+       comparison grid's four points.
+     - ``test_a_comparison_only_table_plans_its_grid_and_its_sample_on_that_grid``,
+       ``test_a_sample_position_between_comparison_points_is_refused`` and the
+       comparison-only runs of the six cells.
+   * - Fourth review, the case-b device: X9 and X3 (special_nfet_01v8) have
+       no model at L 0.3 um.
+     - serious
+     - The case takes X28, the master input pass pMOS; its generator checks
+       that the device's source or drain is a master node and runs an
+       operating point on the copy before writing it.
+     - ``tests/test_long_master.py`` (X9 refused naming it, X2 refused
+       without a simulation, the committed netlist equal to the generator's
+       output).

@@ -889,8 +889,217 @@ the kit's index of its table at ``range_corner`` (tt), which the run checks
 before its first trial. Every run measures them directly in its first round
 of jobs, beside the starting index, one row a clock or input slew, with no
 refinement and no interpolation. Each arc of the result file holds them under
-``comparison``. Comparison mode will match two result sets on these points
+``comparison``. Comparison mode matches two result sets on these points
 alone.
+
+Comparison mode
+---------------
+
+A configuration (``spec/configs/NAME.toml``) sets every input that the
+statement of work lets change. The bench reads these keys:
+
+======================  ==========================================================
+Key                     Meaning
+======================  ==========================================================
+``based_on``            another configuration whose keys this one takes, its own
+                        keys set over them
+``corner``              tt, ss or ff, a corner of spec/bench.toml
+``flavour``             ``plain`` (the kit's netlist) or ``extracted_c``
+``method``              ``trap`` or ``gear``
+``reltol``              ngspice's reltol
+``tstep_ns``            the transient step (ngspice's tstep and largest step)
+``cell_tstep_ns``       a table of cells that run at a tstep of their own
+``models``              the model library, a path under the PDK root; the kit's
+                        ``sky130A/libs.tech/combined/sky130.lib.spice`` when unset
+``netlists``            a path pattern with ``{cell}``, or a table of cells and
+                        replacement netlists (``tests/cases/...``)
+======================  ==========================================================
+
+A run's fingerprint hashes the spec and every configuration file of the
+chain, the cell description, the netlist it simulates, every file that the
+model library reads (followed through ``.lib`` and ``.include``), the deck
+template, the package modules that a run imports (the writer, the gates and
+compare are not among them, so a change to a report leaves results fresh),
+the kit's Liberty and LEF, the ngspice version and whether the run is full or
+comparison-only. ``vetch.characterise.present_fingerprint`` gives the
+fingerprint that a run would record now without simulating anything.
+
+A comparison-only run (``python -m vetch run --comparison-only``, or ``make
+drift CONFIG=NAME`` for every cell of spec/cells) measures each table on the
+comparison grid alone, with no kit index, no refinement, no unseen points and
+no Liberty. Its drive probes stay on the kit's index (the least and greatest
+load at its first slew), so its trials are exactly those of a full run's
+comparison rows, and the trial cache serves one from the other. Its
+convergence sample is taken at ``[drift] sample``, positions on the
+comparison grid (its four points), because the spec's ``[convergence]
+sample`` has a centre position between the grid's two points. Each table's
+trial limit is planned from those points: four comparison searches and four
+sample searches (eight for a constraint table, which searches each sample
+point at both time steps), times its side states. The result goes under
+``build/results/CONFIG/CRITERION/drift/``, records ``"mode": "comparison"``,
+and the writer and both gates refuse it. A drift target runs every time, with
+``--reuse``: a result already there is kept when its recorded fingerprint
+equals the present one, and run again otherwise.
+
+A run that fails after its inputs are read (a failed trial, a search that
+finds no bracket, the convergence check, a trial limit) writes a failure
+record beside its result path, ``CELL.failed.json``, holding its error text
+and its fingerprint, with a digest. A run that measured every table and
+failed only its convergence check also keeps its comparison tables and
+capacitance states there. A later run of the target removes the record. A
+worker that died past its restarts, or an error of the machine such as a full
+disk, writes none, so it is never reported as drift.
+
+``python -m vetch compare A B`` reads, for every cell of spec/cells (or
+``--cells``) on each side, the records whose fingerprint is the present one,
+and compares like with like: of the kinds of run (comparison-only or full)
+that both sides hold, one where either side's run failed (a cell whose full
+run no longer passes has drifted, even where its comparison-only run
+passed), else the comparison-only runs, else the full runs. A side that
+holds no kind of the other's gives its own. It refuses, naming both sides and writing nothing, when a cell
+has no such record on a side, when the two sides' comparison grids or
+criteria differ, or when a file is garbled or altered (its digest). It
+matches delay and constraint arcs by cell, pin, related pin, timing_type,
+when and table, and capacitance by cell, pin, side state and direction.
+Each arc's delta is B minus A at every comparison point, and the report gives
+the signed delta of largest magnitude and its point (on equal magnitudes the
+first point in grid order). The class of an arc picks its threshold from
+``[drift.thresholds]``: setup (``setup_*``), hold (``hold_*``), delay
+(``cell_rise`` and ``cell_fall`` of every delay arc), slew (the transitions)
+and capacitance. An arc drifted when its delta's magnitude is over its
+threshold. An arc on one side only is missing and drifted. A cell whose run
+failed on one side has every arc of the other side reported missing and
+drifted with that error, since a cell that stops converging under a new
+configuration is drift too; where the run failed only its convergence
+check, its deltas are reported beside the error. The report goes to
+``build/compare/A__B/``:
+drift.md, drift.csv, drift.json (with a digest) and one histogram a class
+(PNG, the threshold drawn at plus and minus its value, the missing count in
+the title). The command prints the drifted arcs by name and a count a class,
+and exits 1 when any arc drifted, 0 when none did and 2 on an error.
+drift.md gives, cell by cell, each side's record, settings (corner, flavour,
+method, reltol, tstep, model library) and fingerprint. ``python -m
+vetch.pending check-drift`` holds a report to its case by measured deltas:
+every arc over its threshold (``--every-arc``), or drift in the named cells
+alone (``--only-cell``, each named cell with at least one arc over its
+threshold). A missing arc never meets a case, and the report must hold
+exactly the cells named by ``--cell``, or every cell of spec/cells. An arc
+that breaks the case needs its own row in signoff/pending.
+
+Noise and thresholds
+~~~~~~~~~~~~~~~~~~~~
+
+The thresholds of ``[drift.thresholds]`` must stay above the bench's own
+noise. ``python -m vetch.noise measure --results R --out N`` measures it
+within the configuration of one result: every comparison point of every
+constraint table is searched again from the first bracket shifted by
+0.01743 ns (a shift that falls between the bisection's own offsets, so the
+search ends on other trials), and again from the unshifted bracket at tstep
+times ``[convergence] tstep_factor`` (half); every delay and slew point and
+every capacitance state is simulated again at half the tstep. The noise of
+an entry is the value measured again minus the result's. ``python -m
+vetch.noise check N...`` fails a class whose threshold is below twice its
+largest noise over the reports given. A trap against gear run is a
+comparison case, never the noise.
+
+The noise reports of the runs of this change, largest noise a class (the
+result's fingerprint names the run; setup, hold, delay and slew in ps,
+capacitance in fF):
+
+===============  ========  ===========  =======  =======  =======  =======  ===========
+Configuration    Cell      Fingerprint  Setup    Hold     Delay    Slew     Capacitance
+===============  ========  ===========  =======  =======  =======  =======  ===========
+baseline         dlclkp_2  8c4fdd94     -0.33    +0.29    +0.04    -0.09    -0.0002
+baseline         dlxtn_1   be58f6ea     -0.29    +0.29    -0.10    -0.13    +0.0001
+extracted_c      dfrtp_1   d4b591e9     -0.31    +0.31    -0.17    -0.26    +0.0011
+extracted_c      dfxtp_4   2f81c063     +0.29    +0.37    -0.19    -0.48    +0.0013
+extracted_c      dlclkp_2  824ef496     +0.23    +0.29    +0.15    -0.31    -0.0005
+extracted_c      dlxtn_1   72e2a174     -0.59    +0.88    -0.44    -0.38    -0.0004
+extracted_c_ss   dfrtp_1   f88282f0     -0.29    -0.29    +0.20    -0.22    -0.0006
+extracted_c_ss   dfxtp_4   319c4dc0     +0.59    -0.29    -0.12    -0.28    -0.0004
+extracted_c_ss   dlclkp_2  a130b575     +0.29    +0.49    +0.18    -0.29    +0.0006
+extracted_c_ss   dlxtn_1   5ed768c5     -0.29    +0.29    -0.17    -0.30    +0.0012
+extracted_c_ss   edfxtp_1  e29bda8f     +0.59    +0.55    +0.15    -0.12    +0.0011
+extracted_c_ss   sdfxbp_1  59fd505c     -0.33    +0.55    -0.22    -0.29    +0.0011
+===============  ========  ===========  =======  =======  =======  =======  ===========
+
+Over these reports the largest noise is 0.59 ps for setup, 0.88 ps for hold
+(dlxtn_1, C-only at tt), 0.44 ps for delay, 0.48 ps for slew and 0.0013 fF for
+capacitance, and the thresholds are 3 ps (setup), 3 ps (hold), 2 ps (delay),
+3 ps (slew) and 0.005 fF (capacitance), 3.4 to 6.3 times the noise.
+``vetch.noise check`` on all of these reports passes. The capacitance
+threshold was first set at 0.02 fF; the tt against ss case showed that it
+hid real changes of sdfxbp_1's D and SCD capacitance with SCE high (-0.009 to
+-0.016 fF, against a noise of 0.0013 fF), so it is 0.005 fF. The thresholds
+are not part of a run's fingerprint, since only compare reads them.
+
+The noise of the plain dfxtp_4, dfrtp_1, edfxtp_1 and sdfxbp_1 and of the
+C-only edfxtp_1 and sdfxbp_1 at tt could not be measured: one of their
+searches at half the tstep stops inside ngspice ("Timestep too small" at the
+start of an input ramp, pending row ``brief:ngspice:timestep_breakpoint``).
+The same trial of the plain dfxtp_4 runs at 5 ps and at a maximum step of
+2.4 ps, and stops at 2.5 ps; ``tests/test_timestep_breakpoint.py`` holds it
+as a listed miss. CI measures the noise of its own ss run of dfxtp_4 and
+checks the thresholds against it.
+
+Cases
+~~~~~
+
+Both cases ran on the six cells of spec/cells, and their reports are
+committed under doc/drift/, each naming every run's fingerprint and settings
+cell by cell.
+
+*Case a, tt against ss, hand-over flavour*
+(``doc/drift/extracted_c__extracted_c_ss/drift.md``): the tt side is the full
+C-only runs at tt (configuration ``extracted_c``, dfxtp_4 at run fingerprint
+2f81c063), the ss side comparison-only runs of configuration
+``extracted_c_ss`` (dfxtp_4 at 319c4dc0). Every one of the 210 arcs drifted,
+each by a measured delta. The smallest margin of each class: delay 68 times
+its threshold (dlclkp_2 CLK->GCLK cell_fall +136.2 ps), slew 13 times (dfxtp_4
+CLK->Q fall_transition +39.0 ps), setup 35 times (dlclkp_2 GATE setup fall
++106.0 ps), hold 15.6 times (sdfxbp_1 D hold under !SCE fall -46.9 ps) and
+capacitance 1.8 times (sdfxbp_1 SCD with SCE high, fall -0.009 fF). The first
+ss run of edfxtp_1 failed its drive probe: with the 0.4 ns initialising clock
+pulse of ``[stimulus] settle_ns``, its Q had not moved when the clock fell at
+ss, so it kept its DC level; ss now sets ``settle_ns = 1.0`` in
+``[corners.ss]``, which leaves every tt trial as it was. A library engineer
+reads from case a that every arc of the six cells moves far beyond the noise
+between tt and ss, the capacitance least (1.8 to 17.7 times its threshold).
+
+*Case b, one master-latch device of dfxtp_4 twice as long*
+(``doc/drift/baseline__long_master/drift.md``): configuration ``long_master``
+is the drift baseline with dfxtp_4's netlist replaced by
+``tests/cases/drift/sky130_fd_sc_hd__dfxtp_4_long_master.spice``, which
+``tests/cases/drift/make_long_master.py`` writes from the kit's plain
+netlist with X28 (the master input pass pMOS, pfet_01v8_hvt, between the
+inverted D and the master node, gated by the buffered clock) at l=0.3 um in
+place of 0.15 um, after an operating point on the copy. Five of the 210 arcs
+drifted, all of dfxtp_4: D setup rise +9.94 ps and fall +22.95 ps, D hold
+rise -11.41 ps and fall -16.45 ps (each at clock and data slews of 0.5 ns),
+and CLK->Q cell_fall +5.30 ps (0.5 ns, 50 fF). Its CLK->Q cell_rise (+1.14 ps)
+stays under the 2 ps threshold, the slews move by 0.02 ps or less, and D's
+capacitance with CLK low moves by -0.0039 fF, under 0.005 fF. Every other
+cell's delta is zero, since its trials are the baseline's own. A slower
+master input moves setup and hold by 10 to 23 ps and hardly the output, and
+the report shows it arc by arc. ``tests/test_case_b_second_way.py`` measures
+the D setup fall delta again with the unseen-point gate's own code on both
+netlists (+23.14 ps against the report's +22.95 ps).
+
+*What CI compares.* A comparison-only run of the six cells at ss costs
+7,679 trials (the budget note), too many for the 45 minutes that CI has on 2
+cores, so CI compares dfxtp_4 alone at tt and ss (its tt side the sample's
+full C-only run) and case b on dfxtp_4 and dfrtp_1, and holds both to their
+case with ``check-drift``. The six-cell reports above were made outside CI
+and are committed.
+
+*The drift baseline.* The plain flavour of every cell now gives a result: dfxtp_4
+and dfrtp_1 at 5 ps, and dlxtn_1, dlclkp_2 and edfxtp_1 at 2.5 ps
+(``cell_tstep_ns`` of the baseline), where each passes its convergence sample
+in a full run. The plain sdfxbp_1 misses its sample at 5 ps (CLK->Q_N
+rise_transition +1.068 ps, D and SCD hold fall -1.094 ps, bound 1 ps), and at
+2.5 and 2 ps one of its trials stops inside ngspice, so it stays at 5 ps: its
+comparison-only run passes there, and its full run fails (pending row
+``brief:convergence:baseline_tstep``).
 
 Trial limit
 -----------

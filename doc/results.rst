@@ -2,7 +2,8 @@ Result files
 ============
 
 A characterisation run writes one JSON file a cell, at
-``build/results/CONFIG/CRITERION/CELL.json``. Every time is in seconds and every
+``build/results/CONFIG/CRITERION/CELL.json``, and a comparison-only run at
+``build/results/CONFIG/CRITERION/drift/CELL.json``. Every time is in seconds and every
 capacitance in farads, so that the Liberty writer does the only unit conversion.
 
 Top level
@@ -18,7 +19,11 @@ Key                     Content
 ``area``                cell area in square microns, width times height of the cell's
                         ``SIZE`` in the kit's LEF; the writer writes it as ``area``
 ``config``              configuration name and its settings (corner, flavour, method,
-                        reltol, tstep_ns)
+                        reltol, tstep_ns as the cell ran it, models, the model library
+                        relative to the PDK root)
+``mode``                ``full``, or ``comparison`` for a comparison-only run, whose
+                        tables are its comparison grid alone; the writer and both
+                        gates refuse it
 ``flavour``             netlist flavour (``plain`` or ``extracted_c``)
 ``criterion``           ``{"name": "pushout", "percent": 10, "settle_fraction": 0.1}``
                         or ``{"name": "pass_fail", "settle_fraction": 0.1,
@@ -27,9 +32,11 @@ Key                     Content
                         window factor times the relaxed delay gives the window
 ``fingerprint``         sha256 over ``inputs``
 ``inputs``              sha256 of each input: ``decks`` (deck templates), ``models``
-                        (model files, followed from ``sky130.lib.spice``), ``source``
-                        (package source), ``spec`` (bench.toml and the configuration
-                        file), ``cell`` (cell description), ``netlist`` (the cell's
+                        (every file the configuration's model library reads, followed
+                        through ``.lib`` and ``.include``), ``source`` (the package
+                        modules that a run imports), ``spec`` (bench.toml and the
+                        configuration file with every file it is based on), ``mode``
+                        (full or comparison), ``cell`` (cell description), ``netlist`` (the cell's
                         ``.subckt`` block as simulated), ``kit_liberty`` (the kit's
                         Liberty file of the corner) and ``lef`` (the kit's LEF file);
                         ``ngspice`` holds the version string and ``tables`` the tables
@@ -142,3 +149,14 @@ the related (clock) slew as ``index_1`` and the constrained (data) slew as
 Each index starts from the kit's index points of the same timing group of that
 cell and corner and holds the midpoints that refinement added, so two tables of
 one arc can have different indexes.
+
+Failure records
+---------------
+
+A run that fails after its inputs are read writes ``CELL.failed.json`` beside its
+result path instead of a result: ``cell``, ``config`` (``{"name": ...}``),
+``criterion`` (``{"name": ...}``), ``mode``, ``fingerprint`` (the fingerprint of its
+inputs, as a result would record it), ``error`` (the run's error text) and
+``measured_sha256``. A later run of the target removes it. ``vetch compare`` reads it
+when its fingerprint is the present one and reports every arc of that cell as
+missing and drifted, with the error.

@@ -237,11 +237,16 @@ def test_failed_trial_is_not_stored(fake_worker):
 PUSHOUT = {"name": "pushout", "percent": 10.0, "settle_fraction": 0.1, "glitch_fraction": 0.1}
 
 
+def recorded_text(name, version):
+    """A file's text; the bench spec is read as TOML, so its change is a changed value."""
+    return f'# {name}\nversion = "{version}"\n' if name.endswith(".toml") else f"* {name} {version}\n"
+
+
 def _fingerprint_inputs(tmp_path, monkeypatch):
     """A spec, configuration and cell description in tmp_path, with the kit's Liberty and LEF redirected there."""
     from vetch import characterise, kit
     for name in ("bench.toml", "config.toml", "cell.toml", "models.spice", "kit.lib", "kit.lef"):
-        (tmp_path / name).write_text(f"* {name}\n")
+        (tmp_path / name).write_text(recorded_text(name, "first"))
     monkeypatch.setattr(kit, "liberty_path", lambda corner, spec=None: tmp_path / "kit.lib")
     monkeypatch.setattr(kit, "kit_path", lambda key, spec=None, **fields: tmp_path / f"kit.{key}")
     config = {"path": tmp_path / "config.toml", "corner": "tt"}
@@ -273,7 +278,7 @@ def test_fingerprint_changes_with_each_recorded_file(tmp_path, monkeypatch, name
     fingerprint = _fingerprint_inputs(tmp_path, monkeypatch)
     before = fingerprint()
     assert fingerprint() == before
-    (tmp_path / name).write_text("* changed under the same path\n")
+    (tmp_path / name).write_text(recorded_text(name, "changed under the same path"))
     assert fingerprint() != before
 
 

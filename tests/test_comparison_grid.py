@@ -29,7 +29,7 @@ def test_grid_of_the_spec_in_seconds_and_farads():
 def test_missing_section_fails_before_any_trial(folders):
     text = (folders / "bench.toml").read_text()
     start = text.index("[drift]")
-    end = text.index("\n[", start)
+    end = text.index("\n[gates]", start)
     (folders / "bench.toml").write_text(text[:start] + text[end:])
     refused(folders, SpecError, r"no \[drift\] section")
 

@@ -27,10 +27,22 @@ def main(argv=None):
     run.add_argument("--only", action="append", metavar="TABLE",
                      help="run this table alone, named as the budget names it (for example 'CLK->Q' or "
                           "'D:setup_rising rise_constraint'); may be given more than once")
+    run.add_argument("--comparison-only", action="store_true",
+                     help="measure every table on the spec's comparison grid alone, with no kit grid, no refinement "
+                          "and no Liberty; the result goes under drift/ beside the full run's")
+    run.add_argument("--reuse", action="store_true",
+                     help="keep a result already at the path when its recorded fingerprint equals the present one")
     run.add_argument("--out")
+    compare = commands.add_parser("compare", add_help=False,
+                                  help="report every arc that drifted between two configurations (exit 1 on drift)")
+    compare.add_argument("arguments", nargs=argparse.REMAINDER)
     handover = commands.add_parser("handover", help="print the hand-over configuration and criterion of a corner")
     handover.add_argument("corner")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "compare":
+        from .compare import main as compare_main
+        return compare_main(arguments.arguments)
 
     if arguments.command == "handover":
         from .spec import bench
@@ -45,7 +57,11 @@ def main(argv=None):
         stop_on_signals()
         from .characterise import characterise
         results, out = characterise(arguments.cell, arguments.config, arguments.criterion, arguments.workers,
-                                    out=arguments.out, tables=arguments.tables.split(","), only=arguments.only)
+                                    out=arguments.out, tables=arguments.tables.split(","), only=arguments.only,
+                                    comparison_only=arguments.comparison_only, reuse=arguments.reuse)
+        if results.get("reused"):
+            print(f"{out}: reused, its fingerprint {results['fingerprint'][:8]} is the present one")
+            return 0
         print(f"{out}: {len(results['arcs'])} arcs, {results['trials']['simulated']} trials simulated, "
               f"{results['trials']['cached']} from the cache, {results['elapsed_s']} s on {results['workers']} workers")
     return 0

@@ -66,7 +66,8 @@ def planned_searches(size_1, size_2, rounds, side_states=1, convergence=0, compa
 
 
 def comparison_searches(points, side_states=1):
-    """Searches of a comparison-only run of one table: its comparison points, once a side state."""
+    """Searches of a comparison-only run of one table: its comparison points and sample searches, once a side
+    state."""
     if not _whole(points) or points < 0 or not _whole(side_states) or side_states < 1:
         raise BudgetError(f"{points!r} comparison points and {side_states!r} side states are not counts")
     return points * side_states

@@ -1,21 +1,28 @@
+import ast
 import hashlib
 import json
 import os
 import shutil
+import subprocess
+import sys
 import time
 from pathlib import Path
 
 from . import kit, worker
 from .cache import files_digest, remove_orphans
 from .convergence import ConvergenceError, failure_lines
+from .ngspice import SessionDead
 from .plan import DRIVE, plan_cell
 from .results import DIGEST, check_measured, measured_digest
 from .runner import CharacterisationError, Progress, Runner, TargetLock, check_workers
 from .settings import prepare
-from .spec import ROOT, description_digest, short_name
+from .spec import ROOT, description_digest, read_toml, short_name
 from .tables import (arcs_of, convergence_jobs, convergence_tables, refinement_job, search_counts, start_tables,
                      take_point)
 from .testbench import template_digest
+
+
+MEASURED_KEYS = ("comparison_grid", "arcs", "capacitance_states")
 
 
 # RUN FINGERPRINT
@@ -24,25 +31,75 @@ def sha256_text(text):
     return hashlib.sha256(text.encode()).hexdigest()
 
 
+PACKAGE = Path(__file__).resolve().parent
+RUN_ENTRIES = ("characterise.py", "worker.py")
+
+
+def module_file(folder, name):
+    """The file of a module of the package, or None outside it."""
+    path = folder.joinpath(*name.split(".")) if name else folder
+    for candidate in (path.with_suffix(".py"), path / "__init__.py"):
+        if candidate.is_file() and candidate.resolve().is_relative_to(PACKAGE):
+            return candidate.resolve()
+    return None
+
+
+def run_modules(entries=RUN_ENTRIES):
+    """Every module of the package that a run imports, followed through relative imports from its entries;
+    modules that only read results (compare, the gates, the writer) are not among them."""
+    found, waiting = set(), [PACKAGE / entry for entry in entries]
+    while waiting:
+        path = waiting.pop()
+        if path in found:
+            continue
+        found.add(path)
+        for node in ast.walk(ast.parse(path.read_text(), str(path))):
+            if not isinstance(node, ast.ImportFrom) or node.level == 0:
+                continue
+            folder = path.parent
+            for _ in range(node.level - 1):
+                folder = folder.parent
+            names = [node.module] if node.module else []
+            names += [f"{node.module}.{alias.name}" if node.module else alias.name for alias in node.names]
+            for name in names:
+                target = module_file(folder, name)
+                if target is not None:
+                    waiting.append(target)
+                    if target.name != "__init__.py" and target.parent != PACKAGE:
+                        waiting.append(target.parent / "__init__.py")
+    return sorted(found)
+
+
 def source_digest():
+    """sha256 of the modules a run imports and of the deck templates."""
     digest = hashlib.sha256()
-    package = Path(__file__).resolve().parent
-    for path in sorted(package.rglob("*")):
-        if path.suffix in (".py", ".sp") and "__pycache__" not in path.parts:
-            digest.update(f"{path.relative_to(package)}:{hashlib.sha256(path.read_bytes()).hexdigest()}\n".encode())
+    paths = run_modules() + sorted(PACKAGE.rglob("*.sp"))
+    for path in paths:
+        digest.update(f"{path.relative_to(PACKAGE)}:{hashlib.sha256(path.read_bytes()).hexdigest()}\n".encode())
     return digest.hexdigest()
 
 
-def inputs_of(spec_path, config, description, netlist, models, version, spec, tables, only=None, criterion=None):
+def spec_digest(spec_path, config_paths):
+    """sha256 of the bench spec as read, less the drift thresholds, which only compare reads, and of the
+    configuration files as written."""
+    spec = read_toml(spec_path)
+    spec.get("drift", {}).pop("thresholds", None)
+    text = json.dumps(spec, sort_keys=True) + "".join(Path(path).read_text() for path in config_paths)
+    return sha256_text(text)
+
+
+def inputs_of(spec_path, config, description, netlist, models, version, spec, tables, only=None, criterion=None,
+              comparison_only=False):
     """Hashes of everything a result depends on, and the tables run: a change in any of them makes committed
-    Liberty stale."""
+    Liberty stale. `models` is the model library, and every file it reads is hashed."""
     inputs = {
         "tables": ",".join(tables) + (f" only {';'.join(only)}" if only else ""),
+        "mode": "comparison" if comparison_only else "full",
         "criterion_settings": sha256_text(json.dumps(criterion, sort_keys=True)),
         "decks": template_digest(),
         "models": files_digest([models]),
         "source": source_digest(),
-        "spec": hashlib.sha256(Path(spec_path).read_bytes() + Path(config["path"]).read_bytes()).hexdigest(),
+        "spec": spec_digest(spec_path, config.get("paths", [config["path"]])),
         "cell": description_digest(description),
         "netlist": sha256_text(netlist),
         "ngspice": version,
@@ -58,29 +115,95 @@ def project_path(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def result_path(cell, config_name, criterion_name, out=None):
-    return Path(out or ROOT / "build" / "results" / config_name / criterion_name / f"{cell}.json")
+def result_path(cell, config_name, criterion_name, out=None, comparison_only=False):
+    """A full run's result, or a comparison-only run's under drift/."""
+    folder = ROOT / "build" / "results" / config_name / criterion_name
+    return Path(out or (folder / "drift" if comparison_only else folder) / f"{cell}.json")
+
+
+def failure_path(out):
+    """The failure record beside a result path."""
+    out = Path(out)
+    return out.with_name(f"{out.name.removesuffix('.json')}.failed.json")
+
+
+def ngspice_version():
+    """The version that libngspice reports, read in a process of its own, since one process holds one session."""
+    command = [sys.executable, "-c", "from vetch.ngspice import Session; print(Session().version)"]
+    done = subprocess.run(command, capture_output=True, text=True, env=dict(os.environ, OMP_NUM_THREADS="1"),
+                          cwd=ROOT, timeout=120)
+    if done.returncode != 0 or not done.stdout.strip():
+        raise CharacterisationError(f"the ngspice version could not be read: {done.stderr.strip() or 'no output'}")
+    return done.stdout.strip().splitlines()[-1]
+
+
+def fingerprint_of(run, plan, version):
+    return inputs_of(run["spec_path"], run["config"], run["description"], run["netlist"], run["models"], version,
+                     run["spec"], plan.wanted, plan.only, run["criterion"], plan.comparison_only)
+
+
+def present_fingerprint(cell, config_name, criterion_name, comparison_only=False, spec_path=None,
+                        config_folder=None, cells_folder=None, version=None):
+    """The fingerprint that a run of the target would record now, from its inputs alone; nothing is simulated."""
+    run = prepare(cell, config_name, criterion_name, spec_path, config_folder, cells_folder)
+    plan = plan_cell(run, None, None, comparison_only)
+    return fingerprint_of(run, plan, version or ngspice_version())[1]
 
 
 # ONE RUN A TARGET
 
 def characterise(cell, config_name, criterion_name, workers=2, spec_path=None, out=None, tables=None,
-                 config_folder=None, cells_folder=None, only=None):
+                 config_folder=None, cells_folder=None, only=None, comparison_only=False, reuse=False):
     """One run of a target. The worker count is checked before anything is read or removed, and the run holds
-    the target's lock throughout, so that a second run of the target fails at once."""
+    the target's lock throughout, so that a second run of the target fails at once. With `reuse`, a result
+    already at the path is kept when its recorded fingerprint equals the one its inputs give now."""
     check_workers(workers)
-    out = result_path(cell, config_name, criterion_name, out)
+    out = result_path(cell, config_name, criterion_name, out, comparison_only)
     if out.suffix == ".lock":
         raise CharacterisationError(f"{out}: the result (--out) cannot take the name of its own lock file")
     with TargetLock(out.with_suffix(".lock")):
+        if reuse:
+            kept = reusable(out, cell, config_name, criterion_name, spec_path, tables, config_folder, cells_folder,
+                            only, comparison_only)
+            if kept is not None:
+                return kept, out
         return _characterise(cell, config_name, criterion_name, workers, spec_path, out, tables, config_folder,
-                             cells_folder, only)
+                             cells_folder, only, comparison_only)
+
+
+def reusable(out, cell, config_name, criterion_name, spec_path, tables, config_folder, cells_folder, only,
+             comparison_only):
+    """The result at `out` when it is whole and its fingerprint is the present one, else None."""
+    if not out.is_file():
+        return None
+    try:
+        results = check_measured(json.loads(out.read_text()), out)
+    except (ValueError, UnicodeDecodeError):
+        return None
+    run = prepare(cell, config_name, criterion_name, spec_path, config_folder, cells_folder)
+    plan = plan_cell(run, tables, only, comparison_only)
+    present = fingerprint_of(run, plan, ngspice_version())[1]
+    return dict(results, reused=True) if results.get("fingerprint") == present else None
 
 
 def _characterise(cell, config_name, criterion_name, workers, spec_path, out, tables, config_folder, cells_folder,
-                  only=None):
+                  only=None, comparison_only=False):
     run = prepare(cell, config_name, criterion_name, spec_path, config_folder, cells_folder)
-    plan = plan_cell(run, tables, only)
+    plan = plan_cell(run, tables, only, comparison_only)
+    failure_path(out).unlink(missing_ok=True)
+    try:
+        results = measure(run, plan, workers)
+    except (RuntimeError, ValueError) as error:
+        # A worker that died past its restarts is the machine's failure, not the configuration's
+        if not isinstance(error, SessionDead):
+            write_failure(run, plan, out, error, getattr(error, "measured", None))
+        raise
+    return results, write_result(results, out)
+
+
+def measure(run, plan, workers):
+    """Every stage of a run, and its result."""
+    cell, config_name, criterion_name = run["description"]["name"], run["config"]["name"], run["criterion"]["name"]
     job = run["job"]
     started = time.time()
     shutil.rmtree(job["run_folder"], ignore_errors=True)
@@ -93,9 +216,34 @@ def _characterise(cell, config_name, criterion_name, workers, spec_path, out, ta
         refine_tables(runner, plan, run, measured, progress)
         sample_tables(runner, plan, run, measured, progress)
     elapsed = time.time() - started
-    check_convergence(cell, config_name, plan, measured)
     results = result_of(run, plan, measured, elapsed, workers)
-    return results, write_result(results, out)
+    try:
+        check_convergence(cell, config_name, plan, measured)
+    except ConvergenceError as error:
+        error.measured = {key: results[key] for key in MEASURED_KEYS}
+        raise
+    return results
+
+
+def write_failure(run, plan, out, error, measured=None):
+    """The record of a run that failed after its inputs were read: its error and the fingerprint of its inputs,
+    so that a comparison shows the failure as drift. A run that measured every table and failed only its
+    convergence check keeps the tables, so that the comparison also shows how far they moved."""
+    try:
+        fingerprint = fingerprint_of(run, plan, ngspice_version())[1]
+    except (RuntimeError, OSError, subprocess.SubprocessError) as reason:
+        fingerprint = None
+        error = f"{error}\n(the fingerprint could not be taken: {reason})"
+    record = {"cell": run["description"]["name"], "config": {"name": run["config"]["name"]},
+              "criterion": {"name": run["criterion"]["name"]},
+              "mode": "comparison" if plan.comparison_only else "full", "fingerprint": fingerprint,
+              "error": str(error)}
+    record.update(measured or {})
+    record[DIGEST] = measured_digest(record)
+    path = failure_path(out)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record, indent=1))
+    return path
 
 
 # STAGES OF A RUN
@@ -124,7 +272,7 @@ def starting_tables(runner, plan, run, progress):
     outcomes = runner.map(calls, counted(progress.after(len(plan.checks) + len(plan.probes)), plan.budget,
                                          [label[3] for label in plan.labels]))
     subjects = start_tables(plan.labels, outcomes, plan.delay_grids, run["description"], plan.constraint_grids,
-                            plan.bounds, plan.converge["sample"], plan.comparison, plan.states)
+                            plan.bounds, plan.sample, plan.comparison, plan.states, plan.comparison_only)
     return {"drive": drive, "checked": checked, "probed": probed, "outcomes": outcomes, "subjects": subjects,
             "later": []}
 
@@ -133,7 +281,7 @@ def refine_tables(runner, plan, run, measured, progress):
     """Refinement rounds at midpoints until every table meets its bound or the rounds run out. Each round plans
     its points in the budget before they run."""
     subjects, refine = measured["subjects"], plan.refine
-    for round_number in range(1, refine["rounds"] + 1):
+    for round_number in range(1, 1 if plan.comparison_only else refine["rounds"] + 1):
         jobs, owners, points, job_names = [], [], [], []
         for subject in subjects:
             if subject["done"]:
@@ -220,8 +368,7 @@ def result_of(run, plan, measured, elapsed, workers):
         raise CharacterisationError(f"{cell}: no trial ran")
     if len(versions) != 1:
         raise CharacterisationError(f"workers ran different ngspice versions: {sorted(versions)}")
-    inputs, fingerprint = inputs_of(run["spec_path"], config, description, run["netlist"], run["models"],
-                                    versions.pop(), run["spec"], plan.wanted, plan.only, run["criterion"])
+    inputs, fingerprint = fingerprint_of(run, plan, versions.pop())
     pins, details = capacitance_entries(plan.labels, measured["outcomes"], description)
     probes = [{"output": output, "load": load, "settle": outcome["settle"], "probe_s": outcome["probe_s"]}
               for (output, load), outcome in zip(plan.probe_labels, measured["probed"])]
@@ -229,8 +376,8 @@ def result_of(run, plan, measured, elapsed, workers):
               "cached": sum(outcome["trials"]["cached"] for outcome in every)}
     return {
         "cell": cell, "corner": config["corner"], "kit_liberty": run["library"].name, "area": run["area"],
-        "config": {key: config[key] for key in ("name", "corner", "flavour", "method", "reltol", "tstep_ns")},
-        "flavour": config["flavour"],
+        "config": {key: config[key] for key in ("name", "corner", "flavour", "method", "reltol", "tstep_ns", "models")},
+        "flavour": config["flavour"], "mode": "comparison" if plan.comparison_only else "full",
         "criterion": run["criterion"], "fingerprint": fingerprint, "inputs": inputs, "tables": plan.wanted,
         "only": plan.only, "drive": {"settle": measured["drive"], "probes": probes},
         "clear_check": next(({key: outcome[key] for key in ("clear", "asserted", "released")}

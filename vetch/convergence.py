@@ -21,15 +21,20 @@ def convergence_settings(spec, where):
         raise SpecError(f"{where}: [convergence] resolution_ns = {resolution!r} is not below half of constraint_ps = "
                         f"{settings['constraint_ps']:g} ps, so the searches' own step could decide the check")
     settings["resolution_s"] = resolution * 1e-9
-    sample = section.get("sample")
+    settings["sample"] = sample_positions(section.get("sample"), f"{where}: [convergence] sample",
+                                          "first index point")
+    return settings
+
+
+def sample_positions(sample, where, first):
+    """Sample positions [index_1, index_2], each between 0 (`first`) and 1 (the last)."""
     pairs = isinstance(sample, list) and sample and all(
         isinstance(pair, list) and len(pair) == 2 and all(is_number(value) and 0 <= value <= 1 for value in pair)
         for pair in sample)
     if not pairs:
-        raise SpecError(f"{where}: [convergence] sample = {sample!r} is not a list of [index_1, index_2] positions "
-                        f"between 0 (first index point) and 1 (last)")
-    settings["sample"] = [tuple(float(value) for value in pair) for pair in sample]
-    return settings
+        raise SpecError(f"{where} = {sample!r} is not a list of [index_1, index_2] positions between 0 ({first}) "
+                        f"and 1 (last)")
+    return [tuple(float(value) for value in pair) for pair in sample]
 
 
 def sample_points(index_1, index_2, sample, where):

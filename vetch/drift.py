@@ -1,3 +1,4 @@
+from .convergence import sample_positions
 from .spec import SpecError, is_number
 
 GRID_KEYS = {
@@ -31,6 +32,8 @@ def comparison_grid(spec, where):
     for kind, axes in GRID_KEYS.items():
         first, second = (_axis(section, key, scale, zero, where) for key, scale, zero in axes)
         grid[kind] = {"index_1": first, "index_2": second}
+    grid["sample"] = sample_positions(section.get("sample"), f"{where}: [drift] sample",
+                                      "first point of the comparison grid")
     corner = section.get("range_corner")
     if not isinstance(corner, str) or corner not in spec.get("corners", {}):
         raise SpecError(f"{where}: [drift] range_corner = {corner!r} is not a corner of the spec")

@@ -3,10 +3,11 @@ import json
 import sys
 from pathlib import Path
 
+from .compare import CLASSES, figure_text, spec_cells
 from .kit_gate import REPORT_DIGEST, kit_bound_text, kit_figure_text
 from .points import GATE as POINTS_GATE, worst_text
-from .results import AlteredResults, check_measured
-from .spec import ROOT
+from .results import DIGEST, AlteredResults, check_measured
+from .spec import ROOT, is_number
 
 DEFAULT_LIST = ROOT / "signoff" / "pending"
 
@@ -66,7 +67,7 @@ def kit_reason(group):
     return f"{figure} against the kit's tables, over the bound of {bound}; the cell is left out of the written library"
 
 
-def load_report(path, gate, parts):
+def load_report(path, gate, parts, digest=REPORT_DIGEST, writer=None):
     """A gate's report, read and checked against its own digest; `parts` are the keys it must hold."""
     path = Path(path)
     if not path.is_file():
@@ -78,7 +79,7 @@ def load_report(path, gate, parts):
     if not isinstance(report, dict) or not set(parts) <= report.keys():
         raise PendingError(f"{path}: not a {gate} report (needs {', '.join(parts[:-1])} and {parts[-1]})")
     try:
-        check_measured(report, path, REPORT_DIGEST, f"the {gate} gate wrote it")
+        check_measured(report, path, digest, writer or f"the {gate} gate wrote it")
     except AlteredResults as error:
         raise PendingError(str(error)) from None
     return report
@@ -194,6 +195,77 @@ def check_points(rows, reports):
         places.append((points_key(report), verdicts, report))
     return check_rows(rows, places, "table")
 
+
+# DRIFT CASE ROWS
+
+def read_drift_report(path):
+    report = load_report(path, "drift", ("a", "b", "rows"), DIGEST, "vetch compare wrote it")
+    if not isinstance(report["rows"], list) or not report["rows"]:
+        raise PendingError(f"{path}: no rows")
+    for row in report["rows"]:
+        if not isinstance(row, dict) or not {"cell", "arc", "class", "table", "delta", "threshold", "flag"} <= row.keys():
+            raise PendingError(f"{path}: a row lacks cell, arc, class, table, delta, threshold or flag")
+        where = f"{path}: {row['cell']} {row['arc']} {row['table']}"
+        if row["flag"] not in ("drifted", "ok"):
+            raise PendingError(f"{where} has flag {row['flag']!r}")
+        if row["delta"] is not None and (row["class"] not in CLASSES or not is_number(row["delta"])
+                                         or not is_number(row["threshold"])):
+            raise PendingError(f"{where} has class {row['class']!r}, delta {row['delta']!r} and threshold "
+                               f"{row['threshold']!r}")
+    return report
+
+
+def drift_key(report, cell="", arc="", table=""):
+    """Key of a drift case's row: the whole pair with no cell, a cell with no arc."""
+    key = f"drift:{report['a']}__{report['b']}/" + "/".join(part for part in (cell, arc, table) if part)
+    if len(key.split()) != 1:
+        raise PendingError(f"{cell} {arc} {table} of {report['a']} against {report['b']} cannot form a key")
+    return key
+
+
+def check_drift(rows, report, every_arc=False, only_cells=()):
+    """Problems between the pending rows and a drift case: every arc drifts, or only the arcs of some cells may.
+    A cell named as the one that drifts must drift in at least one arc, or the case would pass unchanged."""
+    cells = {row["cell"] for row in report["rows"]}
+    absent = [cell for cell in only_cells if cell not in cells]
+    if absent:
+        raise PendingError(f"the drift report of {report['a']} against {report['b']} holds no {', '.join(absent)}")
+
+    # A case is met by measured deltas: an arc that drifted only because a run failed or it stands on one side
+    # does not show that the bench sees the change
+    verdicts = []
+    for row in report["rows"]:
+        drifted = row["flag"] == "drifted"
+        measured = row["delta"] is not None and abs(row["delta"]) > row["threshold"]
+        meets = measured if every_arc else not drifted or row["cell"] in only_cells
+        figure = figure_text(row)
+        verdicts.append((drift_key(report, row["cell"], row["arc"], row["table"]), meets, figure,
+                         f"{figure}, {'drifted' if drifted else 'does not flag'}"))
+    for cell in only_cells:
+        count = sum(row["delta"] is not None and abs(row["delta"]) > row["threshold"]
+                    for row in report["rows"] if row["cell"] == cell)
+        verdicts.append((drift_key(report, cell), count > 0, "no arc drifted", f"{count} arcs drifted by a measured delta"))
+
+    problems, names = [], set()
+    for key, meets, figure, shown in verdicts:
+        if key in names:
+            raise PendingError(f"{key} stands twice in the drift report")
+        names.add(key)
+        if meets and key in rows:
+            problems.append(f"{key}: meets the case ({shown}) and must leave the list")
+        elif not meets and key not in rows:
+            problems.append(f"{key}: breaks the case ({shown}) and has no row")
+        elif not meets and figure not in rows[key]:
+            problems.append(f"{key}: breaks the case with {figure}, which its row does not give")
+
+    # A report of some cells judges the rows of those cells alone
+    prefix = drift_key(report)
+    for key in rows:
+        if key.startswith(prefix) and key not in names and key[len(prefix):].split("/")[0] in cells:
+            problems.append(f"{key}: the report has no such arc")
+    return problems
+
+
 # COMMAND LINE
 
 def command_print(arguments):
@@ -238,6 +310,28 @@ def command_check_points(arguments):
     return 1 if problems else 0
 
 
+def command_check_drift(arguments):
+    rows = read_pending(arguments.pending)
+    report = read_drift_report(arguments.report)
+    wanted = set(arguments.cells or spec_cells(ROOT))
+    held = {row["cell"] for row in report["rows"]}
+    if held != wanted:
+        raise PendingError(f"{arguments.report} holds {', '.join(sorted(held))}, and the case needs "
+                           f"{', '.join(sorted(wanted))}" + ("" if arguments.cells else " (every cell of spec/cells; "
+                                                               "--cell names fewer)"))
+    problems = check_drift(rows, report, arguments.every_arc, arguments.only_cells or ())
+    for problem in problems:
+        print(problem)
+
+    prefix = drift_key(report)
+    unjudged = [key for key in rows if key.startswith("drift:") and not key.startswith(prefix)]
+    for key in unjudged:
+        print(f"{key}: not judged, no report for its pair")
+
+    print(f"{len(report['rows'])} arcs in {arguments.report}, {len(problems)} problems")
+    return 1 if problems else 0
+
+
 def command_suggest(arguments):
     reports = [read_kit_report(path) for path in arguments.reports]
     for line in format_rows(kit_rows_needed(reports)):
@@ -269,6 +363,18 @@ def main(argv=None):
     points_command.add_argument("--pending", default=str(DEFAULT_LIST))
     points_command.add_argument("reports", nargs="+")
     points_command.set_defaults(run=command_check_points)
+
+    drift_command = commands.add_parser("check-drift", help="match a drift case with the pending list")
+    drift_command.add_argument("--pending", default=str(DEFAULT_LIST))
+    expectation = drift_command.add_mutually_exclusive_group(required=True)
+    expectation.add_argument("--every-arc", action="store_true", help="every arc must drift by a measured delta")
+    expectation.add_argument("--only-cell", action="append", dest="only_cells", metavar="CELL",
+                             help="the arcs of this cell may drift, and must by a measured delta; no other arc may "
+                                  "(may be given more than once)")
+    drift_command.add_argument("--cell", action="append", dest="cells", metavar="CELL",
+                               help="a cell the report must hold, every one given; by default every cell of spec/cells")
+    drift_command.add_argument("report", help="drift.json of vetch compare")
+    drift_command.set_defaults(run=command_check_drift)
 
     suggest_command = commands.add_parser("suggest", help="print the rows that kit reports need")
     suggest_command.add_argument("reports", nargs="+")

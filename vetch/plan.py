@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 from itertools import product
 
 from . import kit, worker
-from .budget import Budget, error_bounds, planned_searches, refinement_settings, search_trials
+from .budget import Budget, comparison_searches, error_bounds, planned_searches, refinement_settings, search_trials
 from .convergence import convergence_settings, sample_points
 from .drift import check_inside, comparison_grid
 from .liberty.reader import INDEX_TOLERANCE, KitLiberty, counterpart
@@ -99,6 +99,8 @@ class Plan:
     bounds: dict
     converge: dict
     budget: Budget
+    sample: list
+    comparison_only: bool = False
     states: dict = field(default_factory=dict)
     checks: list = field(default_factory=list)
     check_names: list = field(default_factory=list)
@@ -110,20 +112,27 @@ class Plan:
     names: list = field(default_factory=list)
 
 
-def plan_cell(run, tables, only=None):
+def plan_cell(run, tables, only=None, comparison_only=False):
     """The run's kit grids, comparison grid, clear check, drive probes, starting rows and capacitance jobs, with
-    the trial plan of each table. Nothing is simulated."""
+    the trial plan of each table. Nothing is simulated. A comparison-only run measures its tables on the
+    comparison grid alone, with its convergence sample at [drift] sample; its drive probes stay on the kit's
+    grid, so that its trials are those of a full run's comparison rows."""
     spec, description, where = run["spec"], run["description"], str(run["spec_path"])
+    if only is not None and comparison_only:
+        raise SpecError(f"{description['name']}: a comparison-only run holds every table, so it names none")
     if only is not None:
         only = sorted(set(only))
         tables = selected_tables(description, only)
     delay_grids, constraint_grids = cell_grids(run["library"].timing_groups(description["name"]), description)
     comparison = comparison_grid(spec, where)
     check_comparison(run, comparison, (delay_grids, constraint_grids))
+    converge = convergence_settings(spec, where)
     plan = Plan(wanted=requested_tables(tables or TABLES, description), only=only, delay_grids=delay_grids,
                 constraint_grids=constraint_grids, comparison=comparison, search=search_settings(spec),
                 refine=refinement_settings(spec, where), bounds=error_bounds(spec, where),
-                converge=convergence_settings(spec, where), budget=Budget(search_trials(spec, where)))
+                converge=converge, budget=Budget(search_trials(spec, where)),
+                sample=comparison["sample"] if comparison_only else converge["sample"],
+                comparison_only=comparison_only)
     layout = layout_class(description)
     plan.states = {section: [layout.arc_states(description, section, arc) for arc in description.get(section, [])]
                    for section in ("delay", "constraint")}
@@ -195,9 +204,16 @@ def drive_probes(plan, description, settings):
 def plan_table(plan, key, grid, kind, side_states):
     """The starting index, comparison grid and convergence sample of a table, each once a side state. Each
     refinement round plans its own points when it starts, so the limit follows the index the table reaches. A
-    constraint sample point is searched at both tsteps, a delay point simulated at the finer one."""
-    sample = sample_points(grid["index_1"], grid["index_2"], plan.converge["sample"], f"{key} starting index")
-    points = len(plan.comparison[kind]["index_1"]) * len(plan.comparison[kind]["index_2"])
+    constraint sample point is searched at both tsteps, a delay point simulated at the finer one. A
+    comparison-only run plans its comparison grid and its sample on that grid alone."""
+    compared = plan.comparison[kind]
+    points = len(compared["index_1"]) * len(compared["index_2"])
+    if plan.comparison_only:
+        sample = sample_points(compared["index_1"], compared["index_2"], plan.sample, f"{key} comparison grid")
+        searches = comparison_searches(points + len(sample) * (2 if kind == "constraint" else 1), side_states)
+        plan.budget.plan(key, searches)
+        return
+    sample = sample_points(grid["index_1"], grid["index_2"], plan.sample, f"{key} starting index")
     planned = planned_searches(len(grid["index_1"]), len(grid["index_2"]), 0, side_states,
                                convergence=len(sample) * (2 if kind == "constraint" else 1), comparison=points)
     plan.budget.plan(key, planned["final_index"] + planned["convergence"] + planned["comparison"])
@@ -219,7 +235,7 @@ def delay_jobs(plan):
         if not chosen(plan, key):
             continue
         plan_table(plan, key, grid, "delay", len(plan.states["delay"][position]))
-        for slew in grid["index_1"]:
+        for slew in ([] if plan.comparison_only else grid["index_1"]):
             add_job(plan, (worker.delay_row, (arc["data"], arc["pin"], slew, grid["index_2"], DRIVE, arc["related_pin"],
                                               arc.get("when"))),
                     ("delay", position, (slew,), key), f"{key} row at slew {slew * 1e9:.4g} ns")
@@ -242,7 +258,8 @@ def constraint_jobs(plan, description, criterion):
             grid = plan.constraint_grids[(arc["pin"], timing_type)]
             kind = timing_type.split("_")[0]
             plan_table(plan, key, grid, "constraint", len(plan.states["constraint"][position]))
-            rows = [("constraint", clock_slew, grid["index_2"], "row") for clock_slew in grid["index_1"]]
+            rows = [("constraint", clock_slew, grid["index_2"], "row")
+                    for clock_slew in ([] if plan.comparison_only else grid["index_1"])]
             rows += [("comparison constraint", clock_slew, comparison["index_2"], "comparison row")
                      for clock_slew in comparison["index_1"]]
             for label, clock_slew, data_slews, what in rows:

@@ -8,10 +8,10 @@ from .direct import direct_constraint, direct_delay
 from .grid import bilinear, seed, unseen_points
 from .kit_gate import REPORT_DIGEST, KitGateError, kit_check_table
 from .results import (DIGEST, AlteredResults, IncompleteResults, check_complete, check_measured, measured_digest,
-                      recorded_description)
+                      recorded_description, rerun_problem)
 from .runner import Runner
 from .settings import prepare, search_settings
-from .spec import description_digest, table_names, timing_kind
+from .spec import table_names, timing_kind
 from .stimulus import StimulusError
 from .testbench import Drive, layout_class
 
@@ -210,18 +210,9 @@ def run_gate(results_path, workers, spec_path=None, cells=None):
                   cells_folder=cells)
 
     # The gate simulates with the description that stands now, so it must be the one the run used
-    if description_digest(run["description"]) != description_digest(description):
-        raise PointsGateError(f"{where}: {run['description']['path']} has changed since the run, which read "
-                              f"{results['description']['path']}; run the target again")
-    if run["corner"]["name"] != results["corner"]:
-        raise PointsGateError(f"{where}: corner {results['corner']}, but configuration {results['config']['name']} "
-                              f"runs {run['corner']['name']}")
-    if run["criterion"] != results["criterion"]:
-        raise PointsGateError(f"{where}: criterion {results['criterion']} is not the spec's {run['criterion']}")
-    changed = sorted(key for key, value in results["config"].items() if run["config"].get(key) != value)
-    if changed:
-        raise PointsGateError(f"{where}: made with configuration settings {', '.join(changed)} that differ from "
-                              f"{run['config']['path']}")
+    problem = rerun_problem(results, run, description, where)
+    if problem:
+        raise PointsGateError(problem)
     spec = run["spec"]
     bounds = error_bounds(spec, str(run["spec_path"]))
     budget = Budget(search_trials(spec, str(run["spec_path"])))

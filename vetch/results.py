@@ -59,6 +59,9 @@ def requested_tables(names, description):
 
 def check_complete(results, description, where):
     """Refuse a result that lacks a table, arc or pin that the cell description declares."""
+    if results.get("mode", "full") != "full":
+        raise IncompleteResults(f"{where}: a comparison-only run, which holds the comparison grid alone; "
+                                f"no Liberty is written or judged from it")
     recorded = results.get("tables")
     if not isinstance(recorded, list):
         raise IncompleteResults(f"{where}: records no list of tables, so it cannot be told from a partial run")
@@ -100,3 +103,21 @@ def recorded_description(results, where):
         raise AlteredResults(f"{where}: the recorded description of {recorded['path']} has sha256 "
                              f"{description_digest(description)}, not the run's {inputs.get('cell')}")
     return description
+
+
+# A SECOND SIMULATION OF A RUN
+
+def rerun_problem(results, run, description, where):
+    """What keeps a second simulation under `run` (prepared now) from repeating the run that wrote `results`,
+    whose recorded description is `description`; None when nothing does."""
+    if description_digest(run["description"]) != description_digest(description):
+        return (f"{where}: {run['description']['path']} has changed since the run, which read "
+                f"{results['description']['path']}; run the target again")
+    if run["corner"]["name"] != results["corner"]:
+        return f"{where}: corner {results['corner']}, but configuration {results['config']['name']} runs {run['corner']['name']}"
+    if run["criterion"] != results["criterion"]:
+        return f"{where}: criterion {results['criterion']} is not the spec's {run['criterion']}"
+    changed = sorted(key for key, value in results["config"].items() if run["config"].get(key) != value)
+    if changed:
+        return f"{where}: made with configuration settings {', '.join(changed)} that differ from {run['config']['path']}"
+    return None

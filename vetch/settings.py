@@ -25,13 +25,22 @@ def check_settings(spec, where):
     comparison_grid(spec, where)
 
 
+def positive(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+
+
 def check_stimulus(spec, where):
-    """Every [stimulus] setting is a positive number, and a band is a fraction of VDD below one."""
+    """Every [stimulus] setting is a positive number, and a band is a fraction of VDD below one. A corner may
+    set its own settle_ns."""
     for name, value in spec["stimulus"].items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        if not positive(value):
             raise SpecError(f"{where}: [stimulus] {name} = {value!r} is not a positive number")
         if name.endswith("band") and value >= 1:
             raise SpecError(f"{where}: [stimulus] {name} = {value!r} is not a fraction of VDD below one")
+    for corner, section in spec.get("corners", {}).items():
+        if "settle_ns" in section and not positive(section["settle_ns"]):
+            raise SpecError(f"{where}: [corners.{corner}] settle_ns = {section['settle_ns']!r} is not a positive "
+                            f"number")
 
 
 def check_grid(grid, kind, where):
@@ -145,23 +154,29 @@ def thresholds_of(header):
 
 # EVERYTHING A RUN READS
 
+def netlist_override(config, cell):
+    """The netlist that a configuration gives a cell in place of the kit's: its own entry, else the pattern."""
+    pattern = config["netlist_pattern"]
+    return config["netlist_cells"].get(cell) or (pattern.format(cell=cell) if pattern else None)
+
+
 def prepare(cell, config_name, criterion_name, spec_path=None, config_folder=None, cells_folder=None):
     """Everything a run reads before its first simulation, checked, and the job that its workers start from."""
     spec_path = Path(spec_path or ROOT / "spec" / "bench.toml")
     spec = bench(spec_path)
     check_settings(spec, str(spec_path))
-    config = configuration(config_name, config_folder, bench_spec=spec)
+    config = configuration(config_name, config_folder, bench_spec=spec, cell=cell)
     corner = dict(spec["corners"][config["corner"]], name=config["corner"])
     criterion = make_criterion(criterion_name, spec, str(spec_path))
     description = cell_description(cell, cells_folder)
     layout = layout_class(description)
-    override = config.get("netlists")
-    override = override.format(cell=cell) if isinstance(override, str) else (override or {}).get(cell)
+    override = netlist_override(config, cell)
     netlist = kit.subckt(cell, netlist=ROOT / override if override else None, spec=spec)
     if kit.subckt_ports(netlist) != description["ports"]:
         raise SpecError(f"{cell}: kit ports {kit.subckt_ports(netlist)} differ from the description's {description['ports']}")
     layout.check_arcs(description)
-    models = str(kit.check_models_section(config["corner"], spec, str(spec_path)))
+    where = config["path"] if config["own_models"] else str(spec_path)
+    models = str(kit.check_models_section(config["corner"], spec, where, config["models"]))
     width, height = kit.lef_size(cell, spec=spec)
     library = KitLiberty(kit.liberty_path(config["corner"], spec))
     header = library.header()

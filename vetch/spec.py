@@ -464,9 +464,46 @@ def description_digest(description):
     return hashlib.sha256(description["text"].encode()).hexdigest()
 
 
-def configuration(name, folder=None, bench_spec=None):
-    path = Path(folder or ROOT / "spec" / "configs") / f"{name}.toml"
+CONFIG_KEYS = ("based_on", "corner", "flavour", "method", "reltol", "tstep_ns", "cell_tstep_ns", "models",
+               "netlists")  # netlists: a path pattern with {cell}, or a table of cells and netlists
+
+
+def _config_file(name, folder, seen):
+    """One configuration file and the files it is based on, the first last, refusing a loop."""
+    path = Path(folder) / f"{name}.toml"
+    if name in seen:
+        raise SpecError(f"{path}: based_on forms a loop through {' -> '.join(seen + [name])}")
     config = read_toml(path)
+    unknown = sorted(set(config) - set(CONFIG_KEYS))
+    if unknown:
+        raise SpecError(f"{path}: unknown keys {', '.join(unknown)}; a configuration sets {', '.join(CONFIG_KEYS)}")
+    base = config.pop("based_on", None)
+    netlists = config.pop("netlists", None)
+    if netlists is not None and not isinstance(netlists, (str, dict)):
+        raise SpecError(f"{path}: netlists = {netlists!r} is neither a path pattern nor a table of cells")
+    own = {"netlist_pattern": netlists} if isinstance(netlists, str) else {}
+    own["netlist_cells"] = netlists if isinstance(netlists, dict) else {}
+    if base is None:
+        return dict(config, netlist_pattern=own.get("netlist_pattern"), netlist_cells=own["netlist_cells"]), [path]
+    if not isinstance(base, str) or not base:
+        raise SpecError(f"{path}: based_on = {base!r} is not the name of a configuration")
+    merged, paths = _config_file(base, folder, seen + [name])
+
+    # A table of cells adds to its base's table; a cell's own tstep set against a new tstep is not kept silently
+    if "tstep_ns" in config and merged.get("cell_tstep_ns") and "cell_tstep_ns" not in config:
+        raise SpecError(f"{path}: sets tstep_ns = {config['tstep_ns']!r} and would keep cell_tstep_ns = "
+                        f"{merged['cell_tstep_ns']!r} of {base}; set cell_tstep_ns too (an empty table runs every "
+                        f"cell at tstep_ns)")
+    cells = dict(merged["netlist_cells"], **own.pop("netlist_cells"))
+    return dict(merged, **config, **own, netlist_cells=cells), paths + [path]
+
+
+def configuration(name, folder=None, bench_spec=None, cell=None):
+    """A configuration with the files it is based on merged under its own keys. With a cell, its tstep is the
+    cell's own where cell_tstep_ns names it."""
+    folder = Path(folder or ROOT / "spec" / "configs")
+    config, paths = _config_file(name, folder, [])
+    path = paths[-1]
     for key in ("corner", "flavour", "method", "reltol", "tstep_ns"):
         require(config, key, str(path))
     if config["flavour"] not in ("plain", "extracted_c"):
@@ -476,8 +513,29 @@ def configuration(name, folder=None, bench_spec=None):
     spec = bench_spec or bench()
     if config["corner"] not in spec["corners"]:
         raise SpecError(f"{path}: corner {config['corner']} is not in the spec")
+    for key in ("reltol", "tstep_ns"):
+        if not is_number(config[key]) or config[key] <= 0:
+            raise SpecError(f"{path}: {key} = {config[key]!r} is not a positive number")
+    tsteps = config.setdefault("cell_tstep_ns", {})
+    if not isinstance(tsteps, dict) or not all(is_number(value) and value > 0 for value in tsteps.values()):
+        raise SpecError(f"{path}: cell_tstep_ns = {tsteps!r} is not a table of cells and positive tsteps")
+    undescribed = [key for key in tsteps if not (ROOT / "spec" / "cells" / f"{short_name(key)}.toml").is_file()]
+    if undescribed:
+        raise SpecError(f"{path}: cell_tstep_ns names {', '.join(undescribed)}, which spec/cells does not describe")
+    models = config.get("models")
+    if models is not None and (not isinstance(models, str) or not models or Path(models).is_absolute()
+                               or ".." in Path(models).parts):
+        raise SpecError(f"{path}: models = {models!r} is not a path under the PDK root")
+    config["own_models"] = models is not None
+    config["models"] = models if models is not None else spec["kit"]["models"]
+    for cell_name, netlist in config["netlist_cells"].items():
+        if not isinstance(netlist, str) or not netlist:
+            raise SpecError(f"{path}: the netlist of {cell_name}, {netlist!r}, is not a path")
+    if cell is not None and cell in tsteps:
+        config["tstep_ns"] = tsteps[cell]
     config["name"] = name
     config["path"] = str(path)
+    config["paths"] = [str(each) for each in paths]
     return config
 
 

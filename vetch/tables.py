@@ -8,10 +8,12 @@ from .plan import constraint_key, delay_key, group_name
 
 # TABLES UNDER REFINEMENT
 
-def start_tables(labels, outcomes, delay_grids, description, constraint_grids, bounds, sample, comparison, states):
+def start_tables(labels, outcomes, delay_grids, description, constraint_grids, bounds, sample, comparison, states,
+                 comparison_only=False):
     """A refinement for each delay arc (its tables together) and each constraint table, holding the rows
     measured on the starting index, the comparison grid measured beside them and the convergence sample, and the
-    side state that gave each entry. `states` lists each arc's side states by section."""
+    side state that gave each entry. `states` lists each arc's side states by section. In a comparison-only run
+    the comparison rows are the table's only rows, on the comparison grid."""
     rows, compared = {}, {}
     for (kind, subject, point, _), outcome in zip(labels, outcomes):
         if kind in ("delay", "constraint"):
@@ -19,9 +21,10 @@ def start_tables(labels, outcomes, delay_grids, description, constraint_grids, b
         elif kind in ("comparison delay", "comparison constraint"):
             compared.setdefault((kind.split()[1], subject) + point[:-1], {})[point[-1]] = outcome
     subjects = []
-    for (kind, position, *table_of), found in rows.items():
+    for (kind, position, *table_of), found in (compared if comparison_only else rows).items():
         if kind == "delay":
             arc, grid = delay_grids[position]
+            grid = comparison["delay"] if comparison_only else grid
             measured, given = {}, {}
             for slew in grid["index_1"]:
                 table, chosen = found[slew]["outputs"][arc["pin"]], found[slew]["states"][arc["pin"]]
@@ -34,7 +37,7 @@ def start_tables(labels, outcomes, delay_grids, description, constraint_grids, b
         else:
             arc = description["constraint"][position]
             timing_type, data_rising = table_of
-            grid = constraint_grids[(arc["pin"], timing_type)]
+            grid = comparison["constraint"] if comparison_only else constraint_grids[(arc["pin"], timing_type)]
             name = "rise_constraint" if data_rising else "fall_constraint"
             measured, extra, given, searches = {}, {}, {}, []
             for clock_slew in grid["index_1"]:
@@ -43,14 +46,16 @@ def start_tables(labels, outcomes, delay_grids, description, constraint_grids, b
                     measured[(clock_slew, data_slew)] = {name: row["values"][column]}
                     extra[(clock_slew, data_slew)] = (row["references"][column], row["windows"][column])
                     given[(clock_slew, data_slew)] = {name: row["states"][column]}
-                    searches += [dict(entry, stage="start") for entry in row["searches"][column]]
+                    if not comparison_only:
+                        searches += [dict(entry, stage="start") for entry in row["searches"][column]]
             key = constraint_key(arc, timing_type, data_rising)
             subject = {"kind": "constraint", "key": key, "arc": arc, "timing_type": timing_type,
                        "check": timing_type.split("_")[0], "data_rising": data_rising, "table": name,
                        "extra": extra, "given": given, "searches": searches, "done": False,
                        "side_states": len(states["constraint"][position])}
         subject["refinement"] = Refinement(key, grid["index_1"], grid["index_2"], measured, bound_of(bounds, kind))
-        subject["sample"] = sample_points(grid["index_1"], grid["index_2"], sample, f"{key} starting index")
+        subject["sample"] = sample_points(grid["index_1"], grid["index_2"], sample,
+                                          f"{key} {'comparison grid' if comparison_only else 'starting index'}")
         subject["comparison"] = comparison_tables(subject, compared[(kind, position, *table_of)],
                                                   comparison[kind]["index_2"])
         subjects.append(subject)

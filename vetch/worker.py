@@ -464,10 +464,10 @@ def constraint_point(worker, data, kind, data_rising, clock_slew, data_slew, gue
 
 
 @_counted
-def capacitance(worker, pin, side):
+def capacitance(worker, pin, side, tstep=None):
     from .measure import charge
     trial = worker.layout.capacitance(pin, side)
-    waves = worker.run(trial)
+    waves = worker.run(trial, tstep)
     current = waves[f"v_{pin.lower()}#branch"]
     start, end = trial.events["rise"]
     rise = -charge(waves["time"], current, start, end) / worker.vdd

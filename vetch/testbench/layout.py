@@ -18,7 +18,7 @@ class Layout:
         self.outputs = list(description["outputs"])
         stimulus = spec["stimulus"]
         self.fast = self.length(stimulus["init_slew_ns"] * 1e-9, thresholds)
-        self.settle = stimulus["settle_ns"] * 1e-9
+        self.settle = corner.get("settle_ns", stimulus["settle_ns"]) * 1e-9
         self.relaxed = stimulus["relaxed_ns"] * 1e-9
         self.margin = 0.05e-9
         self.thresholds = thresholds

@@ -50,6 +50,26 @@ Three flow tests of the unit test command simulate cells outside the set, each o
 
 The whole .ci/run in a clean clone of commit b9d6a4d, which added these flow tests, the description checks and the clear check, took 1656 s with an empty HOME, pinned to cores 0 and 1 while nothing else ran. Its 1486 unit and flow tests took 557.6 s (232 s at ac535eb, so the new flow tests cost about 5 minutes) and make sample 1047 s, with pools of 382.4 s (plain dfxtp_4), 442.5 s (C-only dfxtp_4) and 73.8 s (the pass_fail table). Its result files equal the local runs' (fingerprints 360bcc4d, 39453546 and 8c4902ba) in every field but the wall time, worker count, trial split and digest. The 45-minute bound on 2 cores leaves about 17 minutes.
 
+## Comparison mode
+
+A comparison-only run measures each table on the four points of the comparison grid and its convergence sample on the same four points. Its trials, each cell on 2 workers while other runs shared the machine's 8 cores (wall times therefore only indicative):
+
+| Cell | ss, extracted_c_ss | tt, baseline (plain) | tt, extracted_c | Full run, extracted_c at tt |
+| --- | --- | --- | --- | --- |
+| dfxtp_4 | 564 trials, 73.8 s | 557 | 557 | 4335 |
+| dlxtn_1 | 582, 36.6 s | 568 (2.5 ps) | not run | 4369 |
+| dlclkp_2 | 566, 32.9 s | 557 (2.5 ps) | not run | 3731 |
+| dfrtp_1 | 615, 76.9 s | 603 | not run | 5051 |
+| edfxtp_1 | 1944, 332.3 s | 1833 (2.5 ps) | not run | 27492 |
+| sdfxbp_1 | 3408, 471.5 s | 3386 | not run | 26232 |
+| Six cells | 7679 | 7504 | | 71210 |
+
+A comparison-only run costs about 11% of a full run of the same cell (13% on dfxtp_4, 7 to 13% on the flip-flops with side states), so a new configuration of the six cells costs about 7,700 trials, against the 10,700 that the plan estimated. At tt its comparison rows are trials of the full run, so where the full run stands in build/cache only the sample is simulated: 269 of dfxtp_4's 557 trials under `baseline`, 1043 of edfxtp_1's 1833 and 1747 of sdfxbp_1's 3386. Case b adds one comparison-only run of dfxtp_4 (`long_master`, 522 of its 557 trials simulated, 43.7 s on 2 workers); every other cell's trials under `long_master` are the baseline's, from the cache. The ss runs above are those of case a, the six-cell ss figure its whole cost beside the full tt runs already made. The noise of a comparison-only result takes about as many trials again (488 for dfxtp_4 at ss, 1471 for edfxtp_1, 2931 for sdfxbp_1), since each constraint point is searched twice more.
+
+The plain full runs that the baseline's per-cell tstep rests on: dlxtn_1 at 2.5 ps, 4397 trials in 682 s on 1 worker; dlclkp_2 at 2.5 ps, 3876 trials in 576 s on 1 worker; dfrtp_1 at 5 ps, 4930 trials in 839 s on 1 worker; edfxtp_1 at 2.5 ps, 22964 trials in 2068 s on 3 workers; sdfxbp_1 at 5 ps ran 24560 trials on 2 workers before its convergence check failed.
+
+CI runs case b on dfxtp_4 and dfrtp_1 (comparison-only runs under `baseline`, with dfxtp_4's comparison rows taken from the sample's plain run in the cache, and under `long_master`), and case a on dfxtp_4 (a comparison-only run at ss against the sample's full C-only run at tt), then the noise of that ss run: about 2,500 trials in all by the counts above. Their time on 2 cores has not been measured yet.
+
 ## In-process session against a batch process a trial
 
 `tests/cases/issue_cases/side_by_side.py` runs one unseeded setup search of the plain dfxtp_4 (D rising, clock and data slew 0.5 ns, 15 trials, nothing from the cache) through the worker's in-process session, and then the same 15 trials again, each through its own `ngspice -b` process with the worker's deck, netlist copy and session settings. Q's last crossing of VDD/2 agrees to 0.0004 ps in every trial. Pinned to core 7 (commit 6a32efe, ngspice-45), while a CI run held cores 0 and 1:
