@@ -212,7 +212,7 @@ sets of errors until grid refinement and the unseen-point gate take them over.
        reported comparison, never a floor.
      - ``python -m vetch.noise`` and its tests; the noise and thresholds in
        the method note (Noise and thresholds), and ``vetch.noise check`` in
-       CI on the committed noise reports and the one CI measures.
+       CI on the noise of CI's own ss run of dfxtp_4.
    * - No trial checks the outputs at the measured edge. In the dfxtp_4 tt
        library, cell_rise at 0.54658 pF starts with Q at 0.070 V and reads
        1297.9 ps at the fastest clock slew, where a settled start gives

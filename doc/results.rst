@@ -34,8 +34,10 @@ Key                     Content
 ``inputs``              sha256 of each input: ``decks`` (deck templates), ``models``
                         (every file the configuration's model library reads, followed
                         through ``.lib`` and ``.include``), ``source`` (the package
-                        modules that a run imports), ``spec`` (bench.toml and the
-                        configuration file with every file it is based on), ``mode``
+                        modules that a run imports), ``spec`` (bench.toml as read,
+                        less ``[drift.thresholds]``, which only compare reads, and
+                        the configuration file with every file it is based on),
+                        ``mode``
                         (full or comparison), ``cell`` (cell description), ``netlist`` (the cell's
                         ``.subckt`` block as simulated), ``kit_liberty`` (the kit's
                         Liberty file of the corner) and ``lef`` (the kit's LEF file);

@@ -297,7 +297,7 @@ def test_noise_of_a_table_only_run(tmp_path):
     assert all(abs(entry["differences"]["finer"]) < 1 * PICO for entry in found["entries"]
                if entry["table"] == "cell_rise")
 
-    # One entry by hand, from the result's table and the report's re-measured value
+    # One entry recomputed from the result's table and the report's re-measured value
     entry = next(item for item in found["entries"] if item["table"] == "fall_transition")
     table = results["arcs"][0]["comparison"]["fall_transition"]
     value = table["values"][table["index_1"].index(entry["index_1"])][table["index_2"].index(entry["index_2"])]

@@ -68,7 +68,9 @@ A comparison-only run costs about 11% of a full run of the same cell (13% on dfx
 
 The plain full runs that the baseline's per-cell tstep rests on: dlxtn_1 at 2.5 ps, 4397 trials in 682 s on 1 worker; dlclkp_2 at 2.5 ps, 3876 trials in 576 s on 1 worker; dfrtp_1 at 5 ps, 4930 trials in 839 s on 1 worker; edfxtp_1 at 2.5 ps, 22964 trials in 2068 s on 3 workers; sdfxbp_1 at 5 ps ran 24560 trials on 2 workers before its convergence check failed.
 
-CI runs case b on dfxtp_4 and dfrtp_1 (comparison-only runs under `baseline`, with dfxtp_4's comparison rows taken from the sample's plain run in the cache, and under `long_master`), and case a on dfxtp_4 (a comparison-only run at ss against the sample's full C-only run at tt), then the noise of that ss run: about 2,500 trials in all by the counts above. Their time on 2 cores has not been measured yet.
+CI runs case b on dfxtp_4 and dfrtp_1 (comparison-only runs under `baseline`, with dfxtp_4's comparison rows taken from the sample's plain run in the cache, and under `long_master`), and case a on dfxtp_4 (a comparison-only run at ss against the sample's full C-only run at tt), then the noise of that ss run: 2331 trials simulated in all (269 plain dfxtp_4, 567 plain dfrtp_1, 522 dfxtp_4 under `long_master`, 529 dfxtp_4 at ss and 444 for the noise), which took 259 s of the CI run of commit e832485 on 2 cores.
+
+That .ci/run, in a clean clone of commit e832485 with an empty HOME, pinned to cores 0 and 1 while a second clone ran the same steps after the unit tests on cores 2 and 3, took 1758 s from its start to its last line. Its 1649 unit and flow tests (and one expected failure) took 637.2 s, make sample 810 s (pools of 302.7 s for the plain dfxtp_4, 328.3 s for the C-only dfxtp_4 and 56.7 s for the pass_fail table) and the comparison steps 259 s. The run fingerprints of dfxtp_4 in the second clone equal the local runs' (2f81c063 at tt, 319c4dc0 at ss, ea741523 under `baseline` and 62f4bf60 under `long_master`). The 45-minute bound on 2 cores leaves about 15 minutes.
 
 ## In-process session against a batch process a trial
 
