@@ -1009,18 +1009,18 @@ capacitance in fF):
 ===============  ========  ===========  =======  =======  =======  =======  ===========
 Configuration    Cell      Fingerprint  Setup    Hold     Delay    Slew     Capacitance
 ===============  ========  ===========  =======  =======  =======  =======  ===========
-baseline         dlclkp_2  8c4fdd94     -0.33    +0.29    +0.04    -0.09    -0.0002
-baseline         dlxtn_1   be58f6ea     -0.29    +0.29    -0.10    -0.13    +0.0001
-extracted_c      dfrtp_1   d4b591e9     -0.31    +0.31    -0.17    -0.26    +0.0011
-extracted_c      dfxtp_4   2f81c063     +0.29    +0.37    -0.19    -0.48    +0.0013
-extracted_c      dlclkp_2  824ef496     +0.23    +0.29    +0.15    -0.31    -0.0005
-extracted_c      dlxtn_1   72e2a174     -0.59    +0.88    -0.44    -0.38    -0.0004
-extracted_c_ss   dfrtp_1   f88282f0     -0.29    -0.29    +0.20    -0.22    -0.0006
-extracted_c_ss   dfxtp_4   319c4dc0     +0.59    -0.29    -0.12    -0.28    -0.0004
-extracted_c_ss   dlclkp_2  a130b575     +0.29    +0.49    +0.18    -0.29    +0.0006
-extracted_c_ss   dlxtn_1   5ed768c5     -0.29    +0.29    -0.17    -0.30    +0.0012
-extracted_c_ss   edfxtp_1  e29bda8f     +0.59    +0.55    +0.15    -0.12    +0.0011
-extracted_c_ss   sdfxbp_1  59fd505c     -0.33    +0.55    -0.22    -0.29    +0.0011
+baseline         dlclkp_2  4222f7b0     -0.33    +0.29    +0.04    -0.09    -0.0002
+baseline         dlxtn_1   a7530fc1     -0.29    +0.29    -0.10    -0.13    +0.0001
+extracted_c      dfrtp_1   90634421     -0.31    +0.31    -0.17    -0.26    +0.0011
+extracted_c      dfxtp_4   d6fb4b64     +0.29    +0.37    -0.19    -0.48    +0.0013
+extracted_c      dlclkp_2  d4d52fb3     +0.23    +0.29    +0.15    -0.31    -0.0005
+extracted_c      dlxtn_1   7b0648b5     -0.59    +0.88    -0.44    -0.38    -0.0004
+extracted_c_ss   dfrtp_1   9ff42e5e     -0.29    -0.29    +0.20    -0.22    -0.0006
+extracted_c_ss   dfxtp_4   3bb3bb0c     +0.59    -0.29    -0.12    -0.28    -0.0004
+extracted_c_ss   dlclkp_2  5cf20330     +0.29    +0.49    +0.18    -0.29    +0.0006
+extracted_c_ss   dlxtn_1   1b854250     -0.29    +0.29    -0.17    -0.30    +0.0012
+extracted_c_ss   edfxtp_1  c64d5f8a     +0.59    +0.55    +0.15    -0.12    +0.0011
+extracted_c_ss   sdfxbp_1  ea13496d     -0.33    +0.55    -0.22    -0.29    +0.0011
 ===============  ========  ===========  =======  =======  =======  =======  ===========
 
 Over these reports the largest noise is 0.59 ps for setup, 0.88 ps for hold
@@ -1052,8 +1052,8 @@ cell by cell.
 *Case a, tt against ss, hand-over flavour*
 (``doc/drift/extracted_c__extracted_c_ss/drift.md``): the tt side is the full
 C-only runs at tt (configuration ``extracted_c``, dfxtp_4 at run fingerprint
-2f81c063), the ss side comparison-only runs of configuration
-``extracted_c_ss`` (dfxtp_4 at 319c4dc0). Every one of the 210 arcs drifted,
+d6fb4b64), the ss side comparison-only runs of configuration
+``extracted_c_ss`` (dfxtp_4 at 3bb3bb0c). Every one of the 210 arcs drifted,
 each by a measured delta. The smallest margin of each class: delay 68 times
 its threshold (dlclkp_2 CLK->GCLK cell_fall +136.2 ps), slew 13 times (dfxtp_4
 CLK->Q fall_transition +39.0 ps), setup 35 times (dlclkp_2 GATE setup fall

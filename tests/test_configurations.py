@@ -222,3 +222,26 @@ def test_the_drift_thresholds_are_not_part_of_the_fingerprint_and_the_rest_of_th
     assert fingerprint(folders) == before
     (folders / "bench.toml").write_text(text.replace("relaxed_ns = 1.0", "relaxed_ns = 1.5"))
     assert fingerprint(folders) != before
+
+
+# A CORNER'S OWN INITIALISING PULSE
+
+@pytest.mark.parametrize("value", ["0.0", "-1.0", '"1.0"', "nan"])
+def test_a_corner_settle_time_that_is_not_positive_is_refused(folders, value):
+    text = (folders / "bench.toml").read_text()
+    assert text.count("settle_ns = 1.0 ") == 1
+    (folders / "bench.toml").write_text(text.replace("settle_ns = 1.0 ", f"settle_ns = {value} "))
+    with pytest.raises(SpecError, match=r"\[corners.ss\] settle_ns = .* is not a positive number"):
+        prepared(folders)
+
+
+def test_the_initialising_pulse_is_the_corner_s_own_where_it_sets_one():
+    from vetch.spec import bench
+    from vetch.testbench.layout import Layout
+    spec = bench()
+    description = {"name": CELL, "clock": "CLK", "outputs": ["Q"]}
+    thresholds = {"slew_lower_rise": 20.0, "slew_upper_rise": 80.0, "slew_lower_fall": 20.0, "slew_upper_fall": 80.0,
+                  "slew_derate": 1.0}
+    settle = {corner: Layout(description, dict(spec["corners"][corner], name=corner), spec, thresholds).settle
+              for corner in ("tt", "ss")}
+    assert settle == {"tt": pytest.approx(0.4e-9), "ss": pytest.approx(1.0e-9)}

@@ -91,7 +91,7 @@ def test_check_takes_the_largest_over_reports_in_either_order(tmp_path, order):
 @pytest.mark.parametrize("name", noise.CLASSES)
 @pytest.mark.parametrize("offset, passes", [(-0.001, False), (0.0, True), (0.001, True)])
 def test_threshold_against_twice_the_noise(tmp_path, name, offset, passes):
-    key, scale, unit = noise.THRESHOLDS[name]
+    key, scale, unit = noise.THRESHOLD_KEYS[name]
     twice = round(2 * abs(NOISE[name]) / scale, 9)
     path = saved(tmp_path, "noise.json", report(every_class()))
     done = run_check("--spec", spec_with(tmp_path, **{key: twice + offset}), path)

@@ -143,10 +143,10 @@ def fingerprint_of(run, plan, version):
 
 
 def present_fingerprint(cell, config_name, criterion_name, comparison_only=False, spec_path=None,
-                        config_folder=None, cells_folder=None, version=None):
+                        config_folder=None, cells_folder=None, version=None, tables=None, only=None):
     """The fingerprint that a run of the target would record now, from its inputs alone; nothing is simulated."""
     run = prepare(cell, config_name, criterion_name, spec_path, config_folder, cells_folder)
-    plan = plan_cell(run, None, None, comparison_only)
+    plan = plan_cell(run, tables, only, comparison_only)
     return fingerprint_of(run, plan, version or ngspice_version())[1]
 
 
@@ -180,9 +180,8 @@ def reusable(out, cell, config_name, criterion_name, spec_path, tables, config_f
         results = check_measured(json.loads(out.read_text()), out)
     except (ValueError, UnicodeDecodeError):
         return None
-    run = prepare(cell, config_name, criterion_name, spec_path, config_folder, cells_folder)
-    plan = plan_cell(run, tables, only, comparison_only)
-    present = fingerprint_of(run, plan, ngspice_version())[1]
+    present = present_fingerprint(cell, config_name, criterion_name, comparison_only, spec_path, config_folder,
+                                  cells_folder, tables=tables, only=only)
     return dict(results, reused=True) if results.get("fingerprint") == present else None
 
 

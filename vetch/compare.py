@@ -6,17 +6,12 @@ import sys
 import traceback
 from pathlib import Path
 
+from .drift import CLASSES, THRESHOLD_KEYS, drift_class, drift_thresholds, side_text
 from .results import DIGEST, check_measured, measured_digest
 from .spec import ROOT, SpecError, bench, is_number, read_toml, require, short_name
 
-CLASSES = ("setup", "hold", "delay", "slew", "capacitance")
-UNITS = {"setup": ("ps", 1e-12), "hold": ("ps", 1e-12), "delay": ("ps", 1e-12), "slew": ("ps", 1e-12),
-         "capacitance": ("fF", 1e-15)}
+UNITS = {name: (unit, scale) for name, (_, scale, unit) in THRESHOLD_KEYS.items()}
 DECIMALS = {"ps": 2, "fF": 4}
-THRESHOLD_KEYS = {"setup": "setup_ps", "hold": "hold_ps", "delay": "delay_ps", "slew": "slew_ps",
-                  "capacitance": "capacitance_ff"}
-DELAY_CLASSES = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew", "fall_transition": "slew"}
-CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 COLUMNS = ("cell", "arc", "class", "table", "delta", "index_1", "index_2", "threshold", "flag", "note")
 FAILED = "failure"      # class of the one row of a cell whose runs failed on both sides
 NAME = re.compile(r"[A-Za-z0-9_][A-Za-z0-9_.-]*")
@@ -38,16 +33,11 @@ def spec_cells(root):
 
 def thresholds_of(spec, where):
     """Drift threshold of every class in SI units."""
-    section = spec.get("drift", {}).get("thresholds")
-    if not isinstance(section, dict):
-        raise CompareError(f"{where}: no [drift.thresholds] section")
-    thresholds = {}
-    for name, key in THRESHOLD_KEYS.items():
-        value = section.get(key)
-        if not is_number(value) or value <= 0:
-            raise CompareError(f"{where}: [drift.thresholds] {key} = {value!r} is not a positive number")
-        thresholds[name] = value * UNITS[name][1]
-    return thresholds
+    try:
+        found = drift_thresholds(spec, where)
+    except SpecError as error:
+        raise CompareError(str(error)) from None
+    return {name: value * THRESHOLD_KEYS[name][1] for name, value in found.items()}
 
 
 # RECORDS OF A SIDE
@@ -200,14 +190,10 @@ def check_agreement(a, b, chosen):
 # ENTRIES OF A RESULT
 
 def class_of(timing_type, table, where):
-    if table in DELAY_CLASSES:
-        return DELAY_CLASSES[table]
-    if table in CONSTRAINT_TABLES:
-        check = timing_type.split("_")[0]
-        if check in ("setup", "hold"):
-            return check
-        raise CompareError(f"{where}: timing_type {timing_type} has no drift class")
-    raise CompareError(f"{where}: table {table} has no drift class")
+    try:
+        return drift_class(timing_type, table, where)
+    except SpecError as error:
+        raise CompareError(str(error)) from None
 
 
 def check_table(table, grid, where):
@@ -222,10 +208,6 @@ def check_table(table, grid, where):
                            for row in values):
         raise CompareError(f"{where}: values are not a full grid of numbers")
     return values
-
-
-def side_text(side):
-    return ",".join(f"{pin}={int(level)}" for pin, level in side.items())
 
 
 def entries_of(record):

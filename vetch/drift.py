@@ -1,6 +1,14 @@
 from .convergence import sample_positions
 from .spec import SpecError, is_number
 
+# Classes of arcs that [drift.thresholds] sets a threshold for: its key, the scale of its unit and the unit
+CLASSES = ("setup", "hold", "delay", "slew", "capacitance")
+THRESHOLD_KEYS = {"setup": ("setup_ps", 1e-12, "ps"), "hold": ("hold_ps", 1e-12, "ps"),
+                  "delay": ("delay_ps", 1e-12, "ps"), "slew": ("slew_ps", 1e-12, "ps"),
+                  "capacitance": ("capacitance_ff", 1e-15, "fF")}
+DELAY_CLASSES = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew", "fall_transition": "slew"}
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+
 GRID_KEYS = {
     "constraint": (("clock_slews_ns", 1e-9, False), ("data_slews_ns", 1e-9, False)),
     "delay": (("delay_slews_ns", 1e-9, False), ("loads_pf", 1e-12, True)),
@@ -49,3 +57,34 @@ def check_inside(points, grid, kind, where):
         if outside:
             raise SpecError(f"{where}: [drift] {key} holds {', '.join(f'{value / scale:g}' for value in outside)}, "
                             f"outside the kit's {axis} of {low / scale:g} to {high / scale:g}")
+
+
+# CLASSES AND THRESHOLDS OF DRIFT
+
+def drift_class(timing_type, table, where):
+    """The class of a delay, slew or constraint table, or an error naming it."""
+    if table in DELAY_CLASSES:
+        return DELAY_CLASSES[table]
+    check = str(timing_type).split("_")[0]
+    if table in CONSTRAINT_TABLES and check in ("setup", "hold"):
+        return check
+    raise SpecError(f"{where}: {timing_type} {table} belongs to no class of [drift.thresholds]")
+
+
+def drift_thresholds(spec, where):
+    """The threshold of every class in the unit of its key, as [drift.thresholds] gives it."""
+    section = spec.get("drift", {}).get("thresholds")
+    if not isinstance(section, dict):
+        raise SpecError(f"{where}: no [drift.thresholds] section")
+    found = {}
+    for name, (key, _, _) in THRESHOLD_KEYS.items():
+        value = section.get(key)
+        if not is_number(value) or value <= 0:
+            raise SpecError(f"{where}: [drift.thresholds] {key} = {value!r} is not a positive number")
+        found[name] = float(value)
+    return found
+
+
+def side_text(side):
+    """A side state as PIN=LEVEL pairs."""
+    return ",".join(f"{pin}={int(level)}" for pin, level in side.items())

@@ -53,17 +53,15 @@ def model_sections(path):
     return sections
 
 
-def check_models_section(corner, spec, where, library=None):
-    """The corner's models section must be defined by the model library, the kit's or the one a configuration
-    names relative to the PDK root."""
+def check_models_section(corner, spec, where, library=None, key="[kit] models"):
+    """The corner's models section must be defined by the model library: the kit's, or `library` relative to the
+    PDK root, which the setting `key` names."""
     section = spec["corners"][corner].get("models")
     if not isinstance(section, str) or not section.strip():
         raise KitError(f"{where}: [corners.{corner}] models = {section!r} is not the name of a model library section")
-    own = library is not None and library != spec["kit"]["models"]
-    path = pdk_root() / library if own else models_path(spec)
+    path = pdk_root() / library if library else models_path(spec)
     if not path.is_file():
-        raise KitError(f"{where}: {'models' if own else '[kit] models'} names {path}, and there is no such "
-                       f"model library")
+        raise KitError(f"{where}: {key} names {path}, and there is no such model library")
     sections = model_sections(path)
     if section.strip().lower() not in sections:
         raise KitError(f"{where}: [corners.{corner}] models = {section!r} is not a section of the model library "

@@ -11,6 +11,7 @@ from pathlib import Path
 from . import worker
 from .cache import files_digest, remove_orphans
 from .convergence import convergence_settings
+from .drift import CLASSES, THRESHOLD_KEYS, drift_class, drift_thresholds, side_text
 from .kit_gate import KitGateError, kit_check_table
 from .points import load_results
 from .results import (DIGEST, AlteredResults, IncompleteResults, check_measured, measured_digest, recorded_description,
@@ -20,9 +21,6 @@ from .settings import halvings, prepare, search_settings
 from .spec import ROOT, TABLE_KINDS, SpecError, bench, is_number, table_names, timing_kind
 
 REPORT = "noise"
-CLASSES = ("setup", "hold", "delay", "slew", "capacitance")
-THRESHOLDS = {"setup": ("setup_ps", 1e-12, "ps"), "hold": ("hold_ps", 1e-12, "ps"), "delay": ("delay_ps", 1e-12, "ps"),
-              "slew": ("slew_ps", 1e-12, "ps"), "capacitance": ("capacitance_ff", 1e-15, "fF")}
 REMEASURES = ("shifted", "finer")
 FIGURE_DIGITS = 9  # threshold units, so that a threshold of exactly twice the noise passes
 
@@ -41,14 +39,10 @@ class NoiseError(ValueError):
 # CLASSES OF ARCS
 
 def noise_class(timing_type, table, where):
-    if table in ("cell_rise", "cell_fall"):
-        return "delay"
-    if table in ("rise_transition", "fall_transition"):
-        return "slew"
-    check = str(timing_type).split("_")[0]
-    if table in TABLE_KINDS["constraint"] and check in ("setup", "hold"):
-        return check
-    raise NoiseError(f"{where}: {timing_type} {table} belongs to no class of [drift.thresholds]")
+    try:
+        return drift_class(timing_type, table, where)
+    except SpecError as error:
+        raise NoiseError(str(error)) from None
 
 
 def described_classes(description):
@@ -134,10 +128,6 @@ def capacitance_states(results, description, where):
         if not all(is_number(state.get(edge)) for edge in ("rise", "fall")):
             raise NoiseError(f"{where}: capacitance state {number} of {pin} holds no rise and fall values")
     return states
-
-
-def side_text(side):
-    return ",".join(f"{pin}={int(level)}" for pin, level in side.items())
 
 
 def check_run(results, run, where):
@@ -334,7 +324,7 @@ def write_report(report, out):
 
 
 def figure_text(name, value):
-    _, scale, unit = THRESHOLDS[name]
+    _, scale, unit = THRESHOLD_KEYS[name]
     return f"{value / scale:+.4g} {unit}"
 
 
@@ -367,16 +357,10 @@ def measure_main(arguments):
 # CHECK OF THE THRESHOLDS
 
 def thresholds_of(spec, where):
-    section = spec.get("drift", {}).get("thresholds")
-    if not isinstance(section, dict):
-        raise NoiseError(f"{where}: no [drift.thresholds] section")
-    found = {}
-    for name, (key, _, _) in THRESHOLDS.items():
-        value = section.get(key)
-        if not is_number(value) or value <= 0:
-            raise NoiseError(f"{where}: [drift.thresholds] {key} = {value!r} is not a positive number")
-        found[name] = float(value)
-    return found
+    try:
+        return drift_thresholds(spec, where)
+    except SpecError as error:
+        raise NoiseError(str(error)) from None
 
 
 def load_report(path):
@@ -424,7 +408,7 @@ def check(report_paths, spec_path=None):
     reports = [(str(path), load_report(path)) for path in report_paths]
     lines, failures = [], []
     for name in CLASSES:
-        key, scale, unit = THRESHOLDS[name]
+        key, scale, unit = THRESHOLD_KEYS[name]
         threshold = thresholds[name]
         found = largest(dict(candidate, report=path) for path, report in reports
                         for candidate in candidates(report["entries"], name))

@@ -175,8 +175,8 @@ def prepare(cell, config_name, criterion_name, spec_path=None, config_folder=Non
     if kit.subckt_ports(netlist) != description["ports"]:
         raise SpecError(f"{cell}: kit ports {kit.subckt_ports(netlist)} differ from the description's {description['ports']}")
     layout.check_arcs(description)
-    where = config["path"] if config["own_models"] else str(spec_path)
-    models = str(kit.check_models_section(config["corner"], spec, where, config["models"]))
+    where, key = (config["path"], "models") if config["own_models"] else (str(spec_path), "[kit] models")
+    models = str(kit.check_models_section(config["corner"], spec, where, config["models"], key))
     width, height = kit.lef_size(cell, spec=spec)
     library = KitLiberty(kit.liberty_path(config["corner"], spec))
     header = library.header()

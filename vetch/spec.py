@@ -481,10 +481,10 @@ def _config_file(name, folder, seen):
     netlists = config.pop("netlists", None)
     if netlists is not None and not isinstance(netlists, (str, dict)):
         raise SpecError(f"{path}: netlists = {netlists!r} is neither a path pattern nor a table of cells")
-    own = {"netlist_pattern": netlists} if isinstance(netlists, str) else {}
-    own["netlist_cells"] = netlists if isinstance(netlists, dict) else {}
+    pattern = netlists if isinstance(netlists, str) else None
+    cells = netlists if isinstance(netlists, dict) else {}
     if base is None:
-        return dict(config, netlist_pattern=own.get("netlist_pattern"), netlist_cells=own["netlist_cells"]), [path]
+        return dict(config, netlist_pattern=pattern, netlist_cells=cells), [path]
     if not isinstance(base, str) or not base:
         raise SpecError(f"{path}: based_on = {base!r} is not the name of a configuration")
     merged, paths = _config_file(base, folder, seen + [name])
@@ -494,8 +494,8 @@ def _config_file(name, folder, seen):
         raise SpecError(f"{path}: sets tstep_ns = {config['tstep_ns']!r} and would keep cell_tstep_ns = "
                         f"{merged['cell_tstep_ns']!r} of {base}; set cell_tstep_ns too (an empty table runs every "
                         f"cell at tstep_ns)")
-    cells = dict(merged["netlist_cells"], **own.pop("netlist_cells"))
-    return dict(merged, **config, **own, netlist_cells=cells), paths + [path]
+    return dict(merged, **config, netlist_pattern=pattern or merged["netlist_pattern"],
+                netlist_cells=dict(merged["netlist_cells"], **cells)), paths + [path]
 
 
 def configuration(name, folder=None, bench_spec=None, cell=None):

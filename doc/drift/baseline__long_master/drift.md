@@ -6,12 +6,12 @@ Criterion pushout (percent 10.0, settle_fraction 0.1, glitch_fraction 0.1). Ever
 
 | Cell | baseline record | baseline settings | baseline fingerprint | long_master record | long_master settings | long_master fingerprint |
 | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__dfrtp_1 | comparison-only run | tt, plain, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `21aeb89e1aa615794e83210c02c5bf9bb46833e76a27381b17ff3a18b57c5c38` | comparison-only run | tt, plain, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `995abbfdc42a7301ee77f11c2c3098a05c0aa610b409a3b2d62ef49f9a1aeb54` |
-| sky130_fd_sc_hd__dfxtp_4 | comparison-only run | tt, plain, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `ea74152341b43a7986b455296209e77967e8a38b9ff9eabe51d358c2a3ffdbdc` | comparison-only run | tt, plain, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `62f4bf60edb3f6e20247d65beb9a19c42c3cf35dfd472dcdd67932f4c0382a31` |
-| sky130_fd_sc_hd__dlclkp_2 | comparison-only run | tt, plain, gear, reltol 0.001, tstep 2.5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `8c4fdd94513a11386fdf223f599e6facd229b348f04cfb72958ba89c364e9c9e` | comparison-only run | tt, plain, gear, reltol 0.001, tstep 2.5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `81f1deba08348a842a3a88f451a16aac703815f63dad34fa8968f853cc7f3657` |
-| sky130_fd_sc_hd__dlxtn_1 | comparison-only run | tt, plain, gear, reltol 0.001, tstep 2.5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `be58f6ea2c4679da85998db4ced089b30baf518abb990cd50549441bcab2c7fc` | comparison-only run | tt, plain, gear, reltol 0.001, tstep 2.5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `4e8a6c738a0dd271d2e869e60db701d6fbf6b0b64e15dd98501c361fcff65a35` |
-| sky130_fd_sc_hd__edfxtp_1 | comparison-only run | tt, plain, gear, reltol 0.001, tstep 2.5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `a4d9814cca2e19cf236c7efd112c4a01a4c03b946fc8d12b60489f327fcd6d84` | comparison-only run | tt, plain, gear, reltol 0.001, tstep 2.5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `8389d9970e24df5512f5103d44b75e99076bbfbb27f0eb0e0e48aad314310e3b` |
-| sky130_fd_sc_hd__sdfxbp_1 | comparison-only run | tt, plain, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `a7d89aded9b6831126b679aab4a8fc4a5c6e6642598ce68748c14f1134a8b656` | comparison-only run | tt, plain, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `f0cd37a82c302239becdafac527469d54dbd6910e257e484320b3e5e1aefbb58` |
+| sky130_fd_sc_hd__dfrtp_1 | comparison-only run | tt, plain, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `e8d31d94e9e2d33529ba3be6bfe13550e79ac43d0b82640213953096aa4c0c17` | comparison-only run | tt, plain, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `9eedca5771084f96351a8cb8553206a553cdc7492c7358dfd629fd9df48d6934` |
+| sky130_fd_sc_hd__dfxtp_4 | comparison-only run | tt, plain, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `89515a19393a6a2d2bf6b746a753a3742fe2243cf8e3ffb9e13ad133be5c2755` | comparison-only run | tt, plain, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `d4408cf79ceab0087a62007e527e5580529ae7fc930eb3877c210fb23677a23a` |
+| sky130_fd_sc_hd__dlclkp_2 | comparison-only run | tt, plain, gear, reltol 0.001, tstep 2.5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `4222f7b0a7aa5431f61436e98bb6b3466480a532868d10a6a8c8de5700a641e0` | comparison-only run | tt, plain, gear, reltol 0.001, tstep 2.5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `b465b4dc347f7deb4e14e273d40b7148a9f08f5df20f2576e62a5ef9604e2f6b` |
+| sky130_fd_sc_hd__dlxtn_1 | comparison-only run | tt, plain, gear, reltol 0.001, tstep 2.5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `a7530fc1efb90c4225fe9a730049234b1456059fae7647646642b8e593464fe5` | comparison-only run | tt, plain, gear, reltol 0.001, tstep 2.5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `cdb7d7385bbbaeadd27ad912e9fb6513be24634f37211d659e6470d8251b89db` |
+| sky130_fd_sc_hd__edfxtp_1 | comparison-only run | tt, plain, gear, reltol 0.001, tstep 2.5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `af976b7b9624aeb9f0cead620d6a5d6a3fa087250f1b8534ad1392fa8bec523d` | comparison-only run | tt, plain, gear, reltol 0.001, tstep 2.5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `c4e7f82d398225bb82b0a109053dfa492d8746a6c724630111c2b5e39c4e21e0` |
+| sky130_fd_sc_hd__sdfxbp_1 | comparison-only run | tt, plain, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `27f93c0abd7b8701b1725743e66afd36f85be688c13487fc7128f3f335b3b8a8` | comparison-only run | tt, plain, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `c3b51de4866c4865c1fb9460449366d4591fc50ac1c52412ca5006141d697c8e` |
 
 ## Thresholds
 

@@ -6,12 +6,12 @@ Criterion pushout (percent 10.0, settle_fraction 0.1, glitch_fraction 0.1). Ever
 
 | Cell | extracted_c record | extracted_c settings | extracted_c fingerprint | extracted_c_ss record | extracted_c_ss settings | extracted_c_ss fingerprint |
 | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__dfrtp_1 | full run | tt, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `d4b591e9259098b1279120a636c606f625174f514bb8eb7fea7ce6b06c2e2cfb` | comparison-only run | ss, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `f88282f0cdf69a4a4593cc04c8e5dc548e63c6d49ee768e9ca97a0d302118bd8` |
-| sky130_fd_sc_hd__dfxtp_4 | full run | tt, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `2f81c06306c7bbbf903f2c121c8e0789f328622c75586712eb8e3566578afe82` | comparison-only run | ss, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `319c4dc09131834be05e57e9a7726201fe1b71c0ba30a9e6230cfcf84df665ee` |
-| sky130_fd_sc_hd__dlclkp_2 | full run | tt, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `824ef496325247ffb02d114610979680a029a7091a85db3e6674b016ce7be302` | comparison-only run | ss, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `a130b575f7105706b06ac3379cad72c79325509fbdcbe9b25ffddf2eb82ecde4` |
-| sky130_fd_sc_hd__dlxtn_1 | full run | tt, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `72e2a1747b6bb2037bb240655a60fd9896c5d523082e52bb2925bbb93cfeead1` | comparison-only run | ss, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `5ed768c59de124077d4b23e0dc999b815dec3b7c79b5e9ccdb42f465bfcb0777` |
-| sky130_fd_sc_hd__edfxtp_1 | full run | tt, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `aa112a1d3689d41c5f9154c1c8ce09c8fc468941d4083d400da9ac0b7b98db29` | comparison-only run | ss, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `e29bda8f9acd29e8ab3d444541da1d0437457a7555c00f65dfb0cb2c308ce77e` |
-| sky130_fd_sc_hd__sdfxbp_1 | full run | tt, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `4db318f4ab4eea26922a8831ff73f1353db0b29c857f8d4048c4fd2096b2e52f` | comparison-only run | ss, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `59fd505c67e6b8bf698ea4df380f7315eb5918d98555269965e6857998feaac7` |
+| sky130_fd_sc_hd__dfrtp_1 | full run | tt, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `906344214a17fc7701b6b9689455b59acedacd848958843718e16fe05b83b290` | comparison-only run | ss, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `9ff42e5ee97fd3c8c77f6866ede0552b8a507034140abe12e57db1d6dc8a4265` |
+| sky130_fd_sc_hd__dfxtp_4 | full run | tt, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `d6fb4b64c008b992f2bbfaddff9a9518cf6275a390e43a9cfac6ee086eb7b592` | comparison-only run | ss, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `3bb3bb0cbb1e8e93dc208343abf038f922fe9b5d4be5b0b8f95178e17873281a` |
+| sky130_fd_sc_hd__dlclkp_2 | full run | tt, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `d4d52fb34e950b2f344c6e7e2d1dfad613b4c2f2652d787f9bb6ecd4cc51f82e` | comparison-only run | ss, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `5cf20330fbe44566f6fb2dc70b59f555016ab5928757be05759d74a4aa24e41f` |
+| sky130_fd_sc_hd__dlxtn_1 | full run | tt, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `7b0648b5f86c6272cfd2587af9d4bab31c13ccf660a5af3aace95c7342df9700` | comparison-only run | ss, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `1b8542504df230a32aac3264fd81e82aefe52b4f05f4bc52396b1c7a289adc11` |
+| sky130_fd_sc_hd__edfxtp_1 | full run | tt, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `7ea9efbc9521e6627249a61f757f9d4f9d6c2f586509e3a251c954b33f3092ad` | comparison-only run | ss, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `c64d5f8a04fbed920d82c63cacc52097c935d142f4edd4f759b58a5d292f7204` |
+| sky130_fd_sc_hd__sdfxbp_1 | full run | tt, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `71b250e4df04791347ee0864a4137c48220e64b41eccb1abb764c13e2d701b13` | comparison-only run | ss, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `ea13496d37fa54a3fed4fdb05f28fc6ad28149f9d0b2bdd910aa0a0e58b9a438` |
 
 ## Thresholds
 
