@@ -1013,3 +1013,8 @@ sets of errors until grid refinement and the unseen-point gate take them over.
      - ``tests/test_long_master.py`` (X9 refused naming it, X2 refused
        without a simulation, the committed netlist equal to the generator's
        output).
+   * - Latch hold from the DC solution: the C-only dlxtn_1 hold was 7 to
+       9 ps optimistic after a write from the other value.
+     - serious
+     - A hold trial writes the captured value first.
+     - ``tests/test_latch_written_hold.py``; dlxtn_1 rerun.

@@ -218,10 +218,19 @@ rise of its enable pin (dlxtn_1, whose ``enable`` is ``!GATE_N``) and one
 that closes on its fall (dlxtp_1, whose ``enable`` is ``GATE``; described in
 ``tests/cases/cells/dlxtp_1.toml`` and run to its result in a flow test).
 Every delay and constraint trial of a latch starts with the latch open, so
-the DC solution sets the stored value from the data and no initialising
-pulse is needed. The capacitance trial of the enable starts at its open
-level, so on dlxtp_1 its first swing falls, and each charge window is named
-by the way the pin moves. The capacitance trial of another pin takes the
+no initialising pulse is needed. A delay or setup trial starts from the DC
+solution, which sets the stored value from the data. A hold trial starts with
+D at the opposite value and writes the captured value through the open latch
+with a 0.01 ns edge, the relaxed time (1 ns) before the first measured ramp.
+A latch just written from the other value leaves charge on the floating
+nodes of its feedback stack (a_644_413# between X10 and X13 of the C-only
+dlxtn_1, and a_650_47# on the nMOS side), which the DC solution does not
+hold. That charge reaches the storage node when the latch closes, so a D
+change soon after the close flips the latch sooner and the hold is larger
+(by about 7 ps in the C-only dlxtn_1 rise table). A prior write lowers the
+setup instead, so setup keeps the DC start. The capacitance trial of the
+enable starts at its open level, so on dlxtp_1 its first swing falls, and
+each charge window is named by the way the pin moves. The capacitance trial of another pin takes the
 enable level of its side state, so a state with the latch closed is
 simulated closed. Up to run fingerprint b0fc9e62 that state was simulated
 open, so the D capacitance of dlxtn_1 recorded for GATE_N high came from
@@ -312,8 +321,9 @@ DE disable             edfxtp_1's DE falling setup and rising hold leave the sta
                        the opposite DE edge in the same side state.
 Setup (latch)          D leaves its old value, with the latch open, the trial offset
                        before the closing edge. Q must take the new value.
-Hold (latch)           D leaves the captured value the trial offset after the closing
-                       edge. Q must stay at rest.
+Hold (latch)           D starts at the opposite value, takes the captured value with a
+                       fast edge 1 ns before the first measured ramp, and leaves it the
+                       trial offset after the closing edge. Q must stay at rest.
 Setup, hold (gate)     GATE changes the trial offset before (setup) or after (hold) the
                        rising CLK, which falls again when the window ends.
 Capacitance            the pin rises and falls at 0.12247 ns with every other input held,
@@ -1150,16 +1160,23 @@ The latch and the clock gate at tt
 
 dlxtn_1 and dlclkp_2 were run in the hand-over flavour (``extracted_c``,
 pushout 10%, tstep 5 ps, gear) with refinement, the convergence sample, the
-kit gate and the unseen-point gate, as dfxtp_4 is. The figures come from run
-fingerprint cb67d6c7 (dlxtn_1) and 95bcd4f7 (dlclkp_2), on 3 workers each,
-and their kit and points reports in ``build/verify/extracted_c/pushout/``.
+kit gate and the unseen-point gate, as dfxtp_4 is. The dlclkp_2 figures come
+from run fingerprint 95bcd4f7 on 3 workers, and the kit and points reports of
+both cells are in ``build/verify/extracted_c/pushout/``. The first run of
+dlxtn_1 was at cb67d6c7.
 After changes that moved no trial, the runs at f28567ff (dlxtn_1) and
 45bcf750 (dlclkp_2) took every trial from the cache, and their result files
 and points reports equal those in every field but the inputs, fingerprint,
 digest, wall time, worker count and trial split. After the side states
 (Testbench) the runs at 3d79b603 (dlxtn_1) and eaa3e013 (dlclkp_2) again took
-every trial from the cache. The committed dlxtn_1 library is from 3d79b603,
-and its cell group equals the one from f28567ff. ``signoff run signoff/vetch.toml`` judges it at tt
+every trial from the cache. The dlxtn_1 figures below come from its run at
+fingerprint 54ec0be4 on 4 workers (1677 trials simulated, 2691 from the
+cache), and the committed dlxtn_1 library is from that run.
+``tests/test_latch_written_hold.py`` searches the hold of the committed
+library again with a deck of its own, from a just-written latch, at three
+points of each hold table (a grid corner of each, and off-grid points in the
+last interval of the rise table and the first of the fall table), and holds
+it to 5 ps. ``signoff run signoff/vetch.toml`` judges the library at tt
 (logic and arcs pass). A library of dlclkp_2 from its first run, before the
 window change of the design review, written without the kit gate's leave-out
 and judged by signoff in a configuration that was not committed, passed logic
@@ -1175,7 +1192,7 @@ Group                  Bound    Kit median        Kit worst                   Re
 dlxtn_1 D->Q           10%      6.3%              13.5% (cell_rise)           pass
 dlxtn_1 GATE_N->Q      10%      9.3%              14.9% (cell_fall)           pass
 dlxtn_1 D setup        30 ps    25.0 ps           89.5 ps (fall, 1.5/1.5)     pass
-dlxtn_1 D hold         30 ps    25.5 ps           93.9 ps (fall, 1.5/1.5)     pass
+dlxtn_1 D hold         30 ps    20.5 ps           90.4 ps (fall, 1.5/1.5)     pass
 dlclkp_2 CLK->GCLK     10%      0.8%              4.9% (cell_rise)            pass
 dlclkp_2 GATE setup    30 ps    36.7 ps           99.9 ps (fall, 1.5/1.5)     miss
 dlclkp_2 GATE hold     30 ps    28.7 ps           92.7 ps (fall, 1.5/1.5)     pass

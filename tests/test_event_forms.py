@@ -307,8 +307,14 @@ SHORTEST = {LATCH: 0.48e-9, GATE: 0.31e-9}
 LONG = 2.5e-9   # longer than the 1 ns offset plus half the slowest data ramp
 
 
+def ramps(points):
+    """Start and end of each swing of a PWL."""
+    return [(start, end) for (start, low), (end, high) in zip(points, points[1:]) if low != high]
+
+
 def placements(form, window):
-    """Each trial of the form over the slews and offsets, with its measured clock and data ramps."""
+    """Each trial of the form over the slews and offsets, with its measured clock and data ramps. The measured
+    data ramp is the data pin's last, after any write of the captured value."""
     data = DATA[form.cell]
     for clock_slew in SLEWS:
         for data_slew in SLEWS:
@@ -317,7 +323,7 @@ def placements(form, window):
                 clock, moved = pwl(trial.parameters, layout_of(form.cell).clock), pwl(trial.parameters, data)
                 where = (f"clock slew {clock_slew * 1e9:g} ns, data slew {data_slew * 1e9:g} ns, "
                          f"offset {offset * 1e9:g} ns")
-                yield where, trial, (clock[1][0], clock[2][0]), (moved[1][0], moved[2][0])
+                yield where, trial, ramps(clock)[0], ramps(moved)[-1]
 
 
 @pytest.mark.parametrize("form", FORMS, ids=[form.name for form in FORMS])
@@ -340,6 +346,25 @@ def test_window_ends_after_both_measured_ramps(form, window):
     for where, trial, clock, data in placements(form, window):
         early += [where for event in trial.events if event.end <= max(clock[1], data[1])]
     assert early == []
+
+
+# LATCH HOLD FROM A JUST-WRITTEN LATCH
+
+@pytest.mark.parametrize("form", [form for form in FORMS if form.cell == LATCH], ids=lambda form: form.name)
+def test_latch_hold_writes_the_captured_value_the_relaxed_time_ahead_and_setup_starts_from_dc(form):
+    layout = layout_of(LATCH)
+    captured = layout.vdd * (not form.data_rising)
+    for where, trial, clock, data in placements(form, SHORTEST[LATCH]):
+        swings = ramps(pwl(trial.parameters, "D"))
+        start = pwl(trial.parameters, "D")[0][1]
+        if form.kind == "setup":
+            assert (len(swings), start) == (1, captured), where
+            continue
+        write, measured = swings
+        assert (len(swings), start) == (2, layout.vdd - captured), where
+        assert write[1] - write[0] == pytest.approx(layout.fast), where
+        assert min(clock[0], measured[0]) - write[1] == pytest.approx(layout.relaxed), where
+        assert trial.events[0].settled == pytest.approx(min(clock[0], measured[0])), where
 
 
 # LATCH ARCS THE TESTBENCH REFUSES

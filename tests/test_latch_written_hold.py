@@ -84,12 +84,13 @@ for rising, clock_slew, data_slew in rows:
 print(json.dumps(found))
 """
 
-MISS = pytest.mark.xfail(strict=True, raises=AssertionError,
-                        reason="brief:latch:written_hold: the latch hold trial starts from the DC solution")
 ROWS = [  # data rising, clock slew, data slew (s)
-    pytest.param((True, 0.01e-9, 0.01e-9), id="rise-0.01-0.01", marks=MISS),
-    pytest.param((True, 1.5e-9, 1.5e-9), id="rise-1.5-1.5", marks=MISS),
+    pytest.param((True, 0.01e-9, 0.01e-9), id="rise-0.01-0.01"),
+    pytest.param((True, 1.5e-9, 1.5e-9), id="rise-1.5-1.5"),
+    pytest.param((True, 1.225e-9, 1.225e-9), id="rise-1.225-1.225"),
     pytest.param((False, 0.01e-9, 0.01e-9), id="fall-0.01-0.01"),
+    pytest.param((False, 0.0364e-9, 0.0505e-9), id="fall-0.0364-0.0505"),
+    pytest.param((False, 0.05e-9, 0.01e-9), id="fall-0.05-0.01"),
 ]
 POINTS = [row.values[0] for row in ROWS]
 
@@ -98,20 +99,28 @@ def plain(value):
     return getattr(value, "value", value)
 
 
+def between(index, value):
+    """The interval of the index that holds the value, and the fraction of the way into it."""
+    assert index[0] <= value <= index[-1], f"{value} lies outside the index {index}"
+    lower = max(number for number in range(len(index) - 1) if index[number] <= value)
+    return lower, (value - index[lower]) / (index[lower + 1] - index[lower])
+
+
 def committed_hold(rising, clock_slew, data_slew):
-    """The committed hold_rising table of D at a point of its index, in seconds."""
+    """The committed hold_rising table of D, bilinear between its index points (ns), in seconds."""
     library = liberty.parser.parse_liberty(LIBRARY.read_text())
     [cell] = [cell for cell in library.get_groups("cell") if plain(cell.args[0]) == CELL]
     [pin] = [pin for pin in cell.get_groups("pin") if plain(pin.args[0]) == "D"]
     [timing] = [timing for timing in pin.get_groups("timing") if plain(timing["timing_type"]) == "hold_rising"]
     [table] = timing.get_groups("rise_constraint" if rising else "fall_constraint")
-    clock_index = [float(value) * 1e-9 for value in plain(table["index_1"][0]).split(",")]
-    data_index = [float(value) * 1e-9 for value in plain(table["index_2"][0]).split(",")]
+    clock_index = [float(value) for value in plain(table["index_1"][0]).split(",")]
+    data_index = [float(value) for value in plain(table["index_2"][0]).split(",")]
     values = [[float(value) * 1e-9 for value in plain(row).split(",")] for row in table["values"]]
-    row = [index for index, value in enumerate(clock_index) if value == pytest.approx(clock_slew, rel=1e-9)]
-    column = [index for index, value in enumerate(data_index) if value == pytest.approx(data_slew, rel=1e-9)]
-    assert len(row) == 1 and len(column) == 1, f"{clock_slew}, {data_slew} is not a point of the table's index"
-    return values[row[0]][column[0]]
+    row, across = between(clock_index, round(clock_slew * 1e9, 9))
+    column, down = between(data_index, round(data_slew * 1e9, 9))
+    low = values[row][column] + down * (values[row][column + 1] - values[row][column])
+    high = values[row + 1][column] + down * (values[row + 1][column + 1] - values[row + 1][column])
+    return low + across * (high - low)
 
 
 @pytest.fixture(scope="module")

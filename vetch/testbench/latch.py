@@ -17,7 +17,8 @@ def open_level(description):
 
 class LatchLayout(Layout):
     """Edge placement for a latch whose enable pin is the description's clock. The latch is open at the start of
-    every trial, so the DC solution sets its state from the data."""
+    every trial, so the DC solution sets its state from the data, and a hold trial writes the captured value
+    through it first."""
 
     kind = "latch"
     timing_types = frozenset({"combinational", "rising_edge", "falling_edge", "setup_rising", "hold_rising",
@@ -114,8 +115,16 @@ class LatchLayout(Layout):
         what = (f"{data} {kind} {'rise' if data_rising else 'fall'} at {self.clock} slew {clock_slew * 1e9:.4g} ns, "
                 f"data {data_slew * 1e9:.4g} ns, offset {offset * 1e9:.4f} ns")
         self.no_side(side, what)
-        waves = self.waveforms({data: not data_rising})
-        edge, moved, clock_span, data_span = self.check_edges(waves, data, kind, offset, clock_slew, data_slew, what)
+        start = None
+        if kind == "setup":
+            waves = self.waveforms({data: not data_rising})
+        else:
+            # The captured value is written through the open latch, because the charge a write leaves in the
+            # feedback stack makes the hold larger than a DC start does
+            waves = self.waveforms({data: data_rising})
+            start = waves[data].edge(self.margin + self.fast / 2, self.fast, what) + self.relaxed
+        edge, moved, clock_span, data_span = self.check_edges(waves, data, kind, offset, clock_slew, data_slew, what,
+                                                              start)
         settled = min(edge - clock_span / 2, moved - data_span / 2)
         end = max(moved + data_span / 2, edge + clock_span / 2) + window
         output = self.outputs[0]

@@ -116,12 +116,14 @@ class Layout:
             raise StimulusError(f"{what}: the {self.kind} testbench places its side levels itself, not {side}")
 
     # CHECK AGAINST ONE EDGE
-    def check_edges(self, waves, data, kind, offset, clock_slew, data_slew, what):
+    def check_edges(self, waves, data, kind, offset, clock_slew, data_slew, what, start=None):
         """The data edge `offset` before (setup) or after (hold) the edge of the clock pin, both as early as their
-        ramps allow from a settled start. Returns the two ramp centres and lengths."""
+        ramps allow from a settled start, and neither ramp before `start`. Returns the two ramp centres and
+        lengths."""
+        start = self.margin if start is None else start
         clock_span, data_span = self.length(clock_slew), self.length(data_slew)
         lag = -offset if kind == "setup" else offset
-        edge = max(self.margin + clock_span / 2, self.margin + data_span / 2 - lag)
+        edge = max(start + clock_span / 2, start + data_span / 2 - lag)
         moved = edge + lag
         waves[data].edge(moved, data_span, what)
         waves[self.clock].edge(edge, clock_span, what)

@@ -57,16 +57,16 @@ A comparison-only run measures each table on the four points of the comparison g
 | Cell | ss, extracted_c_ss | tt, baseline (plain) | tt, extracted_c | Full run, extracted_c at tt |
 | --- | --- | --- | --- | --- |
 | dfxtp_4 | 564 trials, 73.8 s | 557 | 557 | 4335 |
-| dlxtn_1 | 582, 36.6 s | 568 (2.5 ps) | not run | 4369 |
+| dlxtn_1 | 582, 49.2 s | 568 (2.5 ps) | not run | 4368 |
 | dlclkp_2 | 566, 32.9 s | 557 (2.5 ps) | not run | 3731 |
 | dfrtp_1 | 615, 76.9 s | 603 | not run | 5051 |
 | edfxtp_1 | 1944, 332.3 s | 1833 (2.5 ps) | not run | 27492 |
 | sdfxbp_1 | 3408, 471.5 s | 3386 | not run | 26232 |
-| Six cells | 7679 | 7504 | | 71210 |
+| Six cells | 7679 | 7504 | | 71209 |
 
 A comparison-only run costs about 11% of a full run of the same cell (13% on dfxtp_4, 7 to 13% on the flip-flops with side states), so a new configuration of the six cells costs about 7,700 trials, against the 10,700 that the plan estimated. At tt its comparison rows are trials of the full run, so where the full run stands in build/cache only the sample is simulated: 269 of dfxtp_4's 557 trials under `baseline`, 1043 of edfxtp_1's 1833 and 1747 of sdfxbp_1's 3386. Case b adds one comparison-only run of dfxtp_4 (`long_master`, 522 of its 557 trials simulated, 43.7 s on 2 workers); every other cell's trials under `long_master` are the baseline's, from the cache. The ss runs above are those of case a, the six-cell ss figure its whole cost beside the full tt runs already made. The noise of a comparison-only result takes about as many trials again (488 for dfxtp_4 at ss, 1471 for edfxtp_1, 2931 for sdfxbp_1), since each constraint point is searched twice more.
 
-The plain full runs that the baseline's per-cell tstep rests on: dlxtn_1 at 2.5 ps, 4397 trials in 682 s on 1 worker; dlclkp_2 at 2.5 ps, 3876 trials in 576 s on 1 worker; dfrtp_1 at 5 ps, 4930 trials in 839 s on 1 worker; edfxtp_1 at 2.5 ps, 22964 trials in 2068 s on 3 workers; sdfxbp_1 at 5 ps ran 24560 trials on 2 workers before its convergence check failed.
+The plain full runs that the baseline's per-cell tstep rests on: dlxtn_1 at 2.5 ps, 4392 trials in 383 s on 2 workers; dlclkp_2 at 2.5 ps, 3876 trials in 576 s on 1 worker; dfrtp_1 at 5 ps, 4930 trials in 839 s on 1 worker; edfxtp_1 at 2.5 ps, 22964 trials in 2068 s on 3 workers; sdfxbp_1 at 5 ps ran 24560 trials on 2 workers before its convergence check failed.
 
 CI runs case b on dfxtp_4 and dfrtp_1 (comparison-only runs under `baseline`, with dfxtp_4's comparison rows taken from the sample's plain run in the cache, and under `long_master`), and case a on dfxtp_4 (a comparison-only run at ss against the sample's full C-only run at tt), then the noise of that ss run: 2331 trials simulated in all (269 plain dfxtp_4, 567 plain dfrtp_1, 522 dfxtp_4 under `long_master`, 529 dfxtp_4 at ss and 444 for the noise), which took 259 s of the CI run of commit e832485 on 2 cores.
 
