@@ -1012,32 +1012,33 @@ vetch.noise check N...`` fails a class whose threshold is below twice its
 largest noise over the reports given. A trap against gear run is a
 comparison case, never the noise.
 
-The noise reports of the runs of this change, largest noise a class (the
-result's fingerprint names the run; setup, hold, delay and slew in ps,
+The noise reports, largest noise a class (the result's fingerprint names the
+run, and the three dlxtn_1 rows come from runs of the latch layout whose hold
+trial writes the captured value first; setup, hold, delay and slew in ps,
 capacitance in fF):
 
 ===============  ========  ===========  =======  =======  =======  =======  ===========
 Configuration    Cell      Fingerprint  Setup    Hold     Delay    Slew     Capacitance
 ===============  ========  ===========  =======  =======  =======  =======  ===========
 baseline         dlclkp_2  4222f7b0     -0.33    +0.29    +0.04    -0.09    -0.0002
-baseline         dlxtn_1   a7530fc1     -0.29    +0.29    -0.10    -0.13    +0.0001
+baseline         dlxtn_1   c2ab3a73     -0.29    +0.29    -0.10    -0.13    +0.0001
 extracted_c      dfrtp_1   90634421     -0.31    +0.31    -0.17    -0.26    +0.0011
 extracted_c      dfxtp_4   d6fb4b64     +0.29    +0.37    -0.19    -0.48    +0.0013
 extracted_c      dlclkp_2  d4d52fb3     +0.23    +0.29    +0.15    -0.31    -0.0005
-extracted_c      dlxtn_1   7b0648b5     -0.59    +0.88    -0.44    -0.38    -0.0004
+extracted_c      dlxtn_1   54ec0be4     -0.59    +0.59    -0.44    -0.38    -0.0004
 extracted_c_ss   dfrtp_1   9ff42e5e     -0.29    -0.29    +0.20    -0.22    -0.0006
 extracted_c_ss   dfxtp_4   3bb3bb0c     +0.59    -0.29    -0.12    -0.28    -0.0004
 extracted_c_ss   dlclkp_2  5cf20330     +0.29    +0.49    +0.18    -0.29    +0.0006
-extracted_c_ss   dlxtn_1   1b854250     -0.29    +0.29    -0.17    -0.30    +0.0012
+extracted_c_ss   dlxtn_1   b2037eb4     -0.29    +0.29    -0.17    -0.30    +0.0012
 extracted_c_ss   edfxtp_1  c64d5f8a     +0.59    +0.55    +0.15    -0.12    +0.0011
 extracted_c_ss   sdfxbp_1  ea13496d     -0.33    +0.55    -0.22    -0.29    +0.0011
 ===============  ========  ===========  =======  =======  =======  =======  ===========
 
-Over these reports the largest noise is 0.59 ps for setup, 0.88 ps for hold
+Over these reports the largest noise is 0.59 ps for setup and for hold
 (dlxtn_1, C-only at tt), 0.44 ps for delay, 0.48 ps for slew and 0.0013 fF for
 capacitance, and the thresholds are 3 ps (setup), 3 ps (hold), 2 ps (delay),
-3 ps (slew) and 0.005 fF (capacitance), 3.4 to 6.3 times the noise.
-``vetch.noise check`` on all of these reports passes. The capacitance
+3 ps (slew) and 0.005 fF (capacitance), 3.8 to 6.3 times the noise.
+``vetch.noise check`` passes on every one of these reports. The capacitance
 threshold was first set at 0.02 fF; the tt against ss case showed that it
 hid real changes of sdfxbp_1's D and SCD capacitance with SCE high (-0.009 to
 -0.016 fF, against a noise of 0.0013 fF), so it is 0.005 fF. The thresholds
@@ -1062,8 +1063,9 @@ cell by cell.
 *Case a, tt against ss, hand-over flavour*
 (``doc/drift/extracted_c__extracted_c_ss/drift.md``): the tt side is the full
 C-only runs at tt (configuration ``extracted_c``, dfxtp_4 at run fingerprint
-d6fb4b64), the ss side comparison-only runs of configuration
-``extracted_c_ss`` (dfxtp_4 at 3bb3bb0c). Every one of the 210 arcs drifted,
+d2b14aa9), but for edfxtp_1, whose tt side is a comparison-only run, and the
+ss side comparison-only runs of configuration ``extracted_c_ss`` (dfxtp_4 at
+644f191d). Every one of the 210 arcs drifted,
 each by a measured delta. The smallest margin of each class: delay 68 times
 its threshold (dlclkp_2 CLK->GCLK cell_fall +136.2 ps), slew 13 times (dfxtp_4
 CLK->Q fall_transition +39.0 ps), setup 35 times (dlclkp_2 GATE setup fall

@@ -6,12 +6,12 @@ Criterion pushout (percent 10.0, settle_fraction 0.1, glitch_fraction 0.1). Ever
 
 | Cell | baseline record | baseline settings | baseline fingerprint | long_master record | long_master settings | long_master fingerprint |
 | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__dfrtp_1 | comparison-only run | tt, plain, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `e8d31d94e9e2d33529ba3be6bfe13550e79ac43d0b82640213953096aa4c0c17` | comparison-only run | tt, plain, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `9eedca5771084f96351a8cb8553206a553cdc7492c7358dfd629fd9df48d6934` |
-| sky130_fd_sc_hd__dfxtp_4 | comparison-only run | tt, plain, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `89515a19393a6a2d2bf6b746a753a3742fe2243cf8e3ffb9e13ad133be5c2755` | comparison-only run | tt, plain, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `d4408cf79ceab0087a62007e527e5580529ae7fc930eb3877c210fb23677a23a` |
-| sky130_fd_sc_hd__dlclkp_2 | comparison-only run | tt, plain, gear, reltol 0.001, tstep 2.5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `4222f7b0a7aa5431f61436e98bb6b3466480a532868d10a6a8c8de5700a641e0` | comparison-only run | tt, plain, gear, reltol 0.001, tstep 2.5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `b465b4dc347f7deb4e14e273d40b7148a9f08f5df20f2576e62a5ef9604e2f6b` |
-| sky130_fd_sc_hd__dlxtn_1 | comparison-only run | tt, plain, gear, reltol 0.001, tstep 2.5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `a7530fc1efb90c4225fe9a730049234b1456059fae7647646642b8e593464fe5` | comparison-only run | tt, plain, gear, reltol 0.001, tstep 2.5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `cdb7d7385bbbaeadd27ad912e9fb6513be24634f37211d659e6470d8251b89db` |
-| sky130_fd_sc_hd__edfxtp_1 | comparison-only run | tt, plain, gear, reltol 0.001, tstep 2.5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `af976b7b9624aeb9f0cead620d6a5d6a3fa087250f1b8534ad1392fa8bec523d` | comparison-only run | tt, plain, gear, reltol 0.001, tstep 2.5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `c4e7f82d398225bb82b0a109053dfa492d8746a6c724630111c2b5e39c4e21e0` |
-| sky130_fd_sc_hd__sdfxbp_1 | comparison-only run | tt, plain, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `27f93c0abd7b8701b1725743e66afd36f85be688c13487fc7128f3f335b3b8a8` | comparison-only run | tt, plain, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `c3b51de4866c4865c1fb9460449366d4591fc50ac1c52412ca5006141d697c8e` |
+| sky130_fd_sc_hd__dfrtp_1 | comparison-only run | tt, plain, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `cd19182985e49a8403ea6dfdbc40d5778ebcffef5c58083524049ba40ade022b` | comparison-only run | tt, plain, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `4ad5f204631884644c1f6cc1682710114cd019ce82565617ea1a87a492915a50` |
+| sky130_fd_sc_hd__dfxtp_4 | comparison-only run | tt, plain, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `375b4ba5ad4acca13117061017a3d54fbaa38254881ad66dbeb73635102e5a14` | comparison-only run | tt, plain, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `eb7daab628fdaa93f3674010315516fe3664827f5a014f5cf152968af3d130ea` |
+| sky130_fd_sc_hd__dlclkp_2 | comparison-only run | tt, plain, gear, reltol 0.001, tstep 2.5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `2c7fbf72c57d8451f1f24bcca5652ae712216639d2427f774d293480006f9d94` | comparison-only run | tt, plain, gear, reltol 0.001, tstep 2.5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `708e3efc1164ecc7d9be9827bc750adb5fffa5db76a6572dac7ba940613daeb5` |
+| sky130_fd_sc_hd__dlxtn_1 | comparison-only run | tt, plain, gear, reltol 0.001, tstep 2.5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `c2ab3a73f6f660c13c551afb481738336663d7c4bdc7d23910e18aaa52bba8e3` | comparison-only run | tt, plain, gear, reltol 0.001, tstep 2.5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `087b6f03f1cac5c2bd166302979943f57294fe2646afaff1099410823a4ce887` |
+| sky130_fd_sc_hd__edfxtp_1 | comparison-only run | tt, plain, gear, reltol 0.001, tstep 2.5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `dd0bdf32a71c2fa78991994f4670ce4892e79c0393f5449d3c7206b7041b4a2a` | comparison-only run | tt, plain, gear, reltol 0.001, tstep 2.5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `7e0c11e0e458fbec2ceeeced3dd5ba7ce7a17cd780d71d4f9ba42828b96d02c6` |
+| sky130_fd_sc_hd__sdfxbp_1 | comparison-only run | tt, plain, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `a5d145f77972aef10946f5902ff697a9818b04bee0c4171d1b5eb40b20aeb3a8` | comparison-only run | tt, plain, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `0d0a75474597d0d29283eba51bdb03cced7da5839ffefc848c084ab664e146c4` |
 
 ## Thresholds
 

@@ -6,12 +6,12 @@ Criterion pushout (percent 10.0, settle_fraction 0.1, glitch_fraction 0.1). Ever
 
 | Cell | extracted_c record | extracted_c settings | extracted_c fingerprint | extracted_c_ss record | extracted_c_ss settings | extracted_c_ss fingerprint |
 | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__dfrtp_1 | full run | tt, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `906344214a17fc7701b6b9689455b59acedacd848958843718e16fe05b83b290` | comparison-only run | ss, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `9ff42e5ee97fd3c8c77f6866ede0552b8a507034140abe12e57db1d6dc8a4265` |
-| sky130_fd_sc_hd__dfxtp_4 | full run | tt, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `d6fb4b64c008b992f2bbfaddff9a9518cf6275a390e43a9cfac6ee086eb7b592` | comparison-only run | ss, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `3bb3bb0cbb1e8e93dc208343abf038f922fe9b5d4be5b0b8f95178e17873281a` |
-| sky130_fd_sc_hd__dlclkp_2 | full run | tt, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `d4d52fb34e950b2f344c6e7e2d1dfad613b4c2f2652d787f9bb6ecd4cc51f82e` | comparison-only run | ss, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `5cf20330fbe44566f6fb2dc70b59f555016ab5928757be05759d74a4aa24e41f` |
-| sky130_fd_sc_hd__dlxtn_1 | full run | tt, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `7b0648b5f86c6272cfd2587af9d4bab31c13ccf660a5af3aace95c7342df9700` | comparison-only run | ss, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `1b8542504df230a32aac3264fd81e82aefe52b4f05f4bc52396b1c7a289adc11` |
-| sky130_fd_sc_hd__edfxtp_1 | full run | tt, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `7ea9efbc9521e6627249a61f757f9d4f9d6c2f586509e3a251c954b33f3092ad` | comparison-only run | ss, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `c64d5f8a04fbed920d82c63cacc52097c935d142f4edd4f759b58a5d292f7204` |
-| sky130_fd_sc_hd__sdfxbp_1 | full run | tt, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `71b250e4df04791347ee0864a4137c48220e64b41eccb1abb764c13e2d701b13` | comparison-only run | ss, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `ea13496d37fa54a3fed4fdb05f28fc6ad28149f9d0b2bdd910aa0a0e58b9a438` |
+| sky130_fd_sc_hd__dfrtp_1 | full run | tt, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `b2a77d58466e4d82447a60557f48160b21242fe4d4d85e71294096f886cfc35b` | comparison-only run | ss, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `adfd3bedecfe3e5bcb967d165065d3c4b87a583aae0986a75df5247c09272147` |
+| sky130_fd_sc_hd__dfxtp_4 | full run | tt, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `d2b14aa9601fe46792361ea2395e216ff10becd9ddd6366219b7882000069b78` | comparison-only run | ss, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `644f191dde024147ce6c5746f0d9aa2a1221519bb284a1e1fe826347603f1887` |
+| sky130_fd_sc_hd__dlclkp_2 | full run | tt, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `996ad90f44bfc21b41c50396c47fcd6fba6c4cd94354a62d1aa7f10775ad7ee6` | comparison-only run | ss, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `0b882015787be7e9f4dbb6fdb4fc6baa9d099ec356221f15390569da233fcd94` |
+| sky130_fd_sc_hd__dlxtn_1 | full run | tt, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `54ec0be4ee82469f6765f5b09128b1e98270d85aa35edb677f17b8b8f7b8ca10` | comparison-only run | ss, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `b2037eb413d49f508a158c3af3bc2277fe8521ab26d22cea5bf7af1ad0cb9bc4` |
+| sky130_fd_sc_hd__edfxtp_1 | comparison-only run | tt, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `85b8eb55729f4f74d72494af400af0bf3c7e2725bd8ee312f88b6f838024be07` | comparison-only run | ss, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `078c578d7d90c3a620f261f1602b7af8dde4ec98fe54ea9a037560c0e8ecfe8a` |
+| sky130_fd_sc_hd__sdfxbp_1 | full run | tt, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `1778e314e401bd112e56f0fa91db9efeba6bcfd5e37f6481a6768ff6f37cbd3e` | comparison-only run | ss, extracted_c, gear, reltol 0.001, tstep 5 ps, sky130A/libs.tech/combined/sky130.lib.spice | `f558221e33da0a59e89cdba67cc1604d30065da305f381d21d6c1dbf0af470b7` |
 
 ## Thresholds
 
@@ -103,8 +103,8 @@ Criterion pushout (percent 10.0, settle_fraction 0.1, glitch_fraction 0.1). Ever
 | sky130_fd_sc_hd__dlxtn_1 | GATE_N->Q | rise_transition | slew | +199.17 ps | slew 0.5 ns, load 0.05 pF | 3 ps | drifted |  |
 | sky130_fd_sc_hd__dlxtn_1 | D:setup_rising | rise_constraint | setup | +179.61 ps | clock slew 0.05 ns, data slew 0.5 ns | 3 ps | drifted |  |
 | sky130_fd_sc_hd__dlxtn_1 | D:setup_rising | fall_constraint | setup | +130.68 ps | clock slew 0.05 ns, data slew 0.5 ns | 3 ps | drifted |  |
-| sky130_fd_sc_hd__dlxtn_1 | D:hold_rising | rise_constraint | hold | -164.00 ps | clock slew 0.05 ns, data slew 0.5 ns | 3 ps | drifted |  |
-| sky130_fd_sc_hd__dlxtn_1 | D:hold_rising | fall_constraint | hold | -120.25 ps | clock slew 0.05 ns, data slew 0.5 ns | 3 ps | drifted |  |
+| sky130_fd_sc_hd__dlxtn_1 | D:hold_rising | rise_constraint | hold | -157.58 ps | clock slew 0.05 ns, data slew 0.5 ns | 3 ps | drifted |  |
+| sky130_fd_sc_hd__dlxtn_1 | D:hold_rising | fall_constraint | hold | -117.66 ps | clock slew 0.05 ns, data slew 0.5 ns | 3 ps | drifted |  |
 | sky130_fd_sc_hd__dlxtn_1 | capacitance:D(GATE_N=0) | rise | capacitance | -0.0451 fF |  | 0.005 fF | drifted |  |
 | sky130_fd_sc_hd__dlxtn_1 | capacitance:D(GATE_N=0) | fall | capacitance | -0.0440 fF |  | 0.005 fF | drifted |  |
 | sky130_fd_sc_hd__dlxtn_1 | capacitance:D(GATE_N=1) | rise | capacitance | -0.0462 fF |  | 0.005 fF | drifted |  |
