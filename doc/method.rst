@@ -1038,7 +1038,7 @@ Over these reports the largest noise is 0.59 ps for setup and for hold
 (dlxtn_1, C-only at tt), 0.44 ps for delay, 0.48 ps for slew and 0.0013 fF for
 capacitance, and the thresholds are 3 ps (setup), 3 ps (hold), 2 ps (delay),
 3 ps (slew) and 0.005 fF (capacitance), 3.8 to 6.3 times the noise.
-``vetch.noise check`` passes on every one of these reports. The capacitance
+``vetch.noise check`` passed on each of these reports when it was made. The capacitance
 threshold was first set at 0.02 fF; the tt against ss case showed that it
 hid real changes of sdfxbp_1's D and SCD capacitance with SCE high (-0.009 to
 -0.016 fF, against a noise of 0.0013 fF), so it is 0.005 fF. The thresholds

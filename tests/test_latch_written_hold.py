@@ -116,11 +116,38 @@ def committed_hold(rising, clock_slew, data_slew):
     clock_index = [float(value) for value in plain(table["index_1"][0]).split(",")]
     data_index = [float(value) for value in plain(table["index_2"][0]).split(",")]
     values = [[float(value) * 1e-9 for value in plain(row).split(",")] for row in table["values"]]
-    row, across = between(clock_index, round(clock_slew * 1e9, 9))
-    column, down = between(data_index, round(data_slew * 1e9, 9))
+    return bilinear(clock_index, data_index, values, round(clock_slew * 1e9, 9), round(data_slew * 1e9, 9))
+
+
+def bilinear(index_1, index_2, values, first, second):
+    """The table between its index points, `first` on index_1 (rows) and `second` on index_2 (columns)."""
+    row, across = between(index_1, first)
+    column, down = between(index_2, second)
     low = values[row][column] + down * (values[row][column + 1] - values[row][column])
     high = values[row + 1][column] + down * (values[row + 1][column + 1] - values[row + 1][column])
     return low + across * (high - low)
+
+
+# The lookup on a 3x3 table whose corners all differ, against values worked out by hand
+TABLE = ([0.0, 1.0, 3.0], [0.0, 2.0, 6.0], [[1.0, 3.0, 11.0], [2.0, 7.0, 13.0], [4.0, 6.0, 29.0]])
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    (0.0, 0.0, 1.0),
+    (3.0, 6.0, 29.0),
+    (0.5, 1.0, 3.25),     # first interval of both axes: rows 2 and 5, halfway
+    (2.0, 4.0, 13.75),    # last interval of both axes: rows 10 and 17.5, halfway
+    (2.0, 1.0, 4.75),     # last interval of index_1, first of index_2: rows 4.5 and 5
+    (0.5, 4.0, 8.5),      # first interval of index_1, last of index_2
+])
+def test_bilinear_lookup_off_the_grid_in_both_axes(first, second, expected):
+    assert bilinear(*TABLE, first, second) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("first, second", [(3.5, 1.0), (1.0, -0.1)])
+def test_bilinear_lookup_outside_the_index_fails(first, second):
+    with pytest.raises(AssertionError, match="outside the index"):
+        bilinear(*TABLE, first, second)
 
 
 @pytest.fixture(scope="module")
